@@ -1,0 +1,35 @@
+# melrect: make tables | sim | test | plots
+# PYTHON is the interpreter with numpy, scipy, matplotlib and spicelib (.ci/run makes build/venv).
+PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
+SIGNOFF ?= signoff
+CFG := signoff/melrect.toml
+export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
+
+.PHONY: tables sim test pytest signoff plots clean
+
+# gm/ID, current-density, fT and Vth tables of the devices used (generated into build/gmid).
+tables:
+	$(PYTHON) python/melrect/gmid.py --out build/gmid
+
+# The main job: the chain and the RF benches at tt, then the results table.
+SIM_BENCHES := chain pce sensitivity clamp
+sim:
+	@set -e; for b in $(SIM_BENCHES); do \
+	  echo "== signoff sim $(CFG) $$b --corner tt"; \
+	  $(SIGNOFF) sim $(CFG) $$b --corner tt; done
+	$(PYTHON) python/melrect/results.py $(addprefix build/signoff/melrect.sim.,$(SIM_BENCHES))
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CFG)
+
+test: pytest signoff
+
+# The datasheet's plots (docs/plots/*.png), from runs of the benches at tt.
+plots:
+	$(PYTHON) python/melrect/gmid.py --out build/gmid --plot docs/plots/gmid_lvt.png
+
+clean:
+	rm -rf build/signoff build/gmid

@@ -1,0 +1,121 @@
+* nano_ref: nanoamp reference of melrect: VREF (0.59 V, flat from 0 to 70 C), VBP and RDY.
+*
+* Ports: VSTORE GND VREF VBP RDY.
+*   VREF  fractional bandgap voltage: a share alpha = RB/(RA+RB) of a pnp Vbe (CTAT) plus
+*         the multiplier's PTAT current in RA||RB (all res_xhigh_po, so only ratios count):
+*         VREF = alpha*Vbe + 4*I0*(RA||RB),  I0 = V(SR)/R1, V(SR) ~ (kT/q)*ln(8) (PTAT).
+*         alpha and RA||RB were fitted on the 9 corner-temperature points of tb/vref.sp
+*         (Vbe and the PTAT current taken from the runs): 0.586..0.595 V.
+*   VBP   PMOS gate bias of the comparators of pg_det and clamp. The UNIT DEVICE, copy it exactly:
+*           XMU d VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*         carries 10 nA at tt 27 C (9.8 nA; 7.5 nA at ss_cold, 13.7 nA at ff_hot, drain at
+*         0.6 V, VSTORE 1.2 V). Its VSG is 0.94/1.01/0.85 V (tt27/ss0/ff70): below VSTORE of
+*         about VSG + 0.1 V it cannot carry 10 nA, whatever VBP does. Bypass stays here.
+*   RDY   VREF ready for pg_det (F5): low until the start-up branch has let go and a timer
+*         (one VBP unit, 10 nA, into CD ~0.1 pF) has run; then near VSTORE; stays high.
+*
+* Core: a weak-inversion beta multiplier. MN1 (diode) and MN2 (8x wide, source on R1, bulk on
+* GND) set I0*R1 = UT*ln(8) = 54 mV at 27 C; with the bulk on GND the slope factor n drops out
+* (67 mV in simulation: see R1).
+* Its PMOS mirror is pfet_01v8_lvt w=1 l=8: 10 nA needs VSG 0.44/0.58/0.27 V (tt27/ss0/ff70,
+* measured; table pfet_01v8_lvt L=4 tt: 10 nA/um at VGS 0.385 V, gm/ID 17.5), so the
+* multiplier starts at VSTORE ~0.5 V (tt) / ~0.65 V (ss 0 C) on a slow ramp. A pfet_01v8 mirror needs VSG 1.01 V at ss 0 C
+* and would starve near the PG threshold. Leak of this lvt at VGS = 0, ff 70 C, L = 8:
+* 0.07 nA/um (measured), negligible at 10 nA.
+* F6: PMOS gates (PB, VBP) bypassed to VSTORE, NMOS gates (N1), VREF and X to GND, each
+* with cap_mim_m3_1 >= 20x the node's capacitance to the other rail (estimates beside them).
+*
+* Resistors: each ratio is set in matched res_xhigh_po units of w=0.35 (drawn as units); in this
+* netlist a series string of units is one instance of the summed length (same area, so the same
+* mismatch), because every res_xhigh_po instance costs ngspice a nonlinear body evaluation
+* (traps: res_xhigh_po is slow) and the RF benches simulate the whole top for 10^5 steps.
+.subckt nano_ref VSTORE GND VREF VBP RDY
+
+* ---- beta multiplier (I0 = 10 nA at tt 27 C) ------------------------------------------------
+* MN1: nfet_01v8 w=2 l=4, 5 nA/um: gm/ID 23.3 (table nfet_01v8 L=4 tt, peak 26.5): weak
+* inversion; 8 um2 a device keeps N1's capacitance (and so the settling, ~2 us) small.
+XMN1 N1 N1 GND GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MN2: K = 8 separate copies of MN1 (separate instances: separate mismatch draws).
+XMN2a PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2b PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2c PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2d PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2e PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2f PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2g PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2h PB N1 SR GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* R1: 7 units of xhigh_po w=0.35 l=130 (0.96 Mohm each; 7.38 kohm/um): 6.7 Mohm, so that
+* I0 = V(SR)/R1 = 10 nA at tt 27 C. V(SR) is 67 mV, not UT*ln(8) = 54 mV: DIBL of MN2 (VDS
+* 0.3 V above MN1's) adds a near-PTAT 13 mV; the VREF weights below are fitted with it.
+XR11 SR GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=910
+* PMOS mirror, unit pfet_01v8_lvt w=1 l=8 at 10 nA (see header).
+XMP1 N1 PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 PB PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- VREF: alpha*Vbe + PTAT current in RA||RB -----------------------------------------------
+* 4 units (40 nA PTAT) into VREF, 1 unit (10 nA) into the pnp.
+XMP3a VREF PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3b VREF PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3c VREF PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3d VREF PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP5 X PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pnp (collector = substrate): Vbe 0.559 V at 10 nA, 27 C, slope -2.33 mV/K (measured).
+XQ1 GND GND X sky130_fd_pr__pnp_05v5_W3p40L3p40
+* alpha = RB/(RA+RB) and RA||RB from zero slope: 40 nA*(RA||RB) = alpha*T*2.33 mV/K.
+* RA = 15 units, RB = 16 units (alpha = 0.516, RA||RB = 7.4 Mohm), the same unit as R1.
+XRA1 X VREF GND sky130_fd_pr__res_xhigh_po w=0.35 l=1950
+
+XRB1 VREF GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=2080
+
+* ---- VBP: the unit pfet_01v8 w=1 l=8 as a diode on a copy of I0 ----------------------------
+* MNB = MN1: sinks 10 nA; MPB then sits at VSG 0.943/1.010/0.845 V (tt27/ss0/ff70, measured).
+XMNB VBP N1 GND GND sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB VBP VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- start-up: pulls PB down while the multiplier is off; off once it runs ----------------
+* ST2 compares a copy of the MN2 branch (MSP, ~I2/4) with a copy of MN1 (MSN, 3/4 of I1).
+* Below the working point MN2 carries 8x MN1 (no drop on R1): MSP wins, ST2 high, MS1 on.
+* At the working point I1 = I2 = I0: MSN wins and holds ST2 low; release at I2/I1 = 3,
+* i.e. V(SR) = UT*ln(8/3), about half of I0. Static cost: MSP's I0/4 = 2.5 nA.
+* MSP: a stack of four units (no lvt model beyond L = 8 um here at w = 1): ~I0/4.
+XMSPa SP1 PB VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPb SP2 PB SP1 VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPc SP3 PB SP2 VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPd ST2 PB SP3 VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN ST2 N1 GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* In the zero-current state both are at leakage: MSL (off lvt, ~pA, 2 nA/um at ff 70 C)
+* keeps ST2 high there; CST couples ST2 up with VSTORE at power-up.
+XMSL ST2 VSTORE VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCST VSTORE ST2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* MS1: start-up injection, PB pulled to GND while ST2 is high.
+XMS1 PB ST2 GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- RDY: a timer after start-up ----------------------------------------------------------
+* DLY reset while ST2 is high; then a VBP unit device (pfet_01v8 w=1 l=8, 10 nA) charges CD
+* to INV2's trip point. Being the unit device, it also waits for VBP to be valid: it reaches
+* its 10 nA only from VSTORE ~1.0 V (tt) / ~1.1 V (ss 0 C), so RDY also means "VBP valid".
+XMPD DLY VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD DLY ST2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD DLY GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* INV2 (DLY -> RDYB): lvt PMOS so RDYB follows VSTORE from about 0.4 V and holds RDY low.
+XMI2P RDYB DLY VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2N RDYB DLY GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INV3 (RDYB -> RDY): lvt NMOS on early, standard PMOS (Vth ~0.97 V) off early: RDY low at power-up.
+XMI3P RDY RDYB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3N RDY RDYB GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RDY held to GND below VSTORE ~0.4 V, where no inverter conducts: without it RDY sits at
+* VSTORE/2 there by capacitive division (0.23 V seen at ss_cold): 50 fF against ~2 fF.
+XCRDY RDY GND sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ---- F6 bypasses (cap_mim_m3_1) ------------------------------------------------------------
+* PB to VSTORE: PB's capacitance to GND is MN2's drains and overlaps, ~13 fF: 0.4 pF.
+XCPB VSTORE PB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* VBP to VSTORE: ~5 fF to GND here (MNB drain); 0.5 pF leaves room for the wiring to pg_det, clamp.
+XCVBP VSTORE VBP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* N1 to GND: ~1 fF to VSTORE (MP1 drain): 0.1 pF (the NMOS gates add ~0.5 pF to GND).
+XCN1 N1 GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* VREF to GND: ~2 fF to VSTORE (MP3 drains): 0.2 pF (tau = 0.2 pF * RA||RB, ~2 us).
+XCREF VREF GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* X to GND: ~0.5 fF to VSTORE (MP5 drain): 0.1 pF.
+XCX X GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.ends nano_ref

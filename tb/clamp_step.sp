@@ -1,0 +1,30 @@
+* clamp_step: second review, case 1 -- a power step to +5 dBm with the foot off at 1.4 V
+* VSTORE carries 20 pF and 1 Mohm. A weak Thevenin source (a 0 -> 1.54 V ramp over 100 us
+* behind 100 kohm, about 14 uA at most) brings it to 1.40 V and holds it there while the
+* reference settles and the foot turns off. At 250 us the bridge at +5 dBm is stood in for by
+* its Norton equivalent: a 1.5 mA current source (the top of its 0.7 to 1.5 mA range) with a
+* 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model).
+* Prints vstore_pre_v (just before the step), vstore_max_v (after the step) and
+* vstore_settle_v (5 us after the step).
+VW W 0 PWL(0 0 100u 1.54)
+RW W VSTORE 100k
+CL VSTORE 0 20p
+RL VSTORE 0 1meg
+IBR 0 VSTORE PWL(0 0 250u 0 250.002u 1.5m)
+XREF VSTORE 0 VREF VBP RDY nano_ref
+* time-step guard: a dummy pulse train whose edges force steps of <= 0.1 ns for 200 ns after the step
+VTG TG 0 PULSE(0 1 250u 0.1n 0.1n 0.1n 0.4n 500)
+RTG TG 0 1meg
+XCLAMP VSTORE 0 VREF VBP RDY clamp
+.control
+set num_threads=1
+tran 0.1n 255.5u 0 20n
+meas tran vstore_pre_v find v(VSTORE) at=249.9u
+meas tran vstore_max_v max v(VSTORE) from=250u to=255.5u
+meas tran vstore_settle_v find v(VSTORE) at=255u
+echo "vstore_pre_v = $&vstore_pre_v"
+echo "vstore_max_v = $&vstore_max_v"
+echo "vstore_settle_v = $&vstore_settle_v"
+write clamp_step.raw v(VSTORE) v(xclamp.fg) v(xclamp.out) v(xclamp.outb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.tap) v(vref) v(rdy)
+.endc
+.end

@@ -1,0 +1,18 @@
+* melrect pce bench: -5 dBm available power into 2 kohm and 100 pF (row pce, bulk_bias_pce)
+* Floating 50 ohm source -> board L-match -> whole top -> RC load. Cold start from 0 V (uic, no .ic):
+* 3 us is 2745 RF periods; VSTORE settles in about 1 us (2 kohm x 140 pF = 0.28 us).
+* Post (python/melrect/pce.py): pce_pct over the last 200 whole periods, bulk_fwd_v there.
+.include spice/melrect.spice
+.include spice/match.spice
+.include tb/lib/rfsrc.spice
+.include tb/lib/loads.spice
+XSRC sp sn rfsrc pdbm=-5
+XMATCH sp sn rfp rfn match
+XDUT rfp rfn vstore pg 0 melrect
+XLOAD vstore 0 rcload r=2k c=100p
+.control
+set num_threads=1
+tran 20p 3u 0 27p uic
+write pce.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+.endc
+.end

@@ -1,0 +1,17 @@
+* melrect sensitivity bench: -12 dBm available power into 20 kohm and 20 pF (row vstore_sensitivity)
+* Cold start from 0 V; 5 us (20 kohm x 60 pF = 1.2 us). Post: vstore_v, the mean over the last
+* 200 whole periods, refused unless VSTORE drifts < 0.5 % across them.
+.include spice/melrect.spice
+.include spice/match.spice
+.include tb/lib/rfsrc.spice
+.include tb/lib/loads.spice
+XSRC sp sn rfsrc pdbm=-12
+XMATCH sp sn rfp rfn match
+XDUT rfp rfn vstore pg 0 melrect
+XLOAD vstore 0 rcload r=20k c=20p
+.control
+set num_threads=1
+tran 20p 5u 0 27p uic
+write sensitivity.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+.endc
+.end

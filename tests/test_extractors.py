@@ -1,0 +1,199 @@
+"""Tests of the PCE and PG-state extractors (melrect specification, section "Extractors";
+design review F7 and F11)."""
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from melrect import pce, pgstate, raw  # noqa: E402
+
+F = 915e6
+
+
+def sine_run(t, vdc=0.5, amp=0.2):
+    return vdc + amp * np.sin(2 * np.pi * F * t)
+
+
+def uniform(n_cycles, per_cycle):
+    return np.linspace(0, n_cycles / F, n_cycles * per_cycle + 1)
+
+
+def dense_then_sparse(n_cycles):
+    half = n_cycles // 2
+    a = np.linspace(0, half / F, half * 400 + 1)
+    b = np.linspace(half / F, n_cycles / F, (n_cycles - half) * 37 + 1)[1:]
+    return np.concatenate([a, b])
+
+
+def sparse_then_dense(n_cycles):
+    half = n_cycles // 2
+    a = np.linspace(0, half / F, half * 37 + 1)
+    b = np.linspace(half / F, n_cycles / F, (n_cycles - half) * 400 + 1)[1:]
+    return np.concatenate([a, b])
+
+
+# ---- PCE: the time-average of v^2/R over whole cycles, divided by Pav (F11) -------------------
+
+@pytest.mark.parametrize("grid", ["uniform", "dense_then_sparse", "sparse_then_dense"])
+def test_known_sine_into_resistor(grid):
+    """v = 0.5 + 0.2 sin(wt) into 2 kohm: mean power (0.25 + 0.02) / 2000 = 135 uW exactly."""
+    t = {"uniform": uniform(400, 60), "dense_then_sparse": dense_then_sparse(400),
+         "sparse_then_dense": sparse_then_dense(400)}[grid]
+    v = sine_run(t)
+    t0, t1 = pce.window(t, F, 200)
+    p = pce.mean_over(t, v * v, t0, t1) / 2000.0
+    assert p == pytest.approx((0.25 + 0.02) / 2000.0, rel=2e-3)
+
+
+def test_pce_of_a_steady_dc_is_its_power_over_pav():
+    t = uniform(300, 20)
+    v = np.full_like(t, 0.45)
+    pct, mean = pce.pce_pct(t, v, 2000.0, -5.0, F, 200)
+    assert mean == pytest.approx(0.45)
+    assert pct == pytest.approx(100 * 0.45 ** 2 / 2000 / (1e-3 * 10 ** -0.5), rel=1e-9)
+
+
+def test_window_outside_the_run_is_an_error():
+    t = uniform(100, 20)
+    with pytest.raises(raw.RawError):
+        pce.window(t, F, 200)
+
+
+def test_unsettled_vstore_gives_no_figure():
+    t = uniform(400, 20)
+    v = 0.1 + 0.4 * t / t[-1]  # still rising 30 % across the window
+    with pytest.raises(raw.RawError, match="not settled"):
+        pce.pce_pct(t, v, 2000.0, -5.0, F, 200)
+
+
+def test_bulk_forward_bias_is_clipped_at_zero():
+    t = uniform(50, 40)
+    a = sine_run(t, 0.3, 0.4)
+    c = 0.6 - a
+    vs = np.full_like(t, 0.6)
+    nb = np.full_like(t, -0.5)   # well below every node: reverse biased
+    pb = np.full_like(t, 1.5)
+    assert pce.bulk_fwd(t, a, c, vs, nb, pb, t[0], t[-1]) == 0.0
+    nb2 = np.full_like(t, 0.2)   # 0.2 V above GND and 0.3 V above the lowest leg (-0.1 V)
+    assert pce.bulk_fwd(t, a, c, vs, nb2, pb, t[0], t[-1]) == pytest.approx(0.3, abs=2e-3)
+
+
+# ---- PG state: dead band with memory, first judged at 0.9 V rising (F7) -----------------------
+
+def hysteretic_pg(vs, rise=1.10, fall=1.00, start_high=False):
+    """A PG that rises at `rise` and falls at `fall`, full swing (VSTORE or 0)."""
+    pg = np.zeros_like(vs)
+    state = start_high
+    for i, v in enumerate(vs):
+        if not state and v >= rise:
+            state = True
+        elif state and v <= fall:
+            state = False
+        pg[i] = v if state else 0.0
+    return pg
+
+
+def sweep(points, n=4000):
+    segs = [np.linspace(a, b, n) for a, b in zip(points[:-1], points[1:])]
+    vs = np.concatenate([s if k == 0 else s[1:] for k, s in enumerate(segs)])
+    return np.linspace(0, 1e-3 * len(segs), len(vs)), vs
+
+
+def test_unequal_thresholds_up_then_down():
+    t, vs = sweep([0.0, 1.5, 0.6])
+    rise, fall, n = pgstate.thresholds(t, vs, hysteretic_pg(vs, 1.10, 0.99))
+    assert rise == pytest.approx(1.10, abs=1e-3)
+    assert fall == pytest.approx(0.99, abs=1e-3)
+    assert n == 2
+
+
+def test_unequal_thresholds_down_then_up():
+    t, vs = sweep([1.5, 0.6, 1.5])
+    rise, fall, n = pgstate.thresholds(t, vs, hysteretic_pg(vs, 1.12, 1.03, start_high=True))
+    assert rise == pytest.approx(1.12, abs=1e-3)
+    assert fall == pytest.approx(1.03, abs=1e-3)
+    assert n == 2
+
+
+def test_pg_hovering_at_half_vstore_near_zero_makes_no_edge():
+    t, vs = sweep([0.0, 0.2, 0.0])
+    rng = np.random.default_rng(7)
+    pg = vs / 2 + 0.02 * rng.standard_normal(len(vs))
+    assert pgstate.edges(t, vs, pg) == []
+
+
+def test_ramp_from_exactly_zero():
+    t, vs = sweep([0.0, 1.4])
+    assert vs[0] == 0.0
+    ev = pgstate.edges(t, vs, hysteretic_pg(vs))
+    assert [e[0] for e in ev] == ["rise"]
+    assert ev[0][2] == pytest.approx(1.10, abs=1e-3)
+
+
+def test_pg_already_high_at_arming_is_a_rise_at_0v9():
+    t, vs = sweep([0.0, 1.3])
+    pg = np.where(vs > 0.7, vs, 0.0)
+    ev = pgstate.edges(t, vs, pg)
+    assert len(ev) == 1 and ev[0][0] == "rise"
+    assert ev[0][2] == pytest.approx(0.9)
+
+
+def test_chatter_is_counted():
+    t, vs = sweep([0.0, 1.5, 0.6])
+    pg = hysteretic_pg(vs, 1.10, 1.095)
+    k = np.argmin(np.abs(vs[: len(vs) // 2] - 1.2))
+    pg[k:k + 5] = 0.0   # a glitch low while VSTORE is at 1.2 V
+    _, _, n = pgstate.thresholds(t, vs, pg)
+    assert n == 4
+
+
+def test_no_rise_is_an_error():
+    t, vs = sweep([0.0, 1.5, 0.6])
+    with pytest.raises(raw.RawError):
+        pgstate.thresholds(t, vs, np.zeros_like(vs))
+
+
+# ---- raw files ----------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def raw_file(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the raw-file tests can't run")
+    d = tmp_path_factory.mktemp("raw")
+    (d / "r.sp").write_text("* raw file for the extractor tests\nV1 vstore 0 sin(0.5 0.2 915meg)\n"
+                            "R1 vstore 0 2k\n.control\nset num_threads=1\ntran 20p 300n\n"
+                            "write r.raw v(vstore)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "r.sp"], cwd=d, check=True, capture_output=True)
+    return d / "r.raw"
+
+
+def test_raw_file_reads_a_sine(raw_file):
+    t, w = raw.read(str(raw_file), ["v(vstore)"])
+    t0, t1 = pce.window(t, F, 200)
+    p = pce.mean_over(t, w["v(vstore)"] ** 2, t0, t1) / 2000.0
+    assert p == pytest.approx(0.27 / 2000.0, rel=5e-3)
+
+
+def test_truncated_raw_file_fails(raw_file, tmp_path):
+    data = raw_file.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) - len(data) // 3])
+    with pytest.raises(raw.RawError):
+        raw.read(str(cut), ["v(vstore)"])
+
+
+def test_missing_trace_fails(raw_file):
+    with pytest.raises(raw.RawError, match="no trace"):
+        raw.read(str(raw_file), ["v(pg)"])
+
+
+def test_missing_raw_file_exits_non_zero(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "python",
+                        "melrect", "pce.py"), str(tmp_path / "none.raw"), "--pdbm", "-5",
+                        "--rload", "2000"], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "pce_pct" not in r.stdout
