@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CFG := signoff/melrect.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: tables sim test pytest signoff plots clean
+.PHONY: tables sim test pytest signoff plots match-table clean
 
 # gm/ID, current-density, fT and Vth tables of the devices used (generated into build/gmid).
 tables:
@@ -26,6 +26,10 @@ signoff:
 	$(SIGNOFF) run $(CFG)
 
 test: pytest signoff
+
+# The board match's tuning sweep (design review F8), generated into docs/match_sweep.md.
+match-table:
+	$(PYTHON) python/melrect/match_sweep.py --jobs 4 > docs/match_sweep.md
 
 # The datasheet's plots (docs/plots/*.png), from runs of the benches at tt.
 plots:

@@ -2,16 +2,18 @@
 * core): series inductors, Q = 30 at 915 MHz (R = 2 pi f L / 30 in series), and one shunt
 * capacitor across the chip's RF pins. Ideal parts: it is the board, not the chip.
 *
-* Tuned once at tt (design review F8): L-match from 50 ohm to Rt = 3 kohm, Q = sqrt(Rt/50 - 1) =
-* 7.68, L = Q*50/w = 66.8 nH in all (33.4 nH a leg), C = 0.6 * Q/(w Rt) = 0.267 pF (the other 40 %
-* of the shunt capacitance is the core's own input capacitance). Rt and the 0.6 were chosen from
-* a sweep of Rt over 1.5, 2.2 and 3 kohm and of the shunt share over 0.5 to 0.7 at tt, judged on
-* -5 dBm into 2 kohm (PCE), -12 dBm into 20 kohm (VSTORE) and -5 dBm into 35 kohm (the MCU's
-* 40 uA at 1.4 V): 3 kohm is the only tuning that gives all three (docs/datasheet.md, match table).
+* Tuned once at tt (design review F8): L-match from 50 ohm to Rt = 4.5 kohm, Q = sqrt(Rt/50 - 1)
+* = 9.43, L = Q*50/w = 82.0 nH in all (41.0 nH a leg), C = 0.55 * Q/(w Rt) = 0.201 pF (the other
+* 45 % of the shunt capacitance is the core's own input capacitance).
+* Chosen from the tuning sweep (docs/match_sweep.md, python/melrect/match_sweep.py) and from
+* scratch runs of rect_core with the MCU's 40 uA at -5 dBm: the plan's 1 to 3 kohm range left
+* VSTORE at 1.34 V under the MCU (3 kohm), short of the chain's 1.40 V; 4.5 kohm gives 1.47 V
+* there while PCE at -5 dBm into 2 kohm stays 42 to 48 % and VSTORE at -12 dBm 0.57 to 0.63 V over
+* the corners (docs/failures.md, "rect_core first cut", entry 4).
 .subckt match IP IN OP ON
-L1 IP m1 33.4n
-R1 m1 OP 6.40
-L2 IN m2 33.4n
-R2 m2 ON 6.40
-CM OP ON 0.267p
+L1 IP m1 41.0n
+R1 m1 OP 7.86
+L2 IN m2 41.0n
+R2 m2 ON 7.86
+CM OP ON 0.201p
 .ends match

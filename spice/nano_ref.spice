@@ -11,8 +11,13 @@
 *         carries 10 nA at tt 27 C (9.8 nA; 7.5 nA at ss_cold, 13.7 nA at ff_hot, drain at
 *         0.6 V, VSTORE 1.2 V). Its VSG is 0.94/1.01/0.85 V (tt27/ss0/ff70): below VSTORE of
 *         about VSG + 0.1 V it cannot carry 10 nA, whatever VBP does. Bypass stays here.
-*   RDY   VREF ready for pg_det (F5): low until the start-up branch has let go and a timer
-*         (one VBP unit, 10 nA, into CD ~0.1 pF) has run; then near VSTORE; stays high.
+*   RDY   VREF ready for pg_det (F5): low until (a) the start-up branch has let go, (b) a
+*         loop-state detector finds the multiplier's current within a few % of I0 (from above
+*         and from below), and (c) a timer (one VBP unit, 10 nA, into CD 0.1 pF, ~5 us = 3 to 4
+*         time constants of VREF's RC) has run with (a) and (b) true all along; then near VSTORE,
+*         and latched (stays high). A timer alone was not enough: on a fast VSTORE edge (+5 dBm
+*         cold start) the start-up overdrives the loop and VREF sits near VSTORE for ~10 us while
+*         the timer ran at an overdriven VBP (failure of the first cut, found in the RF clamp bench).
 *
 * Core: a weak-inversion beta multiplier. MN1 (diode) and MN2 (8x wide, source on R1, bulk on
 * GND) set I0*R1 = UT*ln(8) = 54 mV at 27 C; with the bulk on GND the slope factor n drops out
@@ -90,12 +95,39 @@ XCST VSTORE ST2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * MS1: start-up injection, PB pulled to GND while ST2 is high.
 XMS1 PB ST2 GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- RDY: a timer after start-up ----------------------------------------------------------
-* DLY reset while ST2 is high; then a VBP unit device (pfet_01v8 w=1 l=8, 10 nA) charges CD
-* to INV2's trip point. Being the unit device, it also waits for VBP to be valid: it reaches
-* its 10 nA only from VSTORE ~1.0 V (tt) / ~1.1 V (ss 0 C), so RDY also means "VBP valid".
+* ---- loop-state detector: is the multiplier's current within a few % of I0? ----------------
+* A copy of the MN2 branch (MD2 = 8 MN1 as one device, on RD = a copy of R1, drain at a PMOS
+* diode like MN2's at PB, so the same VDS and DIBL) against copies of MN1 at the same gate N1:
+* I(MD2)/I(MN1 copy) = 8*exp(-I*R1/UT') is 1 at I0 only, < 1 above I0 and > 1 below.
+* The balance width, found by simulation, is 2.05 um at tt27, ss0 and ff70 alike (MN1's 2 um
+* plus the drain-voltage difference). WA: PMOS copy of I(MD2) against MDH (w 1.85, -10 %):
+* high unless the current is above I0 by more than ~4 %. WB: against MDL (w 2.25, +10 %):
+* high while the current is below I0 by more than ~4 %. In the zero state both float: the
+* start-up's ST2 holds the timer then. Cost: 3 x I0 = 30 nA (the largest single item of the
+* budget, 115 nA of 120 at tt 27 C).
+XMD2 DA N1 DS GND sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD DS GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=910
+XMPDA DA DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH WA DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDH WA N1 GND GND sky130_fd_pr__nfet_01v8 w=1.85 l=4 ad=0.54 as=0.54 pd=4.28 ps=4.28
+XMPL WB DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDL WB N1 GND GND sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.65 as=0.65 pd=5.08 ps=5.08
+* INVA (WA -> WAB, high while the current is too high), sized as INV2.
+XMIAP WAB WA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIAN WAB WA GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- RDY: a timer that runs only while the start-up is off and the loop is in its window ----
+* DLY is reset through MRL while ST2 (start-up on), WAB (current too high) or WB (current too
+* low) is high; otherwise a VBP unit device (pfet_01v8 w=1 l=8, 10 nA) charges CD to INV2's
+* trip point (~5 us, 3 to 4 time constants of VREF's 0.2 pF * RA||RB, so VREF has caught up
+* with the loop too). Being the unit device, it also waits for VBP to be valid: it reaches its
+* 10 nA only from VSTORE ~1.0 V (tt) / ~1.1 V (ss 0 C), so RDY also means "VBP valid".
+* MRL (gate RDYB) latches RDY: once RDYB is low no reset reaches DLY.
 XMPD DLY VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRD DLY ST2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRL DLY RDYB RS GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD RS ST2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA RS WAB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB RS WB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD DLY GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * INV2 (DLY -> RDYB): lvt PMOS so RDYB follows VSTORE from about 0.4 V and holds RDY low.
 XMI2P RDYB DLY VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,10 +8,10 @@
 * Plan of record: melrect architecture, sections 1 and 2; design review F1, F2.
 * Each gate of the bridge and of the BBCC is driven from the opposite leg's swing through a
 * cap_mim coupling capacitor; its DC level is set through 1 Mohm toward its own rail:
-*   n gates toward VBN = min(VSTORE, ~0.3 V): a 20 Mohm feed into a diode-connected nfet_01v8_lvt,
-*     so at each zero crossing the bridge nfets sit as a 2.5:1 mirror of that diode (about
-*     0.13 uA at tt) and conduct only near the crest (F2); below 0.6 V VSTORE the bias is close to
-*     VSTORE/2, like a plain cross-coupled gate, which keeps the -5 dBm drive;
+*   n gates toward VBN = min(VSTORE, ~0.25 V): a 44 Mohm feed into a diode-connected
+*     nfet_01v8_lvt, so at each zero crossing the bridge nfets sit as a 5:6 mirror of that diode
+*     (about 20 nA at tt) and conduct only near the crest (F2); below 0.5 V VSTORE the bias is
+*     close to VSTORE/2, like a plain cross-coupled gate, which keeps the -5 dBm drive;
 *   p gates toward VSTORE itself (Vsg = 0 at the crossing: the pfet_01v8_lvt's threshold is only
 *     0.28 V at tt, table pfet_01v8_lvt L=0.35 tt, so any offset there costs reverse current).
 * The BBCC switches share the bridge's gate nodes, so each connects its well to a leg only near
@@ -59,10 +59,12 @@ XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP0 GP0 VSTORE GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP1 GP1 VSTORE GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
-* VBN: 20 Mohm from VSTORE into a diode-connected nfet_01v8_lvt W = 40 um, L = 0.15 um (the
-* bridge's own device, so the crossing current tracks the corner): 55 nA at VSTORE 1.4 V is
-* 1.4 nA/um, VGS about 0.30 V at tt (table nfet_01v8_lvt L=0.15 tt: 1.3 nA/um at 0.30 V).
-XRB VSTORE VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=3000
-XMBN VBN VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* VBN: 44 Mohm from VSTORE into a diode-connected nfet_01v8_lvt W = 120 um, L = 0.15 um (the
+* bridge's own device, so the crossing current tracks the corner): 26 nA at VSTORE 1.4 V is
+* 0.22 nA/um, VGS about 0.24 V at tt (table nfet_01v8_lvt L=0.15 tt: 0.38 nA/um at 0.25 V).
+* A lower VBN kept VSTORE higher under the MCU's 40 uA (scratch, tt: VBN 0.30 V 1.337 V,
+* 0.24 V 1.369 V) and costs little PCE at -5 dBm, where VBN sits at VSTORE/2 anyway.
+XRB VSTORE VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=6000
+XMBN VBN VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends rect_core

@@ -1,9 +1,12 @@
 * melrect chain bench: the whole chain from a cold start at -5 dBm (own rows chain_*; F1, F2, F5)
 * Floating 50 ohm source -> board L-match -> whole top -> 500 pF board store, and the MCU model:
 * idle until PG, then 2 mA bursts (2 ns edges, 10 ns) every 0.5 us, 40 uA mean, 40 mV a burst.
-* From 0 V (uic, no .ic). 90 us: VSTORE passes 0.9 V within a few us, RDY follows (tens of us),
-* then PG and the bursts, and 500 pF x 35 kohm = 17.5 us settles VSTORE under the MCU's load.
-* Output interpolated on a 5 ns grid (interp) to keep the raw file small; the post reads PG's edges.
+* From 0 V (uic, no .ic). 65 us: VSTORE passes 0.9 V within a few us; RDY follows once VREF has
+* settled (35 to 45 us after a fast VSTORE edge, vref_fast bench), then PG and at least 15 us
+* of bursts (30 of them).
+* Time step at most 55 ps (20 points a period: the 915 MHz path sets the run time, and the
+* PCE bench's 27 ps step moved PCE by 0.8 % relative); output interpolated on a 5 ns grid (interp)
+* to keep the raw file small; the post reads PG's edges from it.
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice
@@ -17,10 +20,10 @@ XMCU vstore pg 0 mcu
 .control
 set num_threads=1
 save v(vstore) v(pg) v(xdut.nb) v(xdut.pb)
-tran 5n 90u 0 27p uic
+tran 5n 65u 0 55p uic
 meas tran vstore_peak_v max v(vstore)
-meas tran vstore_end_v avg v(vstore) from=85u to=90u
-meas tran nb_max_v max v(xdut.nb) from=10u to=90u
+meas tran vstore_end_v avg v(vstore) from=63u to=65u
+meas tran nb_max_v max v(xdut.nb) from=10u to=65u
 echo "vstore_peak_v = $&vstore_peak_v"
 echo "vstore_end_v = $&vstore_end_v"
 echo "nb_max_v = $&nb_max_v"

@@ -14,6 +14,6 @@ set num_threads=1
 tran 20p 4u 0 20p uic
 meas tran vstore_max_v max v(vstore)
 echo "vstore_max_v = $&vstore_max_v"
-write clamp.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+write clamp.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
 .endc
 .end

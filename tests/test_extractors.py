@@ -197,3 +197,16 @@ def test_missing_raw_file_exits_non_zero(tmp_path):
                         "--rload", "2000"], capture_output=True, text=True)
     assert r.returncode != 0
     assert "pce_pct" not in r.stdout
+
+
+def test_gate_stress_finds_the_worst_pair():
+    n = 50
+    z = np.zeros(n)
+    nodes = {k: z.copy() for k in ("a", "c", "nb", "pb", "vstore", "gnd", "gn0", "gn1", "gp0", "gp1")}
+    nodes["vstore"][:] = 1.6
+    nodes["pb"][:] = 1.6
+    nodes["a"][10] = 1.72      # A at its crest
+    nodes["gn0"][10] = -0.74   # MN0's gate driven below GND at the same time: 2.46 V gate-drain
+    v, where = pce.gate_stress(nodes)
+    assert v == pytest.approx(2.46)
+    assert where == "MN0 gd"

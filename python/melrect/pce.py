@@ -70,6 +70,28 @@ def bulk_fwd(t, a, c, vs, nb, pb, t0, t1):
     return max(0.0, float(np.max(nb[m] - low)), float(np.max(high - pb[m])))
 
 
+# Bridge and BBCC devices of rect_core: (gate, drain, source, bulk) nets, inside the core
+DEVICES = {
+    "MN0": ("gn0", "a", "gnd", "nb"), "MN1": ("gn1", "c", "gnd", "nb"),
+    "MP0": ("gp0", "a", "vstore", "pb"), "MP1": ("gp1", "c", "vstore", "pb"),
+    "MB1": ("gn1", "c", "nb", "nb"), "MB2": ("gn0", "a", "nb", "nb"),
+    "MB3": ("gp0", "a", "pb", "pb"), "MB4": ("gp1", "c", "pb", "pb"),
+}
+
+
+def gate_stress(nodes):
+    """Largest abs(gate-drain), abs(gate-source), abs(gate-bulk) voltage over the whole run, of every
+    bridge and BBCC device, and the device and pair where it occurs. `nodes` maps the net names
+    of DEVICES (gnd as zeros) to waves."""
+    worst = (0.0, "")
+    for dev, (g, d, s_, b) in DEVICES.items():
+        for other, label in ((d, "gd"), (s_, "gs"), (b, "gb")):
+            v = float(np.max(np.abs(nodes[g] - nodes[other])))
+            if v > worst[0]:
+                worst = (v, f"{dev} {label}")
+    return worst
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -80,6 +102,10 @@ def main(argv=None):
     ap.add_argument("--mean", action="store_true", help="print vstore_v, the window mean")
     ap.add_argument("--vdiff", action="store_true",
                     help="print vdiff_max_v, the largest abs(v(A) - v(C)) over the whole run")
+    ap.add_argument("--stress", action="store_true",
+                    help="print gate_stress_v, the largest gate-drain, -source or -bulk voltage "
+                         "of any bridge or BBCC device over the whole run (second review, case 2)")
+    ap.add_argument("--core", default="xdut.xcore.", help="hierarchy of rect_core's inner nets")
     ap.add_argument("--vstore", default="v(vstore)")
     ap.add_argument("--a", default="v(xdut.xcore.a)")
     ap.add_argument("--c", default="v(xdut.xcore.c)")
@@ -87,7 +113,9 @@ def main(argv=None):
     ap.add_argument("--pb", default="v(xdut.pb)")
     args = ap.parse_args(argv)
     try:
-        t, w = rawmod.read(rawmod.run_path(args.raw), [args.vstore, args.a, args.c, args.nb, args.pb])
+        gates = [f"v({args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1")] if args.stress else []
+        t, w = rawmod.read(rawmod.run_path(args.raw),
+                           [args.vstore, args.a, args.c, args.nb, args.pb] + gates)
         t0, t1 = window(t, args.freq, args.cycles)
         v = w[args.vstore]
         drift = steady_drift(t, v, args.freq, t0, t1)
@@ -100,6 +128,13 @@ def main(argv=None):
             print(f"vstore_v = {mean_over(t, v, t0, t1):.5f}")
         if args.vdiff:
             print(f"vdiff_max_v = {float(np.max(np.abs(w[args.a] - w[args.c]))):.5f}")
+        if args.stress:
+            nodes = {"a": w[args.a], "c": w[args.c], "nb": w[args.nb], "pb": w[args.pb],
+                     "vstore": v, "gnd": np.zeros_like(v)}
+            nodes.update({g: w[f"v({args.core}{g})"] for g in ("gn0", "gn1", "gp0", "gp1")})
+            stress, where = gate_stress(nodes)
+            print(f"gate_stress_v = {stress:.5f}")
+            print(f"gate stress worst at {where}", file=sys.stderr)
         fwd = bulk_fwd(t, w[args.a], w[args.c], v, w[args.nb], w[args.pb], t0, t1)
         print(f"bulk_fwd_v = {fwd:.5f}")
     except rawmod.RawError as exc:
