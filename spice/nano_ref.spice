@@ -12,9 +12,9 @@
 *         0.6 V, VSTORE 1.2 V). Its VSG is 0.94/1.01/0.85 V (tt27/ss0/ff70): below VSTORE of
 *         about VSG + 0.1 V it cannot carry 10 nA, whatever VBP does. Bypass stays here.
 *   RDY   VREF ready for pg_det (F5): low until (a) the start-up branch has let go, (b) a
-*         loop-state detector finds the multiplier's current within a few % of I0 (from above
-*         and from below), and (c) a timer (one VBP unit, 10 nA, into CD 0.1 pF, ~5 us = 3 to 4
-*         time constants of VREF's RC) has run with (a) and (b) true all along; then near VSTORE,
+*         loop-state detector finds the multiplier's current within about +-28 % of I0 (from
+*         above and from below), and (c) a timer (one VBP unit, 10 nA, into CD 0.29 pF, ~15 us,
+*         for VREF to settle inside that window) has run with (a) and (b) true all along; then near VSTORE,
 *         and latched (stays high). A timer alone was not enough: on a fast VSTORE edge (+5 dBm
 *         cold start) the start-up overdrives the loop and VREF sits near VSTORE for ~10 us while
 *         the timer ran at an overdriven VBP (failure of the first cut, found in the RF clamp bench).
@@ -100,18 +100,21 @@ XMS1 PB ST2 GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * diode like MN2's at PB, so the same VDS and DIBL) against copies of MN1 at the same gate N1:
 * I(MD2)/I(MN1 copy) = 8*exp(-I*R1/UT') is 1 at I0 only, < 1 above I0 and > 1 below.
 * The balance width, found by simulation, is 2.05 um at tt27, ss0 and ff70 alike (MN1's 2 um
-* plus the drain-voltage difference). WA: PMOS copy of I(MD2) against MDH (w 1.85, -10 %):
-* high unless the current is above I0 by more than ~4 %. WB: against MDL (w 2.25, +10 %):
-* high while the current is below I0 by more than ~4 %. In the zero state both float: the
+* plus the drain-voltage difference). WA: PMOS copy of I(MD2) against MDH (w 1.1, 0.54x):
+* high unless the current is above I0 by more than ~28 %. WB: against MDL (w 3.8, 1.85x):
+* high while the current is below I0 by more than ~28 %. The window was +-4 % (w 1.85 and
+* 2.25) in the second pass; under mismatch (tt, 30 samples at 0 and 70 C) RDY then never rose in
+* half the samples, since the copies' own mismatch is about 5 % of current: it is set wide, and
+* the timer (CD) long enough for VREF to settle inside it. In the zero state both float: the
 * start-up's ST2 holds the timer then. Cost: 3 x I0 = 30 nA (the largest single item of the
 * budget, 115 nA of 120 at tt 27 C).
 XMD2 DA N1 DS GND sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRD DS GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=910
 XMPDA DA DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPH WA DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDH WA N1 GND GND sky130_fd_pr__nfet_01v8 w=1.85 l=4 ad=0.54 as=0.54 pd=4.28 ps=4.28
+XMDH WA N1 GND GND sky130_fd_pr__nfet_01v8 w=1.1 l=4 ad=0.32 as=0.32 pd=2.78 ps=2.78
 XMPL WB DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDL WB N1 GND GND sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.65 as=0.65 pd=5.08 ps=5.08
+XMDL WB N1 GND GND sky130_fd_pr__nfet_01v8 w=3.8 l=4 ad=1.10 as=1.10 pd=8.18 ps=8.18
 * INVA (WA -> WAB, high while the current is too high), sized as INV2.
 XMIAP WAB WA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIAN WAB WA GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,7 +131,9 @@ XMRL DLY RDYB RS GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMRD RS ST2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRA RS WAB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRB RS WB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCD DLY GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* CD 0.29 pF: with one VBP unit, about 15 us once the loop is in its window; VREF then within
+* 0.7 % (+5 dBm edge) and 2.8 % (1.0 V edge) of final at RDY (vref_fast, tt).
+XCD DLY GND sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * INV2 (DLY -> RDYB): lvt PMOS so RDYB follows VSTORE from about 0.4 V and holds RDY low.
 XMI2P RDYB DLY VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2N RDYB DLY GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -39,6 +39,30 @@ project's root. Rows still missed carry one entry per attempt (what was tried, t
    Fix: each series string of equal units is written as one instance of the summed length (same
    area, so the same ratio and mismatch; the units stay in the layout): the run then took 4.4 min.
 
+6a. **The kit's p-well to deep n-well diode stalls the RF benches at ss_cold.** pce at ss_cold did not
+   finish in 12 minutes (`signoff sim ... pce --corner ss_cold`). Profile (scratch, 0.2 us): 12
+   Newton iterations a step and 1,700 rejected steps against 3 at tt; with the top's
+   diode_pw2dn (NB to VSTORE) removed, 3 a step. With it, NB was dragged up to VSTORE - 0.03 V
+   (0.45 V above the legs' troughs), even with 100 kohm from NB to GND. A DC sweep of that diode
+   alone at ss, 0 C gives 0 A up to 0.5 V forward and 122 uA in one step at 0.6 V. Fix: the
+   p-well to deep n-well junction is written as its capacitance (0.5 pF, the diode's own at
+   -0.5 V, tt); NB then held at -0.09 to 0 V and the run went back to 3 iterations a step. The
+   substrate to deep n-well diode (diode_ps2dn) is kept.
+6b. **Matched to 3 kohm, VSTORE sat at 1.34 V under the MCU's 40 uA** (chain at tt: peak 1.358 V,
+   1.27 V at the end with the bursts; `signoff sim ... chain --corner tt`, first cut). Cause: the
+   bridge's light-load input resistance (over 10 kohm) against a 3 kohm match, and a VBN of 0.30 V.
+   Fix: VBN lowered to 0.24 V (44 Mohm into a 120 um diode; scratch: 1.337 -> 1.369 V) and the
+   match moved to 4.5 kohm, outside the plan's 1 to 3 kohm sweep (scratch: 1.466 V at 40 uA at tt,
+   1.52 V at ss, 1.27 V at ff; PCE at -5 dBm 45 % and -12 dBm 0.62 V at tt in the whole top;
+   the sweep's table is docs/match_sweep.md).
+
+6c. **Gear integration damped the board match.** With `method=gear maxord=2` in the sign-off
+   options, the whole top with the MCU always on (scratch, tt, 100 pF store, 12 us) reached
+   1.33 V; rect_core alone behind the same match reached 1.47 V with ngspice's default
+   (trapezoidal) method. The same top with the trapezoidal method: 1.47 V (1.46 V at a 27 ps step).
+   Cause: gear-2 adds numerical damping to the L-match's resonance (loaded Q about 9) at 20 to 40
+   points a period. Fix: the sign-off options keep ngspice's trapezoidal method.
+
 ## nano_ref first cut
 
 6. **Start-up stalled** on a slow ramp (started at 1.44 V at tt, never at ss; RDY rose with the
@@ -83,12 +107,51 @@ project's root. Rows still missed carry one entry per attempt (what was tried, t
 20. **Stretching the foot's gate itself left the foot half on** and VSTORE ran away. Fix: stretch a
     logic node and square it with two inverters.
 
+21. **nano_ref latched near VSTORE after a fast power-up** (clamp bench, +5 dBm cold start: VSTORE to
+    1.35 V in 100 ns; VREF followed VSTORE to 1.92 V and RDY rose at 1.0 us with VREF 0.9 V off, so
+    the clamp's comparator held the foot off and VSTORE ran to 2.39 V; scratch run of the clamp
+    bench at tt). Cause: XCST kicks the start-up on the fast edge, MS1 holds the PMOS gate near GND
+    for 0.3 us, the mirror charges VREF's node to VSTORE, and the loop's 0.4 to 0.6 pF nodes then
+    recover from 10 nA for tens of us; RDY was a timer only. Fix: RDY is gated by a loop-state
+    detector (a copy of MN2's branch against copies of MN1 at the same gate, +-4 % window), the
+    start-up's release and the timer, then latched: bench vref_fast at tt/ss_cold/ff_hot, VREF within
+    0.85 % of final at RDY and no excursion after. Cost 30 nA (iq 252 nA at tt). Still open: the
+    overshoot itself (RDY 52 to 59 us after a +5 dBm edge, 35 to 44 us after a 1.0 V edge). Five
+    gentler start-ups were tried and failed (scratch runs of vref_fast at tt): injecting
+    into N1 (never started), MS1 from PB to N1 (60 mV overshoot, slow), from PB to SR (1.84 V),
+    a weaker MS1 (still 1.86 V), a diode-clamped ST2 (never started).
+22. **Clamp cycled at the stretcher's rate** after the kick (the stack carries 1.5 mA at 1.59 V, at the
+    knee). Fix: ratio-set hysteresis on the tap (releases near 1.45 V) with a 25 fF capacitive step.
+23. **Clamp tap lagged 14 us** (the resistor model's substrate capacitance on the tap). Fix: 0.24 pF
+    from VSTORE to the tap.
+24. **Slow first kick** (a long pull-up in triode loading OUTB; a 1/4 sense copy). Fix: VBP-gated short
+    pull-up and a 1:1 copy.
+
+### Row clamp_gate_stress (second review, case 2): attempts
+- Attempt 1 (rect_core as built: 0.8 pF coupling, n gates biased at about 0.24 V, p gates at
+  VSTORE): gate_stress_v = 2.44 V at tt, worst MP0 gate-drain
+  (`signoff sim signoff/melrect.toml clamp --corner tt`, commit e8a68ca plus the working tree of
+  this issue). The p gate swings k times the leg's amplitude above VSTORE while A sits a drop
+  below GND: VSTORE + k amp + drop.
+- Attempt 2 (scratch, rect_core alone with an ideal clamp at 1.55 V, +5 dBm into 1 Mohm): coupling
+  0.2, 0.29, 0.39, 0.8 pF gave 2.35, 2.45, 2.50, 2.55 V; less coupling raises the drops (vdiff
+  2.11 V at 0.2 pF), so the coupling alone can't reach 1.95 V. What is left to try: bound each
+  gate's excursion at its rail (a restoring diode from the p gate to VSTORE and from the n gate
+  to GND), which brings back part of the crossing conduction of F2 and must be weighed against
+  the chain's 1.40 V; or a lower knee.
+
 ### Row clamp_power_step (second review, case 1): attempts
 - Attempt 1 (clamp first cut: dV/dt kick into a biased sense diode, 0.2 us stretcher):
   vstore_max_v = 2.86 V (limit 1.95 V), `signoff sim signoff/melrect.toml clamp_step --corner tt`.
   The first kick holds VSTORE at 1.955 V; the stack carries 1.5 mA at 1.59 V, under the knee, so
   the comparator releases the foot and the clamp cycles; each fall of VSTORE starves the sense
   diode, so later kicks come late (2.13 V, then 2.86 V).
+- Attempt 2 (hysteresis, tap compensation, longer stretch, faster kick; nine versions at tt in
+  scratch: 2.001, 1.934, 1.938, 1.947, 1.849, 1.858 and 1.870 V): met with the last,
+  vstore_max_v = 1.870 V at tt, 1.884 V at ss_cold, 1.863 V at ff_hot
+  (`signoff sim signoff/melrect.toml clamp_step --corner C`). Open: control current 33.6 nA at
+  ff_hot against the plan's 30 nA budget (24.9 nA at tt); the slope detector's margin over the
+  -5 dBm charge slope is only 2x at ss_cold.
 
 ## Tool facts met here (for the next designer)
 - ngspice: `.if` inside a subcircuit with a parameter test stopped the run with a fatal error;
@@ -96,3 +159,20 @@ project's root. Rows still missed carry one entry per attempt (what was tried, t
 - One bench at two corners at once collides in `build/signoff/melrect.sim.BENCH`, which each
   `signoff sim` empties first: run them one after the other.
 - A bench with `post` needs the project's venv first on PATH (spicelib).
+
+## Mismatch (first look, tt only)
+
+25. **RDY never rose in half of the mismatch samples** (`signoff sim signoff/melrect.toml
+    pg_threshold --corner tt`, 30 samples at 0 and 70 C: "PG never rose while judged" in 30 of 60).
+    Cause: nano_ref's loop-state window was +-4 % of current while its own copies mismatch by about
+    5 %. Fix: window +-28 % (MDH w 1.1, MDL w 3.8) and a 3x longer timer (CD 0.29 pF): every sample
+    then gave one rise and one fall; vref_fast at tt: RDY at 33.9 us with VREF 0.7 % high (1.9 V
+    edge), 26.6 us and 2.8 % high (1.0 V edge); vref at tt: RDY 24.4 us after 0.9 V, 1.2 %.
+
+### Row pg_rise_mismatch: attempts
+- Attempt 1 (nano_ref and pg_det as built): VREF sigma 30 mV over 30 samples at tt, 0 C (budget:
+  PG sigma 12 mV, so VREF sigma about 6.4 mV); rise 0.918 to 1.290 V at mean +- 3 sigma
+  (`signoff sim signoff/melrect.toml pg_threshold --corner tt`). Hysteresis and chatter under
+  mismatch were met at tt (3 sigma 0.102 to 0.139 V; two edges in all 60 samples). Cause still
+  to be found sample by sample: the weak-inversion multiplier's small devices (w 2 l 4, w 1 l 8)
+  are the first suspects. Matching the reference is the milestone 2 work on the detector.
