@@ -10,7 +10,7 @@ XREF VS 0 VREF VBP RDY nano_ref
 XCLAMP VSTORE 0 VREF VBP RDY clamp
 .control
 set num_threads=1
-tran 20n 1000u 0 0.2u
+tran 20n 1000u 0 0.2u uic
 let ic = i(VM)
 meas tran ictl avg ic from=180u to=200u
 meas tran t14 when v(VSTORE)=1.4 rise=1 from=200u

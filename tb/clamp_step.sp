@@ -18,7 +18,7 @@ RTG TG 0 1meg
 XCLAMP VSTORE 0 VREF VBP RDY clamp
 .control
 set num_threads=1
-tran 0.1n 255.5u 0 20n
+tran 0.1n 255.5u 0 20n uic
 meas tran vstore_pre_v find v(VSTORE) at=249.9u
 meas tran vstore_max_v max v(VSTORE) from=250u to=255.5u
 meas tran vstore_settle_v find v(VSTORE) at=255u

@@ -8,7 +8,7 @@ X1 vstore 0 vref vbp rdy nano_ref
 X2 vstore 0 vref vbp rdy pg pg_det
 .control
 set num_threads=1
-tran 0.5u 500u
+tran 0.5u 500u uic
 meas tran isrc avg i(VS) from=400u to=500u
 let iq_na = -isrc*1e9
 echo "iq_na = $&iq_na"

@@ -10,7 +10,7 @@ Xpg  vstore 0 vref vbp rdy pg pg_det
 CPG pg 0 50f
 .control
 set num_threads=1
-tran 20n 500u 0 20n
+tran 20n 500u 0 20n uic
 meas tran vref_pre avg v(vref) from=370u to=400u
 meas tran vref_burst avg v(vref) from=400u to=420u
 let vref_shift_mv = 1000*(vref_burst - vref_pre)

@@ -8,7 +8,7 @@ Xpg  vstore 0 vref vbp rdy pg pg_det
 CPG pg 0 50f
 .control
 set num_threads=1
-tran 10n 501u 0 50n
+tran 10n 501u 0 50n uic
 write pg_early.raw v(vstore) v(pg)
 .endc
 .end

@@ -16,7 +16,7 @@ Xpg2  vstorer 0 vref2 vbp2 rdy2 pgr pg_det
 CPG2 pgr 0 50f
 .control
 set num_threads=1
-tran 100n 850u 0 100n
+tran 100n 850u 0 100n uic
 meas tran t_clean when v(pg)=0.6 rise=1
 meas tran t_ripple when v(pgr)=0.6 rise=1
 meas tran vth_clean find v(vstore) at=t_clean

@@ -8,7 +8,7 @@ Xpg  vstore 0 vref vbp rdy pg pg_det
 CPG pg 0 50f
 .control
 set num_threads=1
-tran 2u 16.01m 0 5u
+tran 2u 16.01m 0 5u uic
 meas tran vref_v avg v(vref) from=1m to=16m
 echo "vref_v = $&vref_v"
 write pg_threshold.raw v(vstore) v(pg)

@@ -12,7 +12,7 @@ XMU du vbp vs vs sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VMU du 0 pwl(0 0 100u 0.6)
 .control
 set num_threads=1
-tran 0.2u 400u
+tran 0.2u 400u uic
 meas tran vref_v find v(vref) at=400u
 meas tran t09 when v(vstore)=0.9 rise=1
 meas tran trdy when v(rdy)=0.6 rise=1

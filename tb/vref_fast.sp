@@ -11,7 +11,7 @@ VS2 vs2 0 pwl(0 0 100n 1.0)
 X2 vs2 0 vref2 vbp2 rdy2 nano_ref
 .control
 set num_threads=1
-tran 10n 100u 0 50n
+tran 10n 100u 0 50n uic
 meas tran vref_v find v(vref1) at=100u
 meas tran trdy when v(rdy1)=0.95 rise=1
 meas tran vref_at_rdy_v find v(vref1) when v(rdy1)=0.95 rise=1

@@ -1,9 +1,11 @@
 # Design failures and attempts
 
 Each entry: what failed, its cause, the fix, and the run that showed it. Runs named "scratch" were
-plain ngspice runs of a copy of the bench with the kit's tt models (the same includes as the
+plain ngspice runs of a copy of the bench with the kit's models (the same includes as the
 sign-off header); all others are `signoff sim signoff/melrect.toml BENCH --corner C` from the
-project's root. Rows still missed carry one entry per attempt (what was tried, the figure, the run).
+project's root. All of them were made on the working tree of milestone 1 between commits
+3cb7a94 and 1337a75 (the design moved between them: each figure is the one seen at that step).
+Rows still missed carry one entry per attempt (what was tried, the figure, the run).
 
 ## rect_core first cut (the bridge, its gate drive and the board's match)
 
@@ -176,3 +178,12 @@ project's root. Rows still missed carry one entry per attempt (what was tried, t
   mismatch were met at tt (3 sigma 0.102 to 0.139 V; two edges in all 60 samples). Cause still
   to be found sample by sample: the weak-inversion multiplier's small devices (w 2 l 4, w 1 l 8)
   are the first suspects. Matching the reference is the milestone 2 work on the detector.
+
+## Sign-off run
+
+26. **One mismatch sample of pg_threshold blew up** (ff_hot, 0 C, sample 21 of the CI run of commit
+    1337a75: VREF read -12,900 V and PG followed VSTORE, so the post found no fall). Cause: the
+    bench's transient began from an operating point solved at VSTORE = 0, which res_xhigh_po's
+    nonlinear body can settle falsely (traps: a false operating point of hundreds of volts).
+    Fix: every bench now starts its transient from all nodes at 0 V (`uic`), as the RF benches
+    already did; pg_threshold at ff_hot then gave all 60 samples (two edges each).

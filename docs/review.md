@@ -4,7 +4,9 @@ Two reviews were held on the plan before any circuit existed: the design review 
 (findings F1 to F11) and a second review of the plan (cases 1 to 4). Each finding is listed with
 the test or run that covers it and its status. "Met at tt" means the run named was made at tt
 only; the other corners are judged by `signoff run` in CI (README, table of results).
-Runs are `signoff sim signoff/melrect.toml BENCH --corner C` unless named "scratch".
+Runs are `signoff sim signoff/melrect.toml BENCH --corner C` on the working tree between commits
+3cb7a94 and 1337a75 unless named "scratch"; the table of results in the README is the CI run of
+commit 1337a75 at every corner.
 
 ## Design review of the plan
 
