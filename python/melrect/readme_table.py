@@ -53,7 +53,9 @@ def main(folder, command, commit):
         name = r["name"]
         kind = "specification" + (" (stretch)" if r.get("stretch") else "") if is_locked else "own"
         vs = values.get(name, [])
-        tt = [v["value"] for v in vs if v["where"].split()[0] == "tt" and "sample" not in v["where"]]
+        nominal = [v for v in vs if v["where"].split()[0] == "tt" and "sample" not in v["where"]]
+        tt = [v["value"] for v in nominal if v["where"] in ("tt", "tt temp=27")] or \
+             [v["value"] for v in nominal]
         st = status.get(r.get("about", ""), None)
         worst = f"{st[2]} ({st[4]})" if st and st[2] else "-"
         state = st[7] if st else "not run"

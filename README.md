@@ -30,14 +30,54 @@ the datasheet are later milestones.
 |---|---|---|
 | rect_core | spice/rect_core.spice | nfet/pfet lvt bridge (W 100 um each); every gate driven from the other leg through 0.8 pF with a rail-referred bias, so each device conducts only near its crest; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks |
 | clamp | spice/clamp.spice | two diode-connected lvt nfets over a switched foot; the foot's comparator holds the knee at 1.60 V against VREF (tap 10/26, ratio-set hysteresis), a slope detector kicks the foot on for a power step, and the foot conducts until RDY |
-| nano_ref | spice/nano_ref.spice | weak-inversion beta multiplier; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY once the loop's current is within a few % of its working point |
+| nano_ref | spice/nano_ref.spice | weak-inversion beta multiplier; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY once the start-up has let go, the loop's current is near its working point and a 15 us timer has let VREF settle |
 | pg_det | spice/pg_det.spice | res_xhigh_po divider (16/30, 16/27 with PG high), filtered; two-stage comparator held low until RDY; output NAND with RDY |
 | top | spice/melrect.spice | the four leaves, CL, the deep n-well junctions |
 | board match | spice/match.spice | L-match tuned once at tt to 4.5 kohm, inductors of Q = 30 |
 
 ## Table of results
 
-(Filled in from the CI run of this commit; see the closing lines of `.ci/run`.)
+Made by `bash .ci/run (make test: signoff run signoff/melrect.toml)` at commit bb17794; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
+
+| Row | Kind | Limit | tt figure | Worst figure (where) | Status |
+|---|---|---|---|---|---|
+| pce | specification | >= 25 % | 46.5124 | 42.26 (ss_cold) | met on the schematic |
+| vstore_sensitivity | specification | >= 0.4 V | 0.62228 | 0.56937 (ss_cold) | met on the schematic |
+| vstore_clamp | specification | <= 1.95 V | 1.503277 | 1.6081 (ss_cold) | met on the schematic |
+| pg_rise | specification | 0.98 to 1.22 V | 1.10326 | 1.1117 (ff_hot temp=70) | met on the schematic |
+| pg_rise_mismatch | specification | 0.98 to 1.22 V | - | 0.9044 (ss_cold temp=0, 3sigma of 30 samples) | missed on the schematic |
+| pg_hysteresis | specification | 0.06 to 0.16 V | 0.12086 | 0.12145 (tt temp=0) | met on the schematic |
+| pg_hysteresis_mismatch | specification | 0.06 to 0.16 V | - | 0.13957 (ss_cold temp=70, 3sigma of 30 samples) | met on the schematic |
+| pg_burst | specification | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| quiescent_current | specification | <= 400 nA | 246.983 | 246.98 (tt) | met on the schematic |
+| pg_response | specification | <= 200 us | 91.6994 | 118.38 (ss_cold) | met on the schematic |
+| bulk_bias_pce | specification | <= 0.3 V | 0.05645 | 0.07673 (ff_hot) | met on the schematic |
+| bulk_bias_clamp | specification | <= 0.3 V | 0.11637 | 0.13222 (ss_cold) | met on the schematic |
+| pg_chatter | specification | 2 to 2 | 2.0 | 2 (tt temp=0) | met on the schematic |
+| pg_chatter_mismatch | specification | 2 to 2 | - | 2 (tt temp=0 sample 1) | met on the schematic |
+| model_accuracy | specification | <= 1 | - | - | not measured |
+| pg_ripple_rejection | specification (stretch) | >= 30 dB | 53.9794 | 38.188 (ff_hot) | met on the schematic (stretch) |
+| chain_vstore | own | >= 1.4 V | 1.499677 | 1.4997 (tt) | met on the schematic |
+| chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
+| chain_pg_level | own | >= 0.98 V | 1.41052 | 1.4105 (tt) | met on the schematic |
+| pg_ramp_level | own | >= 0.98 V | 1.28379 | 1.2163 (ff_hot) | met on the schematic |
+| clamp_vdiff | own | <= 1.95 V | 1.91611 | 2.0135 (ss_cold) | missed on the schematic |
+| clamp_gate_stress | own | <= 1.95 V | 2.42611 | 2.5533 (ss_cold) | missed on the schematic |
+| clamp_power_step | own | <= 1.95 V | 1.86775 | 1.8821 (ss_cold) | met on the schematic |
+| pg_early_quiet | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+
+"On the schematic": no layout is drawn yet, so every bench simulates the schematic netlists (the
+pce row's extracted core is milestone 2). The last line of that run was **SIGNOFF OPEN**: every
+miss above stands in `signoff/pending` with its figure, which is not a sign-off. The CI run took
+38 minutes on 8 cores (spec check 2187 s; the chain bench alone about 32 minutes, against the
+plan's 6-minute budget for it).
+
+![chain at tt](docs/plots/chain_tt.png)
+
+The chain at tt (from the same run): the floating source at -5 dBm charges the 500 pF store from
+0 V; until RDY the clamp's foot holds VSTORE near 1.25 V, then PG rises once at 1.41 V (29.4 us)
+and the MCU's 2 mA bursts run while VSTORE settles at 1.48 V (peak 1.50 V). A 0.28 V pulse of PG
+at VSTORE = 0.5 V near 1 us lies below the 0.9 V where PG is judged (docs/failures.md).
 
 ## Tools the project needs
 

@@ -187,3 +187,11 @@ Rows still missed carry one entry per attempt (what was tried, the figure, the r
     nonlinear body can settle falsely (traps: a false operating point of hundreds of volts).
     Fix: every bench now starts its transient from all nodes at 0 V (`uic`), as the RF benches
     already did; pg_threshold at ff_hot then gave all 60 samples (two edges each).
+
+## Open observations (not rows)
+
+27. **PG pulses to 0.28 V near 1 us of the chain's cold start** (VSTORE about 0.5 V; CI run of commit
+    bb17794, chain at tt; docs/plots/chain_tt.png). It lies below the 0.9 V where PG is judged,
+    so no row sees it, but it is more than half of VSTORE there, which the MCU model reads as high.
+    Cause not yet found (pg_det's output stage before its bias is up is the first suspect); the
+    chain bench should count it once pg_det's output is held from VSTORE = 0.

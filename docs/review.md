@@ -5,30 +5,30 @@ Two reviews were held on the plan before any circuit existed: the design review 
 the test or run that covers it and its status. "Met at tt" means the run named was made at tt
 only; the other corners are judged by `signoff run` in CI (README, table of results).
 Runs are `signoff sim signoff/melrect.toml BENCH --corner C` on the working tree between commits
-3cb7a94 and 1337a75 unless named "scratch"; the table of results in the README is the CI run of
-commit 1337a75 at every corner.
+3cb7a94 and 1337a75 unless named "scratch"; the figures at every corner are from the CI run of commit bb17794
+(`bash .ci/run`), as in the README's table of results.
 
 ## Design review of the plan
 
 | # | Finding, in short | Covered by | Status |
 |---|---|---|---|
-| F1 | BBCC from A and C alone drags NB and PB toward VSTORE/2: forward junctions, parasitic npn/pnp | `pce.bulk_fwd_v` (row bulk_bias_pce), `clamp.bulk_fwd_v` (row bulk_bias_clamp); BBCC gates share the bridge's capacitively driven gates | pce 0.056 V, clamp 0.113 V at tt (met); the chain prints nb_max_v |
-| F2 | Differential-drive bridge conducts in reverse above 2 Vth and stalls VSTORE below the PG window | chain bench (rows chain_vstore, chain_pg_once, chain_pg_level); scratch sweep plain against capacitive gates (docs/failures.md, entries 1 to 3) | plain gates: 0.84 V into 35 kohm at -5 dBm (confirmed); capacitive: see chain rows |
-| F3 | A plain diode stack can't hold 1 uA at 1.4 V (ff_hot) and 1.3 mA at 1.85 V (ss_cold) | clamp_iv at tt, ss_cold, ff_hot; row vstore_clamp | clamp_iv met at all three corners (knee 1.58/1.57/1.59 V, 3.0/2.0/4.2 mA at knee + 0.2 V, 0.028/0.023/0.038 uA at 1.4 V) |
-| F4 | VREF as I R is PTAT, as a bare Vgs spreads with Vth | vref bench at the 9 corner-temperature points; rows pg_rise, pg_hysteresis (and their mismatch rows) | VREF 0.5855 to 0.5954 V over the 9 points (+-5.0 mV against +-29.5 mV): met. PG rise 1.093 to 1.112 V over the 9 points (nominal) |
-| F5 | PG released on bias present, not on VREF ready, rises at 0.7 to 1.0 V on fast ramps | RDY from nano_ref gates pg_det; pg_ramp.vstore_at_rise_v (row pg_ramp_level); pg_burst counts a first rise below 0.98 V; chain.vstore_at_pg_v | pg_ramp: 1.249 V at tt (met) |
-| F6 | Unbypassed weak-inversion mirrors rectify the 1 MHz burst and shift VREF | bypass capacitors in nano_ref and pg_det; pg_burst.vref_shift_mv and spurious_edges (row pg_burst) | 0.34 mV shift, 0 spurious edges at tt (met) |
+| F1 | BBCC from A and C alone drags NB and PB toward VSTORE/2: forward junctions, parasitic npn/pnp | `pce.bulk_fwd_v` (row bulk_bias_pce), `clamp.bulk_fwd_v` (row bulk_bias_clamp); BBCC gates share the bridge's capacitively driven gates; the chain prints nb_max_v | met at every corner: pce worst 0.077 V (ff_hot), clamp worst 0.132 V (ss_cold); chain nb_max_v 6 mV at tt. The kit's p-well to deep n-well diode had to be written as its capacitance (docs/failures.md, 6a) |
+| F2 | Differential-drive bridge conducts in reverse above 2 Vth and stalls VSTORE below the PG window | chain bench (rows chain_vstore, chain_pg_once, chain_pg_level); scratch sweep plain against capacitive gates (docs/failures.md, entries 1 to 3) | confirmed for plain gates (0.84 V into 35 kohm, scratch); closed at tt with capacitive gates: chain peak 1.50 V, 1.48 V under the MCU, one PG rise at 1.41 V. The chain runs at tt only in milestone 1 (scratch: 1.27 V under 40 uA at ff) |
+| F3 | A plain diode stack can't hold 1 uA at 1.4 V (ff_hot) and 1.3 mA at 1.85 V (ss_cold) | clamp_iv at tt, ss_cold, ff_hot; row vstore_clamp | clamp_iv met at all three corners (knee 1.58/1.57/1.59 V, 3.0/2.0/4.2 mA at knee + 0.2 V, 0.028/0.023/0.038 uA at 1.4 V); vstore_clamp met, worst 1.61 V (ss_cold). The plan's 30 nA control budget is missed at ff_hot (33.6 nA) |
+| F4 | VREF as I R is PTAT, as a bare Vgs spreads with Vth | vref bench at the 9 corner-temperature points; rows pg_rise, pg_hysteresis (and their mismatch rows) | systematic part met: VREF 0.5855 to 0.5954 V over the 9 points (+-5.0 mV against +-29.5 mV), pg_rise 1.093 to 1.112 V, hysteresis met with mismatch; mismatch part open: VREF sigma about 30 mV, pg_rise_mismatch 0.90 V at 3 sigma (ss_cold, 0 C), on signoff/pending |
+| F5 | PG released on bias present, not on VREF ready, rises at 0.7 to 1.0 V on fast ramps | RDY from nano_ref gates pg_det (and, since the clamp bench found it, RDY checks the loop's current, not a timer alone); pg_ramp.vstore_at_rise_v (row pg_ramp_level); pg_burst counts a first rise below 0.98 V; chain.vstore_at_pg_v; vref_fast | met: pg_ramp_level worst 1.216 V (ff_hot), pg_response worst 118 us (ss_cold), chain 1.41 V |
+| F6 | Unbypassed weak-inversion mirrors rectify the 1 MHz burst and shift VREF | bypass capacitors in nano_ref and pg_det; pg_burst.vref_shift_mv and spurious_edges (row pg_burst) | met: 0 spurious edges at every corner, VREF shift 0.30 to 1.04 mV |
 | F7 | PG state undefined near VSTORE = 0; sign-change counting reads 3 or 4 edges | python/melrect/pgstate.py (dead band with memory, judged from 0.9 V); pytest: PG hovering at VSTORE/2 from 0 to 0.2 V, a ramp from exactly 0 V | pytest passes |
-| F8 | Match tuned for the -5 dBm bridge misses -12 dBm at ss_cold | tuning sweep of Rt 1 to 3 kohm at ss, tt, ff (docs/match_sweep.md, python/melrect/match_sweep.py); rows pce and vstore_sensitivity at every corner | Rt = 3 kohm chosen; see the table of results |
-| F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | 1.92 V at tt (met, 30 mV margin; the drops are about 0.2 V, over the plan's 0.12 V); but see case 2 of the second review: the gates see more |
-| F10 | pg_ripple and the model bench too slow for CI | pg_ripple sweeps 0.9 -> 1.3 -> 0.9 V at 1 V/ms with a 100 ns step (29 s a run); the model bench is not built (milestone 3) | pg_ripple met its 60 s; model: pending |
+| F8 | Match tuned for the -5 dBm bridge misses -12 dBm at ss_cold | tuning sweep of Rt 1 to 5 kohm at ss, tt, ff (docs/match_sweep.md, python/melrect/match_sweep.py); rows pce and vstore_sensitivity at every corner | met: Rt = 4.5 kohm (the plan's 1 to 3 kohm left the chain short under the MCU); pce worst 42.3 % and vstore_sensitivity worst 0.569 V, both at ss_cold |
+| F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | open: 1.92 V at tt, 2.01 V at ss_cold (drops about 0.2 V a device, over the plan's 0.12 V); on signoff/pending; and see case 2 of the second review: the gates see more |
+| F10 | pg_ripple and the model bench too slow for CI | pg_ripple sweeps 0.9 -> 1.3 -> 0.9 V at 1 V/ms with a 100 ns step (29 s a run); the model bench is not built (milestone 3) | pg_ripple within its 60 s; whole CI 38 min on 8 cores (plan: 45); the chain bench takes about 32 min (plan: 6) and the RF benches 2 to 6 min (plan: 3); model: pending |
 | F11 | pce_pct written as an integral of power | python/melrect/pce.py: time-average of v^2/R over whole cycles; pytest: known sine into a resistor on uniform, dense-then-sparse and sparse-then-dense steps | pytest passes |
 
 ## Second review of the plan (cases found by reading; nothing was simulated by the review)
 
 | Case | In short | Covered by | Status |
 |---|---|---|---|
-| 1 | With the reference running and the foot off at 1.4 V, a step to +5 dBm drives VSTORE past 1.95 V long before the 30 nA control reacts | clamp's fast path (a VSTORE slope detector that kicks the foot on, stretched for the comparator to take over, with ratio-set hysteresis); bench clamp_step; own row clamp_power_step | fixed: 1.870/1.884/1.863 V at tt/ss_cold/ff_hot (limit 1.95 V) |
-| 2 | Capacitively driven gates see about 2.5 V gate-drain, while the stress check reads only A to C | clamp bench's post prints gate_stress_v, the largest gate-drain, -source, -bulk voltage of every bridge and BBCC device; own row clamp_gate_stress <= 1.95 V | confirmed and still open: 2.44 V at tt (MP0 gate-drain) while vdiff_max_v reads 1.92 V; on signoff/pending; two attempts in docs/failures.md |
+| 1 | With the reference running and the foot off at 1.4 V, a step to +5 dBm drives VSTORE past 1.95 V long before the 30 nA control reacts | clamp's fast path (a VSTORE slope detector that kicks the foot on, stretched for the comparator to take over, with ratio-set hysteresis); bench clamp_step (a 1.5 mA Norton stand-in for the bridge); own row clamp_power_step | fixed: 1.868/1.882/1.860 V at tt/ss_cold/ff_hot (limit 1.95 V) |
+| 2 | Capacitively driven gates see about 2.5 V gate-drain, while the stress check reads only A to C | clamp bench's post prints gate_stress_v, the largest gate-drain, -source, -bulk voltage of every bridge and BBCC device; own row clamp_gate_stress <= 1.95 V | confirmed and still open: 2.43 V at tt, 2.55 V at ss_cold (MP0 gate-drain) while vdiff_max_v reads 1.92 and 2.01 V; on signoff/pending; two attempts in docs/failures.md |
 | 3 | The clamp (and model) benches end before the VREF-controlled clamp takes over | not built: the held-start variant of the clamp bench (VSTORE held from a supply until RDY, then released into RF) | still open, on signoff/pending |
 | 4 | PG pulses high below threshold when VREF becomes ready | pg_det forces the comparator's decision (both stages) low until RDY, not only the output; bench pg_early (0 -> 0.95 V in 1 us, held 500 us); own row pg_early_quiet | fixed: 0 edges at tt, ss_cold, ff_hot |
