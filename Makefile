@@ -32,8 +32,11 @@ match-table:
 	$(PYTHON) python/melrect/match_sweep.py --jobs 4 > docs/match_sweep.md
 
 # The datasheet's plots (docs/plots/*.png), from runs of the benches at tt.
+# chain_tt.png needs a run of the chain bench first (signoff sim ... chain --corner tt, or make sim).
 plots:
 	$(PYTHON) python/melrect/gmid.py --out build/gmid --plot docs/plots/gmid_lvt.png
+	$(PYTHON) python/melrect/plots.py chain build/signoff/melrect.sim.chain/spec/chain/tt/chain.raw \
+	  docs/plots/chain_tt.png --title 'chain bench, -5 dBm cold start, 500 pF store, MCU after PG; tt'
 
 clean:
 	rm -rf build/signoff build/gmid

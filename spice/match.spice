@@ -9,7 +9,7 @@
 * scratch runs of rect_core with the MCU's 40 uA at -5 dBm: the plan's 1 to 3 kohm range left
 * VSTORE at 1.34 V under the MCU (3 kohm), short of the chain's 1.40 V; 4.5 kohm gives 1.47 V
 * there while PCE at -5 dBm into 2 kohm stays 42 to 48 % and VSTORE at -12 dBm 0.57 to 0.63 V over
-* the corners (docs/failures.md, "rect_core first cut", entry 4).
+* the corners (docs/failures.md, entries 4 and 6b).
 .subckt match IP IN OP ON
 L1 IP m1 41.0n
 R1 m1 OP 7.86

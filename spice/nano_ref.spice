@@ -95,7 +95,7 @@ XCST VSTORE ST2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * MS1: start-up injection, PB pulled to GND while ST2 is high.
 XMS1 PB ST2 GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- loop-state detector: is the multiplier's current within a few % of I0? ----------------
+* ---- loop-state detector: is the multiplier's current near I0 (about +-28 %)? -------------
 * A copy of the MN2 branch (MD2 = 8 MN1 as one device, on RD = a copy of R1, drain at a PMOS
 * diode like MN2's at PB, so the same VDS and DIBL) against copies of MN1 at the same gate N1:
 * I(MD2)/I(MN1 copy) = 8*exp(-I*R1/UT') is 1 at I0 only, < 1 above I0 and > 1 below.
@@ -106,8 +106,8 @@ XMS1 PB ST2 GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * 2.25) in the second pass; under mismatch (tt, 30 samples at 0 and 70 C) RDY then never rose in
 * half the samples, since the copies' own mismatch is about 5 % of current: it is set wide, and
 * the timer (CD) long enough for VREF to settle inside it. In the zero state both float: the
-* start-up's ST2 holds the timer then. Cost: 3 x I0 = 30 nA (the largest single item of the
-* budget, 115 nA of 120 at tt 27 C).
+* start-up's ST2 holds the timer then. Cost: about 3 x I0, 30 nA (the largest single item of
+* the budget; the reference draws 110 nA of its 120 at tt 27 C, vref bench).
 XMD2 DA N1 DS GND sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRD DS GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=910
 XMPDA DA DA VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,8 +122,8 @@ XMIAN WAB WA GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * ---- RDY: a timer that runs only while the start-up is off and the loop is in its window ----
 * DLY is reset through MRL while ST2 (start-up on), WAB (current too high) or WB (current too
 * low) is high; otherwise a VBP unit device (pfet_01v8 w=1 l=8, 10 nA) charges CD to INV2's
-* trip point (~5 us, 3 to 4 time constants of VREF's 0.2 pF * RA||RB, so VREF has caught up
-* with the loop too). Being the unit device, it also waits for VBP to be valid: it reaches its
+* trip point (~15 us with CD below, so that VREF, behind 0.2 pF * RA||RB, has caught up with
+* the loop too). Being the unit device, it also waits for VBP to be valid: it reaches its
 * 10 nA only from VSTORE ~1.0 V (tt) / ~1.1 V (ss 0 C), so RDY also means "VBP valid".
 * MRL (gate RDYB) latches RDY: once RDYB is low no reset reaches DLY.
 XMPD DLY VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,8 +2,8 @@
 * Floating 50 ohm source -> board L-match -> whole top -> 500 pF board store, and the MCU model:
 * idle until PG, then 2 mA bursts (2 ns edges, 10 ns) every 0.5 us, 40 uA mean, 40 mV a burst.
 * From 0 V (uic, no .ic). 65 us: VSTORE passes 0.9 V within a few us; RDY follows once VREF has
-* settled (35 to 45 us after a fast VSTORE edge, vref_fast bench), then PG and at least 15 us
-* of bursts (30 of them).
+* settled (27 to 34 us after a fast VSTORE edge at tt, vref_fast bench; PG near 29 us here),
+* then at least 30 us of bursts (60 of them).
 * Time step at most 55 ps (20 points a period: the 915 MHz path sets the run time, and the
 * PCE bench's 27 ps step moved PCE by 0.8 % relative); output interpolated on a 5 ns grid (interp)
 * to keep the raw file small; the post reads PG's edges from it.

@@ -34,7 +34,7 @@ def deck(rt, share, case, corner):
     lm = q * 50 / w
     cm = share * q / (w * rt)
     return f"""* match sweep Rt={rt} share={share} {case} {corner}
-.option scale=1e-6 reltol=1e-3 method=gear maxord=2
+.option scale=1e-6 reltol=1e-3
 {gmid.header(corner)}
 .temp {TEMPS[corner]}
 .include {ROOT}/spice/rect_core.spice
