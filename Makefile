@@ -1,28 +1,41 @@
-# melrect: make tables | sim | test | plots
-# PYTHON is the interpreter with numpy, scipy, matplotlib and spicelib (.ci/run makes build/venv).
+# melrect: make layout | tables | sim | test | plots
+# PYTHON is the interpreter with numpy, matplotlib, spicelib and gdstk (.ci/run makes build/venv).
 PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
 SIGNOFF ?= signoff
 CFG := signoff/melrect.toml
+CORE_CFG := signoff/rect_core.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: tables sim test pytest signoff plots match-table clean
+.PHONY: layout tables sim test pytest signoff plots match-table clean
+
+# rect_core's layout, drawn by the project's gdstk script (never committed).
+layout: build/gds/rect_core.gds
+build/gds/rect_core.gds: layout/rect_core.py
+	$(PYTHON) layout/rect_core.py --out $@
 
 # gm/ID, current-density, fT and Vth tables of the devices used (generated into build/gmid).
 tables:
 	$(PYTHON) python/melrect/gmid.py --out build/gmid
 
-# The main job: the chain and the RF benches at tt, then the results table.
+# The main job: the chain and the RF benches at tt, side by side (one ngspice each), then the
+# results table. Each bench has its own out folder, build/sim/BENCH-tt.
 SIM_BENCHES := chain pce sensitivity clamp
-sim:
-	@set -e; for b in $(SIM_BENCHES); do \
-	  echo "== signoff sim $(CFG) $$b --corner tt"; \
-	  $(SIGNOFF) sim $(CFG) $$b --corner tt; done
-	$(PYTHON) python/melrect/results.py $(addprefix build/signoff/melrect.sim.,$(SIM_BENCHES))
+sim: layout
+	@set -e; pids=""; for b in $(SIM_BENCHES); do \
+	  echo "== signoff sim $(CFG) $$b --corner tt --out build/sim/$$b-tt (log build/sim/$$b-tt.log)"; \
+	  mkdir -p build/sim; \
+	  $(SIGNOFF) sim $(CFG) $$b --corner tt --out build/sim/$$b-tt > build/sim/$$b-tt.log 2>&1 & pids="$$pids $$!"; \
+	done; st=0; for p in $$pids; do wait $$p || st=1; done; \
+	for b in $(SIM_BENCHES); do echo "== $$b"; tail -n 5 build/sim/$$b-tt.log; done; exit $$st
+	$(PYTHON) python/melrect/results.py $(addprefix build/sim/,$(addsuffix -tt,$(SIM_BENCHES)))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Both sign-off configurations: melrect (every row of the specification and the own rows) and
+# rect_core (its DRC, LVS, extraction and its own row). Only SIGNOFF PASS is signed off.
+signoff: layout
+	$(SIGNOFF) run $(CORE_CFG)
 	$(SIGNOFF) run $(CFG)
 
 test: pytest signoff
@@ -32,11 +45,14 @@ match-table:
 	$(PYTHON) python/melrect/match_sweep.py --jobs 4 > docs/match_sweep.md
 
 # The datasheet's plots (docs/plots/*.png), from runs of the benches at tt.
-# chain_tt.png needs a run of the chain bench first (signoff sim ... chain --corner tt, or make sim).
-plots:
+# chain_tt.png needs a run of the chain bench first (make sim). The layout plot needs KLayout's
+# Python module ($(PYTHON_EXE)).
+PYTHON_EXE ?= python3
+plots: layout
 	$(PYTHON) python/melrect/gmid.py --out build/gmid --plot docs/plots/gmid_lvt.png
-	$(PYTHON) python/melrect/plots.py chain build/signoff/melrect.sim.chain/spec/chain/tt/chain.raw \
+	$(PYTHON) python/melrect/plots.py chain build/sim/chain-tt/spec/chain/tt/chain.raw \
 	  docs/plots/chain_tt.png --title 'chain bench, -5 dBm cold start, 500 pF store, MCU after PG; tt'
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/rect_core.gds docs/plots/rect_core_layout.png
 
 clean:
-	rm -rf build/signoff build/gmid
+	rm -rf build/signoff build/gmid build/gds build/sim

@@ -210,3 +210,34 @@ def test_gate_stress_finds_the_worst_pair():
     v, where = pce.gate_stress(nodes)
     assert v == pytest.approx(2.46)
     assert where == "MN0 gd"
+
+
+# ---- PG low at cold start (design review M5) and RDY held (M9) ---------------------------------
+
+def test_pg_low_ratio_reads_only_below_the_first_pass_of_0v9():
+    t = np.linspace(0, 10e-6, 1001)
+    vs = np.minimum(t / 5e-6, 1.5)                  # 0 -> 1.5 V, passes 0.9 V at 4.5 us
+    pg = np.where((vs > 0.45) & (vs < 0.55), 0.5 * vs, 0.0)   # a pulse to half of VSTORE near 0.5 V
+    pg = np.where(vs > 1.0, vs, pg)                  # PG high later: not part of the figure
+    assert pgstate.pg_low_ratio(t, vs, pg) == pytest.approx(0.5)
+
+
+def test_pg_low_ratio_quiet_start_is_zero():
+    t = np.linspace(0, 10e-6, 1001)
+    vs = np.minimum(t / 5e-6, 1.5)
+    assert pgstate.pg_low_ratio(t, vs, np.zeros_like(t)) == 0.0
+
+
+def test_rdy_falls_counts_falls_above_v_min_only():
+    t = np.linspace(0, 10e-6, 1001)
+    vs = np.full_like(t, 1.4)
+    vs[t > 8e-6] = 0.5                                # a dip below the reference's minimum
+    rdy = np.where((t > 1e-6) & ~((t > 3e-6) & (t < 3.2e-6)) & ~((t > 5e-6) & (t < 5.1e-6)), vs, 0.0)
+    rdy[t > 8e-6] = 0.0                               # RDY reset by the dip: not counted
+    assert pgstate.rdy_falls(t, vs, rdy) == 2
+
+
+def test_rdy_that_never_rises_is_an_error():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(raw.RawError):
+        pgstate.rdy_falls(t, np.full_like(t, 1.4), np.zeros_like(t))

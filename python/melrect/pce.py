@@ -92,6 +92,31 @@ def gate_stress(nodes):
     return worst
 
 
+def dut_figures(t, w, args, prefix, vname, t_end):
+    """The figures of one copy of the chip: its steady-state window is the last `cycles` periods
+    before t_end; vdiff and gate stress are taken over the whole run up to t_end."""
+    m = t <= t_end * (1 + 1e-9)
+    tt = t[m]
+    get = {k: w[k][m] for k in w}
+    v = get[vname]
+    t0, t1 = window(tt, args.freq, args.cycles)
+    drift = steady_drift(tt, v, args.freq, t0, t1)
+    if drift > DRIFT_MAX:
+        raise rawmod.RawError(f"{vname}: VSTORE not settled: drifts {100 * drift:.2f} % across the window")
+    net = lambda n: get[f"v({prefix}{n})"]  # noqa: E731
+    a, c = net(args.a), net(args.c)
+    out = {"vstore_max_v": float(np.max(v)), "vdiff_max_v": float(np.max(np.abs(a - c))),
+           "bulk_fwd_v": bulk_fwd(tt, a, c, v, net(args.nb), net(args.pb), t0, t1),
+           "pce": pce_pct(tt, v, args.rload, args.pdbm, args.freq, args.cycles)[0] if args.rload else None,
+           "mean": mean_over(tt, v, t0, t1)}
+    if args.stress:
+        nodes = {"a": a, "c": c, "nb": net(args.nb), "pb": net(args.pb), "vstore": v,
+                 "gnd": np.zeros_like(v)}
+        nodes.update({g: net(args.core + g) for g in ("gn0", "gn1", "gp0", "gp1")})
+        out["stress"] = gate_stress(nodes)
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -100,43 +125,56 @@ def main(argv=None):
     ap.add_argument("--freq", type=float, default=915e6)
     ap.add_argument("--cycles", type=int, default=200, help="whole RF cycles in the window")
     ap.add_argument("--mean", action="store_true", help="print vstore_v, the window mean")
+    ap.add_argument("--vmax", action="store_true", help="print vstore_max_v over the whole run")
     ap.add_argument("--vdiff", action="store_true",
                     help="print vdiff_max_v, the largest abs(v(A) - v(C)) over the whole run")
     ap.add_argument("--stress", action="store_true",
                     help="print gate_stress_v, the largest gate-drain, -source or -bulk voltage "
-                         "of any bridge or BBCC device over the whole run (second review, case 2)")
-    ap.add_argument("--core", default="xdut.xcore.", help="hierarchy of rect_core's inner nets")
-    ap.add_argument("--vstore", default="v(vstore)")
-    ap.add_argument("--a", default="v(xdut.xcore.a)")
-    ap.add_argument("--c", default="v(xdut.xcore.c)")
-    ap.add_argument("--nb", default="v(xdut.nb)")
-    ap.add_argument("--pb", default="v(xdut.pb)")
+                         "of any bridge or BBCC device over the whole run (design review M2)")
+    ap.add_argument("--dut", action="append",
+                    help="PREFIX:VSTORE[:TEND] of one copy of the chip, e.g. xc.:vsc:4e-6 (nets "
+                         "v(PREFIXxcore.a) ...; window before TEND); several copies: the worst "
+                         "figure of all. Default: the single copy xdut. on v(vstore)")
+    ap.add_argument("--rdy", help="VSTORE:RDY nodes of a copy whose rdy_falls is printed")
+    ap.add_argument("--core", default="xcore.", help="hierarchy of rect_core inside a copy")
+    ap.add_argument("--a", default="xcore.a")
+    ap.add_argument("--c", default="xcore.c")
+    ap.add_argument("--nb", default="nb")
+    ap.add_argument("--pb", default="pb")
     args = ap.parse_args(argv)
     try:
-        gates = [f"v({args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1")] if args.stress else []
-        t, w = rawmod.read(rawmod.run_path(args.raw),
-                           [args.vstore, args.a, args.c, args.nb, args.pb] + gates)
-        t0, t1 = window(t, args.freq, args.cycles)
-        v = w[args.vstore]
-        drift = steady_drift(t, v, args.freq, t0, t1)
-        if drift > DRIFT_MAX:
-            raise rawmod.RawError(f"VSTORE not settled: drifts {100 * drift:.2f} % across the window")
+        duts = []
+        for spec in args.dut or ["xdut.:vstore"]:
+            parts = spec.split(":")
+            duts.append((parts[0], f"v({parts[1]})", float(parts[2]) if len(parts) > 2 else None))
+        names = set()
+        for prefix, vname, _ in duts:
+            names.add(vname)
+            for n in (args.a, args.c, args.nb, args.pb):
+                names.add(f"v({prefix}{n})")
+            if args.stress:
+                names.update(f"v({prefix}{args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1"))
+        if args.rdy:
+            rv, rr = args.rdy.split(":")
+            names.update({f"v({rv})", f"v({rr})"})
+        t, w = rawmod.read(rawmod.run_path(args.raw), sorted(names))
+        figs = [dut_figures(t, w, args, p, v, te if te is not None else t[-1]) for p, v, te in duts]
         if args.rload:
-            pce, _ = pce_pct(t, v, args.rload, args.pdbm, args.freq, args.cycles)
-            print(f"pce_pct = {pce:.4f}")
+            print(f"pce_pct = {min(f['pce'] for f in figs):.4f}")
         if args.mean:
-            print(f"vstore_v = {mean_over(t, v, t0, t1):.5f}")
+            print(f"vstore_v = {min(f['mean'] for f in figs):.5f}")
+        if args.vmax:
+            print(f"vstore_max_v = {max(f['vstore_max_v'] for f in figs):.5f}")
         if args.vdiff:
-            print(f"vdiff_max_v = {float(np.max(np.abs(w[args.a] - w[args.c]))):.5f}")
+            print(f"vdiff_max_v = {max(f['vdiff_max_v'] for f in figs):.5f}")
         if args.stress:
-            nodes = {"a": w[args.a], "c": w[args.c], "nb": w[args.nb], "pb": w[args.pb],
-                     "vstore": v, "gnd": np.zeros_like(v)}
-            nodes.update({g: w[f"v({args.core}{g})"] for g in ("gn0", "gn1", "gp0", "gp1")})
-            stress, where = gate_stress(nodes)
+            stress, where = max((f["stress"] for f in figs), key=lambda s: s[0])
             print(f"gate_stress_v = {stress:.5f}")
             print(f"gate stress worst at {where}", file=sys.stderr)
-        fwd = bulk_fwd(t, w[args.a], w[args.c], v, w[args.nb], w[args.pb], t0, t1)
-        print(f"bulk_fwd_v = {fwd:.5f}")
+        print(f"bulk_fwd_v = {max(f['bulk_fwd_v'] for f in figs):.5f}")
+        if args.rdy:
+            from melrect import pgstate
+            print(f"rdy_falls = {pgstate.rdy_falls(t, w[f'v({rv})'], w[f'v({rr})'])}")
     except rawmod.RawError as exc:
         rawmod.fail(str(exc))
 

@@ -86,6 +86,38 @@ def thresholds(t, vs, pg):
     return rises[0][2], (falls[0][2] if falls else None), len(ev)
 
 
+def pg_low_ratio(t, vs, pg, v_from=0.3, v_to=ARM_V):
+    """Largest v(PG)/v(VSTORE) while VSTORE is between v_from and its first pass of v_to (design
+    review M5): PG must read low to a CMOS input there, before it is judged."""
+    above = np.nonzero(vs >= v_from)[0]
+    if len(above) == 0:
+        raise rawmod.RawError(f"VSTORE never reached {v_from} V")
+    i0 = above[0]
+    past = np.nonzero(vs[i0:] >= v_to)[0]
+    i1 = i0 + past[0] if len(past) else len(vs)
+    if i1 <= i0:
+        i1 = i0 + 1
+    return float(np.max(pg[i0:i1] / vs[i0:i1]))
+
+
+def rdy_falls(t, vs, rdy, v_min=1.0):
+    """Falls of a logic signal on VSTORE (RDY) after its first rise while VSTORE stays >= v_min
+    (design review M9). High above 0.7 v(VSTORE), low below 0.3 v(VSTORE), memory in between."""
+    state, risen, falls = False, False, 0
+    for i in range(len(t)):
+        if vs[i] <= 0:
+            continue
+        if not state and rdy[i] > HIGH * vs[i]:
+            state, risen = True, True
+        elif state and rdy[i] < LOW * vs[i]:
+            state = False
+            if risen and vs[i] >= v_min:
+                falls += 1
+    if not risen:
+        raise rawmod.RawError("RDY never rose")
+    return falls
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -96,10 +128,16 @@ def main(argv=None):
                          "burst: spurious_edges; edges: pg_edges, pg_rises and vstore_at_pg_v")
     ap.add_argument("--min-rise-v", type=float, default=0.98,
                     help="burst mode: a first rise below this counts as a spurious edge")
+    ap.add_argument("--rdy", help="also print rdy_falls of this trace (e.g. v(xdut.rdy))")
     args = ap.parse_args(argv)
     try:
-        t, w = rawmod.read(rawmod.run_path(args.raw), [args.vstore, args.pg])
+        t, w = rawmod.read(rawmod.run_path(args.raw),
+                           [args.vstore, args.pg] + ([args.rdy] if args.rdy else []))
         vs, pg = w[args.vstore], w[args.pg]
+        if args.rdy:
+            print(f"rdy_falls = {rdy_falls(t, vs, w[args.rdy])}")
+        if args.mode in ("ramp", "edges"):
+            print(f"pg_low_ratio = {pg_low_ratio(t, vs, pg):.4f}")
         ev = edges(t, vs, pg)
         if args.mode == "threshold":
             rise_v, fall_v, n = thresholds(t, vs, pg)

@@ -10,7 +10,7 @@ import sys
 FIG = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # A bench's figures carry their unit in the name (vstore_v, iq_na, pce_pct...) or are counts;
 # other names in a log are the deck's intermediate measures.
-UNIT = re.compile(r"_(v|mv|na|ua|ma|us|pct|db)$|^(edges|spurious_edges|pg_edges|pg_rises)$")
+UNIT = re.compile(r"_(v|mv|na|ua|ma|us|pct|db|ratio)$|^(edges|spurious_edges|pg_edges|pg_rises|rdy_falls)$")
 
 
 def figures(folder):
