@@ -250,7 +250,6 @@ def build(out):
     lay = Layout("rect_core")
     # ---- device rows --------------------------------------------------------------------------
     GAP = 1.2          # between strips of a row
-    row_boxes = []
     y = 0.0
     rows_out = []      # (well, bulk, straps {net: (y, x0, x1)}, ring box)
     for well, bulk, strips in ROWS:
@@ -274,7 +273,6 @@ def build(out):
     xw = max(r["width"] for r in rows_out)
     # rings around each row (tap ring inside its well; deep n-well's n-well ring outside it)
     RING_IN = 1.0      # from the strips and straps to the inner edge of the bulk ring
-    nets_all = []
     for r in rows_out:
         xs0 = (xw - r["width"]) / 2
         x = xs0
@@ -363,9 +361,7 @@ def build(out):
     UNIT_P, HEAD = 1.0, 2.08
     y_r0 = y_ch1
     x = 0.0
-    res_pins = []      # (net, x) of metal1 leads
     res_top = y_r0
-    res_boxes = []
     for (na, nb, ltot, n) in RES:
         lu = ltot / n
         xs = [x + i * UNIT_P for i in range(n)]
@@ -384,12 +380,10 @@ def build(out):
             lay.cuts("mcon", cx - 0.085, y_r0 + 0.1, cx + 0.085, y_r0 + HEAD - 0.1, 0.17, 0.19)
             lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_r0 + HEAD - 0.05)
             lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
-            res_pins.append((net, cx))
         bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
         lay.rect("urpm", bx0, y_r0 - 0.2, bx1, top + 0.2)
         lay.rect("npc", xs[0] - 0.27, y_r0 - 0.095, xs[-1] + 0.27, top + 0.095)
         lay.rect("psdm", bx0 - 0.1, y_r0 - 0.3, bx1 + 0.1, top + 0.3)
-        res_boxes.append((bx0, bx1))
         res_top = max(res_top, top)
         x = xs[-1] + 2.5
     res_w = x - 2.5
@@ -400,7 +394,6 @@ def build(out):
     full_w = max(caps_w, res_w, x_outer1 - x_outer0 + 2 * 1.5 + RISER_P * (len(west) + len(east)))
     x_left = (xw - full_w) / 2
     x = (xw - caps_w) / 2
-    cap_leads = []
     zone = [(min(v) - 1.0, max(v) + 1.0) for v in (
         [x for n in west for x in riser_x[n] if x < 0], [x for n in east for x in riser_x[n] if x > 0])]
 
@@ -427,7 +420,6 @@ def build(out):
         lay.via34(xt, y_c0 - 1.8)
         lay.rect("m3", xt - 0.25, track_y[top_net] - 0.25, xt + 0.25, y_c0 - 1.8)
         lay.via23(xt, track_y[top_net])
-        cap_leads += [(bot_net, xb), (top_net, xt)]
         x = c1 + CAP_GAP
     # ---- risers and straps drawn ------------------------------------------------------------------
     for r in rows_out:
@@ -441,7 +433,6 @@ def build(out):
                     if net == "VSTORE" and "vring" in r:
                         lo = min(rx, r["vring"][0] if rx < 0 else r["vring"][2])
                         hi = max(rx, r["vring"][0] if rx < 0 else r["vring"][2])
-                    ex = r["vring"][0] if (net == "VSTORE" and "vring" in r and rx < 0) else None
                 lay.rect("m2", lo - 0.2, ys - h / 2, hi + 0.2, ys + h / 2)
                 lay.via23(rx, ys)
             if c0 is None:
