@@ -24,7 +24,7 @@ Ports and the inner nets (A, C, gate nodes) are labelled on their channel tracks
 Geometry rules used (sky130A, from the kit's Magic and KLayout rule decks): contacts licon 0.17,
 mcon 0.17, via 0.15, via2 0.20, via3 0.20; poly endcap 0.13; licon to gate 0.055 and poly-licon to
 diff 0.19; implant enclosure of diff 0.125; n-well around p-diff 0.18; deep n-well's n-well ring
-0.4 outside and 1.03 inside; deep n-well to other n-well 4.5; capm inside metal3 by 0.14 and 1.2
+0.4 outside and 1.03 inside; deep n-well to other n-well 4.5; capm inside metal3 by 0.14 and 1.34
 from other metal3.
 """
 import argparse
@@ -62,46 +62,52 @@ def diode(s, d, pairs):
     return sd, gates
 
 
-# XMN0/XMN1: nfet_01v8_lvt w=5 l=0.15 m=20 each (40 fingers, 20 pairs alternating A and C)
-N_MAIN = ("n", True, 5.0, 0.15) + interdigit("GND", "A", "GN0", "C", "GN1", 20)
-# XMP0/XMP1: pfet_01v8_lvt w=5 l=0.35 m=20 each
-P_MAIN = ("p", True, 5.0, 0.35) + interdigit("VSTORE", "A", "GP0", "C", "GP1", 20)
+# XMN0/XMN1: nfet_01v8_lvt w=10 l=0.15 m=10 each (20 fingers, 10 pairs alternating A and C)
+N_MAIN = ("n", True, 10.0, 0.15) + interdigit("GND", "A", "GN0", "C", "GN1", 10)
+# XMP0/XMP1: pfet_01v8_lvt w=10 l=0.35 m=10 each
+P_MAIN = ("p", True, 10.0, 0.35) + interdigit("VSTORE", "A", "GP0", "C", "GP1", 10)
 # XMB2 A->NB (gate GN0) and XMB1 C->NB (gate GN1): nfet_01v8_lvt w=1 l=0.15
 N_MB2 = ("n", True, 1.0, 0.15, ["NB", "A"], ["GN0"])
 N_MB1 = ("n", True, 1.0, 0.15, ["C", "NB"], ["GN1"])
-# XMB3 A->PB (gate GP0) and XMB4 C->PB (gate GP1): pfet_01v8_lvt w=1 l=0.35
-P_MB3 = ("p", True, 1.0, 0.35, ["PB", "A"], ["GP0"])
-P_MB4 = ("p", True, 1.0, 0.35, ["C", "PB"], ["GP1"])
-# XMBN: VBN diode, nfet_01v8_lvt w=5 l=0.15 m=24, bulk NB
-N_MBN = ("n", True, 5.0, 0.15) + diode("GND", "VBN", 12)
+# XMB3 A->PB (gate GP0) and XMB4 C->PB (gate GP1): pfet_01v8_lvt w=2 l=0.35
+P_MB3 = ("p", True, 2.0, 0.35, ["PB", "A"], ["GP0"])
+P_MB4 = ("p", True, 2.0, 0.35, ["C", "PB"], ["GP1"])
+# XMBN: VBN diode, nfet_01v8_lvt w=10 l=0.15 m=2, bulk NB; XMMX: its mirror into VBP, the same
+N_MBN = ("n", True, 10.0, 0.15) + diode("GND", "VBN", 1)
+N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP", "GND"], ["VBN", "VBN"])
+# XMDT: crest detector, pfet_01v8_lvt w=1 l=0.35, source and bulk PB, gate VSTORE, drain VBN
+P_MDT = ("p", True, 1.0, 0.35, ["PB", "VBN"], ["VSTORE"])
+# XMBP: p replica, pfet_01v8_lvt w=10 l=0.35, diode VBP, source VSTORE, bulk PB
+P_MBP = ("p", True, 10.0, 0.35, ["VSTORE", "VBP"], ["VBP"])
 
 ROWS = [
     # (well: "dnw" = p-well NB in deep n-well / "nwell" with its bulk net / "sub"), strips west to east
-    ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN]),
-    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4]),
+    ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX]),
+    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MDT, P_MBP]),
 ]
 # Capacitors (west to east): (top plate net, bottom plate net, w, l). Mirror-symmetric.
 CAPS = [
-    ("RFP", "A", 30, 30),     # XCA0
-    ("A", "GN1", 20, 20),     # XCN1
-    ("A", "GP1", 20, 20),     # XCP1
-    ("C", "GP0", 20, 20),     # XCP0
-    ("C", "GN0", 20, 20),     # XCN0
-    ("RFN", "C", 30, 30),     # XCA1
+    ("A", "RFP", 30, 30),     # XCA0
+    ("A", "GN1", 10, 10),     # XCN1
+    ("A", "GP1", 12, 12),     # XCP1
+    ("GP1", "VSTORE", 7, 7),  # XSP1
+    ("GP0", "VSTORE", 7, 7),  # XSP0
+    ("C", "GP0", 12, 12),     # XCP0
+    ("C", "GN0", 10, 10),     # XCN0
+    ("C", "RFN", 30, 30),     # XCA1
 ]
 # Resistors: (net a, net b, total l, units). w = 0.35 um units in series.
 RES = [
-    ("GN1", "VBN", 150, 2),     # XRN1
-    ("GP1", "VSTORE", 150, 2),  # XRP1
-    ("VSTORE", "VBN", 6000, 40),  # XRB
-    ("GP0", "VSTORE", 150, 2),  # XRP0
-    ("GN0", "VBN", 150, 2),     # XRN0
+    ("GN1", "VBN", 150, 6),     # XRN1
+    ("GP1", "VBP", 150, 6),     # XRP1
+    ("GP0", "VBP", 150, 6),     # XRP0
+    ("GN0", "VBN", 150, 6),     # XRN0
 ]
 # riser side of each net: west (A's), east (C's), both (supplies)
 WEST = {"A", "GN1", "GP1", "RFP"}
 EAST = {"C", "GN0", "GP0", "RFN"}
 PORTS = ["RFP", "RFN", "VSTORE", "GND", "NB", "PB"]
-INNER_LABELS = ["A", "C", "GN0", "GN1", "GP0", "GP1", "VBN"]
+INNER_LABELS = ["A", "C", "GN0", "GN1", "GP0", "GP1", "VBN", "VBP"]
 
 
 def g(v):
@@ -357,45 +363,24 @@ def build(out):
     track_y = {n: y_ch0 + i * TRACK_P for i, n in enumerate(tracks)}
     y_ch1 = y_ch0 + (len(tracks) - 1) * TRACK_P + 2.0
 
-    # ---- resistor row: units of res_xhigh_po w = 0.35, U-turns, both ends south ------------------
-    UNIT_P, HEAD = 1.0, 2.08
-    y_r0 = y_ch1
-    x = 0.0
-    res_top = y_r0
-    for (na, nb, ltot, n) in RES:
-        lu = ltot / n
-        xs = [x + i * UNIT_P for i in range(n)]
-        top = y_r0 + 2 * HEAD + lu
-        for i, cx in enumerate(xs):
-            lay.rect("poly", cx - 0.175, y_r0, cx + 0.175, top)
-            lay.rect("polyres", cx - 0.175, y_r0 + HEAD, cx + 0.175, y_r0 + HEAD + lu)
-            for hy in (y_r0, top - HEAD):
-                lay.rect("licon", cx - 0.095, hy + 0.04, cx + 0.095, hy + HEAD - 0.04)
-                lay.rect("li", cx - 0.175, hy, cx + 0.175, hy + HEAD)
-        # bridges: top between (0,1), (2,3) ...; bottom between (1,2), (3,4) ...
-        for i in range(n - 1):
-            hy = top - 0.5 if i % 2 == 0 else y_r0
-            lay.rect("li", xs[i] - 0.175, hy, xs[i + 1] + 0.175, hy + 0.5)
-        for cx, net in ((xs[0], na), (xs[-1], nb)):
-            lay.cuts("mcon", cx - 0.085, y_r0 + 0.1, cx + 0.085, y_r0 + HEAD - 0.1, 0.17, 0.19)
-            lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_r0 + HEAD - 0.05)
-            lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
-        bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
-        lay.rect("urpm", bx0, y_r0 - 0.2, bx1, top + 0.2)
-        lay.rect("npc", xs[0] - 0.27, y_r0 - 0.095, xs[-1] + 0.27, top + 0.095)
-        lay.rect("psdm", bx0 - 0.1, y_r0 - 0.3, bx1 + 0.1, top + 0.3)
-        res_top = max(res_top, top)
-        x = xs[-1] + 2.5
-    res_w = x - 2.5
-    # ---- capacitor row ---------------------------------------------------------------------------
-    CAP_GAP = 2.5
-    y_c0 = res_top + 3.0
+    # ---- capacitor row, right above the channel, with the resistors at its two ends -----------
+    # Each lead from a plate or a resistor drops straight to its track; the tracks end at their
+    # outermost lead (the first drawn core had full-width tracks and 150 um cap leads: about
+    # 85 fF on each leg, docs/failures.md).
+    CAP_GAP, UNIT_P, HEAD, RES_GAP = 2.5, 1.0, 2.08, 2.5
+    y_c0 = y_ch1 + 1.0
+    y_r0 = y_ch1 - 1.0
     caps_w = sum(c[2] for c in CAPS) + CAP_GAP * (len(CAPS) - 1)
-    full_w = max(caps_w, res_w, x_outer1 - x_outer0 + 2 * 1.5 + RISER_P * (len(west) + len(east)))
-    x_left = (xw - full_w) / 2
-    x = (xw - caps_w) / 2
+    res_groups = (RES[:len(RES) // 2], RES[len(RES) // 2:])   # A's gates west, C's east
+    group_w = [sum(n for (_, _, _, n) in grp) * UNIT_P + RES_GAP * (len(grp) - 1) - UNIT_P + 0.35
+               for grp in res_groups]
     zone = [(min(v) - 1.0, max(v) + 1.0) for v in (
         [x for n in west for x in riser_x[n] if x < 0], [x for n in east for x in riser_x[n] if x > 0])]
+    # the caps are centred on the rows; the resistors sit outside the riser zones
+    x_caps = (xw - caps_w) / 2
+    xr_w = min(zone[0][0], x_caps) - 3.0 - group_w[0]
+    xr_e = max(zone[1][1], x_caps + caps_w) + 3.0
+    track_x = {n: [] for n in tracks}
 
     def free_x(x0, step):
         x = x0
@@ -403,23 +388,58 @@ def build(out):
             x += step
         return x
 
+    res_top = y_r0
+    for grp, x in zip(res_groups, (xr_w, xr_e)):
+        for (na, nb, ltot, n) in grp:
+            lu = ltot / n
+            xs = [x + 0.175 + i * UNIT_P for i in range(n)]
+            top = y_r0 + 2 * HEAD + lu
+            for i, cx in enumerate(xs):
+                lay.rect("poly", cx - 0.175, y_r0, cx + 0.175, top)
+                lay.rect("polyres", cx - 0.175, y_r0 + HEAD, cx + 0.175, y_r0 + HEAD + lu)
+                for hy in (y_r0, top - HEAD):
+                    lay.rect("licon", cx - 0.095, hy + 0.04, cx + 0.095, hy + HEAD - 0.04)
+                    lay.rect("li", cx - 0.175, hy, cx + 0.175, hy + HEAD)
+            # bridges: top between (0,1), (2,3) ...; bottom between (1,2), (3,4) ...
+            for i in range(n - 1):
+                hy = top - 0.5 if i % 2 == 0 else y_r0
+                lay.rect("li", xs[i] - 0.175, hy, xs[i + 1] + 0.175, hy + 0.5)
+            for cx, net in ((xs[0], na), (xs[-1], nb)):
+                lay.cuts("mcon", cx - 0.085, y_r0 + 0.1, cx + 0.085, y_r0 + HEAD - 0.1, 0.17, 0.19)
+                lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_r0 + HEAD - 0.05)
+                lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
+                track_x[net].append(cx)
+            bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
+            lay.rect("urpm", bx0, y_r0 - 0.2, bx1, top + 0.2)
+            lay.rect("npc", xs[0] - 0.27, y_r0 - 0.095, xs[-1] + 0.27, top + 0.095)
+            lay.rect("psdm", bx0 - 0.1, y_r0 - 0.3, bx1 + 0.1, top + 0.3)
+            res_top = max(res_top, top)
+            x = xs[-1] + RES_GAP - 0.175
+    x_left, x_right = xr_w - 1.0, xr_e + group_w[1] + 1.0
+    full_w = x_right - x_left
+
+    x = x_caps
     for (top_net, bot_net, w, l) in CAPS:
         c0, c1 = x, x + w
         lay.rect("capm", c0, y_c0, c1, y_c0 + l)
         lay.rect("m3", c0 - 0.2, y_c0 - 0.2, c1 + 0.2, y_c0 + l + 0.2)
-        lay.cuts("via3", c0 + 0.2, y_c0 + 0.2, c1 - 0.2, y_c0 + l - 0.2, 0.2, 0.2)
+        lay.cuts("via3", c0 + 0.3, y_c0 + 0.3, c1 - 0.3, y_c0 + l - 0.3, 0.2, 0.2)
         lay.rect("m4", c0 + 0.15, y_c0 + 0.15, c1 - 0.15, y_c0 + l - 0.15)
-        # bottom plate: metal3 lead from the plate's south edge, near its west corner
-        # leads kept out of the riser zones (both are metal3 in the channel)
+        # bottom plate: metal3 lead from the plate's south edge, near its west corner, straight
+        # down to its track; leads kept out of the riser zones (both are metal3 in the channel)
         xb = free_x(c0 + 1.0, +0.5)
         lay.rect("m3", xb - 0.25, track_y[bot_net] - 0.25, xb + 0.25, y_c0)
         lay.via23(xb, track_y[bot_net])
-        # top plate: metal4 lead south, 1.8 um past the plate, via3 down to a metal3 lead
+        track_x[bot_net].append(xb)
+        # top plate: metal4 lead south, past the plate's metal3, via3 down to a
+        # metal3 lead (capm.11: 1.34 from other metal3)
         xt = free_x(c1 - 1.0, -0.5)
-        lay.rect("m4", xt - 0.25, y_c0 - 1.8 - 0.25, xt + 0.25, y_c0 + 1.0)
-        lay.via34(xt, y_c0 - 1.8)
-        lay.rect("m3", xt - 0.25, track_y[top_net] - 0.25, xt + 0.25, y_c0 - 1.8)
+        yv = y_ch1 - 1.0
+        lay.rect("m4", xt - 0.25, yv - 0.25, xt + 0.25, y_c0 + 1.0)
+        lay.via34(xt, yv)
+        lay.rect("m3", xt - 0.25, track_y[top_net] - 0.25, xt + 0.25, yv)
         lay.via23(xt, track_y[top_net])
+        track_x[top_net].append(xt)
         x = c1 + CAP_GAP
     # ---- risers and straps drawn ------------------------------------------------------------------
     for r in rows_out:
@@ -446,15 +466,20 @@ def build(out):
         for rx in xs:
             lay.rect("m3", rx - 0.25, min(ys_all) - 0.25, rx + 0.25, track_y[net] + 0.25)
             lay.via23(rx, track_y[net])
-    # tracks
+            track_x[net].append(rx)
+    # tracks: each from its first to its last lead (GND's to the substrate ring, both sides)
     tx0 = x_left - 1.0
     tx1 = x_left + full_w + 1.0
+    track_x["GND"] += [tx0 - 1.5, tx1 + 1.5]
     for n, ty in track_y.items():
-        lay.rect("m2", tx0, ty - TRACK_H / 2, tx1, ty + TRACK_H / 2)
-        lay.label("m2", n, tx0 + 0.5, ty)
+        if not track_x[n]:
+            raise SystemExit(f"rect_core.py: net {n} has a track but no lead")
+        a, b = min(track_x[n]) - 0.5, max(track_x[n]) + 0.5
+        lay.rect("m2", a, ty - TRACK_H / 2, b, ty + TRACK_H / 2)
+        lay.label("m2", n, (a + b) / 2 if n in ("A", "C") else a + 0.3, ty)
     # ---- substrate ring on GND around everything ---------------------------------------------------
     gx0, gy0 = tx0 - 1.5, min(r["outer"][1] for r in rows_out) - 2.0
-    gx1, gy1 = tx1 + 1.5, y_c0 + max(c[3] for c in CAPS) + 2.0
+    gx1, gy1 = tx1 + 1.5, max(y_c0 + max(c[3] for c in CAPS), res_top) + 2.0
     gring = ring(lay, gx0, gy0, gx1, gy1, "p")
     ty = track_y["GND"]
     for xx in (gring[0], gring[2]):

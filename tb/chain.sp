@@ -5,13 +5,14 @@
 * settled (27 to 34 us after a fast VSTORE edge at tt, vref_fast bench; PG near 29 us here),
 * then at least 30 us of bursts (60 of them).
 * Time step at most 55 ps (20 points a period: the 915 MHz path sets the run time, and the
-* PCE bench's 27 ps step moved PCE by 0.8 % relative); output interpolated on a 5 ns grid (interp)
-* to keep the raw file small; the post reads PG's edges from it.
+* PCE bench's 27 ps step moved PCE by 0.8 % relative). The raw file keeps every time point (no
+* interp: a 5 ns grid misses the gates' RF peaks) but only the nets the post reads: VSTORE, PG,
+* and the core's legs, gates and wells, from which it prints gate_stress_v over the whole run
+* (python/melrect/pgstate.py --stress, the same gate_stress as the clamp bench; M2).
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice
 .include tb/lib/mcu.spice
-.option interp
 XSRC sp sn rfsrc pdbm=-5
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
@@ -19,7 +20,7 @@ CSTORE vstore 0 500p
 XMCU vstore pg 0 mcu
 .control
 set num_threads=1
-save v(vstore) v(pg) v(xdut.nb) v(xdut.pb)
+save v(vstore) v(pg) v(xdut.rdy) v(xdut.nb) v(xdut.pb) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
 tran 5n 65u 0 55p uic
 meas tran vstore_peak_v max v(vstore)
 meas tran vstore_end_v avg v(vstore) from=63u to=65u
@@ -27,6 +28,6 @@ meas tran nb_max_v max v(xdut.nb) from=10u to=65u
 echo "vstore_peak_v = $&vstore_peak_v"
 echo "vstore_end_v = $&vstore_end_v"
 echo "nb_max_v = $&nb_max_v"
-write chain.raw v(vstore) v(pg)
+write chain.raw v(vstore) v(pg) v(xdut.rdy) v(xdut.nb) v(xdut.pb) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
 .endc
 .end

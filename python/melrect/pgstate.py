@@ -21,6 +21,7 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script by a bench's post line
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
+from melrect.pce import gate_stress  # noqa: E402
 
 ARM_V = 0.9
 DISARM_V = 0.6
@@ -126,13 +127,18 @@ def main(argv=None):
     ap.add_argument("--mode", choices=["threshold", "ramp", "burst", "edges"], default="threshold",
                     help="threshold: rise_v fall_v hyst_v edges; ramp: rise_us vstore_at_rise_v; "
                          "burst: spurious_edges; edges: pg_edges, pg_rises and vstore_at_pg_v")
+    ap.add_argument("--stress", action="store_true",
+                    help="edges mode: also print gate_stress_v over the whole run (melrect.pce.gate_stress, "
+                         "second review case 2 and M2); needs the core's gate, leg and well nodes saved")
+    ap.add_argument("--core", default="xdut.xcore.", help="hierarchy of rect_core's inner nets")
     ap.add_argument("--min-rise-v", type=float, default=0.98,
                     help="burst mode: a first rise below this counts as a spurious edge")
     ap.add_argument("--rdy", help="also print rdy_falls of this trace (e.g. v(xdut.rdy))")
     args = ap.parse_args(argv)
     try:
-        t, w = rawmod.read(rawmod.run_path(args.raw),
-                           [args.vstore, args.pg] + ([args.rdy] if args.rdy else []))
+        core = [f"v({args.core}{n})" for n in ("a", "c", "gn0", "gn1", "gp0", "gp1")] + ["v(xdut.nb)", "v(xdut.pb)"]
+        t, w = rawmod.read(rawmod.run_path(args.raw), [args.vstore, args.pg]
+                           + ([args.rdy] if args.rdy else []) + (core if args.stress else []))
         vs, pg = w[args.vstore], w[args.pg]
         if args.rdy:
             print(f"rdy_falls = {rdy_falls(t, vs, w[args.rdy])}")
@@ -166,6 +172,12 @@ def main(argv=None):
             if rises:
                 print(f"vstore_at_pg_v = {rises[0][2]:.5f}")
                 print(f"pg_rise_us = {1e6 * rises[0][1]:.4f}")
+            if args.stress:
+                nodes = {n: w[f"v({args.core}{n})"] for n in ("a", "c", "gn0", "gn1", "gp0", "gp1")}
+                nodes.update({"nb": w["v(xdut.nb)"], "pb": w["v(xdut.pb)"], "vstore": vs, "gnd": np.zeros_like(vs)})
+                stress, where = gate_stress(nodes)
+                print(f"gate_stress_v = {stress:.5f}")
+                print(f"gate stress worst at {where}", file=sys.stderr)
     except rawmod.RawError as exc:
         rawmod.fail(str(exc))
 
