@@ -10,10 +10,14 @@
 * VSTORE at 1.34 V under the MCU (3 kohm), short of the chain's 1.40 V; 4.5 kohm gives 1.47 V
 * there while PCE at -5 dBm into 2 kohm stays 42 to 48 % and VSTORE at -12 dBm 0.57 to 0.63 V over
 * the corners (docs/failures.md, entries 4 and 6b).
+* Retuned to the drawn core: its extraction adds input capacitance (wells, plates, tracks), so
+* the board's share is smaller. CM swept on the extracted core (pce bench at tt, commit 2b5948a,
+* scratch copies of its run deck): 0.125 / 0.140 / 0.150 / 0.165 / 0.180 / 0.190 pF gave PCE
+* 44.7 / 47.2 / 47.8 / 46.9 / 44.4 / 41.8 % (0.201 pF: 38.5 %). CM = 0.150 pF.
 .subckt match IP IN OP ON
 L1 IP m1 41.0n
 R1 m1 OP 7.86
 L2 IN m2 41.0n
 R2 m2 ON 7.86
-CM OP ON 0.201p
+CM OP ON 0.150p
 .ends match

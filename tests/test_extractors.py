@@ -241,3 +241,19 @@ def test_rdy_that_never_rises_is_an_error():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(raw.RawError):
         pgstate.rdy_falls(t, np.full_like(t, 1.4), np.zeros_like(t))
+
+
+def test_ramp_without_a_pg_rise_gives_the_run_length_as_a_bound(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the raw-file tests can't run")
+    (tmp_path / "r.sp").write_text("* ramp with PG held low\nV1 vstore 0 PWL(0 0 100u 1.4 150u 1.4)\n"
+                                   "R1 vstore 0 1meg\nV2 pg 0 0\n.control\nset num_threads=1\n"
+                                   "tran 100n 150u\nwrite r.raw v(vstore) v(pg)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "r.sp"], cwd=tmp_path, check=True, capture_output=True)
+    r = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "python",
+                        "melrect", "pgstate.py"), str(tmp_path / "r.raw"), "--mode", "ramp"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "rise_us = 150.0000" in r.stdout
+    assert "vstore_at_rise_v" not in r.stdout
+    assert "never rose" in r.stderr

@@ -101,14 +101,18 @@ def dut_figures(t, w, args, prefix, vname, t_end):
     v = get[vname]
     t0, t1 = window(tt, args.freq, args.cycles)
     drift = steady_drift(tt, v, args.freq, t0, t1)
-    if drift > DRIFT_MAX:
-        raise rawmod.RawError(f"{vname}: VSTORE not settled: drifts {100 * drift:.2f} % across the window")
     net = lambda n: get[f"v({prefix}{n})"]  # noqa: E731
     a, c = net(args.a), net(args.c)
+    # Peaks (vstore_max_v, vdiff, gate stress) and the window's largest forward bias hold whether
+    # or not VSTORE has settled; the steady-state figures (pce_pct, vstore_v) need it.
     out = {"vstore_max_v": float(np.max(v)), "vdiff_max_v": float(np.max(np.abs(a - c))),
            "bulk_fwd_v": bulk_fwd(tt, a, c, v, net(args.nb), net(args.pb), t0, t1),
-           "pce": pce_pct(tt, v, args.rload, args.pdbm, args.freq, args.cycles)[0] if args.rload else None,
-           "mean": mean_over(tt, v, t0, t1)}
+           "pce": None, "mean": None, "unsettled": None}
+    if drift > DRIFT_MAX:
+        out["unsettled"] = f"{vname}: VSTORE not settled: drifts {100 * drift:.2f} % across the window"
+    else:
+        out["pce"] = pce_pct(tt, v, args.rload, args.pdbm, args.freq, args.cycles)[0] if args.rload else None
+        out["mean"] = mean_over(tt, v, t0, t1)
     if args.stress:
         nodes = {"a": a, "c": c, "nb": net(args.nb), "pb": net(args.pb), "vstore": v,
                  "gnd": np.zeros_like(v)}
@@ -159,10 +163,17 @@ def main(argv=None):
             names.update({f"v({rv})", f"v({rr})"})
         t, w = rawmod.read(rawmod.run_path(args.raw), sorted(names))
         figs = [dut_figures(t, w, args, p, v, te if te is not None else t[-1]) for p, v, te in duts]
-        if args.rload:
-            print(f"pce_pct = {min(f['pce'] for f in figs):.4f}")
-        if args.mean:
-            print(f"vstore_v = {min(f['mean'] for f in figs):.5f}")
+        unsettled = [f["unsettled"] for f in figs if f["unsettled"]]
+        if unsettled:
+            # No steady-state figure is printed (the sign-off then has no value for its rows,
+            # which fails them); the others follow.
+            for msg in unsettled:
+                print(f"pce: {msg}: pce_pct and vstore_v not printed", file=sys.stderr)
+        else:
+            if args.rload:
+                print(f"pce_pct = {min(f['pce'] for f in figs):.4f}")
+            if args.mean:
+                print(f"vstore_v = {min(f['mean'] for f in figs):.5f}")
         if args.vmax:
             print(f"vstore_max_v = {max(f['vstore_max_v'] for f in figs):.5f}")
         if args.vdiff:

@@ -125,7 +125,8 @@ def main(argv=None):
     ap.add_argument("--vstore", default="v(vstore)")
     ap.add_argument("--pg", default="v(pg)")
     ap.add_argument("--mode", choices=["threshold", "ramp", "burst", "edges"], default="threshold",
-                    help="threshold: rise_v fall_v hyst_v edges; ramp: rise_us vstore_at_rise_v; "
+                    help="threshold: rise_v fall_v hyst_v edges; ramp: rise_us vstore_at_rise_v (no rise: rise_us "
+                         "is the run's length, a lower bound, and vstore_at_rise_v is left out); "
                          "burst: spurious_edges; edges: pg_edges, pg_rises and vstore_at_pg_v")
     ap.add_argument("--stress", action="store_true",
                     help="edges mode: also print gate_stress_v over the whole run (melrect.pce.gate_stress, "
@@ -156,9 +157,14 @@ def main(argv=None):
         elif args.mode == "ramp":
             rises = [e for e in ev if e[0] == "rise"]
             if not rises:
-                raise rawmod.RawError("PG never rose while judged")
-            print(f"rise_us = {1e6 * (rises[0][1] - t[0]):.4f}")
-            print(f"vstore_at_rise_v = {rises[0][2]:.5f}")
+                # No rise within the run: the response is longer than the run, so rise_us is
+                # the run's length, a lower bound; vstore_at_rise_v has no value (not printed).
+                print(f"rise_us = {1e6 * (t[-1] - t[0]):.4f}")
+                print("pgstate: PG never rose within the run; rise_us is the run's length, a lower "
+                      "bound, and vstore_at_rise_v is not printed", file=sys.stderr)
+            else:
+                print(f"rise_us = {1e6 * (rises[0][1] - t[0]):.4f}")
+                print(f"vstore_at_rise_v = {rises[0][2]:.5f}")
         elif args.mode == "burst":
             rises = [e for e in ev if e[0] == "rise"]
             if not rises:
