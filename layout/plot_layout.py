@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds, png, width=1400, height=1400, box=None):
+def main(gds, png, width=1400, box=None):
     view = lay.LayoutView()
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layout(gds)
@@ -19,8 +19,12 @@ def main(gds, png, width=1400, height=1400, box=None):
     view.max_hier()
     if box:
         view.zoom_box(db.DBox(*box))
+        w, h = box[2] - box[0], box[3] - box[1]
     else:
         view.zoom_fit()
+        bb = view.active_cellview().layout().top_cell().dbbox()
+        w, h = bb.width(), bb.height()
+    height = max(200, int(width * h / w * 1.05))   # the image takes the cell's aspect
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.save_image(png, width, height)

@@ -7,10 +7,11 @@ the board's L-match; a shunt clamp keeps VSTORE below 1.95 V, a nanoamp referenc
 and a power-good detector releases the MCU (PG) once VSTORE has crossed 1.10 V. Its headline
 figure is the power conversion efficiency (PCE) at -5 dBm.
 
-This is milestone 1 of the melrect specification: the whole chain working at typical, every
-block as first-cut transistors, a bench for every row. Corners are simulated by `signoff run`
-and their misses are listed in `signoff/pending`; the core's layout, the Verilog-A model and
-the datasheet are later milestones.
+This is milestone 2 of the melrect specification: the repairs found by the review of
+milestone 1, every row at every corner and under mismatch, and the rectifier core (bridge, BBCC,
+coupling capacitors, gate bias) drawn by a short gdstk script, clean in DRC and LVS, and
+extracted: every bench simulates the extracted core. Misses are listed in `signoff/pending`
+with their worst figures; the Verilog-A model and the datasheet are milestone 3.
 
 ## Block diagram
 
@@ -19,7 +20,7 @@ the datasheet are later milestones.
                                 |
  antenna ~50 ohm -[41 nH]-+-- RFP -[1.8 pF]- A -+                   +------------ VSTORE
  (floating)               |                     |  bridge + BBCC    |       |        |
-                       [0.2 pF]                 |  (rect_core)  ----+     clamp  CL 40 pF
+                       [0.15 pF]                |  (rect_core)  ----+     clamp  CL 40 pF
                           |                     |  NB, PB wells     |       |
          -------[41 nH]---+-- RFN -[1.8 pF]- C -+                   |  nano_ref --VREF,VBP,RDY--+
                                 |                                   |                          |
@@ -28,12 +29,12 @@ the datasheet are later milestones.
 
 | Block | File | What it does |
 |---|---|---|
-| rect_core | spice/rect_core.spice | nfet/pfet lvt bridge (W 100 um each); every gate driven from the other leg through 0.8 pF with a rail-referred bias, so each device conducts only near its crest; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks |
+| rect_core | spice/rect_core.spice, layout/rect_core.py | nfet/pfet lvt bridge (W 100 um each, 10 um fingers, interdigitated); every gate driven from the other leg through a MIM cap (0.2 pF n, 0.3 pF p, with 0.1 pF from each p gate to VSTORE) and biased from replicas of the bridge devices (VBN, VBP), fed by a crest detector on PB; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks. Drawn: 17,562 um2 |
 | clamp | spice/clamp.spice | two diode-connected lvt nfets over a switched foot; the foot's comparator holds the knee at 1.60 V against VREF (tap 10/26, ratio-set hysteresis), a slope detector kicks the foot on for a power step, and the foot conducts until RDY |
-| nano_ref | spice/nano_ref.spice | weak-inversion beta multiplier; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY once the start-up has let go, the loop's current is near its working point and a 15 us timer has let VREF settle |
+| nano_ref | spice/nano_ref.spice | beta multiplier (I0 20 nA) with resistor-degenerated PMOS mirrors for matching; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY latched once the start-up has let go and a timer has let VREF settle, reset only by a brown-out; the start-up kick is blocked after RDY |
 | pg_det | spice/pg_det.spice | res_xhigh_po divider (16/30, 16/27 with PG high), filtered; two-stage comparator held low until RDY; output NAND with RDY |
 | top | spice/melrect.spice | the four leaves, CL, the deep n-well junctions |
-| board match | spice/match.spice | L-match tuned once at tt to 4.5 kohm, inductors of Q = 30 |
+| board match | spice/match.spice | L-match to 4.5 kohm, inductors of Q = 30; its shunt capacitor retuned to the extracted core (0.150 pF) |
 
 ## Table of results
 
