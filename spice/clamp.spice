@@ -1,66 +1,86 @@
-* clamp: shunt clamp of VSTORE, knee set by VREF (architecture 2, review F3, F9, second review case 1)
+* clamp: shunt clamp of VSTORE, knee set by VREF, with a VREF-free backstop
+* (architecture 2; reviews F3, F9, second review case 1; milestone-1 review M1, M3, M4)
 *
-* Shunt path: two diode-connected nfet_01v8_lvt (MS1, MS2) over a wide nfet foot (MF).
-* Knee: the VSTORE at which the clamp draws 10 uA. The foot is off below the knee, so the
-* knee is the trip point of the comparator, VSTORE ~ VREF * 26/10 = 1.53 V at VREF = 0.59 V plus
-* the comparator's offset (a res_xhigh_po tap of 10/26), not a sum of thresholds.
-* Foot gate FG = NAND(OUTB5, RDY): on while RDY is low (the reference is not settled yet),
-* otherwise on when the tap is above VREF (OUT high -> OUTB low -> ... -> OUTB5 low).
-* Fast path (second review, case 1): CK injects VSTORE's slope into a sense diode biased at
-* 5 nA; MK, a 1:1 copy of it, pulls OUTB down and the foot turns on within ~6 ns once VSTORE
-* rises faster than 0.4 to 0.8 mV/ns; a stretcher (one VBP unit into CH) holds it on for ~7 us,
-* long enough for the comparator to take over. The comparator tail and the sense bias share
-* one unit's 10 nA; MK adds ~5 nA at rest.
-* Hysteresis (second pass): while the foot is on (OUTB5 low) the tap ratio is raised, so the
-* comparator lets go only near 1.45 V: the stack carries 1.5 mA at 1.59 V (tt), 1.50 V (ff_hot),
-* 1.71 V (ss_cold), all above it, so a +5 dBm step is held by the comparator instead of cycling
-* at the stretcher's rate (first cut: re-kicks every few us, peaks up to 2.86 V).
+* Shunt path: two stacks of two diode-connected nfet_01v8_lvt, each over its own wide nfet foot:
+*   A (W = 50 um, foot FGA): on while RDY is low (cold start), when the control says "above the
+*     knee", and when the backstop trips. Alone before RDY, so the start-up level at -5 dBm is the
+*     one the chain was built on (1.25 V at tt) and the reference can start at ff_hot.
+*   B (W = 100 um, foot FGB): on when the control says "above" with RDY high, or the backstop trips.
+*   A + B carry 1.5 mA at about 1.54 V at ss 0 C (A alone: 1.71 V; review M3), 1.41 V at tt.
+* Knee: the comparator of a res_xhigh_po tap (25/62) against VREF: 1.50 V at tt (VREF 0.600 V there
+*   plus the comparator offset, 6 mV: 0.606 V on TAP). The knee is the trip point, not a sum of Vth.
+*   clamp_iv: knee 1.501 / 1.492 / 1.510 V (tt / ss_cold / ff_hot), release 1.438 / 1.421 / 1.453 V.
+* Control ON = comparator (unstretched) OR kick (stretched ~7 us). The comparator's decision goes
+*   to the feet without a stretch, so a slow harvest sees the foot let go at the release level
+*   (ratio-set hysteresis, about 60 mV) instead of being held on for 7 us (milestone 1: every
+*   turn-on was stretched, which drained a small harvest to the stack's level, far below the knee).
+* Fast path (second review, case 1): CK injects VSTORE's slope into a sense diode; MK, its half
+*   copy, pulls KB down and kicks above ~0.65 to 1 mV/ns; K2B turns both feet on at once and the
+*   stretcher holds ON for ~7 us.
+* Backstop (M1): a pfet_01v8 with its gate on a second tap TB (0.30 VSTORE) and its source on VSTORE
+*   sources into a res_xhigh_po to GND; above ~1.74 V its current lifts BK past an inverter and
+*   BKB turns both feet on, whatever VREF, VBP and RDY say. Only ratios, one pfet and one resistor
+*   set it: at VSG = 0.7 VSTORE the pfet works near its zero-TC density and moves little between
+*   ss 0 C and ff 70 C, and the resistor's corner moves the trip the other way (high R at ss: less
+*   current needed). It needs no bias: it works from cold. clamp_iv (VREF and RDY tied to VSTORE):
+*   1.741 / 1.780 / 1.667 V (tt / ss_cold / ff_hot); sigma ~5 mV (6 mismatch seeds, tt).
+* Control current at 1.2 V (clamp_iv): 16.4 / 12.1 / 27.9 nA (tt / ss_cold / ff_hot).
 * All devices 1.8 V; every MOS has ad, as, pd, ps (ad = as = 0.29 w, pd = ps = 2 w + 0.58).
-
+*
 * Resistors: each ratio is set in matched res_xhigh_po units of w=0.35 (drawn as units); in this
-* netlist a series string of units is one instance of the summed length (same area, so the same
-* mismatch), because every res_xhigh_po instance costs ngspice a nonlinear body evaluation
-* (traps: res_xhigh_po is slow) and the RF benches simulate the whole top for 10^5 steps.
+* netlist a series string of units is one instance of the summed length (same area,
+* so the same mismatch), because every res_xhigh_po instance costs ngspice a nonlinear body
+* evaluation (traps: res_xhigh_po is slow) and the RF benches simulate the whole top for 10^5 steps.
 .subckt clamp VSTORE GND VREF VBP RDY
 
 * ---- shunt path ------------------------------------------------------------------------
-* Stack: 1.5 mA at 1.8 V at ss 0 C needs about 0.83 V per device: nfet_01v8_lvt L=0.15 ss
-* gives 29 uA/um at VGS = 0.86 V (gm/ID 10) -> W = 50 um (10 fingers of 5 um). With the foot on
-* and the reference not ready, the same stack draws ~15 uA at 0.9 V at ff 70 C (0.3 uA/um at
-* VGS 0.42 V, table nfet_01v8_lvt L=0.15 ff), well under the -5 dBm harvest.
-XMS1 VSTORE VSTORE X1 GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS2 X1 X1 X2 GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Foot: regular Vth for low leakage when off: ~1 nA at ff 70 C for W = 50 um (nfet_01v8 L=0.15
-* ff, 1e-5 uA/um at VGS = 0); on with VGS = VSTORE it drops < 0.1 V at 1.5 mA.
-XMF X2 FG GND GND sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Stack A: nfet_01v8_lvt L=0.15, 10 fingers of 5 um: 1.5 mA at 1.71 V at ss 0 C alone, ~100 uA at
+* 1.25 V at tt (the start-up level under -5 dBm before RDY, kept from milestone 1).
+XMS1A VSTORE VSTORE X1A GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS2A X1A X1A X2A GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Stack B: twice A, so A + B = 150 um: 1.5 mA at ~1.54 V at ss 0 C (scratch sweep of the stack with
+* its foot on: 50 um gave 1.71 V, 150 um 1.54 V; M3 asks <= knee + 0.10 V).
+XMS1B VSTORE VSTORE X1B GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS2B X1B X1B X2B GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Feet: nfet_01v8 at L = 0.25: off-leak 0.13 nA per 50 um at ff 70 C, 1.2 V (L = 0.15: 1.1 nA;
+* scratch sweep); on with VGS = VSTORE the foot drops < 50 mV at 3 mA (ff) under 100 um.
+XMFA X2A FGA GND GND sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFB X2B FGB GND GND sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ---- tap: 26 equal res_xhigh_po segments (w=0.35, l=834 -> 6.2 Mohm each, 160 Mohm total,
-* 7.5 nA at 1.2 V; 105 Mohm put the control at 33 nA at ff_hot, where the VBP unit carries
-* 13.7 nA and the resistors are 22 % low); TAP after 10 segments from GND: ratio 10/26 = 0.385.
-* With nano_ref's VREF
-* (0.59 V) and the comparator-INV1 offset the knee sits at 1.60 V at tt (13/35 gave 1.655 V).
-* Equal segments: the ratio holds over corners and temperature.
-XRT1 VSTORE TAP GND sky130_fd_pr__res_xhigh_po w=0.35 l=13344
-XRB1 TAP T2 GND sky130_fd_pr__res_xhigh_po w=0.35 l=8340
-* Hysteresis: 1.8 more units (l = 1501) under the tap, shorted by MH while the foot is off
-* (OUTB5 high), in series while it is on: ratio 11.8/27.8 = 0.424, so the trip point of the tap
-* (0.615 V at tt, VREF plus offset) is crossed at 1.45 V instead of 1.60 V. Ratio-set, like
-* the knee. MH sees < 0.1 V; its on-resistance is nothing against 11 Mohm.
-XRB2 T2 GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=1501
-XMH T2 OUTB5 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* CT: compensates the divider. The model lumps half of each resistor's poly-to-substrate
-* capacitance at its ends (0.106 fF/um2: ~0.35 pF on TAP), which gave TAP a ~14 us lag: after
-* a kick the comparator saw the new VSTORE only after the stretch had ended (first cut).
-* CT / C(TAP) = 0.24 / 0.38 pF ~ Rbot / Rtop = 10/16, so TAP follows VSTORE at once.
-XCT VSTORE TAP sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* CHY: the hysteresis step at once (XRB2 alone would take ~20 us through the RC of TAP): C4
-* rises to VSTORE with the foot; 25 fF / ~0.62 pF on TAP lifts it by ~4 % of VSTORE (63 mV at
-* 1.6 V), the same step as the resistive ratio change, which then holds it.
-XCHY C4 TAP sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* ---- tap: 63.55 units of w=0.35 l=650 (4.83 Mohm each): 307 Mohm, 3.9 nA at 1.2 V at tt (5.0 nA at
+* ff_hot, resistors 22 % low); 160 Mohm put 9.6 nA of the control's 33.6 nA there at ff_hot.
+* TAP after 25 units from GND, 37 above: ratio 25/62 = 0.403. The comparator trips at TAP = VREF
+* + 6 mV (VREF 0.600 V at VSTORE 1.5 V, it rises 35 mV/V; clamp_iv at tt): 16/39 gave a knee of
+* 1.474 V, 25/62 puts it at 1.50 V (milestone 1: 10/26, 1.60 V). TB, 18.6 units from GND (0.30),
+* is the backstop's tap. Equal units: the ratios hold over corners and temperature.
+XRT1 VSTORE TAP GND sky130_fd_pr__res_xhigh_po w=0.35 l=24050
+XRBM TAP TB GND sky130_fd_pr__res_xhigh_po w=0.35 l=4160
+XRBL TB T2 GND sky130_fd_pr__res_xhigh_po w=0.35 l=12090
+* Hysteresis: 1.55 more units (l = 1008) under the taps, shorted by MH while ON is low (ONB high),
+* in series while ON is high: the ratio rises by 3.7 %, so the comparator lets go near 1.44 V, 60 mV
+* under the knee (4.2 % gave 1.474 -> 1.400 V in clamp_iv at tt; milestone 1: 1.45 V under a
+* 1.60 V knee). Ratio-set, like the knee.
+XRB2 T2 GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=1008
+XMH T2 ONB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CT, CTB: compensate the divider. The model lumps half of each resistor's poly-to-substrate
+* capacitance at its ends (0.106 fF/um2 x 0.35 um: 37 fF per 1000 um): ~0.5 pF on TAP, ~0.3 pF on
+* TB, so uncompensated taps would lag VSTORE by ~20 us. Each node needs C to VSTORE = C to GND x
+* k/(1-k), gates included; set from a scratch ramp (0.5 mV/ns, tt) of two versions: TAP/VSTORE
+* read +1.7 % with 13x13 um and -2.0 % with 12x12, TB/VSTORE +2.0 % with 7.7x7.7 and -1.1 % with
+* 6x6. A leading TB delays the backstop (7.7x7.7: BKB fell at 1.875 V on that ramp, 6x6: 1.75 V;
+* static trip 1.74 V), a lagging one trips it early on fast edges: TB is set a little under. A
+* lagging TAP makes the comparator late (12.5x12.5: clamp_ramp at tt peaked 1.593 V at 0.05 mV/ns
+* against 1.524 V with 13x13): TAP is set a little over.
+XCT VSTORE TAP sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCTB VSTORE TB sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+* CHY: the hysteresis step at once (through the RC of TAP it would take ~30 us): ON rises to
+* VSTORE with the control; 17 fF against ~1 pF on TAP lifts it by 1.7 % of VSTORE (26 mV at 1.5 V),
+* the step of the resistive ratio change, which then holds it.
+XCHY ON TAP sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 
-* ---- comparator: 5-transistor OTA, pfet input pair (inputs near 0.4 to 0.6 V) ------------
-* Tail: two VBP unit devices in series, 5 nA at tt (the other 5 nA of one unit's budget bias
-* the fast path's sense diode, below).
+* ---- comparator: 5-transistor OTA, pfet input pair (inputs near 0.6 V) --------------------
+* Tail: two VBP unit devices in series, 5 nA at tt (speed: the comparator is already ~1 us late;
+* the fast path's sense diode has 2.5 nA of its own, below).
 XMT1 CT1 VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 CS  VBP CT1 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Pair: 2.5 nA each in W = 1 um -> 2.5 nA/um: gm/ID 19.5, gds/ID 0.14 /V (pfet_01v8_lvt L=4 tt,
@@ -72,57 +92,109 @@ XMP2 OUT VREF CS VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2
 XMN1 N1  N1 GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 OUT N1 GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- output: OUT -> INV1 -> OUTB -> INV2 -> C2 -> INV3 (stretched) -> OUTB3 -> NAND -> FG ---
-* INV1: nfet on OUT against a weak pull-up, so that the fast path's sink (MK) can pull OUTB
-* down, and OUT sees only a 4 fF gate. Pull-up: pfet 2/1 with its gate on VBP, ~0.2 uA
-* (pfet_01v8 L=1 tt: 0.11 uA/um at VSG 0.94 V; a weak pull-up, not a bias current). The first
-* cut's 0.42/20 with its gate on GND sat in triode with ~35 fF of channel on OUTB and delayed
-* every kick. No current at rest (OUT ~ 0 V, OUTB at VSTORE); ~0.2 uA only while OUTB is low.
+* ---- comparator output: OUT -> INV1 -> OUTB -> INV2 -> C2 (high: above the knee) ------------
+* INV1: nfet on OUT against a weak pull-up (pfet 2/1, gate on VBP, ~0.2 uA; pfet_01v8 L=1 tt:
+* 0.11 uA/um at VSG 0.94 V), so OUT sees only a 4 fF gate; no current at rest (OUT ~ 0 V).
 XMI1 OUTB VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2 OUTB OUT GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* INV2: small, so OUTB stays a few-fF node. Every pfet at VSG = 0 at rest has L = 0.5
-* (pfet_01v8 ff 70 C leaks 1.6e-3 uA/um at L=0.15, 4e-9 uA/um at L=0.5).
+* INV2: small. Every pfet at VSG = 0 at rest has L = 0.5 (pfet_01v8 ff 70 C leaks 1.6e-3 uA/um at
+* L=0.15, 4e-9 uA/um at L=0.5).
 XMI3 C2 OUTB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI4 C2 OUTB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* INV3 with a pulse stretcher: it pulls OUTB3 down in < 1 ns (nfet 2/0.15 into CH 0.1 pF) but
-* lets it up only through one VBP unit (MI5, 10 nA): ~0.1 pF x 0.7 V / 10 nA = 7 us at tt. A
-* kick thus holds the foot fully on until the comparator (~1 us once TAP is past its trip
-* point) takes over. (First cut: RH 2.5 Mohm x CH = 0.25 us, too short for the comparator, and
-* one more res_xhigh_po instance.) MI5 carries its 10 nA only while OUTB3 is held low.
-* INV4 and INV5 square up the slow rise of OUTB3, so the foot switches cleanly (the first cut
-* stretched FG itself, the second fed OUTB3 to the NAND: both left the foot half on, VSTORE crept
-* up too slowly for the fast path and too fast for the comparator).
-XMI5 OUTB3 VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI6 OUTB3 C2 GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCH OUTB3 GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* MFB: hysteresis on OUTB3 (Schmitt action): once INV4 flips, MFB snaps OUTB3 to VSTORE, so
-* the end of the stretch cannot chatter on VSTORE's ripple; INV3's nfet (2/0.15) overrides it.
-XMFB OUTB3 C4 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MI7 1.5/0.5: C4 also drives CHY (25 fF); at 0.42/0.5 it rose ~1 ns late.
-XMI7 C4 OUTB3 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=4.0 ps=4.0
-XMI8 C4 OUTB3 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI9 OUTB5 C4 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI10 OUTB5 C4 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NAND drives the foot's gate (~0.1 pF): its pfets (L = 0.5, off at rest) charge it in ~1 ns.
-* At L=0.15 they drew 21 nA at 1.2 V at ff_hot (first cut).
-XMA1 FG OUTB5 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMA2 FG RDY  VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA3 FG OUTB5 NA GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 NA RDY  GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- fast path (second review, case 1) ----------------------------------------------------
-* Sense diode MSD, biased at 5 nA by two VBP units in series; CK couples VSTORE's slope into it.
-* MK, a 1:1 copy (2/1), sinks 5 nA from OUTB at rest against INV1's ~0.2 uA pull-up. On a fast
-* rise SN follows VSTORE (CK 0.25 pF against ~40 fF) and MK's current grows e-fold per ~36 mV,
-* so MK outruns the pull-up after ~0.2 V and turns the foot on. Slow rises are absorbed by MSD:
-* MK wins only above ~0.2 uA / CK = ~0.8 mV/ns (simulated at tt: no kick at 0.4 mV/ns, a kick at
-* 0.8; charging at -5 dBm into 500 pF: ~0.2 mV/ns). A 1/4 copy (first cut) needed SN ~0.1 V
-* higher and caught the +5 dBm step only at ~1.94 V. A separate diode, not the comparator's load: injected into the load
-* (N1), the slope was mirrored onto OUT and held the comparator off while VSTORE crept up.
+* ---- fast path (second review, case 1): KB -> K2 -> stretcher -> OUTB3 -> K4 (kick held) -----
+* Sense diode MSD, biased at 2.5 nA by four VBP units in series; CK couples VSTORE's slope into it.
+* On a ramp S the diode carries 2.5 nA + CK*S; MK, a half copy (1/1 of 2/1), sinks half of that
+* from KB against MIK's ~80 nA pull-up (pfet 1/1 at VBP: 8 units' W/L), so it kicks at CK*S/2 >
+* ~80 nA: S > ~0.65 mV/ns (milestone 1: ~0.8; charging at -5 dBm into 500 pF: ~0.2 mV/ns), for
+* 1.25 nA at rest (milestone 1: 5 nA; the control's budget). (A quarter copy against a 0.42/2
+* pull-up, 17 nA, would kick at 0.27 mV/ns and pulled KB down 3 ns later: clamp_step 1.925 V.)
+* Its own node KB (milestone 1: MK on OUTB) keeps the stretch off the comparator's path.
+* Sense bias: four VBP units in series, 2.5 nA (milestone 1: two, 5 nA): with the backstop's rest
+* current the control read 31.8 nA at ff_hot (clamp_iv); this saves 3.4 nA there. The kick's
+* threshold (CK*S/4 against MIK) does not depend on it; its onset is ~2x slower.
 XMSB1 SB1 VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSB2 SN  VBP SB1 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB2 SB2 VBP SB1 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB3 SB3 VBP SB2 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB4 SN  VBP SB3 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD SN SN GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCK VSTORE SN sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-XMK OUTB SN GND GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK KB SN GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIK KB VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INVK: KB -> K2 (high while kicking), sized as INV2.
+XMIK1 K2 KB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIK2 K2 KB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* INVK2: K2 -> K2B (low while kicking) for the feet's NANDs (~45 fF of gates): nfet 1/0.15.
+XMIK3 K2B K2 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIK4 K2B K2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INV3 with a pulse stretcher: it pulls OUTB3 down in < 1 ns (nfet 2/0.15 into CH 0.1 pF) but
+* lets it up only through one VBP unit (MI5, 10 nA): ~0.1 pF x 0.7 V / 10 nA = 7 us at tt, long
+* enough for the comparator (~1 us once TAP is past its trip point) to take over.
+XMI5 OUTB3 VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI6 OUTB3 K2 GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCH OUTB3 GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* MFB: Schmitt action on OUTB3: once INV4 flips, MFB snaps OUTB3 to VSTORE, so the end of the
+* stretch cannot chatter on VSTORE's ripple; INV3's nfet (2/0.15) overrides it.
+XMFB OUTB3 K4 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI7 K4 OUTB3 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI8 K4 OUTB3 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- control: ONB = NOR(C2, K4) (low: foot on); ON = not ONB ----------------------------------
+XMO1 ON1 C2 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO2 ONB K4 ON1 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO3 ONB C2 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO4 ONB K4 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ON also drives CHY (17 fF): 1.5/0.5 pull-up.
+XMO5 ON ONB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=4.0 ps=4.0
+XMO6 ON ONB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- backstop (M1): BK rises when VSTORE passes ~1.74 V, whatever VREF, VBP and RDY do ---------
+* MBP: pfet_01v8 w=0.5 l=8 on TB: VSG = 0.70 VSTORE = 1.22 V at the trip (tt), ~0.19 uA there.
+* Scratch sweeps of a pfet on a tap k VSTORE (trip ss 0 C / ff 70 C for a trip of 1.74 V at tt;
+* rest current at 1.2 V, ff 70 C, for BK = 0.8 V across 3.5 Mohm):
+*   k = 0.40 (TAP, first cut here): 1.10 to 1.12, ~3 nA per 7 Mohm; clamp_iv: 1.825 / 1.620 V
+*   k = 0.30: 1.05, 7 nA;   k = 0.25: 1.025, 10 nA (p18 at L = 1 to 8 alike; hvt, lvt worse)
+* Higher VSG at the trip puts the pfet nearer its zero-TC density, so it moves less over the
+* corners; the resistor's corner (high R at ss) moves the trip the other way. k = 0.30 measured
+* 1.780 / 1.667 V (1.068) in clamp_iv; its rest current is ~8.6 nA at ff_hot, 1.7 nA at tt, paid
+* for by the fast path's halved bias (below). The price of a trip set by moderate inversion: BK
+* rises only ~2.3x per 0.1 V, so INVB's threshold and BK's RC show as ~60 to 90 mV of overshoot
+* on 0.5 to 1 mV/ns ramps (clamp_ramp).
+XMBP BK TB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* RBK: 3.5 Mohm (l = 471): tau with BK's ~20 fF ~70 ns. 7 Mohm (first cut) doubled it and let a
+* 0.7 mV/ns ramp overshoot the trip by ~0.12 V at ss_cold.
+XRBK BK GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=471
+* INVB: BK -> BKB (low: trip). Strong nfet (2/0.5) against a weak lvt pfet (0.42/2): threshold
+* ~0.65 V (tt, clamp_ramp); the lvt pfet lets BKB follow VSTORE from ~0.4 V at power-up (no
+* spurious trip while VSTORE rises from 0).
+XMBI1 BKB BK VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBI2 BKB BK GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- feet -----------------------------------------------------------------------------------
+* FGA = NAND4(ONB, RDY, BKB, K2B): on before RDY, with the control, on a trip, and straight from
+* the kick (K2B), ~2 ns before the stretcher's 0.1 pF and the NOR have switched (clamp_step at tt:
+* 1.896 V without it; with KB itself as the input, its ~70 fF of gates slowed the kick: 2.17 V).
+* Drives ~0.1 pF of foot gate: pfets 3/0.5 (off at rest, L = 0.5 for leakage) charge it in ~1 ns.
+XMA1 FGA ONB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMA2 FGA RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 FGA BKB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMA7 FGA K2B VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMA4 FGA ONB NA1 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA5 NA1 RDY NA2 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA6 NA2 BKB NA3 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA8 NA3 K2B GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XB = NAND(ON, RDY): low when the control is on with RDY high; 1 um devices for FGB's ~20 fF of
+* input (at 0.42 um FGB rose ~0.7 ns after FGA).
+XMX1 XB ON VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX2 XB RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX3 XB ON NX GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX4 NX RDY GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* FGB = NAND3(XB, BKB, K2B): ~0.2 pF of foot gate, pfets 6/0.5.
+XMB1 FGB XB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB2 FGB BKB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB5 FGB K2B VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB3 FGB XB NB1 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 NB1 BKB NB2 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB6 NB2 K2B GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends clamp

@@ -25,6 +25,6 @@ meas tran vstore_settle_v find v(VSTORE) at=255u
 echo "vstore_pre_v = $&vstore_pre_v"
 echo "vstore_max_v = $&vstore_max_v"
 echo "vstore_settle_v = $&vstore_settle_v"
-write clamp_step.raw v(VSTORE) v(xclamp.fg) v(xclamp.out) v(xclamp.outb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.c4) v(xclamp.outb5) v(xclamp.tap) v(vref) v(rdy)
+write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
 .endc
 .end
