@@ -7,3 +7,4 @@ VS s N sin(0 {sqrt(0.4*10**(pdbm/10))} {freq} 0 0 0)
 RS s P 50
 RLEAK N 0 1g
 .ends rfsrc
+
