@@ -7,13 +7,19 @@
 *     one the chain was built on (1.25 V at tt) and the reference can start at ff_hot.
 *   B (W = 100 um, foot FGB): on when the control says "above" with RDY high, or the backstop trips.
 *   A + B carry 1.5 mA at about 1.54 V at ss 0 C (A alone: 1.71 V; review M3), 1.41 V at tt.
-* Knee: the comparator of a res_xhigh_po tap (25/62) against VREF: 1.50 V at tt (VREF 0.600 V there
-*   plus the comparator offset, 6 mV: 0.606 V on TAP). The knee is the trip point, not a sum of Vth.
-*   clamp_iv: knee 1.501 / 1.492 / 1.510 V (tt / ss_cold / ff_hot), release 1.438 / 1.421 / 1.453 V.
+* Knee: the comparator of a res_xhigh_po tap (ratio 0.3976) against VREF: the knee is the trip
+*   point, not a sum of Vth. clamp_iv: knee 1.505 / 1.511 / 1.498 V (tt / ss_cold /
+*   ff_hot), release 1.444 / 1.442 / 1.440 V; 1.5 mA at 1.507 / 1.534 / 1.498 V (M3).
 * Control ON = comparator (unstretched) OR kick (stretched ~7 us). The comparator's decision goes
-*   to the feet without a stretch, so a slow harvest sees the foot let go at the release level
+*   to the feet without a stretch, so a slow harvest sees the foot let go near the release level
 *   (ratio-set hysteresis, about 60 mV) instead of being held on for 7 us (milestone 1: every
 *   turn-on was stretched, which drained a small harvest to the stack's level, far below the knee).
+*   While ON the comparator's tail is boosted (~0.8 uA), and B joins A only after ~0.4 us of ON,
+*   so a small harvest is dumped by A alone and let go of quickly: clamp_ramp at tt, 27 uA cycles
+*   1.39 to 1.56 V (first cut with the reworked nano_ref: 1.23 to 1.55 V). An early boost (OUT
+*   past ~0.3 V) and a slope boost (a copy of the fast path's sense current) speed the trip.
+*   clamp_ramp (0.05 to 1 mV/ns and the dip), worst VSTORE 1.728 / 1.744 / 1.716 V (tt / ss_cold /
+*   ff_hot); the weak spot is 0.2 to 0.3 mV/ns (108 to 162 uA), which cycles ~1.39 to 1.73 V.
 * Fast path (second review, case 1): CK injects VSTORE's slope into a sense diode; MK, its half
 *   copy, pulls KB down and kicks above ~0.65 to 1 mV/ns; K2B turns both feet on at once and the
 *   stretcher holds ON for ~7 us.
@@ -23,8 +29,8 @@
 *   set it: at VSG = 0.7 VSTORE the pfet works near its zero-TC density and moves little between
 *   ss 0 C and ff 70 C, and the resistor's corner moves the trip the other way (high R at ss: less
 *   current needed). It needs no bias: it works from cold. clamp_iv (VREF and RDY tied to VSTORE):
-*   1.741 / 1.780 / 1.667 V (tt / ss_cold / ff_hot); sigma ~5 mV (6 mismatch seeds, tt).
-* Control current at 1.2 V (clamp_iv): 16.4 / 12.1 / 27.9 nA (tt / ss_cold / ff_hot).
+*   1.739 / 1.779 / 1.666 V (tt / ss_cold / ff_hot); sigma ~5 mV (6 mismatch seeds, tt).
+* Control current at 1.2 V (clamp_iv): 17.7 / 12.6 / 30.3 nA (tt / ss_cold / ff_hot; budget 30).
 * All devices 1.8 V; every MOS has ad, as, pd, ps (ad = as = 0.29 w, pd = ps = 2 w + 0.58).
 *
 * Resistors: each ratio is set in matched res_xhigh_po units of w=0.35 (drawn as units); in this
@@ -49,12 +55,16 @@ XMFB X2B FGB GND GND sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=20 ad=1.45 as=1.45 pd=
 
 * ---- tap: 63.55 units of w=0.35 l=650 (4.83 Mohm each): 307 Mohm, 3.9 nA at 1.2 V at tt (5.0 nA at
 * ff_hot, resistors 22 % low); 160 Mohm put 9.6 nA of the control's 33.6 nA there at ff_hot.
-* TAP after 25 units from GND, 37 above: ratio 25/62 = 0.403. The comparator trips at TAP = VREF
-* + 6 mV (VREF 0.600 V at VSTORE 1.5 V, it rises 35 mV/V; clamp_iv at tt): 16/39 gave a knee of
-* 1.474 V, 25/62 puts it at 1.50 V (milestone 1: 10/26, 1.60 V). TB, 18.6 units from GND (0.30),
-* is the backstop's tap. Equal units: the ratios hold over corners and temperature.
-XRT1 VSTORE TAP GND sky130_fd_pr__res_xhigh_po w=0.35 l=24050
-XRBM TAP TB GND sky130_fd_pr__res_xhigh_po w=0.35 l=4160
+* TAP after 24.65 units from GND, 37.35 above: ratio 0.3976. The comparator trips at TAP = VREF
+* + a few mV (VREF 0.596 V at VSTORE 1.5 V, it rises ~25 mV/V; clamp_iv at tt): 16/39 gave a knee
+* of 1.474 V, 25/62 (0.4032) 1.501 V with the first nano_ref, 1.489 V with the reworked one and
+* 1.479 V with the early boost (below); 0.3976 puts it back near 1.50 V, the middle of the budget
+* (milestone 1: 10/26, 1.60 V): the knee's sigma is ~25 mV (VREF's ~8 mV x 2.5, and ~15 mV of
+* the clamp's own over 6 seeds with an ideal VREF), so 3 sigma is ~75 mV on each side of 1.50 V.
+* TB, 18.6 units from GND (0.30), is the backstop's tap. Equal units: the ratios hold over
+* corners and temperature.
+XRT1 VSTORE TAP GND sky130_fd_pr__res_xhigh_po w=0.35 l=24278
+XRBM TAP TB GND sky130_fd_pr__res_xhigh_po w=0.35 l=3932
 XRBL TB T2 GND sky130_fd_pr__res_xhigh_po w=0.35 l=12090
 * Hysteresis: 1.55 more units (l = 1008) under the taps, shorted by MH while ON is low (ONB high),
 * in series while ON is high: the ratio rises by 3.7 %, so the comparator lets go near 1.44 V, 60 mV
@@ -70,19 +80,49 @@ XMH T2 ONB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * 6x6. A leading TB delays the backstop (7.7x7.7: BKB fell at 1.875 V on that ramp, 6x6: 1.75 V;
 * static trip 1.74 V), a lagging one trips it early on fast edges: TB is set a little under. A
 * lagging TAP makes the comparator late (12.5x12.5: clamp_ramp at tt peaked 1.593 V at 0.05 mV/ns
-* against 1.524 V with 13x13): TAP is set a little over.
-XCT VSTORE TAP sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* against 1.524 V with 13x13): TAP was set a little over. That lead lasts: the divider settles
+* with ~50 us, and clamp_ramp (RDY-timed) read TAP/VSTORE 0.430 / 0.451 / 0.421 (tt / ff_hot /
+* ss_cold; capacitive ratio, ON high before RDY) against 0.4123 (resistive, ON high): 20 us after
+* RDY the knee still read 1.36 V at ff_hot (static 1.49 V), and a 27 uA harvest peaked at 1.434 V
+* there. 12.1x12.1 (area x 0.87) sets the capacitive ratio to the resistive one at tt; the MIM and
+* the poly's capacitance to substrate do not track over corners (ff_hot leads, ss_cold lags).
+XCT VSTORE TAP sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCTB VSTORE TB sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-* CHY: the hysteresis step at once (through the RC of TAP it would take ~30 us): ON rises to
-* VSTORE with the control; 17 fF against ~1 pF on TAP lifts it by 1.7 % of VSTORE (26 mV at 1.5 V),
-* the step of the resistive ratio change, which then holds it.
-XCHY ON TAP sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+* No capacitor from ON to TAP (the first cut's CHY, 17 fF): its step of 1.7 % of VSTORE came on
+* top of the ratio step, so on the fast fall of a dump the comparator let go ~70 mV under the
+* static release; a 27 uA harvest into 540 pF then cycled 1.51 -> 1.29 V (scratch, tt), 1.50 ->
+* 1.32 V without it. The ratio step reaches TAP through the divider's own capacitances.
 
 * ---- comparator: 5-transistor OTA, pfet input pair (inputs near 0.6 V) --------------------
 * Tail: two VBP unit devices in series, 5 nA at tt (speed: the comparator is already ~1 us late;
 * the fast path's sense diode has 2.5 nA of its own, below).
 XMT1 CT1 VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 CS  VBP CT1 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail boost while the shunt is on (ONB low): a 10/1 pfet at VBP (~0.8 uA at tt) through a switch.
+* At 5 nA the comparator lets go ~0.1 us after TAP has crossed back, while the stack drains 540 pF
+* at 1 to 3 mV/ns. The boost costs nothing at rest (foot off: switch off, L = 0.5 against leakage)
+* and runs only while the shunt dumps an excess harvest anyway. Scratch (ideal VREF, 27 uA into
+* 540 pF, tt): trough 1.224 V with a 2/1 boost, 1.247 V with 10/1.
+XMTS CB1 ONB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTB CS  VBP CB1 VSTORE sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Early boost: the same boost, switched on as soon as OUT starts to rise (~0.3 V, before INV1's
+* ~0.57 V), so the comparator regenerates instead of slewing its last stretch at 5 nA. MEN, an lvt
+* nfet (lower threshold than INV1's nfet_01v8), pulls EB down against one VBP unit (10 nA) and
+* MTE turns the boost on. At rest OUT ~ 0: MEN off, no current (the unit only pulls EB to VSTORE).
+* Scratch (ideal VREF, 540 pF, tt): peak at 270 uA 1.739 -> 1.610 V, at 162 uA 1.669 -> 1.644 V.
+XMTE CB1 EB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEU EB VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN EB OUT GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Slope boost: MSC, a 1/11 copy of the fast path's sense diode MSD (below; W/L 0.18 against 2),
+* carries ~0.2 nA at rest and 1/11 of CK x dV/dt on a rise; MSP, MSM mirror it 1:2 into the tail
+* (~14 nA at 0.3 mV/ns, ~24 nA at 0.5). With 5 nA the comparator tripped late on the onset of a
+* harvest under the kick's ~0.65 mV/ns: clamp_ramp at tt, a 270 uA step first peaked at 1.79 V
+* (then cycled 1.42 to 1.55 V), 1.63 V with a 1/4 copy mirrored 1:1 (whose rest cost, 3.7 nA at
+* ff_hot, broke the 30 nA budget), 1.655 V with this one (+2.6 nA at ff_hot: 30.3 nA, 0.3 over).
+* Nothing on a fall: the dump pulls SN down.
+XMSC SC SN GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP SC SC VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM CS SC VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Pair: 2.5 nA each in W = 1 um -> 2.5 nA/um: gm/ID 19.5, gds/ID 0.14 /V (pfet_01v8_lvt L=4 tt,
 * VSG 0.31 V); bulk on VSTORE lifts the source node CS above the load's VGS at ff (VSG 0.13 V).
 XMP1 N1  TAP  CS VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -144,7 +184,7 @@ XMO1 ON1 C2 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XMO2 ONB K4 ON1 VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO3 ONB C2 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMO4 ONB K4 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ON also drives CHY (17 fF): 1.5/0.5 pull-up.
+* ON: 1.5/0.5 pull-up (it drove the first cut's 17 fF CHY; now MD1..3 and the NANDs).
 XMO5 ON ONB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=4.0 ps=4.0
 XMO6 ON ONB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -183,11 +223,23 @@ XMA4 FGA ONB NA1 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMA5 NA1 RDY NA2 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA6 NA2 BKB NA3 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA8 NA3 K2B GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XB = NAND(ON, RDY): low when the control is on with RDY high; 1 um devices for FGB's ~20 fF of
-* input (at 0.42 um FGB rose ~0.7 ns after FGA).
-XMX1 XB ON VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OND: ON delayed on its rise only, so that stack B joins the comparator's decision only if the
+* foot has been on for ~0.4 us (a harvest larger than stack A sinks near the knee: A alone carries
+* ~0.5 mA at 1.5 V at tt and ss_cold, above the kick's 0.35 mA). A small harvest is then dumped
+* by A alone, a third of the current, so the comparator's ~0.1 us release lag costs a third of the
+* undershoot (scratch, 27 uA, tt: trough 1.247 -> 1.290 V). The kick (K2B) and the backstop (BKB)
+* still turn B on at once. MD2 (2/1 at VBP, ~0.2 uA) charges CD (~0.1 pF) through MD1 while ONB is
+* low: ~0.1 pF x 0.75 V / 0.2 uA = 0.4 us at tt (0.5 ss_cold, 0.3 ff_hot); MD3 resets OND at once.
+* The slow edge of OND makes B's foot gate rise over ~0.1 us: a soft turn-on of B. No rest current.
+XMD1 DN1 ONB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2 OND VBP DN1 VSTORE sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 OND ONB GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD OND GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* XB = NAND(OND, RDY): low when the control has been on for ~0.4 us with RDY high; 1 um devices
+* for FGB's ~20 fF of input (at 0.42 um FGB rose ~0.7 ns after FGA).
+XMX1 XB OND VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX2 XB RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMX3 XB ON NX GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX3 XB OND NX GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX4 NX RDY GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * FGB = NAND3(XB, BKB, K2B): ~0.2 pF of foot gate, pfets 6/0.5.
 XMB1 FGB XB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
