@@ -55,7 +55,9 @@ XMFB X2B FGB GND GND sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=20 ad=1.45 as=1.45 pd=
 
 * ---- tap: 63.55 units of w=0.35 l=650 (4.83 Mohm each): 307 Mohm, 3.9 nA at 1.2 V at tt (5.0 nA at
 * ff_hot, resistors 22 % low); 160 Mohm put 9.6 nA of the control's 33.6 nA there at ff_hot.
-* TAP after 24.65 units from GND, 37.35 above: ratio 0.3976. The comparator trips at TAP = VREF
+* TAP after 24.33 units from GND, 37.67 above: ratio 0.3924 (knee 1.525 V, the middle of the
+* clamp_knee rows' 1.40 to 1.65 V: at 0.3976 the knee was 1.505 V with a sigma of 35 mV over 30
+* samples at tt, 3 sigma low 1.399 V; the notes below are from before that move). The comparator trips at TAP = VREF
 * + a few mV (VREF 0.596 V at VSTORE 1.5 V, it rises ~25 mV/V; clamp_iv at tt): 16/39 gave a knee
 * of 1.474 V, 25/62 (0.4032) 1.501 V with the first nano_ref, 1.489 V with the reworked one and
 * 1.479 V with the early boost (below); 0.3976 puts it back near 1.50 V, the middle of the budget
@@ -63,8 +65,8 @@ XMFB X2B FGB GND GND sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=20 ad=1.45 as=1.45 pd=
 * the clamp's own over 6 seeds with an ideal VREF), so 3 sigma is ~75 mV on each side of 1.50 V.
 * TB, 18.6 units from GND (0.30), is the backstop's tap. Equal units: the ratios hold over
 * corners and temperature.
-XRT1 VSTORE TAP GND sky130_fd_pr__res_xhigh_po w=0.35 l=24278
-XRBM TAP TB GND sky130_fd_pr__res_xhigh_po w=0.35 l=3932
+XRT1 VSTORE TAP GND sky130_fd_pr__res_xhigh_po w=0.35 l=24488
+XRBM TAP TB GND sky130_fd_pr__res_xhigh_po w=0.35 l=3722
 XRBL TB T2 GND sky130_fd_pr__res_xhigh_po w=0.35 l=12090
 * Hysteresis: 1.55 more units (l = 1008) under the taps, shorted by MH while ON is low (ONB high),
 * in series while ON is high: the ratio rises by 3.7 %, so the comparator lets go near 1.44 V, 60 mV
@@ -84,9 +86,10 @@ XMH T2 ONB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * with ~50 us, and clamp_ramp (RDY-timed) read TAP/VSTORE 0.430 / 0.451 / 0.421 (tt / ff_hot /
 * ss_cold; capacitive ratio, ON high before RDY) against 0.4123 (resistive, ON high): 20 us after
 * RDY the knee still read 1.36 V at ff_hot (static 1.49 V), and a 27 uA harvest peaked at 1.434 V
-* there. 12.1x12.1 (area x 0.87) sets the capacitive ratio to the resistive one at tt; the MIM and
+* there. 12.1x12.1 (area x 0.87) set the capacitive ratio to the resistive one at tt for 0.3976;
+* 12x12 keeps it for 0.3924 (C to VSTORE scales with k/(1-k), -2.2 %); the MIM and
 * the poly's capacitance to substrate do not track over corners (ff_hot leads, ss_cold lags).
-XCT VSTORE TAP sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCT VSTORE TAP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCTB VSTORE TB sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 * No capacitor from ON to TAP (the first cut's CHY, 17 fF): its step of 1.7 % of VSTORE came on
 * top of the ratio step, so on the fast fall of a dump the comparator let go ~70 mV under the

@@ -26,7 +26,9 @@ meas tran i135 find ic at=t135
 meas tran t14 when v(VS)=1.4 rise=1 from=200u
 meas tran i14 find ic at=t14
 meas tran tknee when ic=10u rise=1 from=200u
-meas tran knee_v find v(VS) at=tknee
+* knee_m, not knee_v: meas prints its own line, and a mismatch statistic needs one knee_v a run
+meas tran knee_m find v(VS) at=tknee
+let knee_v = knee_m
 let vk2 = knee_v + 0.2
 meas tran tk2 when v(VS)=$&vk2 rise=1 from=200u
 meas tran ik2 find ic at=tk2

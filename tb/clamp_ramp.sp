@@ -1,5 +1,5 @@
 * clamp_ramp: review M1 and M9 -- charge ramps and a dip with the reference running
-* Eight copies of nano_ref + clamp, each on its own VSTORE net (V1..V8) with 540 pF and 1 Mohm.
+* Nine copies of nano_ref + clamp, each on its own VSTORE net (V1..V9) with 540 pF and 1 Mohm.
 * Bring-up: a Thevenin source (0 -> 1.44 V in 2 us behind 2 kohm, through a switch) lifts each
 * VSTORE within a few us (the foot is on until RDY: ~1.25 to 1.32 V), the reference starts and
 * RDY rises (28 us at tt, 43 us at ss_cold here). Each copy's stimulus is timed from its own RDY
@@ -13,6 +13,7 @@
 *     latched (nano_ref's brown-out resets RDY there), then released into a Norton of 0.5 mV/ns
 *     (270 uA) held to the end: the foot holds VSTORE until RDY rises again, then lets go and the
 *     clamp must catch the ramp on a reference that has just restarted.
+*   copy 9: as the 0.5 mV/ns copy, with its VREF pulled to VSTORE while its Norton runs (below).
 * The run ends at 65 us (about 3 to 4 minutes a corner; the max step, 20 ns, is needed: 100 ns
 * read the 1 mV/ns copy 0.13 V low). RDY's return after the dip took 31 us at tt, ~10 us at
 * ff_hot and more than 38 us at ss_cold, so the window holds the whole dip case only at ff_hot
@@ -68,6 +69,28 @@ SD D VST CD 0 swd
 BN 0 VST I = {inor} * 0.5*(1 + tanh(2000*(v(L) - 0.5)))
 .ends
 
+* vrefcopy: the 0.5 mV/ns ramp copy with its VREF pulled to VSTORE (2 kohm switch) for as long as
+* its Norton runs: the reference disturbed the way review M1 saw it (VREF driven up with VSTORE),
+* so the comparator reads "below the knee" throughout and only the VREF-free backstop can hold
+* VSTORE. Its RDY is not judged (its reference is broken on purpose): rdy_falls counts copies 1-8.
+.subckt vrefcopy VST RDY inor=270u
+XREF VST 0 VREF VBP RDY nano_ref
+XCL VST 0 VREF VBP RDY clamp
+CL VST 0 540p
+RL VST 0 1meg
+VB B 0 PWL(0 0 2u 1.44)
+SB B VST CB 0 swb
+BRK RK 0 V = 0.5*(1 + tanh(200*(v(RDY) - 0.5*v(VST)))) * 0.5*(1 + tanh(200*(v(VST) - 1.0)))
+RRT RK RT 1meg
+CRT RT 0 2p
+RTS RK TS 1meg
+CTS TS 0 16.4p
+BCB CB 0 V = 0.5*(1 - tanh(2000*(v(RT) - 0.5)))
+BCV CV 0 V = 0.5*(1 + tanh(2000*(v(RT) - 0.5))) * 0.5*(1 - tanh(2000*(v(TS) - 0.5)))
+SV VST VREF CV 0 swb
+BN 0 VST I = {inor} * 0.5*(1 + tanh(2000*(v(RT) - 0.5))) * 0.5*(1 - tanh(2000*(v(TS) - 0.5)))
+.ends
+
 X1 V1 R1 rampcopy inor=27u
 X2 V2 R2 rampcopy inor=54u
 X3 V3 R3 rampcopy inor=108u
@@ -76,12 +99,13 @@ X5 V5 R5 rampcopy inor=270u
 X6 V6 R6 rampcopy inor=378u
 X7 V7 R7 rampcopy inor=540u
 X8 V8 R8 dipcopy inor=270u
+X9 V9 R9 vrefcopy inor=270u
 .control
 set num_threads=1
 tran 2n 65u 0 20n uic
 let vstore_max_v = 0
 let ramps_run = 0
-foreach k 1 2 3 4 5 6 7 8
+foreach k 1 2 3 4 5 6 7 8 9
   let vk = v(V$k)
   meas tran mk max vk from=3u to=65u
   echo "vmax_$k = $&mk"
@@ -131,6 +155,6 @@ echo "vstore_max_v = $&vstore_max_v"
 echo "ramps_run = $&ramps_run"
 echo "dip_rdy_back = $&dip_rdy_back"
 echo "vmin_slow_v = $&vmin_slow_v"
-write clamp_ramp.raw v(V1) v(V2) v(V3) v(V4) v(V5) v(V6) v(V7) v(V8) v(R1) v(R2) v(R3) v(R4) v(R5) v(R6) v(R7) v(R8) v(x1.vref) v(x6.vref) v(x8.vref) v(x1.xcl.on) v(x1.xcl.out) v(x1.xcl.tap) v(x8.l) v(x1.rt) v(x6.xcl.bk) v(x6.xcl.fgb) v(x6.xcl.kb) v(x6.xcl.on) v(x6.xcl.bkb)
+write clamp_ramp.raw v(V1) v(V2) v(V3) v(V4) v(V5) v(V6) v(V7) v(V8) v(V9) v(R1) v(R2) v(R3) v(R4) v(R5) v(R6) v(R7) v(R8) v(x1.vref) v(x6.vref) v(x8.vref) v(x1.xcl.on) v(x1.xcl.out) v(x1.xcl.tap) v(x8.l) v(x1.rt) v(x6.xcl.bk) v(x6.xcl.fgb) v(x6.xcl.kb) v(x6.xcl.on) v(x6.xcl.bkb)
 .endc
 .end
