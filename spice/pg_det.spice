@@ -109,6 +109,9 @@ XMPR PGB RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMNA PGB O2  NX     GND    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNR NX  RDY GND    GND    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO PG  PGB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNO PG  PGB GND    GND    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MNO lvt, w=1 (was nfet_01v8 w=0.42): with VSTORE near 0.3 V, PGB sits at VSTORE and the plain
+* nfet (Vgs 0.3 V) hardly beat MPO's leakage at ff 70 C: PG read 0.39 VSTORE on pg_ramp at
+* ff_hot (review M5). The lvt device holds PG at a few mV there; off, it leaks only when PG is high.
+XMNO PG  PGB GND    GND    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pg_det
