@@ -252,3 +252,16 @@ the working tree just before it); "scratch" runs are copies of a bench's run dec
     7f272e1's parent). The pce post now prints the peaks and the forward bias even when VSTORE
     has not settled, and withholds only the steady-state figures (PCE), whose rows then have no
     value and fail.
+34. **PG at 0.39 of VSTORE near VSTORE = 0.3 V on pg_ramp at ff_hot** (review M5; row pg_low_ramp;
+    a full `signoff run` of commit 3d27780 in a scratch copy). Cause: with VSTORE that low, PGB
+    sits at VSTORE and pg_det's output nfet (nfet_01v8 w 0.42, Vgs 0.3 V) hardly beat the output
+    pfet's leakage at 70 C. Fix: an lvt output nfet, w 1: 0.0085 at ff_hot, 0.0121 at tt
+    (pg_ramp, commit after d23b20e); iq at tt unchanged (249.2 nA). The chain's pg_low_ratio was
+    already small (0.0002 at tt, 0.0004 at ff_hot) with the MCU pin's 5 pF on PG.
+35. **The chain's run time (review M7; budget 15 min a corner).** At 62 s per simulated us (tt,
+    extracted core, 55 ps step; scratch 3 us copies of the chain's deck: 185 s; 80 ps: 138 s and
+    VSTORE +6 mV; ngspice's device bypass: 176 s and VSTORE -10 mV), a chain to PG plus 20 us of
+    bursts took 55 min at tt (PG at 26.0 us) and did not finish in 60 min at ss_cold, on a
+    loaded machine. Fix so far: the run ends 10 us after PG's rise (stop/resume in the deck) and
+    the 55 ps step is kept; the chain stays over its budget (about 36 us a run at tt). Not
+    reached: the RF path's step count sets it, and the core's drawn fingers are already halved.
