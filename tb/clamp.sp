@@ -1,19 +1,71 @@
-* melrect clamp bench: +5 dBm available power into 1 Mohm and 20 pF, from 0 V (rows vstore_clamp,
-* bulk_bias_clamp; own row clamp_vdiff, F9). The whole run is judged for vstore_max_v and
-* vdiff_max_v; bulk_fwd_v over the last 400 periods.
+* melrect clamp bench: +5 dBm available power into 1 Mohm and 20 pF, worst of two phases (rows
+* vstore_clamp, bulk_bias_clamp; own rows clamp_vdiff, clamp_gate_stress, F9; design review M2, M3).
+*  1. Cold start (clamp.raw): +5 dBm from 0 V for 4 us, max step 20 ps. It judges the start-up
+*     stack: the clamp's foot is on until the reference's RDY.
+*  2. Held start (clamp_held.raw): the chip settled at -5 dBm with RDY high and the foot under
+*     VREF control, then a 2 ns step of the source to +5 dBm, then 2 us. Settling at -5 dBm from
+*     the RF alone would cost 2 min per us at a 27 ps step for the ~12 us (tt) to ~31 us (ss_cold)
+*     that RDY takes after VSTORE passes 0.9 V, so:
+*     - 0 to TREL = 50 us: RF off; VSTORE held from VH (0 -> VHOLD in 1 us, from 0 V) through
+*       10 ohm (BHOLD, a conductance from VGH), max step 2 ns (about 1 min). VHOLD 1.25 V: the
+*       -5 dBm level with the foot on (1.225 V tt, 1.34 V ss_cold), under the comparator's
+*       release point (1.45 V), so the foot is off at RDY; a hold at 1.5 V left the comparator
+*       latched on by its hysteresis. RDY rose at 39.2 us at ss_cold with VHOLD 1.25 V (31.5 us
+*       with 1.5 V): TREL 50 us leaves 10 us.
+*     - TREL: the envelope rises to -5 dBm over the 20 ns before TREL and the hold's
+*       conductance goes to 0 over the 20 ns after it. TREL to TSTEP = TREL + 3 us at -5 dBm,
+*       steps held under about 55 ps (the chain's step) by a truncation-error guard
+*       (tb/lib/rfenv.spice, stepguard), while the core's gate bias (VBN, VBP, 1 Mohm feeds)
+*       and VSTORE settle. OPEN: the turn-on lifts VSTORE near the slope detector's threshold.
+*       Kicked (ss_cold; tt in this deck's signoff run), the foot is on and VSTORE sits at the
+*       stack's level (1.22 V tt, 1.34 V ss_cold), so the +5 dBm step meets the foot on, in its
+*       7 us stretch, not under the comparator. Not kicked (ff_hot; tt with TREL 40 us), the foot
+*       stays off and VSTORE settles near 1.40 V (ff_hot) and 1.42 V (tt, 1 us envelope ramp):
+*       the case review M3 asks for, with higher peaks. A 1 us envelope ramp kept tt unkicked but
+*       let VSTORE fall from 1.25 to 0.91 V in 3.3 us at ss_cold (legs 0.5 V apart): not used.
+*     - TSTEP: 2 ns ramp of the envelope to +5 dBm; from 50 ns before it to the end the guard
+*       holds every step under 20 ps (19.3 ps max, 17.2 ps median at ss_cold), the cold start's
+*       accuracy. 2 us after it: at ss_cold the peak came 75 ns after the step and VSTORE was
+*       within 1 mV of its end 0.75 us after it, so the last 400 periods are steady.
+* Same source (rfenv, a B-source sine of zero phase: rfsrc with its amplitude on a node), match,
+* chip and load in both phases; the phase is the parameter HELD (alterparam, reset).
+* The post (python/melrect/pce.py --also) prints every figure as the worst of both runs:
+* vstore_max_v, vdiff_max_v, gate_stress_v over each whole run, bulk_fwd_v over each run's last
+* 400 periods; rdy_falls over the held run (design review M9, row rdy_held).
 .include spice/melrect.spice
 .include spice/match.spice
-.include tb/lib/rfsrc.spice
+.include tb/lib/rfenv.spice
 .include tb/lib/loads.spice
-XSRC sp sn rfsrc pdbm=5
+.param held=0
+.param vlo={sqrt(0.4*10**(-5/10))} vhi={sqrt(0.4*10**(5/10))}
+.param trel=50u tstep={trel+3u} vhold=1.25
+XSRC sp sn env rfenv
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=1meg c=20p
+* envelope (peak volts): cold start, vhi from 0 s; held start, off, -5 dBm at TREL (20 ns), +5 dBm
+* at TSTEP (2 ns)
+VENV1 env e1 DC {(1-held)*vhi}
+VENV2 e1 0 PWL(0 0 {trel-20n} 0 {trel} {held*vlo} {tstep} {held*vlo} {tstep+2n} {held*vhi})
+* hold of VSTORE (held start only): 0.1 S from VH until TREL, released over 20 ns
+VH vh 0 PWL(0 0 1u {vhold})
+VGH gh 0 PWL(0 {held*0.1} {trel} {held*0.1} {trel+20n} 0)
+BHOLD 0 vstore I = (v(vh) - v(vstore)) * v(gh)
+* step guards (held start only): under ~55 ps at -5 dBm (the chain's step), under 20 ps from 50 ns before the step
+VG1 g1 0 PWL(0 0 {trel-25n} 0 {trel-20n} {held} {tstep-50n} {held} {tstep-45n} 0)
+XG1 g1 stepguard freq=2.5e9
+VG2 g2 0 PWL(0 0 {tstep-50n} 0 {tstep-45n} {held})
+XG2 g2 stepguard freq=7.2e9
 .control
 set num_threads=1
+save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
 tran 20p 4u 0 20p uic
-meas tran vstore_max_v max v(vstore)
-echo "vstore_max_v = $&vstore_max_v"
 write clamp.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
+alterparam held=1
+reset
+save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fg) v(xdut.xclamp.outb3) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
+* TSTEP + 2 us = 55 us (numbers: .control does not read .param)
+tran 20p 55u 0 2n uic
+write clamp_held.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fg) v(xdut.xclamp.outb3) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 .endc
 .end

@@ -257,3 +257,48 @@ def test_ramp_without_a_pg_rise_gives_the_run_length_as_a_bound(tmp_path):
     assert "rise_us = 150.0000" in r.stdout
     assert "vstore_at_rise_v" not in r.stdout
     assert "never rose" in r.stderr
+
+
+# ---- two raw files of one bench: the clamp bench's cold and held starts (design review M3) -----
+
+def _bridge_deck(path, vs, amp, nb_early, nb_late, rdy=None):
+    """A flat deck whose nets stand in for the core's: legs a and c swing +-amp about vs/2, the n
+    gates sit at 0 and the p gates and PB at VSTORE, NB at nb_early for 50 ns then nb_late."""
+    lines = [f"* bridge stand-in\nVS vstore 0 PWL(0 0 20n {vs})",
+             f"VA a 0 SIN({vs / 2} {amp} 915meg)", f"VC c 0 SIN({vs / 2} {-amp} 915meg)",
+             f"VNB nb 0 PWL(0 {nb_early} 50n {nb_early} 51n {nb_late})",
+             "EPB pb 0 vstore 0 1", "EP0 gp0 0 vstore 0 1", "EP1 gp1 0 vstore 0 1",
+             "VN0 gn0 0 0", "VN1 gn1 0 0"]
+    nets = "v(vstore) v(a) v(c) v(nb) v(pb) v(gn0) v(gn1) v(gp0) v(gp1)"
+    if rdy:
+        lines.append(f"VR rdy 0 PWL({rdy})")
+        nets += " v(rdy)"
+    lines += [".control", "set num_threads=1", "tran 20p 600n 0 20p",
+              f"write {path.name} {nets}", ".endc", ".end"]
+    path.with_suffix(".sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", path.with_suffix(".sp").name], cwd=path.parent, check=True,
+                   capture_output=True)
+
+
+def test_also_takes_the_worst_of_both_runs_and_rdy_from_the_held_one(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the raw-file tests can't run")
+    # Cold: lower peaks, but NB 0.2 V forward all through (the larger bulk_fwd_v).
+    _bridge_deck(tmp_path / "cold.raw", vs=1.5, amp=0.7, nb_early=0.2, nb_late=0.2)
+    # Held: higher peaks; NB 0.5 V forward only before the last 400 periods (not judged), then
+    # 0.1 V; RDY rises at 100 ns and falls once for 20 ns at 300 ns with VSTORE at 1.8 V.
+    _bridge_deck(tmp_path / "held.raw", vs=1.8, amp=0.85, nb_early=0.5, nb_late=0.1,
+                 rdy="0 0 100n 0 101n 1.8 300n 1.8 301n 0 320n 0 321n 1.8 600n 1.8")
+    r = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "python",
+                        "melrect", "pce.py"), str(tmp_path / "cold.raw"), "--pdbm", "5",
+                        "--cycles", "400", "--vmax", "--vdiff", "--stress", "--dut", ":vstore",
+                        "--core", "", "--a", "a", "--c", "c", "--also", str(tmp_path / "held.raw"),
+                        "--rdy", "vstore:rdy"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    got = dict(line.split(" = ") for line in r.stdout.splitlines())
+    assert float(got["vstore_max_v"]) == pytest.approx(1.8, abs=1e-4)      # held
+    assert float(got["vdiff_max_v"]) == pytest.approx(1.7, abs=2e-3)       # held
+    assert float(got["gate_stress_v"]) == pytest.approx(1.75, abs=2e-3)    # held: a's crest vs GN0
+    assert float(got["bulk_fwd_v"]) == pytest.approx(0.2, abs=1e-4)        # cold
+    assert got["rdy_falls"] == "1"                                          # held (cold has no RDY)
+    assert "held.raw: vstore_max_v 1.80000" in r.stderr

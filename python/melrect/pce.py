@@ -121,6 +121,17 @@ def dut_figures(t, w, args, prefix, vname, t_end):
     return out
 
 
+def _each(figs, args):
+    """One raw file's own figures, worst over its copies, as text for stderr."""
+    out = [f"vstore_max_v {max(f['vstore_max_v'] for f in figs):.5f}",
+           f"vdiff_max_v {max(f['vdiff_max_v'] for f in figs):.5f}",
+           f"bulk_fwd_v {max(f['bulk_fwd_v'] for f in figs):.5f}"]
+    if args.stress:
+        s, where = max((f["stress"] for f in figs), key=lambda s: s[0])
+        out.append(f"gate_stress_v {s:.5f} ({where})")
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -139,7 +150,14 @@ def main(argv=None):
                     help="PREFIX:VSTORE[:TEND] of one copy of the chip, e.g. xc.:vsc:4e-6 (nets "
                          "v(PREFIXxcore.a) ...; window before TEND); several copies: the worst "
                          "figure of all. Default: the single copy xdut. on v(vstore)")
-    ap.add_argument("--rdy", help="VSTORE:RDY nodes of a copy whose rdy_falls is printed")
+    ap.add_argument("--also", action="append", default=[], metavar="FILE",
+                    help="a further raw file of the same bench (e.g. the clamp bench's held start), "
+                         "judged the same way: every figure printed is the worst over all the files "
+                         "(peaks over each whole run, bulk_fwd_v over each run's last `cycles` "
+                         "periods, pce_pct and vstore_v the lowest); each file's own figures go to "
+                         "stderr")
+    ap.add_argument("--rdy", help="VSTORE:RDY nodes of a copy whose rdy_falls is printed, counted "
+                                  "in the last --also file if any (the held start), else in RAW")
     ap.add_argument("--core", default="xcore.", help="hierarchy of rect_core inside a copy")
     ap.add_argument("--a", default="xcore.a")
     ap.add_argument("--c", default="xcore.c")
@@ -158,11 +176,22 @@ def main(argv=None):
                 names.add(f"v({prefix}{n})")
             if args.stress:
                 names.update(f"v({prefix}{args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1"))
-        if args.rdy:
-            rv, rr = args.rdy.split(":")
-            names.update({f"v({rv})", f"v({rr})"})
-        t, w = rawmod.read(rawmod.run_path(args.raw), sorted(names))
-        figs = [dut_figures(t, w, args, p, v, te if te is not None else t[-1]) for p, v, te in duts]
+        files = [args.raw] + args.also
+        figs = []
+        for k, path in enumerate(files):
+            want = set(names)
+            rdy_here = args.rdy and k == len(files) - 1
+            if rdy_here:
+                rv, rr = args.rdy.split(":")
+                want.update({f"v({rv})", f"v({rr})"})
+            t, w = rawmod.read(rawmod.run_path(path), sorted(want))
+            these = [dut_figures(t, w, args, p, v, te if te is not None else t[-1]) for p, v, te in duts]
+            if len(files) > 1:
+                print(f"{path}: " + ", ".join(_each(these, args)), file=sys.stderr)
+            figs += these
+            if rdy_here:
+                from melrect import pgstate
+                rdy_falls = pgstate.rdy_falls(t, w[f"v({rv})"], w[f"v({rr})"])
         unsettled = [f["unsettled"] for f in figs if f["unsettled"]]
         if unsettled:
             # No steady-state figure is printed (the sign-off then has no value for its rows,
@@ -184,8 +213,7 @@ def main(argv=None):
             print(f"gate stress worst at {where}", file=sys.stderr)
         print(f"bulk_fwd_v = {max(f['bulk_fwd_v'] for f in figs):.5f}")
         if args.rdy:
-            from melrect import pgstate
-            print(f"rdy_falls = {pgstate.rdy_falls(t, w[f'v({rv})'], w[f'v({rr})'])}")
+            print(f"rdy_falls = {rdy_falls}")
     except rawmod.RawError as exc:
         rawmod.fail(str(exc))
 
