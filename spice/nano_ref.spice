@@ -118,9 +118,12 @@ XMK N1 KB S1 VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 * Off state: KB = VSTORE is above every source of MKP, MKV, MK (PB, VBP, S1): VSG < 0, no leak.
 
 * ---- brown-out: BO low when VSTORE falls below ~0.8 V (0.7 ff_hot .. 0.9 ss_cold) --------------
-* MBO: pfet_01v8 w1 l0.5, gate GND, against MBN (~8 nA, a copy of MN1 at 0.42): BO follows
-* VSTORE while the standard-Vt device carries 8 nA, i.e. above ~VSG(8 nA) of this 16x unit.
-XMBO BO GND VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MBO: pfet_01v8 w0.42 l4, gate GND, against MBN (~8 nA, a copy of MN1 at 0.42): BO follows
+* VSTORE while the standard-Vt device carries 8 nA, i.e. above ~VSG(8 nA) of this device.
+* w1 l0.5 (19x stronger) tripped as low as 0.73 V at ss_cold 0 C under mismatch, under the
+* 0.75 to 0.78 V where VREF collapses: with RDY still high PG rose again on the way down (third
+* and fourth PG edges in 7 of 30 samples of pg_threshold at ss_cold, 0 C).
+XMBO BO GND VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN BO NG GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NG: N1 held through RH (10 Mohm) on CH (0.1 pF), tau 1 us: in a dip N1 itself sags (MP1 loses
 * headroom) and would starve MBN; the held gate keeps the sink while VSTORE is low.

@@ -265,3 +265,19 @@ the working tree just before it); "scratch" runs are copies of a bench's run dec
     loaded machine. Fix so far: the run ends 10 us after PG's rise (stop/resume in the deck) and
     the 55 ps step is kept; the chain stays over its budget (about 36 us a run at tt). Not
     reached: the RF path's step count sets it, and the core's drawn fingers are already halved.
+36. **pg_chatter_mismatch: four PG edges in 7 of 30 samples at ss_cold, 0 C** (scratch full run
+    of commit 3d27780; 180 samples in all). On the way down PG rose again at 0.746 V and fell at
+    0.726 V: VREF collapses from about 0.78 V while RDY is still high, the divider then reads
+    "above", and the brown-out reset RDY only at 0.73 V (rerun of sample 1 with its nodes saved).
+    Cause: the brown-out's pull-up (pfet_01v8 w 1 l 0.5) was strong enough to hold BO high
+    down to 0.73 V. Fix: w 0.42 l 4 (about 19x weaker, trip about 0.1 V higher): two edges in
+    every sample at tt, ss_cold and ff_hot, pg_rise_mismatch 1.039 to 1.173 V, pg_response 85 to
+    106 us, vref_slope at ss_cold RDY back 30.3 us after the dip, rdy_falls 0 (`signoff sim ...`
+    on a copy of commit dbee05a with the change).
+37. **chain_vstore missed at ff_hot: peak 1.394 V against 1.40 V** (`signoff sim
+    signoff/melrect.toml chain --corner ff_hot`, commit dbee05a's parent tree; 1.398 V on commit
+    3d27780). Under the MCU's 40 uA the chain settles at 1.35 V at ff_hot (1.48 V at tt, 1.45 V at
+    ss_cold), and the peak comes where PG rises and the bursts begin (1.386 V). The milestone 1
+    core gave 1.424 V there: the new gate drive's replica offset is smallest at ff_hot (VBP 0.10 V
+    under VSTORE: the leaky lvt pfet's reverse current at the crossings), and the board match is
+    tuned at tt. Attempt 1 of this row; not yet retuned.
