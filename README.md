@@ -75,10 +75,19 @@ plan's 6-minute budget for it).
 
 ![chain at tt](docs/plots/chain_tt.png)
 
-The chain at tt (from the same run): the floating source at -5 dBm charges the 500 pF store from
-0 V; until RDY the clamp's foot holds VSTORE near 1.25 V, then PG rises once at 1.41 V (29.4 us)
-and the MCU's 2 mA bursts run while VSTORE settles at 1.48 V (peak 1.50 V). A 0.28 V pulse of PG
-at VSTORE = 0.5 V near 1 us lies below the 0.9 V where PG is judged (docs/failures.md).
+The chain at tt (`make plots` from the chain's raw file of a full `signoff run` of commit
+3d27780, before the clamp's rework): the floating source at -5 dBm charges the 500 pF store from
+0 V; until RDY the clamp's foot holds VSTORE near 1.24 V, then PG rises once at 1.40 V (26.0 us)
+and the MCU's 2 mA bursts run while VSTORE climbs on toward the clamp (1.497 V at the end of the
+run, 10 us after PG). PG reads at most 0.0002 of VSTORE before VSTORE first passes 0.9 V.
+
+![rect_core layout](docs/plots/rect_core_layout.png)
+
+rect_core as drawn by layout/rect_core.py (`make layout`, plot by `make plots`): the p-well of the
+nfets in its deep n-well (bottom) and the pfets' n-well above it, interdigitated A and C strips;
+metal3 risers on both sides (A's nets west, C's east); the metal2 channel; the MIM caps (DC
+blocks at the ends, gate coupling and p-gate caps in the middle, mirror-symmetric) and the
+res_xhigh_po bias units at the two ends. 17,562 um2.
 
 ## Tools the project needs
 

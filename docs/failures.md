@@ -281,3 +281,61 @@ the working tree just before it); "scratch" runs are copies of a bench's run dec
     core gave 1.424 V there: the new gate drive's replica offset is smallest at ff_hot (VBP 0.10 V
     under VSTORE: the leaky lvt pfet's reverse current at the crossings), and the board match is
     tuned at tt. Attempt 1 of this row; not yet retuned.
+
+### The clamp's rework (review M1, M3, M4), runs of its branch (commits 6056546 to 7f62718)
+38. **A small harvest cycled far under the knee** (clamp_ramp at tt after the nano_ref merge: 27 uA
+    into 540 pF went 1.55 -> 1.23 V). Cause: the comparator's 5 nA tail let go about 0.1 us late
+    while 150 um of stack drained 1 to 3 mV/ns, and a 17 fF capacitor from ON to TAP (CHY) lowered
+    the dynamic release by its step. Fix: the tail boosted while the shunt is on, the second
+    stack joining only after 0.4 us of ON, CHY removed: 1.39 to 1.56 V.
+39. **The tap's compensation over-compensated the divider** (CT 13 x 13 um: capacitive ratio 0.430
+    / 0.451 / 0.421 at tt / ff_hot / ss_cold against 0.398 resistive; the divider settles over
+    about 50 us, so 20 us after RDY the knee read about 1.36 V at ff_hot). Fix: CT 12.1 x 12.1 um,
+    exact at tt (12 x 12 um since the knee moved to 1.525 V).
+40. **clamp_ramp's stimuli started 1.6 us after RDY at ss_cold** with a fixed start at 45 us (RDY at
+    43.4 us). Fix: each copy's stimulus timed from its own RDY.
+41. **The early boost lowered the knee** by 10 mV at tt and about 35 mV at ff_hot (the lvt sense's
+    threshold). Fix: tap ratio 0.4032 -> 0.3976; then 0.3924 for the knee's mismatch (entry 43).
+42. **The slope boost broke the control budget** as a 1/4 copy mirrored 1:1 (31.4 nA at ff_hot).
+    Fix: a 1/11 copy mirrored 1:2: 30.3 nA at ff_hot, still 0.3 nA over the plan's 30 nA (a plan
+    budget, not a row; 17.7 nA at tt). Not yet fixed: a 1:1 mirror is the next step.
+43. **clamp_knee_mismatch missed by 1 mV** (knee 1.505 V, sigma 35 mV over 30 samples at tt: 3 sigma
+    low 1.399 V; `signoff sim signoff/melrect.toml clamp_iv --corner tt`, the merge of the clamp).
+    The comparator's own offset (pfet pair w 1 l 4, nfet load w 2 l 1) adds about 28 mV to VREF's
+    20 mV at VSTORE. Fix: the knee centred at 1.525 V (tap 0.3924): 1.417 to 1.636 V at 3 sigma.
+    Larger input devices would cut the offset, but their gate capacitance on TAP would undo the
+    divider's compensation and slow a comparator that is already about 1 us late.
+44. **A backstop fault was not caught by clamp_ramp** (the backstop's pfet removed: vstore_max_v 1.745
+    V at tt, met): with the start-up kick blocked after RDY, no ramp of the bench moved VREF, so
+    the VREF loop alone held every copy. Fix (bench): copy 9, a 0.5 mV/ns ramp with VREF pulled to
+    VSTORE, the way review M1 saw the reference fail: 1.803 V with the backstop, 6.27 V without
+    (commit d23b20e).
+
+### The clamp bench's held start (review M3), runs of its branch (commit e25b672)
+45. **A hold at 1.5 V latched the comparator on** through its hysteresis (VREF starts low, the
+    comparator starts "above"), so after release VSTORE sat at the stack's 1.225 V. Fix: hold at
+    1.25 V, under the release point.
+46. **RDY later at a lower hold**: 39.2 us at ss_cold with the 1.25 V hold (31.5 us at 1.5 V), so a
+    release at 40 us left 0.8 us. Fix: release at 50 us.
+47. **The RF turned on in 20 ns looks like a power step**: the slope detector kicks the foot on for
+    its 7 us stretch (ss_cold, and tt in one of two runs), and the +5 dBm step then meets a foot
+    already on, not the VREF-controlled clamp of M3. Not fixed. A 1 us envelope ramp avoided the
+    kick at tt, but at ss_cold VSTORE then fell from 1.25 to 0.91 V in 3.3 us (legs 0.5 V apart);
+    cause not found. Held-phase figures with the foot off at tt: vstore 1.785, vdiff 2.177, gate
+    stress 2.225 V (20 ns turn-on, 3 us after the step); ff_hot held phase: 1.713 / 2.157 /
+    2.223 V.
+48. **The merged held start wrote no raw file** (`Error during 'write': no writable vector found`,
+    clamp at tt and ss_cold, commit dbee05a): it saved the first clamp's foot-gate node FG, which
+    the reworked clamp names FGA and FGB. Fix: the new names (commit 1e9dfe0).
+
+## Tool facts met in milestone 2
+- ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
+  stop before a second `stop when time > T` and `resume`, or the first fires again at once.
+- ngspice: a pair of 1 pF capacitors driven in quadrature at f by B-sources caps the time step near
+  0.138/f (reltol 1e-3, trtol 7) without breakpoints; a PULSE guard's breakpoints each cut the
+  step tenfold. `.option trtol=1` with no max step was slower than a 20 ps cap (clamp at tt).
+- ngspice: in a `foreach`, `v(x$k.rt)` reads a variable named `k.rt`: write such lines per copy.
+- signoff: a bench's post line runs in bash: quote node names with parentheses
+  (`--rdy 'v(xdut.rdy)'`); a figure printed twice in a run (a `meas` and an `echo` of one name)
+  is refused by a mismatch statistic.
+- signoff: `--only faults` runs the clean spec of the fault's benches as well as the planted copy.
