@@ -38,40 +38,53 @@ with their worst figures; the Verilog-A model and the datasheet are milestone 3.
 
 ## Table of results
 
-Made by `bash .ci/run (make test: signoff run signoff/melrect.toml)` at commit bb17794; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
+Copied from `build/signoff/melrect/spec/table.md` of one CI run (`bash .ci/run` on a clean clone,
+empty HOME: make test, that is pytest, `make layout`, `signoff run signoff/rect_core.toml` and
+`signoff run signoff/melrect.toml`) at commit 1e9dfe0; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as
+the specification's limits file gives them; mismatch rows over 30 samples; every bench on the
+extracted rect_core (the other blocks are not drawn yet, hence "on the schematic").
 
-| Row | Kind | Limit | tt figure | Worst figure (where) | Status |
-|---|---|---|---|---|---|
-| pce | specification | >= 25 % | 46.5124 | 42.26 (ss_cold) | met on the schematic |
-| vstore_sensitivity | specification | >= 0.4 V | 0.62228 | 0.56937 (ss_cold) | met on the schematic |
-| vstore_clamp | specification | <= 1.95 V | 1.503277 | 1.6081 (ss_cold) | met on the schematic |
-| pg_rise | specification | 0.98 to 1.22 V | 1.10326 | 1.1117 (ff_hot temp=70) | met on the schematic |
-| pg_rise_mismatch | specification | 0.98 to 1.22 V | - | 0.9044 (ss_cold temp=0, 3sigma of 30 samples) | missed on the schematic |
-| pg_hysteresis | specification | 0.06 to 0.16 V | 0.12086 | 0.12145 (tt temp=0) | met on the schematic |
-| pg_hysteresis_mismatch | specification | 0.06 to 0.16 V | - | 0.13957 (ss_cold temp=70, 3sigma of 30 samples) | met on the schematic |
-| pg_burst | specification | <= 0 | 0.0 | 0 (tt) | met on the schematic |
-| quiescent_current | specification | <= 400 nA | 246.983 | 246.98 (tt) | met on the schematic |
-| pg_response | specification | <= 200 us | 91.6994 | 118.38 (ss_cold) | met on the schematic |
-| bulk_bias_pce | specification | <= 0.3 V | 0.05645 | 0.07673 (ff_hot) | met on the schematic |
-| bulk_bias_clamp | specification | <= 0.3 V | 0.11637 | 0.13222 (ss_cold) | met on the schematic |
-| pg_chatter | specification | 2 to 2 | 2.0 | 2 (tt temp=0) | met on the schematic |
-| pg_chatter_mismatch | specification | 2 to 2 | - | 2 (tt temp=0 sample 1) | met on the schematic |
-| model_accuracy | specification | <= 1 | - | - | not measured |
-| pg_ripple_rejection | specification (stretch) | >= 30 dB | 53.9794 | 38.188 (ff_hot) | met on the schematic (stretch) |
-| chain_vstore | own | >= 1.4 V | 1.499677 | 1.4997 (tt) | met on the schematic |
-| chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
-| chain_pg_level | own | >= 0.98 V | 1.41052 | 1.4105 (tt) | met on the schematic |
-| pg_ramp_level | own | >= 0.98 V | 1.28379 | 1.2163 (ff_hot) | met on the schematic |
-| clamp_vdiff | own | <= 1.95 V | 1.91611 | 2.0135 (ss_cold) | missed on the schematic |
-| clamp_gate_stress | own | <= 1.95 V | 2.42611 | 2.5533 (ss_cold) | missed on the schematic |
-| clamp_power_step | own | <= 1.95 V | 1.86775 | 1.8821 (ss_cold) | met on the schematic |
-| pg_early_quiet | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PCE at -5 dBm available power into 2 kohm and 100 pF, extracted core | at least 25 | 44.817 | % | ff_hot | 44.817 | 47.703 | met on the schematic |
+| VSTORE at -12 dBm into 20 kohm and 20 pF | at least 0.4 | 0.41923 | V | ss_cold | 0.41923 | 0.51601 | met on the schematic |
+| Highest VSTORE at +5 dBm into 1 Mohm and 20 pF, from 0 V | at most 1.95 | 1.8162 | V | tt | 1.6329 | 1.8162 | met on the schematic |
+| PG rising threshold, untrimmed | at least 0.98, at most 1.22 | 1.1083 | V | ss_cold temp=70 | 1.0971 | 1.1083 | met on the schematic |
+| PG rising threshold under mismatch, mean +- 3 sigma | at least 0.98, at most 1.22 | 1.1733 | V | ss_cold temp=70, 3sigma of 30 samples | 1.0385 | 1.1733 | met on the schematic |
+| PG hysteresis, untrimmed | at least 0.06, at most 0.16 | 0.12555 | V | ss_cold temp=0 | 0.11823 | 0.12555 | met on the schematic |
+| PG hysteresis under mismatch, mean +- 3 sigma | at least 0.06, at most 0.16 | 0.13052 | V | ss_cold temp=0, 3sigma of 30 samples | 0.11272 | 0.13052 | met on the schematic |
+| PG edges while VSTORE sits at 1.30 V under a 150 mV peak-to-peak 1 MHz burst | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Reference and detector current at VSTORE 1.2 V | at most 400 | 249.16 | nA | tt | 249.16 | 249.16 | met on the schematic |
+| PG rise, from the start of a 100 us ramp of VSTORE from 0 to 1.4 V (100 us after its end) | at most 200 | 105.73 | us | ss_cold | 85.06 | 105.73 | met on the schematic |
+| Largest forward bias of any bridge source- or drain-bulk junction, -5 dBm, steady state | at most 0.3 | 0.11867 | V | ff_hot | 0.07253 | 0.11867 | met on the schematic |
+| Largest forward bias of any bridge source- or drain-bulk junction, +5 dBm, steady state | at most 0.3 | 0.22827 | V | ff_hot | 0.16466 | 0.22827 | met on the schematic |
+| PG edges over one slow sweep up and down: one rise and one fall | at least 2, at most 2 | 2 |  | tt temp=0 | 2 | 2 | met on the schematic |
+| PG edges over one slow sweep, in every mismatch sample | at least 2, at most 2 | 2 |  | tt temp=0 sample 1 | 2 | 2 | met on the schematic |
+| Worst error of the Verilog-A model's VSTORE into 20 kohm, -12 to +5 dBm, as a share of 10% or 20 mV, whichever is larger | at most 1 |  |  |  |  |  | not measured |
+| PG threshold shift below a 1 MHz ripple on VSTORE | at least 30 | 43.876 | dB | ss_cold | 43.876 | 50.229 | met on the schematic (stretch) |
+| Source, match, whole top, 500 pF store and MCU at -5 dBm: VSTORE passes 1.40 V (F2, M6) | at least 1.4 | 1.3935 | V | ff_hot | 1.3935 | 1.5323 | missed on the schematic |
+| The chain at -5 dBm: exactly one PG rise | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| The chain at -5 dBm: PG rises at VSTORE >= 0.98 V (F5) | at least 0.98 | 1.386 | V | ff_hot | 1.386 | 1.5192 | met on the schematic |
+| The chain at -5 dBm, MCU running: largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device (M2) | at most 1.95 | 1.8483 | V | tt | 1.7117 | 1.8483 | met on the schematic |
+| The chain's cold start: largest v(PG)/v(VSTORE) while VSTORE is between 0.3 V and its first pass of 0.9 V, PG on the MCU pin (M5) | at most 0.3 | 0.0004 |  | ff_hot | 0.0002 | 0.0004 | met on the schematic |
+| The 100 us ramp: largest v(PG)/v(VSTORE) while VSTORE is between 0.3 V and its first pass of 0.9 V (M5) | at most 0.3 | 0.0173 |  | ss_cold | 0.0085 | 0.0173 | met on the schematic |
+| The chain: RDY never falls after its first rise while VSTORE stays above 1.0 V (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PG rises at VSTORE >= 0.98 V on the 100 us ramp (F5) | at least 0.98 | 1.1908 | V | ff_hot | 1.1908 | 1.4 | met on the schematic |
+| Largest abs(v(A) - v(C)) at +5 dBm: device stress on 1.8 V devices (F9) | at most 1.95 | 2.1942 | V | tt | 2.0258 | 2.1942 | missed on the schematic |
+| Charge ramps of 0.05 to 1 mV/ns into 540 pF after RDY, and a dip to 0.5 V: VSTORE never passes 1.95 V, whatever VREF does (M1) | at most 1.95 | 1.8303 | V | ss_cold | 1.7555 | 1.8303 | met on the schematic |
+| clamp_ramp in every one of 30 mismatch samples, at tt only (eight copies a run; three corners would triple the CI's longest mismatch job) (M1, M4) | at most 1.95 | 1.8389 | V | tt sample 19 | 1.7977 | 1.8389 | met on the schematic |
+| RDY never falls after its first rise while VSTORE stays above 1.0 V, summed over clamp_ramp's eight copies (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The clamp bench's held start: RDY never falls after its first rise while VSTORE stays above 1.0 V (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The clamp's knee (10 uA on the way up): above the chain's 1.40 V, below the gate-stress budget (M4) | at least 1.4, at most 1.65 | 1.5144 | V | ff_hot | 1.5144 | 1.5319 | met on the schematic |
+| The clamp's knee under mismatch, mean +- 3 sigma of 30 samples (M4) | at least 1.4, at most 1.65 | 1.636 | V | tt, 3sigma of 30 samples | 1.4168 | 1.636 | met on the schematic |
+| Largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device at +5 dBm (second review, case 2) | at most 1.95 | 2.2516 | V | tt | 2.1257 | 2.2516 | missed on the schematic |
+| VSTORE after a step to +5 dBm (1.5 mA Norton stand-in) with the reference running and the foot off (second review, case 1) | at most 1.95 | 1.8834 | V | ss_cold | 1.8733 | 1.8834 | met on the schematic |
+| No PG edge while VSTORE sits at 0.95 V from 1 us on and VREF settles (second review, case 4) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-"On the schematic": no layout is drawn yet, so every bench simulates the schematic netlists (the
-pce row's extracted core is milestone 2). The last line of that run was **SIGNOFF OPEN**: every
-miss above stands in `signoff/pending` with its figure, which is not a sign-off. The CI run took
-38 minutes on 8 cores (spec check 2187 s; the chain bench alone about 32 minutes, against the
-plan's 6-minute budget for it).
+rect_core alone (`signoff run signoff/rect_core.toml`, same run): DRC (KLayout and Magic), LVS and
+extraction clean, its row core_pce met; its last line was **SIGNOFF PASS rect_core**. The last
+line for melrect was **SIGNOFF OPEN melrect (not signed off)**: every miss stands in `signoff/pending` with its figure, which
+is not a sign-off. The CI run took 95 minutes on 8 cores (plan: 45; the chain at ss_cold alone about 60 minutes). Planted faults: three of four caught; bbcc_gate_wrong_leg is a listed miss.
 
 ![chain at tt](docs/plots/chain_tt.png)
 
