@@ -41,7 +41,8 @@ meas tran nb_max_v max v(xdut.nb) from=10u to=$&tend
 echo "vstore_peak_v = $&vstore_peak_v"
 echo "vstore_end_v = $&vstore_end_v"
 echo "nb_max_v = $&nb_max_v"
-echo "run_end_us = $&tend"
+let run_end_us = tend * 1e6
+echo "run_end_us = $&run_end_us"
 write chain.raw v(vstore) v(pg) v(xdut.rdy) v(xdut.nb) v(xdut.pb) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
 .endc
 .end

@@ -22,7 +22,7 @@ each status, and the figures at every corner are from the CI run named in the RE
 | F6 | Unbypassed weak-inversion mirrors rectify the 1 MHz burst and shift VREF | bypass capacitors in nano_ref and pg_det; pg_burst.vref_shift_mv and spurious_edges (row pg_burst) | met: 0 spurious edges at every corner, VREF shift 0.30 to 1.04 mV |
 | F7 | PG state undefined near VSTORE = 0; sign-change counting reads 3 or 4 edges | python/melrect/pgstate.py (dead band with memory, judged from 0.9 V); pytest: PG hovering at VSTORE/2 from 0 to 0.2 V, a ramp from exactly 0 V | pytest passes |
 | F8 | Match tuned for the -5 dBm bridge misses -12 dBm at ss_cold | tuning sweep of Rt 1 to 5 kohm at ss, tt, ff (docs/match_sweep.md, python/melrect/match_sweep.py); rows pce and vstore_sensitivity at every corner | met: Rt = 4.5 kohm (the plan's 1 to 3 kohm left the chain short under the MCU); pce worst 42.3 % and vstore_sensitivity worst 0.569 V, both at ss_cold |
-| F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | open: 1.92 V at tt, 2.01 V at ss_cold (drops about 0.2 V a device, over the plan's 0.12 V); on signoff/pending; and see case 2 of the second review: the gates see more |
+| F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | open: milestone 1 read 1.92 V at tt, 2.01 V at ss_cold; on the drawn core with the retuned match and the held start, 2.194 V at tt, 2.026 V at ss_cold (CI run of commit 1e9dfe0); on signoff/pending; and see case 2 of the second review: the gates see more |
 | F10 | pg_ripple and the model bench too slow for CI | pg_ripple sweeps 0.9 -> 1.3 -> 0.9 V at 1 V/ms with a 100 ns step (29 s a run); the model bench is not built (milestone 3) | pg_ripple within its 60 s; whole CI 38 min on 8 cores (plan: 45); the chain bench takes about 32 min (plan: 6) and the RF benches 2 to 6 min (plan: 3); model: pending |
 | F11 | pce_pct written as an integral of power | python/melrect/pce.py: time-average of v^2/R over whole cycles; pytest: known sine into a resistor on uniform, dense-then-sparse and sparse-then-dense steps | pytest passes |
 
