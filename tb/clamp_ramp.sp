@@ -25,7 +25,8 @@
 * judged whole then), and vmin_slow_v (lowest VSTORE of the 0.05 mV/ns copy while its Norton
 * runs, after its first 2 us: how far the control lets a small harvest fall under the knee).
 * rdy_falls (review M9: falls of RDY after its first rise while VSTORE stays above 1.0 V, summed
-* over the copies) comes from the bench's post, python/melrect/pgstate.py --rdy on each copy.
+* over copies 1 to 8) comes from the bench's post, python/melrect/pgstate.py --mode rdy, which
+* fails if any copy's RDY never rose. Copy 9's RDY is not judged: its VREF is forced.
 .model swb sw vt=0.5 vh=0.1 ron=2k roff=1e12
 .model swd sw vt=0.5 vh=0.1 ron=100 roff=1e12
 

@@ -302,3 +302,24 @@ def test_also_takes_the_worst_of_both_runs_and_rdy_from_the_held_one(tmp_path):
     assert float(got["bulk_fwd_v"]) == pytest.approx(0.2, abs=1e-4)        # cold
     assert got["rdy_falls"] == "1"                                          # held (cold has no RDY)
     assert "held.raw: vstore_max_v 1.80000" in r.stderr
+
+
+def test_rdy_mode_sums_the_copies_and_fails_on_a_copy_that_never_rose(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the raw-file tests can't run")
+    # Two copies on one 1.4 V rail: r1 rises at 100 ns and falls twice, r2 rises once; r3 never rises.
+    (tmp_path / "c.sp").write_text(
+        "* copies\nV1 v1 0 1.4\nVR1 r1 0 PWL(0 0 100n 0 101n 1.4 200n 1.4 201n 0 220n 0 221n 1.4 "
+        "300n 1.4 301n 0 320n 0 321n 1.4 400n 1.4)\nVR2 r2 0 PWL(0 0 100n 0 101n 1.4 400n 1.4)\n"
+        "VR3 r3 0 0\n.control\nset num_threads=1\ntran 1n 400n\nwrite c.raw v(v1) v(r1) v(r2) v(r3)\n"
+        ".endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "c.sp"], cwd=tmp_path, check=True, capture_output=True)
+    tool = os.path.join(os.path.dirname(__file__), "..", "python", "melrect", "pgstate.py")
+    r = subprocess.run([sys.executable, tool, str(tmp_path / "c.raw"), "--mode", "rdy", "--copies",
+                        "v(v1),v(r1)", "v(v1),v(r2)"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "rdy_falls = 2"
+    r = subprocess.run([sys.executable, tool, str(tmp_path / "c.raw"), "--mode", "rdy", "--copies",
+                        "v(v1),v(r1)", "v(v1),v(r3)"], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "rdy_falls" not in r.stdout and "never rose" in r.stderr

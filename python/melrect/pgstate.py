@@ -124,10 +124,11 @@ def main(argv=None):
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
     ap.add_argument("--vstore", default="v(vstore)")
     ap.add_argument("--pg", default="v(pg)")
-    ap.add_argument("--mode", choices=["threshold", "ramp", "burst", "edges"], default="threshold",
+    ap.add_argument("--mode", choices=["threshold", "ramp", "burst", "edges", "rdy"], default="threshold",
                     help="threshold: rise_v fall_v hyst_v edges; ramp: rise_us vstore_at_rise_v (no rise: rise_us "
                          "is the run's length, a lower bound, and vstore_at_rise_v is left out); "
-                         "burst: spurious_edges; edges: pg_edges, pg_rises and vstore_at_pg_v")
+                         "burst: spurious_edges; edges: pg_edges, pg_rises and vstore_at_pg_v; "
+                         "rdy: rdy_falls summed over the --copies (no PG read)")
     ap.add_argument("--stress", action="store_true",
                     help="edges mode: also print gate_stress_v over the whole run (melrect.pce.gate_stress, "
                          "second review case 2 and M2); needs the core's gate, leg and well nodes saved")
@@ -135,8 +136,27 @@ def main(argv=None):
     ap.add_argument("--min-rise-v", type=float, default=0.98,
                     help="burst mode: a first rise below this counts as a spurious edge")
     ap.add_argument("--rdy", help="also print rdy_falls of this trace (e.g. v(xdut.rdy))")
+    ap.add_argument("--copies", nargs="+", metavar="VSTORE,RDY",
+                    help="rdy mode: one pair of traces per copy of the chip in the run (e.g. "
+                         "'v(v1),v(r1)'); a copy whose RDY never rose is an error")
     args = ap.parse_args(argv)
     try:
+        if args.mode == "rdy":
+            if not args.copies:
+                raise rawmod.RawError("rdy mode needs --copies")
+            pairs = [c.split(",") for c in args.copies]
+            if any(len(p) != 2 for p in pairs):
+                raise rawmod.RawError(f"--copies takes VSTORE,RDY pairs, not {args.copies}")
+            t, w = rawmod.read(rawmod.run_path(args.raw), [n for p in pairs for n in p])
+            falls = []
+            for vs_name, rdy_name in pairs:
+                try:
+                    falls.append(rdy_falls(t, w[vs_name], w[rdy_name]))
+                except rawmod.RawError as exc:
+                    raise rawmod.RawError(f"{rdy_name}: {exc}") from exc
+            print(f"rdy_falls = {sum(falls)}")
+            print("rdy_falls by copy: " + " ".join(str(f) for f in falls), file=sys.stderr)
+            return
         core = [f"v({args.core}{n})" for n in ("a", "c", "gn0", "gn1", "gp0", "gp1")] + ["v(xdut.nb)", "v(xdut.pb)"]
         t, w = rawmod.read(rawmod.run_path(args.raw), [args.vstore, args.pg]
                            + ([args.rdy] if args.rdy else []) + (core if args.stress else []))
