@@ -3,9 +3,12 @@
 *
 * Shunt path: two stacks of two diode-connected nfet_01v8_lvt, each over its own wide nfet foot:
 *   A (W = 50 um, foot FGA): on while RDY is low (cold start), when the control says "above the
-*     knee", and when the backstop trips. Alone before RDY, so the start-up level at -5 dBm is the
-*     one the chain was built on (1.25 V at tt) and the reference can start at ff_hot.
-*   B (W = 100 um, foot FGB): on when the control says "above" with RDY high, or the backstop trips.
+*     knee", and when the backstop trips.
+*   B (W = 100 um, foot FGB): on while RDY is low too, when the control says "above" with RDY high
+*     (after ~0.4 us of ON), or the backstop trips. Before RDY both stacks hold the cold start at
+*     +5 dBm (review F9, M2): with A alone the clamp bench's cold start reached 1.633 V at ss_cold
+*     (vdiff 2.026 V), with A + B 1.491 V (1.906 V); the chain's start-up level at -5 dBm falls
+*     with it (1.07 V at ff_hot before), and RDY and PG still come (chain at ff_hot: PG at 23.4 us).
 *   A + B carry 1.5 mA at about 1.54 V at ss 0 C (A alone: 1.71 V; review M3), 1.41 V at tt.
 * Knee: the comparator of a res_xhigh_po tap (ratio 0.3976) against VREF: the knee is the trip
 *   point, not a sum of Vth. clamp_iv: knee 1.505 / 1.511 / 1.498 V (tt / ss_cold /
@@ -41,7 +44,7 @@
 
 * ---- shunt path ------------------------------------------------------------------------
 * Stack A: nfet_01v8_lvt L=0.15, 10 fingers of 5 um: 1.5 mA at 1.71 V at ss 0 C alone, ~100 uA at
-* 1.25 V at tt (the start-up level under -5 dBm before RDY, kept from milestone 1).
+* 1.25 V at tt (the start-up level under -5 dBm of milestone 1, when A was alone before RDY).
 XMS1A VSTORE VSTORE X1A GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMS2A X1A X1A X2A GND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Stack B: twice A, so A + B = 150 um: 1.5 mA at ~1.54 V at ss 0 C (scratch sweep of the stack with
@@ -244,12 +247,15 @@ XMX1 XB OND VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XMX2 XB RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX3 XB OND NX GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX4 NX RDY GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* FGB = NAND3(XB, BKB, K2B): ~0.2 pF of foot gate, pfets 6/0.5.
+* FGB = NAND4(XB, BKB, K2B, RDY): ~0.2 pF of foot gate, pfets 6/0.5 on the fast inputs; RDY, slow,
+* has a 1/0.5 pfet as in FGA's NAND.
 XMB1 FGB XB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMB2 FGB BKB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMB5 FGB K2B VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMB3 FGB XB NB1 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 NB1 BKB NB2 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB6 NB2 K2B GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB7 FGB RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB6 NB2 K2B NB3 GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB8 NB3 RDY GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends clamp

@@ -7,26 +7,27 @@
 *     the RF alone would cost 2 min per us at a 27 ps step for the ~12 us (tt) to ~31 us (ss_cold)
 *     that RDY takes after VSTORE passes 0.9 V, so:
 *     - 0 to TREL = 50 us: RF off; VSTORE held from VH (0 -> VHOLD in 1 us, from 0 V) through
-*       10 ohm (BHOLD, a conductance from VGH), max step 2 ns (about 1 min). VHOLD 1.25 V: the
-*       -5 dBm level with the foot on (1.225 V tt, 1.34 V ss_cold), under the comparator's
-*       release point (1.45 V), so the foot is off at RDY; a hold at 1.5 V left the comparator
-*       latched on by its hysteresis. RDY rose at 39.2 us at ss_cold with VHOLD 1.25 V (31.5 us
-*       with 1.5 V): TREL 50 us leaves 10 us.
+*       10 ohm (BHOLD, a conductance from VGH), max step 2 ns (about 1 min). VHOLD 1.40 V: near
+*       the -5 dBm level with the foot off (VSTORE 1.33 / 1.45 / 1.43 V at ss_cold / tt / ff_hot
+*       just before the step), so the RF's turn-on lifts VSTORE by at most 0.19 V, under the slope
+*       detector's threshold (no kick at any corner), and under the comparator's
+*       release point (1.44 V), so the comparator, which starts "above" while VREF is low, lets
+*       the foot go once VREF settles (a hold at 1.5 V kept it latched on through its
+*       hysteresis). The first hold, 1.25 V, lifted VSTORE about 1.7 mV/ns at the turn-on into
+*       60 pF: a kick at ss_cold (and at tt in one run), so the step met the foot on in its 7 us
+*       stretch, not the case of review M3. With 1.40 V the foot was off at the step at tt,
+*       ss_cold and ff_hot (docs/failures.md, entry 50). RDY rose before 40 us at ss_cold with
+*       1.25 V, earlier at a higher hold: TREL 50 us leaves margin.
 *     - TREL: the envelope rises to -5 dBm over the 20 ns before TREL and the hold's
 *       conductance goes to 0 over the 20 ns after it. TREL to TSTEP = TREL + 3 us at -5 dBm,
 *       steps held under about 55 ps (the chain's step) by a truncation-error guard
 *       (tb/lib/rfenv.spice, stepguard), while the core's gate bias (VBN, VBP, 1 Mohm feeds)
-*       and VSTORE settle. OPEN: the turn-on lifts VSTORE near the slope detector's threshold.
-*       Kicked (ss_cold; tt in this deck's signoff run), the foot is on and VSTORE sits at the
-*       stack's level (1.22 V tt, 1.34 V ss_cold), so the +5 dBm step meets the foot on, in its
-*       7 us stretch, not under the comparator. Not kicked (ff_hot; tt with TREL 40 us), the foot
-*       stays off and VSTORE settles near 1.40 V (ff_hot) and 1.42 V (tt, 1 us envelope ramp):
-*       the case review M3 asks for, with higher peaks. A 1 us envelope ramp kept tt unkicked but
-*       let VSTORE fall from 1.25 to 0.91 V in 3.3 us at ss_cold (legs 0.5 V apart): not used.
+*       and VSTORE settle; the VREF-controlled clamp may trip near its knee there (tt).
 *     - TSTEP: 2 ns ramp of the envelope to +5 dBm; from 50 ns before it to the end the guard
 *       holds every step under 20 ps (19.3 ps max, 17.2 ps median at ss_cold), the cold start's
-*       accuracy. 2 us after it: at ss_cold the peak came 75 ns after the step and VSTORE was
-*       within 1 mV of its end 0.75 us after it, so the last 400 periods are steady.
+*       accuracy. 2 us after it: the peak comes within 30 ns of the step; at ss_cold stack B
+*       joins about 1 us after it and VSTORE then drifts about 1 mV per 0.1 us over the last 400
+*       periods (bulk_fwd_v's window).
 * Same source (rfenv, a B-source sine of zero phase: rfsrc with its amplitude on a node), match,
 * chip and load in both phases; the phase is the parameter HELD (alterparam, reset).
 * The post (python/melrect/pce.py --also) prints every figure as the worst of both runs:
@@ -38,7 +39,7 @@
 .include tb/lib/loads.spice
 .param held=0
 .param vlo={sqrt(0.4*10**(-5/10))} vhi={sqrt(0.4*10**(5/10))}
-.param trel=50u tstep={trel+3u} vhold=1.25
+.param trel=50u tstep={trel+3u} vhold=1.40
 XSRC sp sn env rfenv
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
