@@ -328,6 +328,66 @@ the working tree just before it); "scratch" runs are copies of a bench's run dec
     clamp at tt and ss_cold, commit dbee05a): it saved the first clamp's foot-gate node FG, which
     the reworked clamp names FGA and FGB. Fix: the new names (commit 1e9dfe0).
 
+### Milestone 2, continued (session of 2026-12-24): the clamp bench's two phases, the chain at ff_hot
+Scratch runs are `signoff sim signoff/melrect.toml BENCH --corner C` in copies of commit fc17cbc
+with the change named; the clamp bench's figures are pce.py's per-phase lines (cold / held).
+
+49. **clamp_vdiff and clamp_gate_stress, the cold start (attempt on F9 and M2).** Before RDY only
+    stack A (50 um) held VSTORE, so the +5 dBm cold start rose to the soft stack's level: 1.531 /
+    1.633 / 1.403 V at tt / ss_cold / ff_hot (vdiff 1.966 / 2.026 / 1.866 V, gate stress 2.068 /
+    2.126 / 1.910 V; CI run of commit 1e9dfe0). Fix: stack B's foot on while RDY is low as well
+    (FGB = NAND4 with RDY, as FGA). Cold start: 1.375 / 1.491 / 1.235 V, vdiff 1.829 / 1.906 /
+    1.723 V, gate stress 1.878 / 1.984 / 1.705 V. vdiff is met in the cold start at every corner;
+    gate stress is met at tt and ff_hot and missed by 34 mV at ss_cold (MN0 gate-drain). Checked
+    for side effects: clamp_iv at tt (knee 1.5255 V, control 17.6 nA, as before), clamp_ramp at
+    tt (1.803 V, rdy_falls 0), the chain at ff_hot (PG at 23.4 us, peak 1.442 V with entry 52's
+    match; 1.409 V with the 0.150 pF match that was kept, PG at 23.6 us at 1.401 V, gate stress
+    1.740 V, rdy_falls 0: `signoff sim signoff/melrect.toml chain --corner ff_hot`, commit
+    c161f39). Taken (commit c161f39). The held phase is not changed by it (entry 51).
+50. **The held start judged the stack, not the VREF-controlled clamp (review M3, entry 47).** The
+    hold at 1.25 V left VSTORE to climb about 0.2 V at the RF's turn-on into 60 pF, which the slope
+    detector read as a power step (ss_cold, tt in one run). Fix (bench): hold at 1.40 V, near the
+    -5 dBm level and under the comparator's release point. With the match of entry 52: the foot
+    was off at the +5 dBm step at tt, ss_cold and ff_hot, VSTORE just before it 1.45 / 1.33 /
+    1.43 V. The held figures are then M3's case at every corner: peak 1.833 / 1.752 / 1.785 V,
+    vdiff 2.205 / 2.082 / 2.218 V, gate stress 2.260 / 2.087 / 2.292 V (tt / ss_cold / ff_hot;
+    a held-only copy of the bench, with the 0.160 pF match of entry 52, which was not kept; the
+    figures with the 0.150 pF match are the CI run's, in the README). Taken (commit c161f39).
+51. **The held start's peak is the fast path's dead band (cause of the misses left in F9 and M2).**
+    clamp_step at tt (CI run of commit 1e9dfe0): the kick's sense node SN follows VSTORE through CK
+    and must rise about 0.3 V (0.377 -> 0.70 V) before MK, a half copy of the 2.5 nA sense diode,
+    beats KB's 80 nA pull-up and the feet turn on (7.5 ns after a 75 mV/ns step: 1.387 -> 1.873
+    V). In the held start at tt (14 mV/ns into the 40 pF store and 20 pF) it took about 25 ns and
+    0.38 V (1.434 -> 1.816 V). The band is ln(CK x S_kick / I_sense) x n x kT/q, about 0.15 V
+    static, plus the charge MK must pull from KB: set by the 2.5 nA sense bias that the control's
+    30 nA budget allows, not by the slope. With the bridge's drops at the crest (pfet about 0.31 V,
+    nfet about 0.07 V) and the n gate's dip (about 0.19 V), vdiff and gate stress stay about
+    0.38 and 0.44 V above that peak (tt). Not attempted in this session: a larger sense bias (over the
+    control budget), a larger on-chip store (the overshoot hardly depends on the slope), wider
+    bridge pfets (a redrawn core and a retuned match).
+52. **chain_vstore at ff_hot (attempt 2): the board match.** A short deck of the extracted core
+    alone behind the match at -5 dBm, 40 uA DC load and 60 pF, from VSTORE = 1.33 V for 10 us
+    (scratch, copies of the CI run's chain deck at each corner), settled level against CM:
+    ff_hot 0.130 / 0.140 / 0.150 / 0.160 / 0.170 / 0.180 pF -> 1.164 / 1.266 / 1.359 / 1.417 /
+    1.435 / 1.427 V; tt 0.150 / 0.160 / 0.170 -> 1.485 / 1.505 / 1.495 V; ss_cold 0.150 / 0.160
+    -> 1.420 / 1.390 V (the chain itself settles at 1.351 V at ff_hot with 0.150 pF). The
+    replicas: VBP's pfet halved 1.345 V, VBP's mirror halved 1.374 V (ff_hot, 0.150 pF). CM
+    0.160 pF: the chain at ff_hot 1.424 V (met), and 1.442 V with entry 49; pce 47.39 % at tt
+    (47.70), 44.97 % at ff_hot (44.82); vstore_sensitivity 0.554 V at tt (0.516), 0.527 V at
+    ff_hot (0.489). At ss_cold the sensitivity bench gave no value with 0.155 or 0.160 pF: its post
+    refused VSTORE as still drifting at 5 us (a longer scratch run with 0.160 pF read 0.58 V at
+    8.75 us, still rising: the n gates' bias VBN pumps down slowly there), and a 16 us run of the
+    bench passed the bench's 30 min budget. Not taken: with entry 49 the chain at ff_hot is met
+    with the 0.150 pF match (1.409 V), so the match stays at 0.150 pF and chain_vstore leaves
+    the pending list; its margin at ff_hot is 9 mV.
+53. **Planted fault bbcc_gate_wrong_leg (attempt 3): read at +5 dBm.** The same patch in the clamp
+    bench at tt (scratch copy, `make layout`, then `signoff sim ... clamp --corner tt`):
+    bulk_fwd_v 0.353 V in the cold start and 0.439 V in the held start, so the locked row
+    bulk_bias_clamp (0.3 V) fails with it, while bulk_bias_pce, the row this fault is aimed at,
+    reads 0.175 V. The fault's entry keeps bulk_bias_pce and stays a listed miss; an entry aimed
+    at bulk_bias_clamp would add the clamp bench at three corners (about an hour on 8 cores) to
+    CI's fault stage, already over its budget. Not added.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
