@@ -1,6 +1,8 @@
 * melrect sensitivity bench: -12 dBm available power into 20 kohm and 20 pF (row vstore_sensitivity)
 * Cold start from 0 V; 5 us (20 kohm x 60 pF = 1.2 us). Post: vstore_v, the mean over the last
-* 200 whole periods, refused unless VSTORE drifts < 0.5 % across them.
+* 200 whole periods, refused unless VSTORE drifts < 0.5 % across them. At ss_cold 5 us ends on a
+* shelf (0.42 V) while the n gates' bias settles; a 16 us run settled at 0.579 V from 13 us on
+* (docs/failures.md, entry 54): there the figure is below the steady state.
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice

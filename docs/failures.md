@@ -388,6 +388,18 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     at bulk_bias_clamp would add the clamp bench at three corners (about an hour on 8 cores) to
     CI's fault stage, already over its budget. Not added.
 
+54. **vstore_sensitivity at ss_cold reads a plateau, not the steady state.** The bench's 5 us
+    run (CI run of commit 1e9dfe0: 0.419 V at ss_cold) ends on a shelf: with the 0.150 pF match a
+    16 us run of the same deck (scratch copy of commit c161f39, `tran 20p 16u`, ngspice run
+    directly, as the bench's 30 min budget stops it) reads, per microsecond, VSTORE 0.410 /
+    0.420 / 0.417 / 0.427 / 0.445 / 0.468 / 0.499 / 0.532 / 0.559 / 0.572 / 0.578 / 0.580 /
+    0.580 / 0.579 V from 2 to 16 us (pce.py over the last 200 periods: 0.579 V). NB falls to
+    -0.13 V by 4 us, then relaxes to -0.065 V as the n gates' bias settles, and VSTORE climbs
+    with it. In this run the 5 us figure lies 0.16 V below the level VSTORE settles at (a drift
+    under 0.5 % over the last 200 periods passes a shelf as well as a settled level); tt and
+    ff_hot were not rerun for 16 us. Not changed: a 14 us run would need a budget of about an
+    hour at ss_cold in CI, already over its time. Open; the deck's comment says so.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
