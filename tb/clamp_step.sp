@@ -1,13 +1,18 @@
 * clamp_step: second review, case 1 -- a power step to +5 dBm with the foot off at 1.4 V
-* VSTORE carries 20 pF and 1 Mohm. A weak Thevenin source (a 0 -> 1.54 V ramp over 100 us
-* behind 100 kohm, about 14 uA at most) brings it to 1.40 V and holds it there while the
-* reference settles and the foot turns off. At 250 us the bridge at +5 dBm is stood in for by
+* VSTORE carries 20 pF and 1 Mohm. A Thevenin source (a 0 -> 1.414 V ramp over 100 us behind
+* 10 kohm: 1.40 V on the 1 Mohm once the foot is off) brings it to 1.40 V and holds it there
+* while the reference settles and the foot turns off. The first fixture, 1.54 V behind 100 kohm
+* (14 uA at most), stalled at 0.725 V at ff_hot once both start-up stacks are on before RDY
+* (clamp, stack B's foot): RDY never rose and the step met the foot on (1.28 V, CI run of commit
+* 44ea530; docs/failures.md, entry 55). At 250 us the bridge at +5 dBm is stood in for by
 * its Norton equivalent: a 1.5 mA current source (the top of its 0.7 to 1.5 mA range) with a
 * 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model).
-* Prints vstore_pre_v (just before the step), vstore_max_v (after the step) and
-* vstore_settle_v (5 us after the step).
-VW W 0 PWL(0 0 100u 1.54)
-RW W VSTORE 100k
+* Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the
+* feet's gates over the last microsecond before it), vstore_max_v (after the step) and
+* vstore_settle_v (5 us after the step). vstore_max_v is printed only when the case is reached:
+* RDY high (> 1 V) and both feet off (gates < 0.1 V) before the step; else the row has no value.
+VW W 0 PWL(0 0 100u 1.414)
+RW W VSTORE 10k
 CL VSTORE 0 20p
 RL VSTORE 0 1meg
 IBR 0 VSTORE PWL(0 0 250u 0 250.002u 1.5m)
@@ -20,11 +25,16 @@ XCLAMP VSTORE 0 VREF VBP RDY clamp
 set num_threads=1
 tran 0.1n 255.5u 0 20n uic
 meas tran vstore_pre_v find v(VSTORE) at=249.9u
-meas tran vstore_max_v max v(VSTORE) from=250u to=255.5u
+meas tran rdy_pre_v min v(rdy) from=249u to=249.9u
+meas tran fga_pre_v max v(xclamp.fga) from=249u to=249.9u
+meas tran fgb_pre_v max v(xclamp.fgb) from=249u to=249.9u
+meas tran peak_after_v max v(VSTORE) from=250u to=255.5u
 meas tran vstore_settle_v find v(VSTORE) at=255u
-echo "vstore_pre_v = $&vstore_pre_v"
-echo "vstore_max_v = $&vstore_max_v"
-echo "vstore_settle_v = $&vstore_settle_v"
+if rdy_pre_v > 1.0 and fga_pre_v < 0.1 and fgb_pre_v < 0.1
+  echo "vstore_max_v = $&peak_after_v"
+else
+  echo "clamp_step: RDY low or a foot on before the step: the case is not reached, no vstore_max_v"
+end
 write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
 .endc
 .end

@@ -400,6 +400,22 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     ff_hot were not rerun for 16 us. Not changed: a 14 us run would need a budget of about an
     hour at ss_cold in CI, already over its time. Open; the deck's comment says so.
 
+55. **clamp_step at ff_hot read the stack, not case 1, after entry 49.** In the CI run of commit
+    44ea530 clamp_power_step read 1.281 V at ff_hot: "met", but the case was not reached. The
+    fixture's 14 uA (1.54 V behind 100 kohm) held VSTORE at 0.725 V with both start-up stacks on
+    before RDY (VREF 0.50 V), RDY never rose, and the 1.5 mA step met both feet on. Cause: entry
+    49 put stack B's foot on before RDY as well, so the two stacks take 14 uA at 0.725 V at ff_hot
+    (the 50 um stack alone let the same source reach 1.40 V and RDY). Fix (bench): 1.414 V behind
+    10 kohm, 1.40 V on the 1 Mohm once the feet are off; and the deck prints vstore_max_v only
+    when RDY is above 1 V and both feet' gates are below 0.1 V over the microsecond before the
+    step. With it: vstore_pre_v 1.399 / 1.399 / 1.398 V, RDY high, feet off, vstore_max_v 1.883
+    / 1.888 / 1.887 V (tt / ss_cold / ff_hot); the old fixture in a copy at ff_hot now gives the
+    row no value (`signoff sim signoff/melrect.toml clamp_step --corner C`, scratch copies of
+    commit 0a5c5cd with the deck changed). Open (design): below RDY the two stacks load a weak
+    source at ff_hot; the chain at -5 dBm still reaches RDY there (PG at 23.6 us), but the
+    lowest input power that brings the chip to RDY at ff_hot has dropped with entry 49 and was
+    not measured.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
