@@ -18,7 +18,8 @@ tables:
 	$(PYTHON) python/melrect/gmid.py --out build/gmid
 
 # The main job: the chain and the RF benches at tt, side by side (one ngspice each), then the
-# results table. Each bench has its own out folder, build/sim/BENCH-tt.
+# results table, printed also when a row is missed (make then exits 1). Each bench has its own
+# out folder, build/sim/BENCH-tt.
 SIM_BENCHES := chain pce sensitivity clamp
 sim: layout
 	@set -e; pids=""; for b in $(SIM_BENCHES); do \
@@ -26,8 +27,10 @@ sim: layout
 	  mkdir -p build/sim; \
 	  $(SIGNOFF) sim $(CFG) $$b --corner tt --out build/sim/$$b-tt > build/sim/$$b-tt.log 2>&1 & pids="$$pids $$!"; \
 	done; st=0; for p in $$pids; do wait $$p || st=1; done; \
-	for b in $(SIM_BENCHES); do echo "== $$b"; tail -n 5 build/sim/$$b-tt.log; done; exit $$st
-	$(PYTHON) python/melrect/results.py $(addprefix build/sim/,$(addsuffix -tt,$(SIM_BENCHES)))
+	for b in $(SIM_BENCHES); do echo "== $$b"; tail -n 5 build/sim/$$b-tt.log; done; \
+	$(PYTHON) python/melrect/results.py $(addprefix build/sim/,$(addsuffix -tt,$(SIM_BENCHES))) || st=1; \
+	[ $$st = 0 ] || echo "make sim: a bench missed a row or failed (its log above); the table is printed all the same"; \
+	exit $$st
 
 pytest:
 	$(PYTHON) -m pytest -q tests
