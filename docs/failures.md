@@ -416,6 +416,18 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     lowest input power that brings the chip to RDY at ff_hot has dropped with entry 49 and was
     not measured.
 
+56. **Start-up current before RDY, and case 1 from a level near the knee (ff_hot).** The first
+    clamp_step fixture (1.54 V ramp) behind other resistors at ff_hot (scratch copies of commit
+    0a5c5cd, `signoff sim signoff/melrect.toml clamp_step --corner ff_hot`): 50 kohm stalled at
+    0.786 V with RDY low (about 15 uA into the two start-up stacks); 33 kohm reached RDY and held
+    VSTORE at 1.482 V with the feet off, and the 1.5 mA step then peaked at 1.970 V; 20 kohm
+    held 1.504 V and peaked at 1.991 V. So the chip needs between about 15 and 22 uA at 0.8 V to
+    pass the stacks before RDY at ff_hot, and a step from a level just under the knee (1.52 V)
+    passes 1.95 V: the fast path's dead band of entry 51 (about 0.49 V here) on top of the level.
+    The rows judge case 1 from 1.40 V, as the second review wrote it (1.887 V at ff_hot), and the
+    clamp bench's held start from the -5 dBm level (1.386 V at ff_hot); neither reaches this
+    corner of the case. Open, with entry 51: a shorter dead band is the fix for both.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
