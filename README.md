@@ -40,15 +40,15 @@ with their worst figures; the Verilog-A model and the datasheet are milestone 3.
 
 Copied from `build/signoff/melrect/spec/table.md` of one CI run (`bash .ci/run` on a clean clone,
 empty HOME: make test, that is pytest, `make layout`, `signoff run signoff/rect_core.toml` and
-`signoff run signoff/melrect.toml`) at commit 1e9dfe0; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as
+`signoff run signoff/melrect.toml`) at commit 611dcbd; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as
 the specification's limits file gives them; mismatch rows over 30 samples; every bench on the
 extracted rect_core (the other blocks are not drawn yet, hence "on the schematic").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PCE at -5 dBm available power into 2 kohm and 100 pF, extracted core | at least 25 | 44.817 | % | ff_hot | 44.817 | 47.703 | met on the schematic |
-| VSTORE at -12 dBm into 20 kohm and 20 pF | at least 0.4 | 0.41923 | V | ss_cold | 0.41923 | 0.51601 | met on the schematic |
-| Highest VSTORE at +5 dBm into 1 Mohm and 20 pF, from 0 V | at most 1.95 | 1.8162 | V | tt | 1.6329 | 1.8162 | met on the schematic |
+| PCE at -5 dBm available power into 2 kohm and 100 pF, extracted core | at least 25 | 44.796 | % | ff_hot | 44.796 | 47.703 | met on the schematic |
+| VSTORE at -12 dBm into 20 kohm and 20 pF | at least 0.4 | 0.41922 | V | ss_cold | 0.41922 | 0.516 | met on the schematic |
+| Highest VSTORE at +5 dBm into 1 Mohm and 20 pF, from 0 V | at most 1.95 | 1.8305 | V | tt | 1.759 | 1.8305 | met on the schematic |
 | PG rising threshold, untrimmed | at least 0.98, at most 1.22 | 1.1083 | V | ss_cold temp=70 | 1.0971 | 1.1083 | met on the schematic |
 | PG rising threshold under mismatch, mean +- 3 sigma | at least 0.98, at most 1.22 | 1.1733 | V | ss_cold temp=70, 3sigma of 30 samples | 1.0385 | 1.1733 | met on the schematic |
 | PG hysteresis, untrimmed | at least 0.06, at most 0.16 | 0.12555 | V | ss_cold temp=0 | 0.11823 | 0.12555 | met on the schematic |
@@ -56,43 +56,48 @@ extracted rect_core (the other blocks are not drawn yet, hence "on the schematic
 | PG edges while VSTORE sits at 1.30 V under a 150 mV peak-to-peak 1 MHz burst | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reference and detector current at VSTORE 1.2 V | at most 400 | 249.16 | nA | tt | 249.16 | 249.16 | met on the schematic |
 | PG rise, from the start of a 100 us ramp of VSTORE from 0 to 1.4 V (100 us after its end) | at most 200 | 105.73 | us | ss_cold | 85.06 | 105.73 | met on the schematic |
-| Largest forward bias of any bridge source- or drain-bulk junction, -5 dBm, steady state | at most 0.3 | 0.11867 | V | ff_hot | 0.07253 | 0.11867 | met on the schematic |
-| Largest forward bias of any bridge source- or drain-bulk junction, +5 dBm, steady state | at most 0.3 | 0.22827 | V | ff_hot | 0.16466 | 0.22827 | met on the schematic |
+| Largest forward bias of any bridge source- or drain-bulk junction, -5 dBm, steady state | at most 0.3 | 0.11823 | V | ff_hot | 0.07256 | 0.11823 | met on the schematic |
+| Largest forward bias of any bridge source- or drain-bulk junction, +5 dBm, steady state | at most 0.3 | 0.22845 | V | ff_hot | 0.16678 | 0.22845 | met on the schematic |
 | PG edges over one slow sweep up and down: one rise and one fall | at least 2, at most 2 | 2 |  | tt temp=0 | 2 | 2 | met on the schematic |
 | PG edges over one slow sweep, in every mismatch sample | at least 2, at most 2 | 2 |  | tt temp=0 sample 1 | 2 | 2 | met on the schematic |
 | Worst error of the Verilog-A model's VSTORE into 20 kohm, -12 to +5 dBm, as a share of 10% or 20 mV, whichever is larger | at most 1 |  |  |  |  |  | not measured |
 | PG threshold shift below a 1 MHz ripple on VSTORE | at least 30 | 43.876 | dB | ss_cold | 43.876 | 50.229 | met on the schematic (stretch) |
-| Source, match, whole top, 500 pF store and MCU at -5 dBm: VSTORE passes 1.40 V (F2, M6) | at least 1.4 | 1.3935 | V | ff_hot | 1.3935 | 1.5323 | missed on the schematic |
+| Source, match, whole top, 500 pF store and MCU at -5 dBm: VSTORE passes 1.40 V (F2, M6) | at least 1.4 | 1.4093 | V | ff_hot | 1.4093 | 1.4989 | met on the schematic |
 | The chain at -5 dBm: exactly one PG rise | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| The chain at -5 dBm: PG rises at VSTORE >= 0.98 V (F5) | at least 0.98 | 1.386 | V | ff_hot | 1.386 | 1.5192 | met on the schematic |
-| The chain at -5 dBm, MCU running: largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device (M2) | at most 1.95 | 1.8483 | V | tt | 1.7117 | 1.8483 | met on the schematic |
+| The chain at -5 dBm: PG rises at VSTORE >= 0.98 V (F5) | at least 0.98 | 1.4009 | V | ff_hot | 1.4009 | 1.4766 | met on the schematic |
+| The chain at -5 dBm, MCU running: largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device (M2) | at most 1.95 | 1.8514 | V | tt | 1.7395 | 1.8514 | met on the schematic |
 | The chain's cold start: largest v(PG)/v(VSTORE) while VSTORE is between 0.3 V and its first pass of 0.9 V, PG on the MCU pin (M5) | at most 0.3 | 0.0004 |  | ff_hot | 0.0002 | 0.0004 | met on the schematic |
 | The 100 us ramp: largest v(PG)/v(VSTORE) while VSTORE is between 0.3 V and its first pass of 0.9 V (M5) | at most 0.3 | 0.0173 |  | ss_cold | 0.0085 | 0.0173 | met on the schematic |
 | The chain: RDY never falls after its first rise while VSTORE stays above 1.0 V (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PG rises at VSTORE >= 0.98 V on the 100 us ramp (F5) | at least 0.98 | 1.1908 | V | ff_hot | 1.1908 | 1.4 | met on the schematic |
-| Largest abs(v(A) - v(C)) at +5 dBm: device stress on 1.8 V devices (F9) | at most 1.95 | 2.1942 | V | tt | 2.0258 | 2.1942 | missed on the schematic |
-| Charge ramps of 0.05 to 1 mV/ns into 540 pF after RDY, and a dip to 0.5 V: VSTORE never passes 1.95 V, whatever VREF does (M1) | at most 1.95 | 1.8303 | V | ss_cold | 1.7555 | 1.8303 | met on the schematic |
-| clamp_ramp in every one of 30 mismatch samples, at tt only (eight copies a run; three corners would triple the CI's longest mismatch job) (M1, M4) | at most 1.95 | 1.8389 | V | tt sample 19 | 1.7977 | 1.8389 | met on the schematic |
+| Largest abs(v(A) - v(C)) at +5 dBm: device stress on 1.8 V devices (F9) | at most 1.95 | 2.2117 | V | tt | 2.1145 | 2.2117 | missed on the schematic |
+| Charge ramps of 0.05 to 1 mV/ns into 540 pF after RDY, and a dip to 0.5 V: VSTORE never passes 1.95 V, whatever VREF does (M1) | at most 1.95 | 1.8322 | V | ss_cold | 1.7548 | 1.8322 | met on the schematic |
+| clamp_ramp in every one of 30 mismatch samples, at tt only (eight copies a run; three corners would triple the CI's longest mismatch job) (M1, M4) | at most 1.95 | 1.8147 | V | tt sample 15 | 1.7949 | 1.8147 | met on the schematic |
 | RDY never falls after its first rise while VSTORE stays above 1.0 V, summed over clamp_ramp's eight copies (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The clamp bench's held start: RDY never falls after its first rise while VSTORE stays above 1.0 V (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| The clamp's knee (10 uA on the way up): above the chain's 1.40 V, below the gate-stress budget (M4) | at least 1.4, at most 1.65 | 1.5144 | V | ff_hot | 1.5144 | 1.5319 | met on the schematic |
-| The clamp's knee under mismatch, mean +- 3 sigma of 30 samples (M4) | at least 1.4, at most 1.65 | 1.636 | V | tt, 3sigma of 30 samples | 1.4168 | 1.636 | met on the schematic |
-| Largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device at +5 dBm (second review, case 2) | at most 1.95 | 2.2516 | V | tt | 2.1257 | 2.2516 | missed on the schematic |
-| VSTORE after a step to +5 dBm (1.5 mA Norton stand-in) with the reference running and the foot off (second review, case 1) | at most 1.95 | 1.8834 | V | ss_cold | 1.8733 | 1.8834 | met on the schematic |
+| The clamp's knee (10 uA on the way up): above the chain's 1.40 V, below the gate-stress budget (M4) | at least 1.4, at most 1.65 | 1.5319 | V | ss_cold | 1.5186 | 1.5319 | met on the schematic |
+| The clamp's knee under mismatch, mean +- 3 sigma of 30 samples (M4) | at least 1.4, at most 1.65 | 1.6354 | V | tt, 3sigma of 30 samples | 1.4155 | 1.6354 | met on the schematic |
+| Largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device at +5 dBm (second review, case 2) | at most 1.95 | 2.2726 | V | tt | 2.1259 | 2.2726 | missed on the schematic |
+| VSTORE after a step to +5 dBm (1.5 mA Norton stand-in) with the reference running and the foot off (second review, case 1) | at most 1.95 | 1.8882 | V | ss_cold | 1.8831 | 1.8882 | met on the schematic |
 | No PG edge while VSTORE sits at 0.95 V from 1 us on and VREF settles (second review, case 4) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 rect_core alone (`signoff run signoff/rect_core.toml`, same run): DRC (KLayout and Magic), LVS and
 extraction clean, its row core_pce met; its last line was **SIGNOFF PASS rect_core**. The last
 line for melrect was **SIGNOFF OPEN melrect (not signed off)**: every miss stands in `signoff/pending` with its figure, which
-is not a sign-off. The CI run took 95 minutes on 8 cores (plan: 45; the chain at ss_cold alone about 60 minutes). Planted faults: three of four caught; bbcc_gate_wrong_leg is a listed miss.
+is not a sign-off. The CI run took 91 minutes on 8 cores (plan: 45; the chain at ss_cold alone 64 minutes). Planted faults: three of four caught; bbcc_gate_wrong_leg is a listed miss. The commits after
+611dcbd change the README, docs and the pending list's reasons only. At ss_cold the -12 dBm row
+is read at 5 us on a shelf: a 16 us run of the same deck settled at 0.579 V (docs/failures.md,
+entry 54). The clamp_step row is judged from 1.40 V; from a level just under the clamp's knee the
+same step passed 1.95 V at ff_hot in a scratch run (1.970 V; docs/failures.md, entry 56).
 
 ![chain at tt](docs/plots/chain_tt.png)
 
-The chain at tt (`make plots` from the chain's raw file of a full `signoff run` of commit
-3d27780, before the clamp's rework): the floating source at -5 dBm charges the 500 pF store from
-0 V; until RDY the clamp's foot holds VSTORE near 1.24 V, then PG rises once at 1.40 V (26.0 us)
-and the MCU's 2 mA bursts run while VSTORE climbs on toward the clamp (1.497 V at the end of the
-run, 10 us after PG). PG reads at most 0.0002 of VSTORE before VSTORE first passes 0.9 V.
+The chain at tt (`make plots` from the chain's raw file of the CI run of commit 611dcbd): the
+floating source at -5 dBm charges the 500 pF store from 0 V; until RDY both start-up stacks of
+the clamp hold VSTORE near 1.15 V; RDY at 29.1 us lets the feet go, PG rises once at 1.44 V
+(31.3 us) and the MCU's 2 mA bursts run while VSTORE climbs on toward the clamp (peak 1.499 V;
+1.481 V over the last 2 us of the run, 10 us after PG). PG reads at most 0.0002 of VSTORE before
+VSTORE first passes 0.9 V.
 
 ![rect_core layout](docs/plots/rect_core_layout.png)
 
@@ -119,7 +124,7 @@ res_xhigh_po bias units at the two ends. 17,562 um2.
 |---|---|
 | `make test` | the test command: pytest (extractors), `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) |
 | `make layout` | rect_core's GDS from layout/rect_core.py into build/gds (never committed) |
-| `make sim` | the main job: the chain and the RF benches at tt side by side, then the results table |
+| `make sim` | the main job: the chain and the RF benches at tt side by side, then the results table; 46.5 minutes on a fresh clone (commit 0a5c5cd, 8 cores, partly alongside a CI run; plan: 20), bound by the chain at tt; that run stopped at the clamp bench's miss before the table, which make prints since commit 611dcbd (not rerun) |
 | `make plots` | the plots in docs/plots (gm/ID, the chain at tt from a `make sim` run, the layout); each is generated by the command named in the Makefile |
 | `make tables` | gm/ID, current-density, fT and Vth tables into build/gmid |
 | `make match-table` | the board match's tuning sweep, into docs/match_sweep.md |
