@@ -8,11 +8,14 @@
 *     (after ~0.4 us of ON), or the backstop trips. Before RDY both stacks hold the cold start at
 *     +5 dBm (review F9, M2): with A alone the clamp bench's cold start reached 1.633 V at ss_cold
 *     (vdiff 2.026 V), with A + B 1.491 V (1.906 V); the chain's start-up level at -5 dBm falls
-*     with it (1.07 V at ff_hot before), and RDY and PG still come (chain at ff_hot: PG at 23.4 us).
+*     with it (1.07 V at ff_hot before), and RDY and PG still come (chain at ff_hot: PG at 23.6 us).
+*     Cost: before RDY the two stacks load a weak source: at ff_hot about 15 to 22 uA at 0.8 V
+*     are needed to reach RDY (docs/failures.md, entry 56).
 *   A + B carry 1.5 mA at about 1.54 V at ss 0 C (A alone: 1.71 V; review M3), 1.41 V at tt.
 * Knee: the comparator of a res_xhigh_po tap (ratio 0.3976) against VREF: the knee is the trip
-*   point, not a sum of Vth. clamp_iv: knee 1.505 / 1.511 / 1.498 V (tt / ss_cold /
-*   ff_hot), release 1.444 / 1.442 / 1.440 V; 1.5 mA at 1.507 / 1.534 / 1.498 V (M3).
+*   point, not a sum of Vth. clamp_iv: knee 1.526 / 1.532 / 1.519 V (tt / ss_cold /
+*   ff_hot), release 1.464 / 1.462 / 1.459 V; 1.5 mA at 1.528 / 1.534 / 1.519 V (M3; CI run of
+*   commit 611dcbd).
 * Control ON = comparator (unstretched) OR kick (stretched ~7 us). The comparator's decision goes
 *   to the feet without a stretch, so a slow harvest sees the foot let go near the release level
 *   (ratio-set hysteresis, about 60 mV) instead of being held on for 7 us (milestone 1: every

@@ -8,10 +8,10 @@
 *     that RDY takes after VSTORE passes 0.9 V, so:
 *     - 0 to TREL = 50 us: RF off; VSTORE held from VH (0 -> VHOLD in 1 us, from 0 V) through
 *       10 ohm (BHOLD, a conductance from VGH), max step 2 ns (about 1 min). VHOLD 1.40 V: near
-*       the -5 dBm level with the foot off (VSTORE 1.33 / 1.45 / 1.43 V at ss_cold / tt / ff_hot
-*       just before the step), so the RF's turn-on lifts VSTORE by at most 0.19 V, under the slope
-*       detector's threshold (no kick at any corner), and under the comparator's
-*       release point (1.44 V), so the comparator, which starts "above" while VREF is low, lets
+*       the -5 dBm level with the foot off (VSTORE 1.368 / 1.449 / 1.386 V at ss_cold / tt /
+*       ff_hot just before the step, CI run of commit 611dcbd), so the RF's turn-on lifts VSTORE
+*       too slowly for the slope detector (no kick at any corner), and under the comparator's
+*       release point (1.46 V), so the comparator, which starts "above" while VREF is low, lets
 *       the foot go once VREF settles (a hold at 1.5 V kept it latched on through its
 *       hysteresis). The first hold, 1.25 V, lifted VSTORE about 1.7 mV/ns at the turn-on into
 *       60 pF: a kick at ss_cold (and at tt in one run), so the step met the foot on in its 7 us

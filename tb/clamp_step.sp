@@ -4,7 +4,8 @@
 * while the reference settles and the foot turns off. The first fixture, 1.54 V behind 100 kohm
 * (14 uA at most), stalled at 0.725 V at ff_hot once both start-up stacks are on before RDY
 * (clamp, stack B's foot): RDY never rose and the step met the foot on (1.28 V, CI run of commit
-* 44ea530; docs/failures.md, entry 55). At 250 us the bridge at +5 dBm is stood in for by
+* 44ea530; docs/failures.md, entry 55). After the step the 10 kohm takes back about 47 uA at
+* 1.88 V, 3 % of the step. At 250 us the bridge at +5 dBm is stood in for by
 * its Norton equivalent: a 1.5 mA current source (the top of its 0.7 to 1.5 mA range) with a
 * 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model).
 * Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the

@@ -85,7 +85,8 @@ rect_core alone (`signoff run signoff/rect_core.toml`, same run): DRC (KLayout a
 extraction clean, its row core_pce met; its last line was **SIGNOFF PASS rect_core**. The last
 line for melrect was **SIGNOFF OPEN melrect (not signed off)**: every miss stands in `signoff/pending` with its figure, which
 is not a sign-off. The CI run took 91 minutes on 8 cores (plan: 45; the chain at ss_cold alone 64 minutes). Planted faults: three of four caught; bbcc_gate_wrong_leg is a listed miss. The commits after
-611dcbd change the README, docs and the pending list's reasons only. At ss_cold the -12 dBm row
+611dcbd change the README, docs, the pending list's reasons and comments in the clamp's netlist
+and two decks only. At ss_cold the -12 dBm row
 is read at 5 us on a shelf: a 16 us run of the same deck settled at 0.579 V (docs/failures.md,
 entry 54). The clamp_step row is judged from 1.40 V; from a level just under the clamp's knee the
 same step passed 1.95 V at ff_hot in a scratch run (1.970 V; docs/failures.md, entry 56).

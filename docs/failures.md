@@ -387,7 +387,6 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     reads 0.175 V. The fault's entry keeps bulk_bias_pce and stays a listed miss; an entry aimed
     at bulk_bias_clamp would add the clamp bench at three corners (about an hour on 8 cores) to
     CI's fault stage, already over its budget. Not added.
-
 54. **vstore_sensitivity at ss_cold reads a plateau, not the steady state.** The bench's 5 us
     run (CI run of commit 1e9dfe0: 0.419 V at ss_cold) ends on a shelf: with the 0.150 pF match a
     16 us run of the same deck (scratch copy of commit c161f39, `tran 20p 16u`, ngspice run
@@ -399,7 +398,6 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     under 0.5 % over the last 200 periods passes a shelf as well as a settled level); tt and
     ff_hot were not rerun for 16 us. Not changed: a 14 us run would need a budget of about an
     hour at ss_cold in CI, already over its time. Open; the deck's comment says so.
-
 55. **clamp_step at ff_hot read the stack, not case 1, after entry 49.** In the CI run of commit
     44ea530 clamp_power_step read 1.281 V at ff_hot: "met", but the case was not reached. The
     fixture's 14 uA (1.54 V behind 100 kohm) held VSTORE at 0.725 V with both start-up stacks on
@@ -413,9 +411,8 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     row no value (`signoff sim signoff/melrect.toml clamp_step --corner C`, scratch copies of
     commit 0a5c5cd with the deck changed). Open (design): below RDY the two stacks load a weak
     source at ff_hot; the chain at -5 dBm still reaches RDY there (PG at 23.6 us), but the
-    lowest input power that brings the chip to RDY at ff_hot has dropped with entry 49 and was
+    lowest input power that brings the chip to RDY at ff_hot has risen with entry 49 and was
     not measured.
-
 56. **Start-up current before RDY, and case 1 from a level near the knee (ff_hot).** The first
     clamp_step fixture (1.54 V ramp) behind other resistors at ff_hot (scratch copies of commit
     0a5c5cd, `signoff sim signoff/melrect.toml clamp_step --corner ff_hot`): 50 kohm stalled at
@@ -427,6 +424,13 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     The rows judge case 1 from 1.40 V, as the second review wrote it (1.887 V at ff_hot), and the
     clamp bench's held start from the -5 dBm level (1.386 V at ff_hot); neither reaches this
     corner of the case. Open, with entry 51: a shorter dead band is the fix for both.
+
+57. **`make sim` stopped before its table.** On a fresh clone of commit 0a5c5cd `make sim` ran
+    its four benches (46.5 min, partly alongside a CI run) and exited 1 at the clamp bench's
+    missed rows before python/melrect/results.py ran: the recipe's `exit` came before the
+    table's line. Fix (commit 611dcbd): the table is printed first, then make exits 1 if a bench
+    missed a row or failed. results.py was run by hand on that clone's folders and printed the
+    table; `make sim` itself was not rerun.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

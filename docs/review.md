@@ -25,7 +25,7 @@ extracted rect_core.
 | F7 | PG state undefined near VSTORE = 0; sign-change counting reads 3 or 4 edges | python/melrect/pgstate.py (dead band with memory, judged from 0.9 V); pytest: PG hovering at VSTORE/2 from 0 to 0.2 V, a ramp from exactly 0 V | pytest passes |
 | F8 | Match tuned for the -5 dBm bridge misses -12 dBm at ss_cold | tuning sweep of Rt 1 to 5 kohm at ss, tt, ff (docs/match_sweep.md, python/melrect/match_sweep.py); rows pce and vstore_sensitivity at every corner | met: Rt = 4.5 kohm (the plan's 1 to 3 kohm left the chain short under the MCU); pce worst 42.3 % and vstore_sensitivity worst 0.569 V, both at ss_cold; milestone 2 (match retuned to the drawn core, CM 0.150 pF): pce 47.70 / 46.75 / 44.80 %, vstore_sensitivity 0.516 / 0.419 / 0.489 V (tt / ss_cold / ff_hot), CI run of commit 611dcbd; at ss_cold the 5 us deck ends on a shelf below the settled 0.579 V of a 16 us run (docs/failures.md, entry 54). CM 0.160 pF was tried for the chain at ff_hot and not kept: the sensitivity deck gave no settled value at ss_cold (entry 52) |
 | F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | open: the cold start at +5 dBm is met at every corner since stack B's foot is on before RDY (1.829 / 1.906 / 1.731 V, tt / ss_cold / ff_hot); the held start misses: 2.212 / 2.114 / 2.198 V (CI run of commit 611dcbd), the clamp's fast path letting VSTORE rise about 0.38 V above the held level before the feet turn on, plus the bridge pfet's drop at the crest (docs/failures.md, entries 49 and 51); on signoff/pending; and see case 2 of the second review: the gates see more |
-| F10 | pg_ripple and the model bench too slow for CI | pg_ripple sweeps 0.9 -> 1.3 -> 0.9 V at 1 V/ms with a 100 ns step (29 s a run); the model bench is not built (milestone 3) | pg_ripple within its 60 s; whole CI 38 min on 8 cores (plan: 45); the chain bench takes about 32 min (plan: 6) and the RF benches 2 to 6 min (plan: 3); model: pending; milestone 2: the whole CI about 95 minutes on 8 cores (plan: 45), the chain 47 / 64 / 38 min at tt / ss_cold / ff_hot (its budget 15 min a corner; RDY and PG set its length: PG at 31.3 / 45.8 / 23.6 us); CI run of commit 611dcbd |
+| F10 | pg_ripple and the model bench too slow for CI | pg_ripple sweeps 0.9 -> 1.3 -> 0.9 V at 1 V/ms with a 100 ns step (29 s a run); the model bench is not built (milestone 3) | pg_ripple within its 60 s; whole CI 38 min on 8 cores (plan: 45); the chain bench takes about 32 min (plan: 6) and the RF benches 2 to 6 min (plan: 3); model: pending; milestone 2: the whole CI 91 minutes on 8 cores (plan: 45), the chain 47 / 64 / 38 min at tt / ss_cold / ff_hot (its budget 15 min a corner; RDY and PG set its length: PG at 31.3 / 45.8 / 23.6 us); CI run of commit 611dcbd |
 | F11 | pce_pct written as an integral of power | python/melrect/pce.py: time-average of v^2/R over whole cycles; pytest: known sine into a resistor on uniform, dense-then-sparse and sparse-then-dense steps | pytest passes |
 
 ## Second review of the plan (cases found by reading; nothing was simulated by the review)
@@ -44,9 +44,9 @@ extracted rect_core.
 | M1 | Clamp runaway: RDY high, a 0.5 mV/ns charge slope kicked the reference's start-up, VREF followed VSTORE and the latched comparator held the foot off (6.2 V at tt) | clamp: a backstop that turns the foot on whatever VREF and RDY say; nano_ref: the start-up kick blocked after RDY; bench clamp_ramp (Norton ramps of 0.05 to 1 mV/ns into 540 pF and 1 Mohm after RDY, and a dip to 0.5 V) with own rows clamp_ramp and clamp_ramp_mismatch; planted fault: backstop removed | fixed at tt, ss_cold and ff_hot on the branch's runs (clamp_ramp vstore_max_v 1.728 / 1.744 / 1.716 V, first cut of the clamp at commit 7f62718); at tt with the knee at 1.525 V and copy 9 (VREF pulled to VSTORE): 1.803 V, and 6.27 V with the backstop removed (planted fault no_backstop caught, `signoff sim ... clamp_ramp --corner tt`, commit d23b20e). Every corner and 30 samples: CI run (README) |
 | M2 | Capacitively driven gates overstress the 1.8 V devices in use: about VSTORE (1 + k/2) + drop (1 + k) | rect_core's gate drive redrawn (replica biases VBN and VBP fed from the crest, 0.2/0.3 pF coupling, 0.1 pF from each p gate to VSTORE); gate_stress_v printed by the chain (own row chain_gate_stress) and by the clamp bench over both of its phases (own row clamp_gate_stress) | open: the chain is met at every corner (gate_stress_v 1.851 / 1.751 / 1.740 V, tt / ss_cold / ff_hot); the clamp bench's cold start 1.878 / 1.984 / 1.715 V (ss_cold over by 34 mV), its held start 2.273 / 2.126 / 2.258 V (CI run of commit 611dcbd; MN0/MN1 gate-drain), on signoff/pending; attempts in docs/failures.md, entries 32, 49 and 51 (the fast path's dead band) |
 | M3 | The clamp bench judges only the start-up stack; the VREF-controlled clamp held 1.71 V at 1.5 mA at ss_cold | the clamp bench's held start: settled at -5 dBm into 1 Mohm and 20 pF with RDY high, then a 2 ns step to +5 dBm; its figures the worst of both phases (rows vstore_clamp, bulk_bias_clamp, clamp_vdiff, clamp_gate_stress); clamp_iv's vstore at 1.5 mA | covered: the held start is built (hold from an ideal source at 1.40 V until RDY, release into -5 dBm, 2 ns step to +5 dBm) and its figures count; with the hold at 1.40 V (docs/failures.md, entry 50) both feet were off at the step at every corner (VSTORE 1.449 / 1.368 / 1.386 V just before it, tt / ss_cold / ff_hot, read from the run's clamp_held.raw), so the step meets the VREF-controlled clamp every time. Held-start peak 1.830 / 1.778 / 1.759 V (vstore_clamp met); clamp_iv's vstore_1m5_v 1.528 / 1.534 / 1.519 V (CI run of commit 611dcbd) |
-| M4 | VREF mismatch sigma about 30 mV moved PG and the clamp's knee | nano_ref's mirrors degenerated by resistors (docs/failures.md, entry 28); rows pg_rise_mismatch (locked) and own rows clamp_knee and clamp_knee_mismatch on clamp_iv's knee_v | met at every corner for PG (pg_rise_mismatch 1.040 to 1.170 V at 3 sigma over tt, ss_cold, ff_hot at 0 and 70 C, scratch full run of commit 3d27780); clamp_knee_mismatch 1.419 to 1.634 V at 3 sigma (30 samples at tt, where the sign-off runs mismatch; CI run of commit 1e9dfe0), clamp_knee 1.526 / 1.532 / 1.514 V at tt / ss_cold / ff_hot; clamp_ramp 1.784 to 1.827 V at 3 sigma over 30 samples at tt, 1.830 V at ss_cold, 1.755 V at ff_hot |
+| M4 | VREF mismatch sigma about 30 mV moved PG and the clamp's knee | nano_ref's mirrors degenerated by resistors (docs/failures.md, entry 28); rows pg_rise_mismatch (locked) and own rows clamp_knee and clamp_knee_mismatch on clamp_iv's knee_v | met at every corner for PG (pg_rise_mismatch 1.040 to 1.170 V at 3 sigma over tt, ss_cold, ff_hot at 0 and 70 C, scratch full run of commit 3d27780); clamp_knee_mismatch 1.416 to 1.635 V at 3 sigma (30 samples at tt, where the sign-off runs mismatch), clamp_knee 1.526 / 1.532 / 1.519 V at tt / ss_cold / ff_hot; clamp_ramp_mismatch worst 1.815 V over 30 samples at tt, clamp_ramp 1.803 / 1.832 / 1.755 V at tt / ss_cold / ff_hot (CI run of commit 611dcbd) |
 | M5 | PG pulsed to 0.28 V at VSTORE 0.5 V in the chain's cold start; PG had no load | the MCU pin's 5 pF on PG in the MCU model (tb/lib/mcu.spice); pg_low_ratio printed by the chain and pg_ramp; own rows pg_low and pg_low_ramp (<= 0.3) | fixed: with the pin load the chain reads 0.0002 (tt) and 0.0004 (ff_hot); pg_ramp read 0.386 at ff_hot, fixed by an lvt output nfet in pg_det (0.0085; docs/failures.md, entry 34) |
 | M6 | The chain ran at tt only | chain rows (chain_vstore, chain_pg_once, chain_pg_level, chain_gate_stress, pg_low, chain_rdy_held) at every corner | met: the chain at every corner on the extracted core: peak 1.499 / 1.491 / 1.409 V (tt / ss_cold / ff_hot; ff_hot met with 9 mV since stack B's foot is on before RDY, docs/failures.md, entries 49 and 52), PG once at 1.439 / 1.477 / 1.401 V (31.3 / 45.8 / 23.6 us), gate stress 1.851 / 1.751 / 1.740 V, pg_low 0.0002 / 0.0002 / 0.0004, rdy_falls 0 (CI run of commit 611dcbd) |
-| M7 | Run time: chain 32 min, make sim 48 min | RDY sooner (docs/failures.md, entry 29); the chain ends 20 us after PG's rise instead of at a fixed 65 us; 10 um fingers in the drawn core (entry 31); make sim runs its benches side by side | open: the chain took 47 / 64 / 38 min at tt / ss_cold / ff_hot in the CI run of commit 611dcbd (budget 15 min a corner; 41.3 / 55.7 / 33.6 us simulated, RDY later with both stacks on before it), the whole CI about 95 minutes (plan: 45); `make sim` on a fresh clone 46.5 min (commit 0a5c5cd, partly alongside a CI run; plan: 20), bound by the chain at tt (docs/failures.md, entry 35) |
+| M7 | Run time: chain 32 min, make sim 48 min | RDY sooner (docs/failures.md, entry 29); the chain ends 20 us after PG's rise instead of at a fixed 65 us; 10 um fingers in the drawn core (entry 31); make sim runs its benches side by side | open: the chain took 47 / 64 / 38 min at tt / ss_cold / ff_hot in the CI run of commit 611dcbd (budget 15 min a corner; 41.3 / 55.7 / 33.6 us simulated, RDY later with both stacks on before it), the whole CI 91 minutes (plan: 45); `make sim` on a fresh clone 46.5 min (commit 0a5c5cd, partly alongside a CI run; plan: 20), bound by the chain at tt (docs/failures.md, entry 35) |
 | M8 | The 44 Mohm VBN feed is about 10,000 um2 of poly | the feed replaced by a crest detector and replicas (entry 32); signoff/rect_core.toml: DRC, LVS, pex and area | met: rect_core drawn in 17,562 um2, DRC (KLayout and Magic) and LVS clean (`signoff run signoff/rect_core.toml`, commit 7f272e1) |
 | M9 | RDY not held: five rises and falls in 1.9 us at ss_cold as VSTORE climbed after the foot let go | RDY latched, reset only by a brown-out (entry 29); rdy_falls printed by clamp_ramp, the clamp bench's held start and the chain; own rows rdy_held and chain_rdy_held (max 0) | fixed: rdy_falls 0 in vref_slope, in clamp_ramp at tt, ss_cold, ff_hot (branch runs) and in the chain at tt and ff_hot; rows rdy_held, rdy_held_clamp and chain_rdy_held in the CI run |
