@@ -7,10 +7,14 @@
 * 44ea530; docs/failures.md, entry 55). After the step the 10 kohm takes back about 47 uA at
 * 1.88 V, 3 % of the step. At 250 us the bridge at +5 dBm is stood in for by
 * its Norton equivalent: a 1.5 mA current source (the top of its 0.7 to 1.5 mA range) with a
-* 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model).
+* 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model), held for 30 us:
+* four times the kick's ~7 us stretch, so that the sustained +5 dBm state is judged, not only the
+* first peak (with a 5.5 us window the row missed a sawtooth: at the end of each stretch the foot
+* let go, and VSTORE peaked again at 1.88 to 1.95 V every 3 to 7 us at tt and ff_hot;
+* docs/failures.md, entry 58).
 * Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the
-* feet's gates over the last microsecond before it), vstore_max_v (after the step) and
-* vstore_settle_v (5 us after the step). vstore_max_v is printed only when the case is reached:
+* feet's gates over the last microsecond before it), vstore_max_v (the highest VSTORE in the 30 us
+* after the step) and vstore_settle_v (at the end). vstore_max_v is printed only when the case is reached:
 * RDY high (> 1 V) and both feet off (gates < 0.1 V) before the step; else the row has no value.
 VW W 0 PWL(0 0 100u 1.414)
 RW W VSTORE 10k
@@ -24,18 +28,18 @@ RTG TG 0 1meg
 XCLAMP VSTORE 0 VREF VBP RDY clamp
 .control
 set num_threads=1
-tran 0.1n 255.5u 0 20n uic
+tran 0.1n 280u 0 20n uic
 meas tran vstore_pre_v find v(VSTORE) at=249.9u
 meas tran rdy_pre_v min v(rdy) from=249u to=249.9u
 meas tran fga_pre_v max v(xclamp.fga) from=249u to=249.9u
 meas tran fgb_pre_v max v(xclamp.fgb) from=249u to=249.9u
-meas tran peak_after_v max v(VSTORE) from=250u to=255.5u
-meas tran vstore_settle_v find v(VSTORE) at=255u
+meas tran peak_after_v max v(VSTORE) from=250u to=280u
+meas tran vstore_settle_v find v(VSTORE) at=279.9u
 if rdy_pre_v > 1.0 and fga_pre_v < 0.1 and fgb_pre_v < 0.1
   echo "vstore_max_v = $&peak_after_v"
 else
   echo "clamp_step: RDY low or a foot on before the step: the case is not reached, no vstore_max_v"
 end
-write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
+write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy) v(xclamp.hld)
 .endc
 .end

@@ -132,6 +132,18 @@ def _each(figs, args):
     return out
 
 
+def feet_off(t, traces, t0, t1, vmax=0.1):
+    """The case of the clamp bench's held start: every foot gate below vmax over [t0, t1].
+    Returns None if so, else a message naming the first gate found above it."""
+    m = (t >= t0) & (t <= t1)
+    if not m.any():
+        raise rawmod.RawError(f"no sample between {t0:g} and {t1:g} s")
+    for name, v in traces.items():
+        if v[m].max() >= vmax:
+            return f"{name} reached {v[m].max():.3f} V between {t0:g} and {t1:g} s"
+    return None
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -158,6 +170,10 @@ def main(argv=None):
                          "stderr")
     ap.add_argument("--rdy", help="VSTORE:RDY nodes of a copy whose rdy_falls is printed, counted "
                                   "in the last --also file if any (the held start), else in RAW")
+    ap.add_argument("--feet-off", metavar="NODE,NODE:T0:T1",
+                    help="the last --also file's case: these nodes (the clamp's foot gates) stay "
+                         "under 0.1 V from T0 to T1 (before the held start's step); if not, no "
+                         "figure is printed and the script exits non-zero (the case was not reached)")
     ap.add_argument("--core", default="xcore.", help="hierarchy of rect_core inside a copy")
     ap.add_argument("--a", default="xcore.a")
     ap.add_argument("--c", default="xcore.c")
@@ -177,6 +193,8 @@ def main(argv=None):
             if args.stress:
                 names.update(f"v({prefix}{args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1"))
         files = [args.raw] + args.also
+        if args.feet_off and not args.also:
+            rawmod.fail("--feet-off judges the last --also file, and none is given")
         figs = []
         for k, path in enumerate(files):
             want = set(names)
@@ -184,7 +202,16 @@ def main(argv=None):
             if rdy_here:
                 rv, rr = args.rdy.split(":")
                 want.update({f"v({rv})", f"v({rr})"})
+            feet_here = args.feet_off and k == len(files) - 1 and len(files) > 1
+            if feet_here:
+                fnodes, ft0, ft1 = args.feet_off.split(":")
+                fnames = [f"v({n})" for n in fnodes.split(",")]
+                want.update(fnames)
             t, w = rawmod.read(rawmod.run_path(path), sorted(want))
+            if feet_here:
+                msg = feet_off(t, {n: w[n] for n in fnames}, float(ft0), float(ft1))
+                if msg:
+                    rawmod.fail(f"{path}: the case is not reached, a foot is on before the step: {msg}")
             these = [dut_figures(t, w, args, p, v, te if te is not None else t[-1]) for p, v, te in duts]
             if len(files) > 1:
                 print(f"{path}: " + ", ".join(_each(these, args)), file=sys.stderr)

@@ -353,7 +353,8 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     vdiff 2.205 / 2.082 / 2.218 V, gate stress 2.260 / 2.087 / 2.292 V (tt / ss_cold / ff_hot;
     a held-only copy of the bench, with the 0.160 pF match of entry 52, which was not kept; the
     figures with the 0.150 pF match are the CI run's, in the README). Taken (commit c161f39).
-51. **The held start's peak is the fast path's dead band (cause of the misses left in F9 and M2).**
+51. **The held start's peak is the fast path's dead band (cause of the misses left in F9 and M2; the
+    cause is corrected in entry 59: an ideal clamp misses too).**
     clamp_step at tt (CI run of commit 1e9dfe0): the kick's sense node SN follows VSTORE through CK
     and must rise about 0.3 V (0.377 -> 0.70 V) before MK, a half copy of the 2.5 nA sense diode,
     beats KB's 80 nA pull-up and the feet turn on (7.5 ns after a 75 mV/ns step: 1.387 -> 1.873
@@ -386,7 +387,7 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     bulk_bias_clamp (0.3 V) fails with it, while bulk_bias_pce, the row this fault is aimed at,
     reads 0.175 V. The fault's entry keeps bulk_bias_pce and stays a listed miss; an entry aimed
     at bulk_bias_clamp would add the clamp bench at three corners (about an hour on 8 cores) to
-    CI's fault stage, already over its budget. Not added.
+    CI's fault stage, already over its budget. Not added then; added in entry 60.
 54. **vstore_sensitivity at ss_cold reads a plateau, not the steady state.** The bench's 5 us
     run (CI run of commit 1e9dfe0: 0.419 V at ss_cold) ends on a shelf: with the 0.150 pF match a
     16 us run of the same deck (scratch copy of commit c161f39, `tran 20p 16u`, ngspice run
@@ -431,6 +432,70 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     table's line. Fix (commit 611dcbd): the table is printed first, then make exits 1 if a bench
     missed a row or failed. results.py was run by hand on that clone's folders and printed the
     table; `make sim` itself was not rerun.
+
+### Milestone 2, continued (session of 2026-12-25): the sustained +5 dBm state, an ideal clamp
+58. **At +5 dBm sustained the clamp let go at the end of each stretch.** clamp_step's Norton step
+    run for 30 us instead of 5.5 (scratch copies of the CI run's decks of commit 611dcbd, ngspice
+    run directly): VSTORE's highest value per microsecond read 1.883 V at the step, then 1.881,
+    1.949 and 1.877 V at 256, 263 and 269 us at tt (1.414 V between), 1.83 to 1.92 V every ~3 us
+    at ff_hot (1.284 V between); at ss_cold it stayed at 1.533 V. Cause: the kick's ~7 us stretch
+    ends with VSTORE at the stack's level for 1.5 mA (1.414 V at tt, 1.284 V at ff_hot), under
+    the comparator's release (1.46 V), so the feet let go, VSTORE rose at ~25 mV/ns, and the fast
+    path caught it 0.4 to 0.5 V higher (entry 51); at ss_cold the stack's level (1.533 V) is above
+    the release and the comparator holds the feet. No bench judged it: clamp_step ended 5.5 us
+    after the step, the clamp bench's held start 2 us after it (with the RF, each such peak puts
+    the gates near the held start's stress). Fix: HLD, a 1/119 copy of stack A's lower device
+    against ~1.1 uA from VBP; while A carries more than ~0.13 mA, HLD holds a running stretch
+    (HLD and K4 on OUTB3). Tried first: HLD in the control's NOR held every comparator-started dump
+    down to the stack's level at ~0.3 mA (clamp_ramp's 27 uA copy then cycled down to 1.20 V at
+    tt, 1.40 V before); HLD alone on OUTB3 started a stretch on each such dump (1.02 / 1.17 /
+    0.90 V, tt / ss_cold / ff_hot); a copy of the top device stops SNS at X1A (~0.7 V), and the
+    lvt-pfet inverter that needed leaked 31 nA at ff_hot at 1.2 V (clamp_iv's ictl 61.8 nA).
+    With the fix (scratch, working tree on commit 9d9d52a; `signoff sim ... --corner C`):
+    clamp_step over 30 us 1.883 / 1.888 / 1.887 V, the first peak only, then VSTORE held at
+    1.414 / 1.533 / 1.282 V (tt / ss_cold / ff_hot); clamp_ramp 1.803 / 1.829 / 1.757 V, rdy_falls
+    0, the 27 uA copy's trough 1.405 / 1.447 / 1.334 V; clamp_iv knee 1.526 / 1.529 / 1.522 V,
+    release 1.464 / 1.459 / 1.462 V, control current at 1.2 V 17.56 / 12.49 / 30.61 nA (0.35 nA
+    more at ff_hot: 0.61 nA over the 30 nA budget, 0.26 before). The hold's threshold, from a
+    1.5 mA Norton ramped to 0 over 100 us behind clamp_step's 10 kohm fixture: HLD falls at
+    396 / 626 / 277 uA (VSTORE 1.264 / 1.433 / 1.088 V); the +5 dBm Norton is 0.7 to 1.5 mA, the
+    -5 dBm harvest about 0.1 to 0.15 mA. Open: under that threshold, into 20 pF, a harvest above
+    the kick's slope (0.65 mV/ns, ~40 uA) still cycles through the kick and its stretch: on the
+    same ramp VSTORE peaked at up to 1.58 / 1.78 / 1.44 V below the threshold (1.6 to 1.9 V
+    before the fix); no row judges it (the clamp rows use a 540 pF store or a 1.5 mA step).
+59. **clamp_vdiff and clamp_gate_stress, held start (attempt 4): an ideal clamp misses too.** The
+    held start alone with the feet's gates driven to VSTORE by a B-source once VSTORE passes
+    1.50 V (a tanh 5 mV wide, OR-ed with the NANDs), scratch copies of the CI run's clamp decks of
+    commit 611dcbd, ngspice run directly: VSTORE never passed 1.503 / 1.506 V (tt / ss_cold), yet
+    vdiff_max_v read 2.075 / 1.983 V and gate_stress_v 2.272 / 2.227 V (MN0 gate-drain), against
+    2.212 / 2.114 V and 2.273 / 2.126 V with the clamp as built (its VSTORE peak 1.830 / 1.778 V).
+    At tt MN0's gate-drain read 1.903 V already at -5 dBm with VSTORE at 1.50 V (A to 1.607 V,
+    GN0 to -0.297 V); within 30 ns of the step 2.272 V (A to 2.003 V: the pfet drops 0.5 V while
+    its gate's bias is still that of -5 dBm), easing to 2.025 V at 2 us as GP0's low swing moves
+    from 0.91 to 0.68 V. So the cause given in entry 51 is wrong: the held start's stress is not
+    the fast path's dead band (the built clamp's 0.33 V higher peak adds nothing at tt); at
+    +5 dBm the bridge's drops and the n gate's negative swing put the stress about 0.5 V above
+    VSTORE, so any VSTORE at the clamp's knee (1.50 +- 0.10 V by the plan) passes 1.95 V. The fix
+    is the core's (review M2: k, the p gates' bias and how fast it follows a power step, wider
+    bridge pfets), with the match retuned and the core redrawn; not attempted in this session.
+    ff_hot (scratch, the same way): VSTORE 1.502 V, vdiff_max_v 2.002 V, gate_stress_v 2.100 V
+    (MN0 gate-drain), against 2.198 and 2.258 V as built.
+
+60. **The clamp bench's held start lost its case with the hold of entry 58.** At tt (scratch,
+    `signoff sim signoff/melrect.toml clamp --corner tt` on the working tree) the held start read
+    vstore_max_v 1.391 V and vdiff_max_v 1.937 V: "met", but both feet were on at the step
+    (FGA 1.13 V at 52.9 us). The hold's 1 us ramp to 1.40 V (1.4 mV/ns) fired the kick at
+    power-up, and the hold of entry 58 kept that stretch running, as the 10 ohm source pushed
+    more than the threshold through the two start-up stacks, past RDY and past TREL; VSTORE sat
+    at the stacks' level (1.12 V) under -5 dBm. The circuit did what it should (a source that
+    stiff is a large harvest); the fixture did not reach its case. Fix (bench): the ramp takes
+    5 us (0.28 mV/ns, under the kick's threshold), and the post checks the case before it prints
+    a figure (pce.py --feet-off: both feet' gates under 0.1 V from 52 to 52.95 us, else no figure
+    and a non-zero exit, so the rows have no value); on the raw files of that run it refused the
+    held start, on those of the CI run of commit 611dcbd it passed. The fault
+    bbcc_gate_wrong_leg is now also aimed at bulk_bias_clamp, in a second entry
+    (bbcc_gate_wrong_leg_clamp, the same patch), which adds the clamp bench at three corners to
+    CI's fault stage (entry 53); the entry aimed at bulk_bias_pce stays, a listed miss.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
