@@ -484,18 +484,22 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
 60. **The clamp bench's held start lost its case with the hold of entry 58.** At tt (scratch,
     `signoff sim signoff/melrect.toml clamp --corner tt` on the working tree) the held start read
     vstore_max_v 1.391 V and vdiff_max_v 1.937 V: "met", but both feet were on at the step
-    (FGA 1.13 V at 52.9 us). The hold's 1 us ramp to 1.40 V (1.4 mV/ns) fired the kick at
-    power-up, and the hold of entry 58 kept that stretch running, as the 10 ohm source pushed
-    more than the threshold through the two start-up stacks, past RDY and past TREL; VSTORE sat
-    at the stacks' level (1.12 V) under -5 dBm. The circuit did what it should (a source that
-    stiff is a large harvest); the fixture did not reach its case. Fix (bench): the ramp takes
-    5 us (0.28 mV/ns, under the kick's threshold), and the post checks the case before it prints
-    a figure (pce.py --feet-off: both feet' gates under 0.1 V from 52 to 52.95 us, else no figure
-    and a non-zero exit, so the rows have no value); on the raw files of that run it refused the
-    held start, on those of the CI run of commit 611dcbd it passed. The fault
-    bbcc_gate_wrong_leg is now also aimed at bulk_bias_clamp, in a second entry
-    (bbcc_gate_wrong_leg_clamp, the same patch), which adds the clamp bench at three corners to
-    CI's fault stage (entry 53); the entry aimed at bulk_bias_pce stays, a listed miss.
+    (FGA 1.13 V at 52.9 us). OUTB3 starts low at power-up (a stretch running), and the hold of
+    entry 58 kept it running because the fixture's 10 ohm source pushed about 1.5 mA through the
+    two start-up stacks: past RDY and past TREL VSTORE sat at the stacks' level (1.12 V) under
+    -5 dBm. The circuit did what it should (a source that stiff is a large harvest); the fixture
+    did not reach its case. First fix, a 5 us ramp of the hold (in case it was a kick at
+    power-up), changed nothing at tt and ff_hot (FGA 1.131 / 0.972 V before the step; ss_cold
+    reached its case). Fix kept (bench): the hold is clamp_step's fixture, 1.414 V behind
+    10 kohm (at most 141 uA into the stacks, under the hold's threshold at every corner; 1.40 V
+    on the 1 Mohm with the feet off), TREL 70 us instead of 50 as VSTORE now waits at the
+    stacks' level until RDY; and the post checks the case before it prints a figure (pce.py
+    --feet-off: both feet' gates under 0.1 V over the 0.95 us before the step, else no figure
+    and a non-zero exit, so the rows have no value). The check refused the held start of the
+    runs above and passed that of the CI run of commit 611dcbd. The fault bbcc_gate_wrong_leg is
+    now also aimed at bulk_bias_clamp, in a second entry (bbcc_gate_wrong_leg_clamp, the same
+    patch), which adds the clamp bench at three corners to CI's fault stage (entry 53); the
+    entry aimed at bulk_bias_pce stays, a listed miss.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
