@@ -29,11 +29,6 @@
 * Fast path (second review, case 1): CK injects VSTORE's slope into a sense diode; MK, its half
 *   copy, pulls KB down and kicks above ~0.65 to 1 mV/ns; K2B turns both feet on at once and the
 *   stretcher holds ON for ~7 us.
-* Hold: while stack A carries more than ~0.13 mA (a copy of its lower device), a running stretch
-*   does not end, so a harvest larger than the stack sinks at ~0.4 mA is held at the stack's level
-*   (1.414 / 1.533 / 1.282 V at 1.5 mA, tt / ss_cold / ff_hot) instead of being let go into a
-*   0.4 V overshoot every 3 to 7 us (docs/failures.md, entry 58). It lets go under a Norton of
-*   about 396 / 626 / 277 uA; the comparator's own dumps are not held.
 * Backstop (M1): a pfet_01v8 with its gate on a second tap TB (0.30 VSTORE) and its source on VSTORE
 *   sources into a res_xhigh_po to GND; above ~1.74 V its current lifts BK past an inverter and
 *   BKB turns both feet on, whatever VREF, VBP and RDY say. Only ratios, one pfet and one resistor
@@ -41,8 +36,7 @@
 *   ss 0 C and ff 70 C, and the resistor's corner moves the trip the other way (high R at ss: less
 *   current needed). It needs no bias: it works from cold. clamp_iv (VREF and RDY tied to VSTORE):
 *   1.739 / 1.779 / 1.666 V (tt / ss_cold / ff_hot); sigma ~5 mV (6 mismatch seeds, tt).
-* Control current at 1.2 V (clamp_iv): 17.6 / 12.5 / 30.6 nA (tt / ss_cold / ff_hot; budget 30:
-*   over by 0.6 nA at ff_hot, 0.35 nA of it the hold's copy device; scratch runs of the working tree).
+* Control current at 1.2 V (clamp_iv): 17.7 / 12.6 / 30.3 nA (tt / ss_cold / ff_hot; budget 30).
 * All devices 1.8 V; every MOS has ad, as, pd, ps (ad = as = 0.29 w, pd = ps = 2 w + 0.58).
 *
 * Resistors: each ratio is set in matched res_xhigh_po units of w=0.35 (drawn as units); in this
@@ -193,29 +187,6 @@ XCH OUTB3 GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMFB OUTB3 K4 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI7 K4 OUTB3 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI8 K4 OUTB3 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ---- hold: HLD high while stack A carries more than ~0.1 mA; it extends the kick's stretch ------
-* MSN, a 1/119 copy of stack A's lower device (gate X1A, source X2A), against MSNP (14/1 at VBP,
-* ~1.1 uA): SNS falls once A carries more than ~0.13 mA, and INVH lifts HLD. HLD and K4 (the
-* stretch running) hold OUTB3 low (MHS, MHK, beside INV3's nfet): a stretch lasts while the harvest
-* exceeds what the stack carries at ~0.4 mA (A + B). A large harvest is then held at the stack's level instead of being let go
-* at the end of the stretch (the stack's level at 1.5 mA, 1.41 V at tt, is under the comparator's
-* release, so the foot let go, VSTORE rose at ~25 mV/ns, and the fast path caught it 0.4 to 0.5 V
-* higher, every 3 to 7 us: docs/failures.md, entry 58). Only the stretch is held, not the
-* comparator's decision, and HLD only sustains a stretch (K4 high), never starts one: a dump that
-* the comparator starts (a small harvest) still ends at its release level. (HLD in the NOR held
-* every dump down to the stack's level at ~0.3 mA: 1.20 V at tt for 27 uA into 540 pF; HLD alone
-* on OUTB3 started a stretch on each such dump: 1.02 V.) A copy of the lower device lets SNS fall to about X2A (near GND), so
-* INVH is a plain inverter (a copy of the top device stops SNS at X1A, ~0.7 V, and the lvt pfet
-* INVH then needed leaked 31 nA at ff_hot at 1.2 V). No current at rest: with the feet off, A
-* carries only its leakage.
-XMSN SNS X1A X2A GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSNP SNS VBP VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* INVH: SNS -> HLD.
-XMH1 HLD SNS VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH2 HLD SNS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHS OUTB3 HLD HK GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHK HK K4 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- control: ONB = NOR(C2, K4) (low: foot on); ON = not ONB ----------------------------------
 XMO1 ON1 C2 VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,15 +6,9 @@
 *     VREF control, then a 2 ns step of the source to +5 dBm, then 2 us. Settling at -5 dBm from
 *     the RF alone would cost 2 min per us at a 27 ps step for the ~12 us (tt) to ~31 us (ss_cold)
 *     that RDY takes after VSTORE passes 0.9 V, so:
-*     - 0 to TREL = 70 us: RF off; VSTORE held from VH (0 -> 1.414 V in 5 us) through 10 kohm
-*       (BHOLD, a conductance from VGH; clamp_step's fixture): 1.40 V on the 1 Mohm once the feet
-*       are off, and at most 141 uA into the two start-up stacks, under the current at which the
-*       clamp's hold keeps a stretch running (about 0.28 to 0.63 mA over the corners). Max step
-*       2 ns (about 1 min). A 10 ohm hold pushed ~1.5 mA through the stacks before RDY, so the
-*       hold kept the stretch that OUTB3 starts at power-up running past RDY and TREL, and the
-*       step met the feet on (docs/failures.md, entry 60); the circuit did right (a source that
-*       stiff is a large harvest), the fixture missed its case.
-*       1.40 V: near the -5 dBm level with the foot off (VSTORE 1.368 / 1.449 / 1.386 V at ss_cold / tt /
+*     - 0 to TREL = 50 us: RF off; VSTORE held from VH (0 -> VHOLD in 1 us, from 0 V) through
+*       10 ohm (BHOLD, a conductance from VGH), max step 2 ns (about 1 min). VHOLD 1.40 V: near
+*       the -5 dBm level with the foot off (VSTORE 1.368 / 1.449 / 1.386 V at ss_cold / tt /
 *       ff_hot just before the step, CI run of commit 611dcbd), so the RF's turn-on lifts VSTORE
 *       too slowly for the slope detector (no kick at any corner), and under the comparator's
 *       release point (1.46 V), so the comparator, which starts "above" while VREF is low, lets
@@ -23,8 +17,7 @@
 *       60 pF: a kick at ss_cold (and at tt in one run), so the step met the foot on in its 7 us
 *       stretch, not the case of review M3. With 1.40 V the foot was off at the step at tt,
 *       ss_cold and ff_hot (docs/failures.md, entry 50). RDY rose before 40 us at ss_cold with
-*       1.25 V and a 10 ohm hold; behind 10 kohm VSTORE waits at the stacks' level until RDY:
-*       TREL 70 us leaves margin.
+*       1.25 V, earlier at a higher hold: TREL 50 us leaves margin.
 *     - TREL: the envelope rises to -5 dBm over the 20 ns before TREL and the hold's
 *       conductance goes to 0 over the 20 ns after it. TREL to TSTEP = TREL + 3 us at -5 dBm,
 *       steps held under about 55 ps (the chain's step) by a truncation-error guard
@@ -38,7 +31,7 @@
 * Same source (rfenv, a B-source sine of zero phase: rfsrc with its amplitude on a node), match,
 * chip and load in both phases; the phase is the parameter HELD (alterparam, reset).
 * The post (python/melrect/pce.py --also) first checks the held start's case: both feet' gates
-* under 0.1 V from 72 to 72.95 us (before the step at 73 us); if not, it prints no figure and the
+* under 0.1 V from 52 to 52.95 us (before the step at 53 us); if not, it prints no figure and the
 * rows have no value. Then it prints every figure as the worst of both runs:
 * vstore_max_v, vdiff_max_v, gate_stress_v over each whole run, bulk_fwd_v over each run's last
 * 400 periods; rdy_falls over the held run (design review M9, row rdy_held).
@@ -48,7 +41,7 @@
 .include tb/lib/loads.spice
 .param held=0
 .param vlo={sqrt(0.4*10**(-5/10))} vhi={sqrt(0.4*10**(5/10))}
-.param trel=70u tstep={trel+3u} vhold=1.414
+.param trel=50u tstep={trel+3u} vhold=1.40
 XSRC sp sn env rfenv
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
@@ -57,9 +50,9 @@ XLOAD vstore 0 rcload r=1meg c=20p
 * at TSTEP (2 ns)
 VENV1 env e1 DC {(1-held)*vhi}
 VENV2 e1 0 PWL(0 0 {trel-20n} 0 {trel} {held*vlo} {tstep} {held*vlo} {tstep+2n} {held*vhi})
-* hold of VSTORE (held start only): 0.1 mS (10 kohm) from VH until TREL, released over 20 ns
-VH vh 0 PWL(0 0 5u {vhold})
-VGH gh 0 PWL(0 {held*1e-4} {trel} {held*1e-4} {trel+20n} 0)
+* hold of VSTORE (held start only): 0.1 S from VH until TREL, released over 20 ns
+VH vh 0 PWL(0 0 1u {vhold})
+VGH gh 0 PWL(0 {held*0.1} {trel} {held*0.1} {trel+20n} 0)
 BHOLD 0 vstore I = (v(vh) - v(vstore)) * v(gh)
 * step guards (held start only): under ~55 ps at -5 dBm (the chain's step), under 20 ps from 50 ns before the step
 VG1 g1 0 PWL(0 0 {trel-25n} 0 {trel-20n} {held} {tstep-50n} {held} {tstep-45n} 0)
@@ -74,8 +67,8 @@ write clamp.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) 
 alterparam held=1
 reset
 save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fga) v(xdut.xclamp.fgb) v(xdut.xclamp.outb3) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
-* TSTEP + 2 us = 75 us (numbers: .control does not read .param)
-tran 20p 75u 0 2n uic
+* TSTEP + 2 us = 55 us (numbers: .control does not read .param)
+tran 20p 55u 0 2n uic
 write clamp_held.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fga) v(xdut.xclamp.fgb) v(xdut.xclamp.outb3) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 .endc
 .end

@@ -9,9 +9,10 @@
 * its Norton equivalent: a 1.5 mA current source (the top of its 0.7 to 1.5 mA range) with a
 * 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model), held for 30 us:
 * four times the kick's ~7 us stretch, so that the sustained +5 dBm state is judged, not only the
-* first peak (with a 5.5 us window the row missed a sawtooth: at the end of each stretch the foot
-* let go, and VSTORE peaked again at 1.88 to 1.95 V every 3 to 7 us at tt and ff_hot;
-* docs/failures.md, entry 58).
+* first peak: at the end of each stretch the foot lets go (the stack's level at 1.5 mA is under
+* the comparator's release at tt and ff_hot), and VSTORE peaks again every 3 to 7 us: 1.915 /
+* 1.888 / 1.897 V over the 30 us (tt / ss_cold / ff_hot; a scratch copy with other time steps
+* read 1.949 V at tt; docs/failures.md, entry 58, open; a 5.5 us window saw the first peak only).
 * Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the
 * feet's gates over the last microsecond before it), vstore_max_v (the highest VSTORE in the 30 us
 * after the step) and vstore_settle_v (at the end). vstore_max_v is printed only when the case is reached:
@@ -40,6 +41,6 @@ if rdy_pre_v > 1.0 and fga_pre_v < 0.1 and fgb_pre_v < 0.1
 else
   echo "clamp_step: RDY low or a foot on before the step: the case is not reached, no vstore_max_v"
 end
-write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy) v(xclamp.hld)
+write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
 .endc
 .end

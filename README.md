@@ -85,11 +85,24 @@ rect_core alone (`signoff run signoff/rect_core.toml`, same run): DRC (KLayout a
 extraction clean, its row core_pce met; its last line was **SIGNOFF PASS rect_core**. The last
 line for melrect was **SIGNOFF OPEN melrect (not signed off)**: every miss stands in `signoff/pending` with its figure, which
 is not a sign-off. The CI run took 91 minutes on 8 cores (plan: 45; the chain at ss_cold alone 64 minutes). Planted faults: three of four caught; bbcc_gate_wrong_leg is a listed miss. The commits after
-611dcbd change the README, docs, the pending list's reasons and comments in the clamp's netlist
-and two decks only. At ss_cold the -12 dBm row
+611dcbd change the README, docs, the pending list's reasons, comments in the clamp's netlist, and
+three benches: clamp_step now runs 30 us after its step (so the row above, 1.8882 V over 5.5 us,
+now reads 1.915 / 1.888 / 1.897 V at tt / ss_cold / ff_hot in scratch runs of the final tree:
+the clamp lets go at the end of each stretch at +5 dBm sustained and VSTORE peaks again every 3
+to 7 us; docs/failures.md, entry 58, open); the clamp bench's post gives no figure unless both
+feet are off before the held start's step (entry 60); pytest gains three cases for that check.
+No CI run was made of the final tree; the CI run of commit 2ff6ce3, with a clamp change since
+reverted, failed clamp_knee_mismatch (entry 58). At ss_cold the -12 dBm row
 is read at 5 us on a shelf: a 16 us run of the same deck settled at 0.579 V (docs/failures.md,
 entry 54). The clamp_step row is judged from 1.40 V; from a level just under the clamp's knee the
 same step passed 1.95 V at ff_hot in a scratch run (1.970 V; docs/failures.md, entry 56).
+
+Known defects found in milestone 2 and open (docs/failures.md): the held-start rows clamp_vdiff
+and clamp_gate_stress miss even with an ideal clamp at 1.50 V (vdiff 2.075 V, gate stress
+2.272 V at tt; entry 59): at +5 dBm the core's drops and gate swing stand about 0.5 V above
+VSTORE. At -5 dBm into a light load (1 Mohm, 20 pF) the core's crest-fed bias runs away after the
+RF turns on: VSTORE falls from 1.59 V to 0.76 V, RDY falls, and the chip sits at 1.15 V with RDY
+low (tt, scratch; entry 61); no row judges it yet.
 
 ![chain at tt](docs/plots/chain_tt.png)
 

@@ -387,7 +387,7 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     bulk_bias_clamp (0.3 V) fails with it, while bulk_bias_pce, the row this fault is aimed at,
     reads 0.175 V. The fault's entry keeps bulk_bias_pce and stays a listed miss; an entry aimed
     at bulk_bias_clamp would add the clamp bench at three corners (about an hour on 8 cores) to
-    CI's fault stage, already over its budget. Not added then; added in entry 60.
+    CI's fault stage, already over its budget. Not added (tried and taken out again: entry 60).
 54. **vstore_sensitivity at ss_cold reads a plateau, not the steady state.** The bench's 5 us
     run (CI run of commit 1e9dfe0: 0.419 V at ss_cold) ends on a shelf: with the 0.150 pF match a
     16 us run of the same deck (scratch copy of commit c161f39, `tran 20p 16u`, ngspice run
@@ -434,35 +434,37 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     table; `make sim` itself was not rerun.
 
 ### Milestone 2, continued (session of 2026-12-25): the sustained +5 dBm state, an ideal clamp
-58. **At +5 dBm sustained the clamp let go at the end of each stretch.** clamp_step's Norton step
-    run for 30 us instead of 5.5 (scratch copies of the CI run's decks of commit 611dcbd, ngspice
-    run directly): VSTORE's highest value per microsecond read 1.883 V at the step, then 1.881,
-    1.949 and 1.877 V at 256, 263 and 269 us at tt (1.414 V between), 1.83 to 1.92 V every ~3 us
-    at ff_hot (1.284 V between); at ss_cold it stayed at 1.533 V. Cause: the kick's ~7 us stretch
-    ends with VSTORE at the stack's level for 1.5 mA (1.414 V at tt, 1.284 V at ff_hot), under
-    the comparator's release (1.46 V), so the feet let go, VSTORE rose at ~25 mV/ns, and the fast
-    path caught it 0.4 to 0.5 V higher (entry 51); at ss_cold the stack's level (1.533 V) is above
-    the release and the comparator holds the feet. No bench judged it: clamp_step ended 5.5 us
-    after the step, the clamp bench's held start 2 us after it (with the RF, each such peak puts
-    the gates near the held start's stress). Fix: HLD, a 1/119 copy of stack A's lower device
-    against ~1.1 uA from VBP; while A carries more than ~0.13 mA, HLD holds a running stretch
-    (HLD and K4 on OUTB3). Tried first: HLD in the control's NOR held every comparator-started dump
-    down to the stack's level at ~0.3 mA (clamp_ramp's 27 uA copy then cycled down to 1.20 V at
-    tt, 1.40 V before); HLD alone on OUTB3 started a stretch on each such dump (1.02 / 1.17 /
-    0.90 V, tt / ss_cold / ff_hot); a copy of the top device stops SNS at X1A (~0.7 V), and the
-    lvt-pfet inverter that needed leaked 31 nA at ff_hot at 1.2 V (clamp_iv's ictl 61.8 nA).
-    With the fix (scratch, working tree on commit 9d9d52a; `signoff sim ... --corner C`):
-    clamp_step over 30 us 1.883 / 1.888 / 1.887 V, the first peak only, then VSTORE held at
-    1.414 / 1.533 / 1.282 V (tt / ss_cold / ff_hot); clamp_ramp 1.803 / 1.829 / 1.757 V, rdy_falls
-    0, the 27 uA copy's trough 1.405 / 1.447 / 1.334 V; clamp_iv knee 1.526 / 1.529 / 1.522 V,
-    release 1.464 / 1.459 / 1.462 V, control current at 1.2 V 17.56 / 12.49 / 30.61 nA (0.35 nA
-    more at ff_hot: 0.61 nA over the 30 nA budget, 0.26 before). The hold's threshold, from a
-    1.5 mA Norton ramped to 0 over 100 us behind clamp_step's 10 kohm fixture: HLD falls at
-    396 / 626 / 277 uA (VSTORE 1.264 / 1.433 / 1.088 V); the +5 dBm Norton is 0.7 to 1.5 mA, the
-    -5 dBm harvest about 0.1 to 0.15 mA. Open: under that threshold, into 20 pF, a harvest above
-    the kick's slope (0.65 mV/ns, ~40 uA) still cycles through the kick and its stretch: on the
-    same ramp VSTORE peaked at up to 1.58 / 1.78 / 1.44 V below the threshold (1.6 to 1.9 V
-    before the fix); no row judges it (the clamp rows use a 540 pF store or a 1.5 mA step).
+58. **At +5 dBm sustained the clamp lets go at the end of each stretch (open).** clamp_step's
+    Norton step run for 30 us instead of 5.5 (scratch copies of the CI run's decks of commit
+    611dcbd, ngspice run directly): VSTORE's highest value per microsecond read 1.883 V at the
+    step, then 1.881, 1.949 and 1.877 V at 256, 263 and 269 us at tt (1.414 V between), 1.83 to
+    1.92 V every ~3 us at ff_hot (1.284 V between); at ss_cold it stayed at 1.533 V. Cause: the
+    kick's ~7 us stretch ends with VSTORE at the stack's level for 1.5 mA (1.414 V at tt, 1.284 V
+    at ff_hot), under the comparator's release (1.46 V), so the feet let go, VSTORE rises at
+    ~25 mV/ns, and the fast path catches it 0.4 to 0.5 V higher; at ss_cold the stack's level
+    (1.533 V) is above the release and the comparator holds the feet. No bench judged it
+    (clamp_step ended 5.5 us after the step, the clamp bench's held start 2 us after it); with
+    the RF, each such peak puts the gates near the held start's stress. clamp_step now runs 30 us
+    after the step (`signoff sim signoff/melrect.toml clamp_step --corner C` on the final tree:
+    1.915 / 1.888 / 1.897 V, tt / ss_cold / ff_hot, met, the sawtooth included).
+    Attempt (commits eedf41f and 2ff6ce3, reverted): HLD, a 1/119 copy of stack A's lower device
+    against ~1.1 uA from VBP, holding a running stretch (HLD and K4 on OUTB3) while A carries
+    more than ~0.13 mA. Scratch runs: clamp_step over 30 us 1.883 / 1.888 / 1.887 V with VSTORE
+    then held at 1.414 / 1.533 / 1.282 V; clamp_ramp 1.803 / 1.829 / 1.757 V; clamp_iv knee and
+    release unchanged, control current at 1.2 V 30.61 nA at ff_hot (+0.35 nA); HLD let go under
+    a Norton of 396 / 626 / 277 uA; the chain at ff_hot unchanged (peak 1.409 V, PG at 1.401 V,
+    24.3 us). First cuts: HLD in the control's NOR held every comparator-started dump down to
+    the stack's level (clamp_ramp's 27 uA copy cycled down to 1.20 V at tt); HLD alone on OUTB3
+    started a stretch on each such dump (1.02 / 1.17 / 0.90 V); a copy of the top device stops
+    SNS at X1A and the lvt-pfet inverter that then needed leaked 31 nA at ff_hot. Why reverted:
+    OUTB3 starts low at power-up, so HLD also keeps the power-up stretch running whenever the
+    stacks carry more than its threshold at RDY; the CI run of commit 2ff6ce3 (`bash .ci/run`,
+    clean clone) failed clamp_knee_mismatch: in 4 of 30 samples at tt clamp_iv's ideal 1.2 V
+    source kept the feet on past RDY (no 10 uA crossing), the single 0.42 x 0.15 um copy's
+    mismatch lowering the threshold towards the 0.1 to 0.15 mA that the stacks carry at 1.2 V,
+    which is also what -5 dBm delivers before RDY, so a part could stay clamped at the stacks'
+    level in the chain. A hold needs a threshold that does not scatter with one small device and
+    that ignores the power-up stretch; not attempted further in this session.
 59. **clamp_vdiff and clamp_gate_stress, held start (attempt 4): an ideal clamp misses too.** The
     held start alone with the feet's gates driven to VSTORE by a B-source once VSTORE passes
     1.50 V (a tanh 5 mV wide, OR-ed with the NANDs), scratch copies of the CI run's clamp decks of
@@ -481,25 +483,47 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     ff_hot (scratch, the same way): VSTORE 1.502 V, vdiff_max_v 2.002 V, gate_stress_v 2.100 V
     (MN0 gate-drain), against 2.198 and 2.258 V as built.
 
-60. **The clamp bench's held start lost its case with the hold of entry 58.** At tt (scratch,
-    `signoff sim signoff/melrect.toml clamp --corner tt` on the working tree) the held start read
+60. **The clamp bench's held start with HLD (entry 58) lost its case.** At tt (scratch, `signoff
+    sim signoff/melrect.toml clamp --corner tt` on commit eedf41f) the held start read
     vstore_max_v 1.391 V and vdiff_max_v 1.937 V: "met", but both feet were on at the step
-    (FGA 1.13 V at 52.9 us). OUTB3 starts low at power-up (a stretch running), and the hold of
-    entry 58 kept it running because the fixture's 10 ohm source pushed about 1.5 mA through the
-    two start-up stacks: past RDY and past TREL VSTORE sat at the stacks' level (1.12 V) under
-    -5 dBm. The circuit did what it should (a source that stiff is a large harvest); the fixture
-    did not reach its case. First fix, a 5 us ramp of the hold (in case it was a kick at
-    power-up), changed nothing at tt and ff_hot (FGA 1.131 / 0.972 V before the step; ss_cold
-    reached its case). Fix kept (bench): the hold is clamp_step's fixture, 1.414 V behind
-    10 kohm (at most 141 uA into the stacks, under the hold's threshold at every corner; 1.40 V
-    on the 1 Mohm with the feet off), TREL 70 us instead of 50 as VSTORE now waits at the
-    stacks' level until RDY; and the post checks the case before it prints a figure (pce.py
-    --feet-off: both feet' gates under 0.1 V over the 0.95 us before the step, else no figure
-    and a non-zero exit, so the rows have no value). The check refused the held start of the
-    runs above and passed that of the CI run of commit 611dcbd. The fault bbcc_gate_wrong_leg is
-    now also aimed at bulk_bias_clamp, in a second entry (bbcc_gate_wrong_leg_clamp, the same
-    patch), which adds the clamp bench at three corners to CI's fault stage (entry 53); the
-    entry aimed at bulk_bias_pce stays, a listed miss.
+    (FGA 1.13 V at 52.9 us): HLD kept the power-up stretch running on the 10 ohm hold's ~1.5 mA
+    through the start-up stacks, past RDY and TREL. A 5 us hold ramp changed nothing at tt and
+    ff_hot; clamp_step's fixture (1.414 V behind 10 kohm, TREL 70 us; commit 2ff6ce3) reached the
+    case at every corner (held start 2.120 / 2.004 / 2.184 V vdiff, 2.267 / 2.317 / 2.244 V gate
+    stress, tt / ss_cold / ff_hot, CI run of commit 2ff6ce3). With HLD reverted the bench's hold
+    is the 10 ohm one again. Kept: the post checks the case before it prints a figure (pce.py
+    --feet-off: both feet' gates under 0.1 V over the 0.95 us before the step, else no figure and
+    a non-zero exit, so the rows have no value; pytest cases); it refused the held start of the
+    run above. A second fault entry aimed at bulk_bias_clamp with the bbcc_gate_wrong_leg patch
+    (commits eedf41f and 2ff6ce3) ran the clamp bench at each corner in turn in CI's fault stage
+    (the CI run of commit 2ff6ce3 ran each fault's corners one after another, and was stopped
+    6 min into its fault stage, after its spec stage had failed); it was taken out again with HLD to keep CI's time, so the fault stays a listed
+    miss (entry 53).
+
+61. **At -5 dBm into a light load the core's bias runs away and VSTORE collapses (open, the
+    core's).** Found with entry 60's fixture: the clamp bench's held start with the step moved
+    out of the run, to 92 us at tt (scratch copy of the deck of commit 2ff6ce3, ngspice run
+    directly). After the hold lets go at 70 us (VSTORE 1.39 V, RDY high, feet off) the -5 dBm
+    source lifts VSTORE to 1.594 V within 0.7 us (above the knee; the comparator does not trip
+    in time), then VSTORE falls with the feet off: 1.28 V at 71 us, 0.92 V at 73 us, 0.76 V at
+    76 us, where RDY falls (brown-out), both start-up stacks turn on and VSTORE settles at
+    1.146 V with RDY low up to the run's end (92 us). Meanwhile the core's p-gate bias VBP falls
+    from 1.27 V to 0.52 V (0.2 to 0.3 V under VSTORE instead of 0.12 V), the p gates swing to
+    -0.1 V, and leg A's swing shrinks from -0.18..1.73 V to 0.37..1.18 V: the crest-fed bias
+    (XMDT -> XMBN -> XMMX -> XMBP, review M8) feeds itself once the crest overshoots VSTORE, the
+    pfets are over-driven, and the bridge gives back more than it takes. The same deck with the
+    clamp of commit 9d9d52a (no hold) collapsed the same way (0.99 V at 72.9 us), so the clamp's
+    hold is not the cause. With clamp_step's fixture the held start met the step at 1.173 /
+    1.189 / 1.392 V (tt / ss_cold / ff_hot, falling at tt and ss_cold), not the settled -5 dBm
+    level the case asks for; with the bench's 10 ohm hold (commit 611dcbd, kept) the same
+    decline is slower (1.564 -> 1.456 V over the 2.4 us before the step at tt, VBP 1.36 -> 1.18 V)
+    and the step comes before it has run its course.
+    The chain does not see it (the MCU's load keeps VSTORE under 1.50 V), nor does any row: a
+    sleeping MCU at -5 dBm would see VSTORE fall and RDY and PG drop. Only tt was run this long.
+    Not attempted in this session: the fix is the core's bias loop (a limit on XMDT's current,
+    or VBP's offset from a fixed replica current instead of the crest), with the match retuned
+    and the core redrawn; a bench that holds -5 dBm into 1 Mohm for tens of microseconds and a
+    row on RDY held and VSTORE's level should come with that fix.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

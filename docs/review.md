@@ -10,13 +10,15 @@ Runs are `signoff sim signoff/melrect.toml BENCH --corner C` on the working tree
 The review of milestone 1 (last section) was answered in milestone 2; its runs are named beside
 each status. Figures marked "milestone 2" are from the CI run of commit 611dcbd (`bash .ci/run`
 on a clean clone, empty HOME), the run of the README's table; every bench there simulates the
-extracted rect_core.
+extracted rect_core. Statuses changed after that run name their own runs: scratch runs of the
+final tree, or the CI run of commit 2ff6ce3, whose clamp change was then reverted (docs/failures.md,
+entries 58 to 61); no CI run was made of the final tree.
 
 ## Design review of the plan
 
 | # | Finding, in short | Covered by | Status |
 |---|---|---|---|
-| F1 | BBCC from A and C alone drags NB and PB toward VSTORE/2: forward junctions, parasitic npn/pnp | `pce.bulk_fwd_v` (row bulk_bias_pce), `clamp.bulk_fwd_v` (row bulk_bias_clamp); BBCC gates share the bridge's capacitively driven gates; the chain prints nb_max_v | met at every corner: pce worst 0.077 V (ff_hot), clamp worst 0.132 V (ss_cold); chain nb_max_v 6 mV at tt. The kit's p-well to deep n-well diode had to be written as its capacitance (docs/failures.md, 6a); milestone 2: bulk_bias_pce worst 0.118 V (ff_hot), bulk_bias_clamp worst 0.228 V (ff_hot, held start), CI run of commit 611dcbd. The planted fault bbcc_gate_wrong_leg (MB3's gate on the wrong leg) is not caught by bulk_bias_pce (0.161 / 0.175 / 0.206 V); at +5 dBm it reads 0.353 / 0.439 V (cold / held start, tt, scratch) and fails bulk_bias_clamp, which its fault entry does not name: a listed miss on signoff/pending (docs/failures.md, entries 33 and 53) |
+| F1 | BBCC from A and C alone drags NB and PB toward VSTORE/2: forward junctions, parasitic npn/pnp | `pce.bulk_fwd_v` (row bulk_bias_pce), `clamp.bulk_fwd_v` (row bulk_bias_clamp); BBCC gates share the bridge's capacitively driven gates; the chain prints nb_max_v | met at every corner: pce worst 0.077 V (ff_hot), clamp worst 0.132 V (ss_cold); chain nb_max_v 6 mV at tt. The kit's p-well to deep n-well diode had to be written as its capacitance (docs/failures.md, 6a); milestone 2: bulk_bias_pce worst 0.118 V (ff_hot), bulk_bias_clamp worst 0.228 V (ff_hot, held start), CI run of commit 611dcbd. The planted fault bbcc_gate_wrong_leg (MB3's gate on the wrong leg) is not caught by bulk_bias_pce (0.161 / 0.175 / 0.206 V); at +5 dBm it reads 0.353 / 0.439 V (cold / held start, tt, scratch) and fails bulk_bias_clamp, which its fault entry does not name: a listed miss on signoff/pending (docs/failures.md, entries 33, 53 and 60) |
 | F2 | Differential-drive bridge conducts in reverse above 2 Vth and stalls VSTORE below the PG window | chain bench (rows chain_vstore, chain_pg_once, chain_pg_level); scratch sweep plain against capacitive gates (docs/failures.md, entries 1 to 3) | confirmed for plain gates (0.84 V into 35 kohm, scratch); closed at tt with capacitive gates: chain peak 1.50 V, 1.48 V under the MCU, one PG rise at 1.41 V. The chain runs at tt only in milestone 1 (scratch: 1.27 V under 40 uA at ff); milestone 2, the chain at every corner on the extracted core: peak 1.499 / 1.491 / 1.409 V (tt / ss_cold / ff_hot), one PG rise at 1.439 / 1.477 / 1.401 V, CI run of commit 611dcbd |
 | F3 | A plain diode stack can't hold 1 uA at 1.4 V (ff_hot) and 1.3 mA at 1.85 V (ss_cold) | clamp_iv at tt, ss_cold, ff_hot; row vstore_clamp | clamp_iv met at all three corners (knee 1.58/1.57/1.59 V, 3.0/2.0/4.2 mA at knee + 0.2 V, 0.028/0.023/0.038 uA at 1.4 V); vstore_clamp met, worst 1.61 V (ss_cold). The plan's 30 nA control budget is missed at ff_hot (33.6 nA); milestone 2 (the clamp redrawn around a VREF comparator, docs/failures.md): clamp_iv knee 1.526 / 1.532 / 1.519 V, 7.0 / 4.7 / 9.7 mA at knee + 0.2 V, 0.037 / 0.024 / 0.075 uA at 1.4 V (tt / ss_cold / ff_hot), vstore_clamp worst 1.830 V (tt, held start), CI run of commit 611dcbd |
 | F4 | VREF as I R is PTAT, as a bare Vgs spreads with Vth | vref bench at the 9 corner-temperature points; rows pg_rise, pg_hysteresis (and their mismatch rows) | systematic part met: VREF 0.5855 to 0.5954 V over the 9 points (+-5.0 mV against +-29.5 mV), pg_rise 1.093 to 1.112 V, hysteresis met with mismatch; mismatch part open: VREF sigma about 30 mV, pg_rise_mismatch 0.90 V at 3 sigma (ss_cold, 0 C), on signoff/pending |
@@ -24,7 +26,7 @@ extracted rect_core.
 | F6 | Unbypassed weak-inversion mirrors rectify the 1 MHz burst and shift VREF | bypass capacitors in nano_ref and pg_det; pg_burst.vref_shift_mv and spurious_edges (row pg_burst) | met: 0 spurious edges at every corner, VREF shift 0.30 to 1.04 mV |
 | F7 | PG state undefined near VSTORE = 0; sign-change counting reads 3 or 4 edges | python/melrect/pgstate.py (dead band with memory, judged from 0.9 V); pytest: PG hovering at VSTORE/2 from 0 to 0.2 V, a ramp from exactly 0 V | pytest passes |
 | F8 | Match tuned for the -5 dBm bridge misses -12 dBm at ss_cold | tuning sweep of Rt 1 to 5 kohm at ss, tt, ff (docs/match_sweep.md, python/melrect/match_sweep.py); rows pce and vstore_sensitivity at every corner | met: Rt = 4.5 kohm (the plan's 1 to 3 kohm left the chain short under the MCU); pce worst 42.3 % and vstore_sensitivity worst 0.569 V, both at ss_cold; milestone 2 (match retuned to the drawn core, CM 0.150 pF): pce 47.70 / 46.75 / 44.80 %, vstore_sensitivity 0.516 / 0.419 / 0.489 V (tt / ss_cold / ff_hot), CI run of commit 611dcbd; at ss_cold the 5 us deck ends on a shelf below the settled 0.579 V of a 16 us run (docs/failures.md, entry 54). CM 0.160 pF was tried for the chain at ff_hot and not kept: the sensitivity deck gave no settled value at ss_cold (entry 52) |
-| F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | open: the cold start at +5 dBm is met at every corner since stack B's foot is on before RDY (1.829 / 1.906 / 1.731 V, tt / ss_cold / ff_hot); the held start misses: 2.212 / 2.114 / 2.198 V (CI run of commit 611dcbd), the clamp's fast path letting VSTORE rise about 0.38 V above the held level before the feet turn on, plus the bridge pfet's drop at the crest (docs/failures.md, entries 49 and 51); on signoff/pending; and see case 2 of the second review: the gates see more |
+| F9 | abs(v(A) - v(C)) about 2.1 to 2.2 V at +5 dBm on 1.8 V devices | own row clamp_vdiff (clamp.vdiff_max_v <= 1.95 V) | open: the cold start at +5 dBm is met at every corner since stack B's foot is on before RDY (1.829 / 1.906 / 1.731 V, tt / ss_cold / ff_hot); the held start misses: 2.212 / 2.114 / 2.198 V (CI run of commit 611dcbd). An ideal clamp that holds VSTORE at 1.50 V still reads 2.075 / 1.983 / 2.002 V there (scratch, docs/failures.md, entry 59): the bridge's drops at +5 dBm, about 0.5 V just after the step, above a VSTORE at the knee, so the fix is the core's, not the clamp's (entry 51's cause is corrected by 59); on signoff/pending |
 | F10 | pg_ripple and the model bench too slow for CI | pg_ripple sweeps 0.9 -> 1.3 -> 0.9 V at 1 V/ms with a 100 ns step (29 s a run); the model bench is not built (milestone 3) | pg_ripple within its 60 s; whole CI 38 min on 8 cores (plan: 45); the chain bench takes about 32 min (plan: 6) and the RF benches 2 to 6 min (plan: 3); model: pending; milestone 2: the whole CI 91 minutes on 8 cores (plan: 45), the chain 47 / 64 / 38 min at tt / ss_cold / ff_hot (its budget 15 min a corner; RDY and PG set its length: PG at 31.3 / 45.8 / 23.6 us); CI run of commit 611dcbd |
 | F11 | pce_pct written as an integral of power | python/melrect/pce.py: time-average of v^2/R over whole cycles; pytest: known sine into a resistor on uniform, dense-then-sparse and sparse-then-dense steps | pytest passes |
 
@@ -32,9 +34,9 @@ extracted rect_core.
 
 | Case | In short | Covered by | Status |
 |---|---|---|---|
-| 1 | With the reference running and the foot off at 1.4 V, a step to +5 dBm drives VSTORE past 1.95 V long before the 30 nA control reacts | clamp's fast path (a VSTORE slope detector that kicks the foot on, stretched for the comparator to take over, with ratio-set hysteresis); bench clamp_step (a 1.5 mA Norton stand-in for the bridge); own row clamp_power_step | fixed: 1.868/1.882/1.860 V at tt/ss_cold/ff_hot in milestone 1. Milestone 2: with both start-up stacks on before RDY the bench's 14 uA hold stalled at 0.725 V at ff_hot, RDY never rose and the row read the stack (1.281 V, CI run of commit 44ea530, not the case); the hold is now 1.414 V behind 10 kohm and vstore_max_v is printed only with RDY high and both feet off before the step (docs/failures.md, entry 55); with it 1.883 / 1.888 / 1.887 V from 1.399 / 1.399 / 1.398 V (tt / ss_cold / ff_hot, CI run of commit 611dcbd): met. From a level near the knee the same step passes 1.95 V at ff_hot (1.970 V from 1.482 V, 1.991 V from 1.504 V; scratch, docs/failures.md, entry 56), a part of the case no row judges: open, with the fast path's dead band (entry 51) |
+| 1 | With the reference running and the foot off at 1.4 V, a step to +5 dBm drives VSTORE past 1.95 V long before the 30 nA control reacts | clamp's fast path (a VSTORE slope detector that kicks the foot on, stretched for the comparator to take over, with ratio-set hysteresis); bench clamp_step (a 1.5 mA Norton stand-in for the bridge); own row clamp_power_step | fixed in milestone 1 (1.868/1.882/1.860 V). Milestone 2: the hold is 1.414 V behind 10 kohm and vstore_max_v is printed only with RDY high and both feet off before the step (docs/failures.md, entry 55). The bench now runs 30 us after the step: the clamp lets go at the end of each ~7 us stretch at +5 dBm sustained and VSTORE peaks again every 3 to 7 us (entry 58, open): 1.915 / 1.888 / 1.897 V over the 30 us (tt / ss_cold / ff_hot, `signoff sim` on the final tree, scratch), met. A hold that kept the stretch running while the stack carries a large current removed those peaks, but it also held the power-up stretch (clamp_knee_mismatch failed in 4 of 30 samples in the CI run of commit 2ff6ce3) and was reverted (entry 58). From a level near the knee the same step passes 1.95 V at ff_hot (1.970 V from 1.482 V, scratch, entry 56), a part of the case no row judges: open |
 | 2 | Capacitively driven gates see about 2.5 V gate-drain, while the stress check reads only A to C | clamp bench's post prints gate_stress_v, the largest gate-drain, -source, -bulk voltage of every bridge and BBCC device; own row clamp_gate_stress <= 1.95 V | open: milestone 1 read 2.43 V at tt, 2.55 V at ss_cold (MP0 gate-drain). Milestone 2 (p gates on a replica bias, review M2): the chain is met (1.851 / 1.751 / 1.740 V, tt / ss_cold / ff_hot); the clamp bench's cold start 1.878 / 1.984 / 1.715 V, its held start 2.273 / 2.126 / 2.258 V (MN0/MN1 gate-drain, CI run of commit 611dcbd); on signoff/pending; attempts in docs/failures.md, entries 32, 49 and 51 |
-| 3 | The clamp (and model) benches end before the VREF-controlled clamp takes over | not built: the held-start variant of the clamp bench (VSTORE held from a supply until RDY, then released into RF) | built in milestone 2: the clamp bench's held start (VSTORE held at 1.40 V from an ideal source until RDY, released into -5 dBm, then a 2 ns step to +5 dBm); both feet were off at the step at every corner (CI run of commit 611dcbd; see M3) |
+| 3 | The clamp (and model) benches end before the VREF-controlled clamp takes over | not built: the held-start variant of the clamp bench (VSTORE held from a supply until RDY, then released into RF) | built in milestone 2: the clamp bench's held start (VSTORE held at 1.40 V from an ideal source until RDY, released into -5 dBm, then a 2 ns step to +5 dBm); both feet off at the step at every corner (CI run of commit 611dcbd; the post checks it since entry 60; see M3) |
 | 4 | PG pulses high below threshold when VREF becomes ready | pg_det forces the comparator's decision (both stages) low until RDY, not only the output; bench pg_early (0 -> 0.95 V in 1 us, held 500 us); own row pg_early_quiet | fixed: 0 edges at tt, ss_cold, ff_hot |
 
 ## Review of milestone 1 (held on commit 2a66f92)
@@ -42,11 +44,11 @@ extracted rect_core.
 | # | Failing case, in short | Covered by | Status |
 |---|---|---|---|
 | M1 | Clamp runaway: RDY high, a 0.5 mV/ns charge slope kicked the reference's start-up, VREF followed VSTORE and the latched comparator held the foot off (6.2 V at tt) | clamp: a backstop that turns the foot on whatever VREF and RDY say; nano_ref: the start-up kick blocked after RDY; bench clamp_ramp (Norton ramps of 0.05 to 1 mV/ns into 540 pF and 1 Mohm after RDY, and a dip to 0.5 V) with own rows clamp_ramp and clamp_ramp_mismatch; planted fault: backstop removed | fixed at tt, ss_cold and ff_hot on the branch's runs (clamp_ramp vstore_max_v 1.728 / 1.744 / 1.716 V, first cut of the clamp at commit 7f62718); at tt with the knee at 1.525 V and copy 9 (VREF pulled to VSTORE): 1.803 V, and 6.27 V with the backstop removed (planted fault no_backstop caught, `signoff sim ... clamp_ramp --corner tt`, commit d23b20e). Every corner and 30 samples: CI run (README) |
-| M2 | Capacitively driven gates overstress the 1.8 V devices in use: about VSTORE (1 + k/2) + drop (1 + k) | rect_core's gate drive redrawn (replica biases VBN and VBP fed from the crest, 0.2/0.3 pF coupling, 0.1 pF from each p gate to VSTORE); gate_stress_v printed by the chain (own row chain_gate_stress) and by the clamp bench over both of its phases (own row clamp_gate_stress) | open: the chain is met at every corner (gate_stress_v 1.851 / 1.751 / 1.740 V, tt / ss_cold / ff_hot); the clamp bench's cold start 1.878 / 1.984 / 1.715 V (ss_cold over by 34 mV), its held start 2.273 / 2.126 / 2.258 V (CI run of commit 611dcbd; MN0/MN1 gate-drain), on signoff/pending; attempts in docs/failures.md, entries 32, 49 and 51 (the fast path's dead band) |
-| M3 | The clamp bench judges only the start-up stack; the VREF-controlled clamp held 1.71 V at 1.5 mA at ss_cold | the clamp bench's held start: settled at -5 dBm into 1 Mohm and 20 pF with RDY high, then a 2 ns step to +5 dBm; its figures the worst of both phases (rows vstore_clamp, bulk_bias_clamp, clamp_vdiff, clamp_gate_stress); clamp_iv's vstore at 1.5 mA | covered: the held start is built (hold from an ideal source at 1.40 V until RDY, release into -5 dBm, 2 ns step to +5 dBm) and its figures count; with the hold at 1.40 V (docs/failures.md, entry 50) both feet were off at the step at every corner (VSTORE 1.449 / 1.368 / 1.386 V just before it, tt / ss_cold / ff_hot, read from the run's clamp_held.raw), so the step meets the VREF-controlled clamp every time. Held-start peak 1.830 / 1.778 / 1.759 V (vstore_clamp met); clamp_iv's vstore_1m5_v 1.528 / 1.534 / 1.519 V (CI run of commit 611dcbd) |
+| M2 | Capacitively driven gates overstress the 1.8 V devices in use: about VSTORE (1 + k/2) + drop (1 + k) | rect_core's gate drive redrawn (replica biases VBN and VBP fed from the crest, 0.2/0.3 pF coupling, 0.1 pF from each p gate to VSTORE); gate_stress_v printed by the chain (own row chain_gate_stress) and by the clamp bench over both of its phases (own row clamp_gate_stress) | open: the chain is met at every corner (gate_stress_v 1.851 / 1.751 / 1.740 V, tt / ss_cold / ff_hot); the clamp bench's cold start 1.878 / 1.984 / 1.715 V (ss_cold over by 34 mV), its held start 2.273 / 2.126 / 2.258 V (CI run of commit 611dcbd; MN0/MN1 gate-drain), on signoff/pending. An ideal clamp at 1.50 V reads 2.272 / 2.227 / 2.100 V in the held start (scratch, docs/failures.md, entry 59): at +5 dBm the stress stands about 0.5 V above VSTORE, so k, the p gates' bias and its settling after a power step, and the pfets' width are what is left to change; not attempted. Attempts: entries 32, 49, 51 and 59 |
+| M3 | The clamp bench judges only the start-up stack; the VREF-controlled clamp held 1.71 V at 1.5 mA at ss_cold | the clamp bench's held start: settled at -5 dBm into 1 Mohm and 20 pF with RDY high, then a 2 ns step to +5 dBm; its figures the worst of both phases (rows vstore_clamp, bulk_bias_clamp, clamp_vdiff, clamp_gate_stress); clamp_iv's vstore at 1.5 mA | covered: the held start is built (hold from an ideal source at 1.40 V until RDY, release into -5 dBm, 2 ns step to +5 dBm) and its figures count; the post now prints no figure unless both feet' gates stay under 0.1 V over the 0.95 us before the step (pce.py --feet-off, docs/failures.md, entry 60; it passed on the CI run of commit 611dcbd at tt and on scratch runs of the final tree at every corner). Held-start peak 1.830 / 1.778 / 1.759 V (vstore_clamp met) from 1.449 / 1.368 / 1.386 V just before the step (tt / ss_cold / ff_hot); clamp_iv's vstore_1m5_v 1.528 / 1.534 / 1.519 V (CI run of commit 611dcbd). The -5 dBm level before the step is not settled: at this light load the core's bias runs away and VSTORE declines (entry 61, open) |
 | M4 | VREF mismatch sigma about 30 mV moved PG and the clamp's knee | nano_ref's mirrors degenerated by resistors (docs/failures.md, entry 28); rows pg_rise_mismatch (locked) and own rows clamp_knee and clamp_knee_mismatch on clamp_iv's knee_v | met at every corner for PG (pg_rise_mismatch 1.040 to 1.170 V at 3 sigma over tt, ss_cold, ff_hot at 0 and 70 C, scratch full run of commit 3d27780); clamp_knee_mismatch 1.416 to 1.635 V at 3 sigma (30 samples at tt, where the sign-off runs mismatch), clamp_knee 1.526 / 1.532 / 1.519 V at tt / ss_cold / ff_hot; clamp_ramp_mismatch worst 1.815 V over 30 samples at tt, clamp_ramp 1.803 / 1.832 / 1.755 V at tt / ss_cold / ff_hot (CI run of commit 611dcbd) |
 | M5 | PG pulsed to 0.28 V at VSTORE 0.5 V in the chain's cold start; PG had no load | the MCU pin's 5 pF on PG in the MCU model (tb/lib/mcu.spice); pg_low_ratio printed by the chain and pg_ramp; own rows pg_low and pg_low_ramp (<= 0.3) | fixed: with the pin load the chain reads 0.0002 (tt) and 0.0004 (ff_hot); pg_ramp read 0.386 at ff_hot, fixed by an lvt output nfet in pg_det (0.0085; docs/failures.md, entry 34) |
 | M6 | The chain ran at tt only | chain rows (chain_vstore, chain_pg_once, chain_pg_level, chain_gate_stress, pg_low, chain_rdy_held) at every corner | met: the chain at every corner on the extracted core: peak 1.499 / 1.491 / 1.409 V (tt / ss_cold / ff_hot; ff_hot met with 9 mV since stack B's foot is on before RDY, docs/failures.md, entries 49 and 52), PG once at 1.439 / 1.477 / 1.401 V (31.3 / 45.8 / 23.6 us), gate stress 1.851 / 1.751 / 1.740 V, pg_low 0.0002 / 0.0002 / 0.0004, rdy_falls 0 (CI run of commit 611dcbd) |
 | M7 | Run time: chain 32 min, make sim 48 min | RDY sooner (docs/failures.md, entry 29); the chain ends 20 us after PG's rise instead of at a fixed 65 us; 10 um fingers in the drawn core (entry 31); make sim runs its benches side by side | open: the chain took 47 / 64 / 38 min at tt / ss_cold / ff_hot in the CI run of commit 611dcbd (budget 15 min a corner; 41.3 / 55.7 / 33.6 us simulated, RDY later with both stacks on before it), the whole CI 91 minutes (plan: 45); `make sim` on a fresh clone 46.5 min (commit 0a5c5cd, partly alongside a CI run; plan: 20), bound by the chain at tt (docs/failures.md, entry 35) |
-| M8 | The 44 Mohm VBN feed is about 10,000 um2 of poly | the feed replaced by a crest detector and replicas (entry 32); signoff/rect_core.toml: DRC, LVS, pex and area | met: rect_core drawn in 17,562 um2, DRC (KLayout and Magic) and LVS clean (`signoff run signoff/rect_core.toml`, commit 7f272e1) |
+| M8 | The 44 Mohm VBN feed is about 10,000 um2 of poly | the feed replaced by a crest detector and replicas (entry 32); signoff/rect_core.toml: DRC, LVS, pex and area | met: rect_core drawn in 17,562 um2, DRC (KLayout and Magic) and LVS clean (`signoff run signoff/rect_core.toml`, commit 7f272e1). Found in milestone 2, open: the crest-fed bias runs away at -5 dBm into a light load (1 Mohm and 20 pF): VSTORE overshoots to 1.59 V after the RF turns on, falls to 0.76 V with the feet off as VBP sinks 0.2 to 0.3 V under VSTORE, RDY falls, and VSTORE sits at 1.146 V with RDY low (tt only, scratch run to 92 us; docs/failures.md, entry 61); no row judges it yet |
 | M9 | RDY not held: five rises and falls in 1.9 us at ss_cold as VSTORE climbed after the foot let go | RDY latched, reset only by a brown-out (entry 29); rdy_falls printed by clamp_ramp, the clamp bench's held start and the chain; own rows rdy_held and chain_rdy_held (max 0) | fixed: rdy_falls 0 in vref_slope, in clamp_ramp at tt, ss_cold, ff_hot (branch runs) and in the chain at tt and ff_hot; rows rdy_held, rdy_held_clamp and chain_rdy_held in the CI run |
