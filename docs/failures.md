@@ -461,9 +461,9 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     stacks carry more than its threshold at RDY; the CI run of commit 2ff6ce3 (`bash .ci/run`,
     clean clone) failed clamp_knee_mismatch: in 4 of 30 samples at tt clamp_iv's ideal 1.2 V
     source kept the feet on past RDY (no 10 uA crossing), the single 0.42 x 0.15 um copy's
-    mismatch lowering the threshold towards the 0.1 to 0.15 mA that the stacks carry at 1.2 V,
-    which is also what -5 dBm delivers before RDY, so a part could stay clamped at the stacks'
-    level in the chain. A hold needs a threshold that does not scatter with one small device and
+    mismatch lowering the threshold towards what the two stacks carry at 1.2 V (not read per
+    sample), which is of the order of what -5 dBm delivers before RDY (about 0.1 to 0.15 mA, an
+    estimate from the PCE), so a part could stay clamped at the stacks' level in the chain. A hold needs a threshold that does not scatter with one small device and
     that ignores the power-up stretch; not attempted further in this session.
 59. **clamp_vdiff and clamp_gate_stress, held start (attempt 4): an ideal clamp misses too.** The
     held start alone with the feet's gates driven to VSTORE by a B-source once VSTORE passes
@@ -497,8 +497,8 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     run above. A second fault entry aimed at bulk_bias_clamp with the bbcc_gate_wrong_leg patch
     (commits eedf41f and 2ff6ce3) ran the clamp bench at each corner in turn in CI's fault stage
     (the CI run of commit 2ff6ce3 ran each fault's corners one after another, and was stopped
-    6 min into its fault stage, after its spec stage had failed); it was taken out again with HLD to keep CI's time, so the fault stays a listed
-    miss (entry 53).
+    6 min into its fault stage, after its spec stage had failed); it was taken out again with
+    HLD to keep CI's time, so the fault stays a listed miss (entry 53).
 
 61. **At -5 dBm into a light load the core's bias runs away and VSTORE collapses (open, the
     core's).** Found with entry 60's fixture: the clamp bench's held start with the step moved
