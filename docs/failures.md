@@ -494,7 +494,8 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     is the 10 ohm one again. Kept: the post checks the case before it prints a figure (pce.py
     --feet-off: both feet' gates under 0.1 V over the 0.95 us before the step, else no figure and
     a non-zero exit, so the rows have no value; pytest cases); it refused the held start of the
-    run above. A second fault entry aimed at bulk_bias_clamp with the bbcc_gate_wrong_leg patch
+    run above, and passed at every corner on the final tree (`signoff sim signoff/melrect.toml
+    clamp --corner C`: the figures of the CI run of commit 611dcbd, to the last digit). A second fault entry aimed at bulk_bias_clamp with the bbcc_gate_wrong_leg patch
     (commits eedf41f and 2ff6ce3) ran the clamp bench at each corner in turn in CI's fault stage
     (the CI run of commit 2ff6ce3 ran each fault's corners one after another, and was stopped
     6 min into its fault stage, after its spec stage had failed); it was taken out again with
