@@ -10,9 +10,11 @@
 * 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model), held for 30 us:
 * four times the kick's ~7 us stretch, so that the sustained +5 dBm state is judged, not only the
 * first peak: at the end of each stretch the foot lets go (the stack's level at 1.5 mA is under
-* the comparator's release at tt and ff_hot), and VSTORE peaks again every 3 to 7 us: 1.915 /
-* 1.888 / 1.897 V over the 30 us (tt / ss_cold / ff_hot; a scratch copy with other time steps
-* read 1.949 V at tt; docs/failures.md, entry 58, open; a 5.5 us window saw the first peak only).
+* the comparator's release at tt and ff_hot), and VSTORE peaks again every 3 to 7 us (docs/
+* failures.md, entry 58, open; a 5.5 us window saw the first peak only). Max step 0.5 ns over the
+* whole run, as the guard below resolves only the first peak: the later peaks at tt read 1.915 /
+* 1.937 / 1.983 V with 20 / 1 / 0.5 ns, not yet converged (scratch runs; the row misses at tt and
+* stands on signoff/pending). About 10 min a corner.
 * Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the
 * feet's gates over the last microsecond before it), vstore_max_v (the highest VSTORE in the 30 us
 * after the step) and vstore_settle_v (at the end). vstore_max_v is printed only when the case is reached:
@@ -29,7 +31,7 @@ RTG TG 0 1meg
 XCLAMP VSTORE 0 VREF VBP RDY clamp
 .control
 set num_threads=1
-tran 0.1n 280u 0 20n uic
+tran 0.1n 280u 0 0.5n uic
 meas tran vstore_pre_v find v(VSTORE) at=249.9u
 meas tran rdy_pre_v min v(rdy) from=249u to=249.9u
 meas tran fga_pre_v max v(xclamp.fga) from=249u to=249.9u

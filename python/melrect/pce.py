@@ -202,7 +202,7 @@ def main(argv=None):
             if rdy_here:
                 rv, rr = args.rdy.split(":")
                 want.update({f"v({rv})", f"v({rr})"})
-            feet_here = args.feet_off and k == len(files) - 1 and len(files) > 1
+            feet_here = args.feet_off and k == len(files) - 1
             if feet_here:
                 fnodes, ft0, ft1 = args.feet_off.split(":")
                 fnames = [f"v({n})" for n in fnodes.split(",")]

@@ -87,7 +87,7 @@ line for melrect was **SIGNOFF OPEN melrect (not signed off)**: every miss stand
 is not a sign-off. The CI run took 91 minutes on 8 cores (plan: 45; the chain at ss_cold alone 64 minutes). Planted faults: three of four caught; bbcc_gate_wrong_leg is a listed miss. The commits after
 611dcbd change the README, docs, the pending list's reasons, comments in the clamp's netlist, and
 three benches: clamp_step now runs 30 us after its step (so the row above, 1.8882 V over 5.5 us,
-now reads 1.915 / 1.888 / 1.897 V at tt / ss_cold / ff_hot in scratch runs of the final tree:
+now misses at tt: 1.983 V with a 0.5 ns max step, 1.937 V with 1 ns, not converged, scratch runs of the final tree; it stands on signoff/pending:
 the clamp lets go at the end of each stretch at +5 dBm sustained and VSTORE peaks again every 3
 to 7 us; docs/failures.md, entry 58, open); the clamp bench's post gives no figure unless both
 feet are off before the held start's step (entry 60); pytest gains three cases for that check.
