@@ -448,8 +448,8 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     after the step. Its figure depends on the time step, as the deck's guard resolves only the
     first peak: with a max step of 20 / 1 / 0.5 ns the later peaks at tt read 1.915 / 1.937 /
     1.983 V (`signoff sim signoff/melrect.toml clamp_step --corner tt` on the final tree for
-    20 and 1 ns, the same deck run directly for 0.5 ns; ss_cold and ff_hot read 1.888 / 1.887 V
-    at 1 ns, 0.5 ns not run), not converged. The deck now uses 0.5 ns (about 10 min a corner) and
+    20 and 1 ns, the same deck run directly for 0.5 ns), not converged; ss_cold and ff_hot read
+    1.888 / 1.887 V at 1 ns and 1.888 / 1.929 V at 0.5 ns (`signoff sim`, final tree). The deck now uses 0.5 ns (about 10 min a corner) and
     clamp_power_step misses at tt: on signoff/pending.
     Attempt (commits eedf41f and 2ff6ce3, reverted): HLD, a 1/119 copy of stack A's lower device
     against ~1.1 uA from VBP, holding a running stretch (HLD and K4 on OUTB3) while A carries

@@ -34,7 +34,7 @@ entries 58 to 61); no CI run was made of the final tree.
 
 | Case | In short | Covered by | Status |
 |---|---|---|---|
-| 1 | With the reference running and the foot off at 1.4 V, a step to +5 dBm drives VSTORE past 1.95 V long before the 30 nA control reacts | clamp's fast path (a VSTORE slope detector that kicks the foot on, stretched for the comparator to take over, with ratio-set hysteresis); bench clamp_step (a 1.5 mA Norton stand-in for the bridge); own row clamp_power_step | fixed in milestone 1 (1.868/1.882/1.860 V). Milestone 2: the hold is 1.414 V behind 10 kohm and vstore_max_v is printed only with RDY high and both feet off before the step (docs/failures.md, entry 55). The bench now runs 30 us after the step: the clamp lets go at the end of each ~7 us stretch at +5 dBm sustained and VSTORE peaks again every 3 to 7 us (entry 58, open): at tt 1.915 / 1.937 / 1.983 V with a max step of 20 / 1 / 0.5 ns, not converged (scratch runs of the final tree): the row misses at tt and stands on signoff/pending; ss_cold and ff_hot 1.888 / 1.887 V at 1 ns. A hold that kept the stretch running while the stack carries a large current removed those peaks, but it also held the power-up stretch (clamp_knee_mismatch failed in 4 of 30 samples in the CI run of commit 2ff6ce3) and was reverted (entry 58). From a level near the knee the same step passes 1.95 V at ff_hot (1.970 V from 1.482 V, scratch, entry 56), a part of the case no row judges: open |
+| 1 | With the reference running and the foot off at 1.4 V, a step to +5 dBm drives VSTORE past 1.95 V long before the 30 nA control reacts | clamp's fast path (a VSTORE slope detector that kicks the foot on, stretched for the comparator to take over, with ratio-set hysteresis); bench clamp_step (a 1.5 mA Norton stand-in for the bridge); own row clamp_power_step | fixed in milestone 1 (1.868/1.882/1.860 V). Milestone 2: the hold is 1.414 V behind 10 kohm and vstore_max_v is printed only with RDY high and both feet off before the step (docs/failures.md, entry 55). The bench now runs 30 us after the step: the clamp lets go at the end of each ~7 us stretch at +5 dBm sustained and VSTORE peaks again every 3 to 7 us (entry 58, open): at tt 1.915 / 1.937 / 1.983 V with a max step of 20 / 1 / 0.5 ns, not converged (scratch runs of the final tree): the row misses at tt and stands on signoff/pending; ss_cold and ff_hot 1.888 / 1.929 V at 0.5 ns. A hold that kept the stretch running while the stack carries a large current removed those peaks, but it also held the power-up stretch (clamp_knee_mismatch failed in 4 of 30 samples in the CI run of commit 2ff6ce3) and was reverted (entry 58). From a level near the knee the same step passes 1.95 V at ff_hot (1.970 V from 1.482 V, scratch, entry 56), a part of the case no row judges: open |
 | 2 | Capacitively driven gates see about 2.5 V gate-drain, while the stress check reads only A to C | clamp bench's post prints gate_stress_v, the largest gate-drain, -source, -bulk voltage of every bridge and BBCC device; own row clamp_gate_stress <= 1.95 V | open: milestone 1 read 2.43 V at tt, 2.55 V at ss_cold (MP0 gate-drain). Milestone 2 (p gates on a replica bias, review M2): the chain is met (1.851 / 1.751 / 1.740 V, tt / ss_cold / ff_hot); the clamp bench's cold start 1.878 / 1.984 / 1.715 V, its held start 2.273 / 2.126 / 2.258 V (MN0/MN1 gate-drain, CI run of commit 611dcbd); on signoff/pending; attempts in docs/failures.md, entries 32, 49 and 51 |
 | 3 | The clamp (and model) benches end before the VREF-controlled clamp takes over | not built: the held-start variant of the clamp bench (VSTORE held from a supply until RDY, then released into RF) | built in milestone 2: the clamp bench's held start (VSTORE held at 1.40 V from an ideal source until RDY, released into -5 dBm, then a 2 ns step to +5 dBm); both feet off at the step at every corner (CI run of commit 611dcbd; the post checks it since entry 60; see M3) |
 | 4 | PG pulses high below threshold when VREF becomes ready | pg_det forces the comparator's decision (both stages) low until RDY, not only the output; bench pg_early (0 -> 0.95 V in 1 us, held 500 us); own row pg_early_quiet | fixed: 0 edges at tt, ss_cold, ff_hot |
