@@ -1,20 +1,36 @@
 # melrect: make layout | tables | sim | test | plots
-# PYTHON is the interpreter with numpy, matplotlib, spicelib and gdstk (.ci/run makes build/venv).
-PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
+# PYTHON is the interpreter with numpy, matplotlib, spicelib and gdstk: build/venv, made here from
+# requirements.txt by the first target that needs it (design review R6: a fresh clone's
+# `make sim` and `make test` work without a step before them). It needs Debian's python3-venv.
+# A PYTHON given on the command line or inherited (a planted fault's `make layout`, run by signoff
+# in a copy of the project under `make test`) is used as it is, and no venv is made for it.
+VENV_STAMP := build/venv/.installed
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(abspath build/venv/bin/python3)
+NEED_VENV := $(VENV_STAMP)
+endif
+export PYTHON
 SIGNOFF ?= signoff
 CFG := signoff/melrect.toml
 CORE_CFG := signoff/rect_core.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: layout tables sim test pytest signoff plots match-table clean
+.PHONY: venv layout tables sim test pytest signoff plots match-table clean
+
+# The venv, from requirements.txt (remade when that file changes).
+$(VENV_STAMP): requirements.txt
+	[ -x build/venv/bin/python3 ] || /usr/bin/python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+venv: $(NEED_VENV)
 
 # rect_core's layout, drawn by the project's gdstk script (never committed).
 layout: build/gds/rect_core.gds
-build/gds/rect_core.gds: layout/rect_core.py
+build/gds/rect_core.gds: layout/rect_core.py $(NEED_VENV)
 	$(PYTHON) layout/rect_core.py --out $@
 
 # gm/ID, current-density, fT and Vth tables of the devices used (generated into build/gmid).
-tables:
+tables: $(NEED_VENV)
 	$(PYTHON) python/melrect/gmid.py --out build/gmid
 
 # The main job: the chain and the RF benches at tt, side by side (one ngspice each), then the
@@ -32,7 +48,7 @@ sim: layout
 	[ $$st = 0 ] || echo "make sim: a bench missed a row or failed (its log above); the table is printed all the same"; \
 	exit $$st
 
-pytest:
+pytest: $(NEED_VENV)
 	$(PYTHON) -m pytest -q tests
 
 # Both sign-off configurations: melrect (every row of the specification and the own rows) and
@@ -44,7 +60,7 @@ signoff: layout
 test: pytest signoff
 
 # The board match's tuning sweep (design review F8), generated into docs/match_sweep.md.
-match-table:
+match-table: $(NEED_VENV)
 	$(PYTHON) python/melrect/match_sweep.py --jobs 4 > docs/match_sweep.md
 
 # The datasheet's plots (docs/plots/*.png), from runs of the benches at tt.

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
-from melrect import pce, pgstate, raw  # noqa: E402
+from melrect import measures, pce, pgstate, raw  # noqa: E402
 
 F = 915e6
 
@@ -207,7 +207,7 @@ def test_gate_stress_finds_the_worst_pair():
     nodes["pb"][:] = 1.6
     nodes["a"][10] = 1.72      # A at its crest
     nodes["gn0"][10] = -0.74   # MN0's gate driven below GND at the same time: 2.46 V gate-drain
-    v, where = pce.gate_stress(nodes)
+    v, where = measures.gate_stress(nodes)
     assert v == pytest.approx(2.46)
     assert where == "MN0 gd"
 
@@ -234,13 +234,13 @@ def test_rdy_falls_counts_falls_above_v_min_only():
     vs[t > 8e-6] = 0.5                                # a dip below the reference's minimum
     rdy = np.where((t > 1e-6) & ~((t > 3e-6) & (t < 3.2e-6)) & ~((t > 5e-6) & (t < 5.1e-6)), vs, 0.0)
     rdy[t > 8e-6] = 0.0                               # RDY reset by the dip: not counted
-    assert pgstate.rdy_falls(t, vs, rdy) == 2
+    assert measures.rdy_falls(t, vs, rdy) == 2
 
 
 def test_rdy_that_never_rises_is_an_error():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(raw.RawError):
-        pgstate.rdy_falls(t, np.full_like(t, 1.4), np.zeros_like(t))
+        measures.rdy_falls(t, np.full_like(t, 1.4), np.zeros_like(t))
 
 
 def test_ramp_without_a_pg_rise_gives_the_run_length_as_a_bound(tmp_path):

@@ -16,6 +16,7 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script by a bench's post line
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
+from melrect.measures import gate_stress, rdy_falls  # noqa: E402
 
 DRIFT_MAX = 0.005
 
@@ -68,28 +69,6 @@ def bulk_fwd(t, a, c, vs, nb, pb, t0, t1):
     low = np.minimum(np.minimum(a[m], c[m]), 0.0)
     high = np.maximum(np.maximum(a[m], c[m]), vs[m])
     return max(0.0, float(np.max(nb[m] - low)), float(np.max(high - pb[m])))
-
-
-# Bridge and BBCC devices of rect_core: (gate, drain, source, bulk) nets, inside the core
-DEVICES = {
-    "MN0": ("gn0", "a", "gnd", "nb"), "MN1": ("gn1", "c", "gnd", "nb"),
-    "MP0": ("gp0", "a", "vstore", "pb"), "MP1": ("gp1", "c", "vstore", "pb"),
-    "MB1": ("gn1", "c", "nb", "nb"), "MB2": ("gn0", "a", "nb", "nb"),
-    "MB3": ("gp0", "a", "pb", "pb"), "MB4": ("gp1", "c", "pb", "pb"),
-}
-
-
-def gate_stress(nodes):
-    """Largest abs(gate-drain), abs(gate-source), abs(gate-bulk) voltage over the whole run, of every
-    bridge and BBCC device, and the device and pair where it occurs. `nodes` maps the net names
-    of DEVICES (gnd as zeros) to waves."""
-    worst = (0.0, "")
-    for dev, (g, d, s_, b) in DEVICES.items():
-        for other, label in ((d, "gd"), (s_, "gs"), (b, "gb")):
-            v = float(np.max(np.abs(nodes[g] - nodes[other])))
-            if v > worst[0]:
-                worst = (v, f"{dev} {label}")
-    return worst
 
 
 def dut_figures(t, w, args, prefix, vname, t_end):
@@ -217,8 +196,7 @@ def main(argv=None):
                 print(f"{path}: " + ", ".join(_each(these, args)), file=sys.stderr)
             figs += these
             if rdy_here:
-                from melrect import pgstate
-                rdy_falls = pgstate.rdy_falls(t, w[f"v({rv})"], w[f"v({rr})"])
+                n_rdy_falls = rdy_falls(t, w[f"v({rv})"], w[f"v({rr})"])
         unsettled = [f["unsettled"] for f in figs if f["unsettled"]]
         if unsettled:
             # No steady-state figure is printed (the sign-off then has no value for its rows,
@@ -240,7 +218,7 @@ def main(argv=None):
             print(f"gate stress worst at {where}", file=sys.stderr)
         print(f"bulk_fwd_v = {max(f['bulk_fwd_v'] for f in figs):.5f}")
         if args.rdy:
-            print(f"rdy_falls = {rdy_falls}")
+            print(f"rdy_falls = {n_rdy_falls}")
     except rawmod.RawError as exc:
         rawmod.fail(str(exc))
 

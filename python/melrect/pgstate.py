@@ -21,12 +21,10 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script by a bench's post line
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
-from melrect.pce import gate_stress  # noqa: E402
+from melrect.measures import HIGH, LOW, gate_stress, rdy_falls  # noqa: E402
 
 ARM_V = 0.9
 DISARM_V = 0.6
-HIGH = 0.7
-LOW = 0.3
 
 
 def _cross(t, vs, pg, i, frac):
@@ -101,24 +99,6 @@ def pg_low_ratio(t, vs, pg, v_from=0.3, v_to=ARM_V):
     return float(np.max(pg[i0:i1] / vs[i0:i1]))
 
 
-def rdy_falls(t, vs, rdy, v_min=1.0):
-    """Falls of a logic signal on VSTORE (RDY) after its first rise while VSTORE stays >= v_min
-    (design review M9). High above 0.7 v(VSTORE), low below 0.3 v(VSTORE), memory in between."""
-    state, risen, falls = False, False, 0
-    for i in range(len(t)):
-        if vs[i] <= 0:
-            continue
-        if not state and rdy[i] > HIGH * vs[i]:
-            state, risen = True, True
-        elif state and rdy[i] < LOW * vs[i]:
-            state = False
-            if risen and vs[i] >= v_min:
-                falls += 1
-    if not risen:
-        raise rawmod.RawError("RDY never rose")
-    return falls
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -130,7 +110,7 @@ def main(argv=None):
                          "burst: spurious_edges; edges: pg_edges, pg_rises and vstore_at_pg_v; "
                          "rdy: rdy_falls summed over the --copies (no PG read)")
     ap.add_argument("--stress", action="store_true",
-                    help="edges mode: also print gate_stress_v over the whole run (melrect.pce.gate_stress, "
+                    help="edges mode: also print gate_stress_v over the whole run (melrect.measures.gate_stress, "
                          "second review case 2 and M2); needs the core's gate, leg and well nodes saved")
     ap.add_argument("--core", default="xdut.xcore.", help="hierarchy of rect_core's inner nets")
     ap.add_argument("--min-rise-v", type=float, default=0.98,
