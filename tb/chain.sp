@@ -8,6 +8,11 @@
 * interp: a 5 ns grid misses the gates' RF peaks) but only the nets the post reads: VSTORE, PG,
 * and the core's legs, gates and wells, from which it prints gate_stress_v over the whole run
 * (python/melrect/pgstate.py --stress, the same gate_stress as the clamp bench; M2).
+* KLU (review R5's lever, measured before it was kept): the same deck with and without
+* `.option klu` at tt on the extracted core printed the same figures to every digit (vstore_peak_v
+* 1.4989 V, PG at 1.43905 V and 31.311 us, gate_stress_v 1.85139 V, run_end_us 41.288) in 40.3
+* and 42.2 min, on a machine shared with other runs: a gain of a few per cent, within its noise
+* (docs/failures.md, entry 70).
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice
@@ -17,6 +22,7 @@ XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
 CSTORE vstore 0 500p
 XMCU vstore pg 0 mcu
+.option klu
 .control
 set num_threads=1
 save v(vstore) v(pg) v(xdut.rdy) v(xdut.nb) v(xdut.pb) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)

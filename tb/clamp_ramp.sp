@@ -156,6 +156,6 @@ echo "vstore_max_v = $&vstore_max_v"
 echo "ramps_run = $&ramps_run"
 echo "dip_rdy_back = $&dip_rdy_back"
 echo "vmin_slow_v = $&vmin_slow_v"
-write clamp_ramp.raw v(V1) v(V2) v(V3) v(V4) v(V5) v(V6) v(V7) v(V8) v(V9) v(R1) v(R2) v(R3) v(R4) v(R5) v(R6) v(R7) v(R8) v(x1.vref) v(x6.vref) v(x8.vref) v(x1.xcl.on) v(x1.xcl.out) v(x1.xcl.tap) v(x8.l) v(x1.rt) v(x6.xcl.bk) v(x6.xcl.fgb) v(x6.xcl.kb) v(x6.xcl.on) v(x6.xcl.bkb)
+write clamp_ramp.raw v(V1) v(V2) v(V3) v(V4) v(V5) v(V6) v(V7) v(V8) v(V9) v(R1) v(R2) v(R3) v(R4) v(R5) v(R6) v(R7) v(R8) v(x1.vref) v(x6.vref) v(x8.vref) v(x1.xcl.fga) v(x1.xcl.out) v(x1.xcl.tap) v(x8.l) v(x1.rt) v(x6.xcl.bk) v(x6.xcl.fgb) v(x6.xcl.kb) v(x6.xcl.fga) v(x6.xcl.bkb)
 .endc
 .end

@@ -7,17 +7,16 @@
 * 44ea530; docs/failures.md, entry 55). After the step the 10 kohm takes back about 47 uA at
 * 1.88 V, 3 % of the step. At 250 us the bridge at +5 dBm is stood in for by
 * its Norton equivalent: a 1.5 mA current source (the top of its 0.7 to 1.5 mA range) with a
-* 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model), held for 30 us:
-* four times the kick's ~7 us stretch, so that the sustained +5 dBm state is judged, not only the
-* first peak: at the end of each stretch the foot lets go (the stack's level at 1.5 mA is under
-* the comparator's release at tt and ff_hot), and VSTORE peaks again every 3 to 7 us (docs/
-* failures.md, entry 58, open; a 5.5 us window saw the first peak only). Max step 0.5 ns over the
-* whole run, as the guard below resolves only the first peak: the later peaks at tt read 1.915 /
-* 1.937 / 1.983 V with 20 / 1 / 0.5 ns, not yet converged (scratch runs; the row misses at tt and
-* stands on signoff/pending). About 10 min a corner.
+* 2 ns edge, far stiffer than VSTORE (its source voltage is kept out of the model), held for 30 us,
+* so that the sustained +5 dBm state is judged, not only the first peak (with the bang-bang control
+* of milestone 2 the feet let go at the end of each 7 us stretch and VSTORE peaked again every 3 to
+* 7 us: docs/failures.md, entry 58; the linear loop of review R2 holds it). Max step 0.5 ns over the
+* whole run (the guard below resolves only the first peak); the figure moves < 10 mV at 0.25 ns.
+* About 10 min a corner.
 * Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the
 * feet's gates over the last microsecond before it), vstore_max_v (the highest VSTORE in the 30 us
-* after the step) and vstore_settle_v (at the end). vstore_max_v is printed only when the case is reached:
+* after the step), vstore_settle_v (at the end) and vstore_range_v (max - min of VSTORE over the
+* last 10 us, 270 to 280 us: row clamp_settle_range, R2). vstore_max_v is printed only when the case is reached:
 * RDY high (> 1 V) and both feet off (gates < 0.1 V) before the step; else the row has no value.
 VW W 0 PWL(0 0 100u 1.414)
 RW W VSTORE 10k
@@ -38,11 +37,16 @@ meas tran fga_pre_v max v(xclamp.fga) from=249u to=249.9u
 meas tran fgb_pre_v max v(xclamp.fgb) from=249u to=249.9u
 meas tran peak_after_v max v(VSTORE) from=250u to=280u
 meas tran vstore_settle_v find v(VSTORE) at=279.9u
+* vstore_range_v: VSTORE's range over the last 10 us of the 30 us after the step (R2: no saw-tooth)
+meas tran late_max max v(VSTORE) from=270u to=280u
+meas tran late_min min v(VSTORE) from=270u to=280u
+let vstore_range_v = late_max - late_min
+echo "vstore_range_v = $&vstore_range_v"
 if rdy_pre_v > 1.0 and fga_pre_v < 0.1 and fgb_pre_v < 0.1
   echo "vstore_max_v = $&peak_after_v"
 else
   echo "clamp_step: RDY low or a foot on before the step: the case is not reached, no vstore_max_v"
 end
-write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.outb3) v(xclamp.on) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
+write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.k2b) v(xclamp.cs) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
 .endc
 .end

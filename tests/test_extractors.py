@@ -342,3 +342,30 @@ def test_feet_off_with_no_sample_in_the_window_is_an_error():
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(raw.RawError):
         pce.feet_off(t, {"v(fga)": np.zeros_like(t)}, 20e-6, 30e-6)
+
+
+# ---- run times for the README's core-minutes table (review R5) ------------------------------
+
+def test_runtimes_sums_each_bench_from_its_run_folders(tmp_path, capsys):
+    from melrect import runtimes
+    spec = tmp_path / "spec"
+    for bench, corner, minutes in (("chain", "tt", 30.0), ("chain", "ss_cold", 45.0), ("pce", "tt", 5.0)):
+        d = spec / bench / corner
+        d.mkdir(parents=True)
+        (d / "run.log.cmd").write_text("cmd")
+        (d / "run.log").write_text("log")
+        os.utime(d / "run.log.cmd", (1000.0, 1000.0))
+        os.utime(d / "run.log", (1000.0 + 60 * minutes, 1000.0 + 60 * minutes))
+    assert runtimes.main([str(spec)]) == 0
+    out = capsys.readouterr().out
+    assert "| chain | 2 | 75.0 | 45.0 | ss_cold |" in out
+    assert "| all | 3 | 80.0 | | |" in out
+
+
+def test_runtimes_names_a_run_without_its_times(tmp_path, capsys):
+    from melrect import runtimes
+    d = tmp_path / "spec" / "pce" / "tt"
+    d.mkdir(parents=True)
+    (d / "run.log.cmd").write_text("cmd")
+    assert runtimes.main([str(tmp_path / "spec")]) == 1
+    assert "no start or end time" in capsys.readouterr().err

@@ -530,6 +530,94 @@ with the change named; the clamp bench's figures are pce.py's per-phase lines (c
     and the core redrawn; a bench that holds -5 dBm into 1 Mohm for tens of microseconds and a
     row on RDY held and VSTORE's level should come with that fix.
 
+### Milestone 2, closing (session of 2026-12-25, second): the BBCC fault, the clamp's loop
+62. **Planted fault bbcc_gate_wrong_leg (attempt 4): caught at +5 dBm on the core alone (review
+    R7).** Entries 33 and 53: at -5 dBm the wrong switch (2 um) is too small against the right
+    one and the well's capacitance to move PB past 0.3 V; at +5 dBm the clamp bench caught it,
+    but that bench takes 20 to 45 min a corner, three times over in CI's fault stage. New bench
+    core_hot: rect_core alone behind the board match at +5 dBm into 1 Mohm and 20 pF, VSTORE held
+    at the clamp's knee (1.52 V) by an ideal source behind 10 ohm, 2.5 us, the last 400 periods
+    judged; own row bulk_bias_hot (bulk_fwd_v <= 0.3 V, invariant 1), and the fault's entry aimed
+    at it. Clean 0.172 / 0.158 / 0.222 V, with the fault 0.359 / 0.337 / 0.401 V (tt / ss_cold /
+    ff_hot; `signoff sim signoff/melrect.toml core_hot --corner C` on commit 1eec92d, the fault in
+    a copy with the patch applied and `make layout` rerun), 2.5 to 4 min a run. The planted copy
+    through signoff's own fault check (`signoff run signoff/melrect.toml --only faults` on a clone
+    of 1eec92d): bulk_bias_hot failed at all three corners (0.33708 to 0.40096 V), 295 s in all.
+    At tt the fault's figure still falls slowly over the run (0.382 / 0.370 / 0.362 / 0.359 V for
+    windows ending at 1.0 / 1.5 / 2.0 / 2.5 us), the clean one too (0.183 to 0.172 V): the
+    margins hold at the run's end. The same bench reads the core's stress with an ideal clamp in
+    steady state: vdiff_max_v 1.960 / 1.934 / 1.971 V, gate_stress_v 2.057 / 1.997 / 2.050 V
+    (MN0 or MN1 gate-drain), in line with entry 59 (review R3, open).
+
+### Review R2: a linear shunt loop (session of 2026-12-25, second; attempt 4 on the row clamp_power_step, after attempts 1 and 2 under "Row clamp_power_step" and 3 in entry 58)
+The bang-bang control (comparator, kick stretched ~7 us, backstop, NANDs; 83 devices) was replaced
+by a linear loop (47 devices): a symmetrical OTA (TAP against VREF, B = 16) drives the feet's gate
+FGA with a current, CF (0.5 pF, VSTORE to FGA) adds a proportional term, the tail is boosted by a
+copy of stack A's current and by the error; RDY, the fast path (no stretch) and the backstop pull
+FGA up through pfets and hand it back to the amplifier still on. Scratch runs are ngspice on
+build/scratch decks (four copies of nano_ref + clamp: 1.5 mA and 150 uA into 20 pF behind
+10 kohm, 27 and 270 uA into 540 pF, steps 33 us after RDY); figures at tt.
+
+63. **First cut, B = 8: a slow start from GND.** The amplifier's 5 nA tail x 8 moved the ~0.9 pF
+    gate at ~50 mV/us: 27 uA into 540 pF peaked 1.751 V, 270 uA 1.795 V (scratch). Fix: B = 16 and
+    MBF, a copy of the source mirror into the tail (the error boost): 1.566 / 1.769 V. A 1 pF CF
+    was no better (1.577 / 1.787 V, and 1.5 mA from 1.40 V 1.901 V against 1.882 V): not taken.
+64. **The output stage's rest current broke the control budget.** At 1.2 V the pair still steers
+    ~10 % of the tail to the VREF side, and B x I2 flows in MO2/MO3 and again in MO4 into MO1:
+    clamp_iv ictl_na 40.7 nA at tt (`signoff sim ... clamp_iv --corner tt`); 34.6 / 67.7 nA at
+    tt / ff_hot with a 4/4 pair (scratch, device currents). Fix: MXC, a 0.3 copy of N1 on OUT
+    (dead zone): 15.8 / 27.7 nA (clamp_iv at tt and ff_hot).
+65. **The split output mirror (MO2 x 4, MO4 = 4 x MO3) saw-toothed.** With MXC, 27 and 270 uA into
+    540 pF cycled 1.32 to 1.67 V and 1.28 to 1.79 V over the last 10 us (scratch); the symmetrical
+    16 x 16 mirror with the same MXC held both within 3 mV. Kept symmetrical.
+66. **A 0.6 dead zone (MXC 1.2/1) limit-cycled at 150 uA into 20 pF.** It was tried because the
+    0.3 one lets the output stage conduct below the knee: clamp_iv i_1v4_ua 0.0415 at tt against
+    the bang-bang clamp's 0.0371, 0.1075 against 0.0748 at ff_hot. With 0.6: 0.0351 at tt, but
+    after the kick the 150 uA copy cycled 1.18 to 1.82 V (scratch). Not taken; open (below).
+67. **Right after RDY the loop is slow; the backstop catches clamp_ramp's ramps (open).** In
+    clamp_ramp (stimuli 1.4 us after RDY) the 27 uA copy rose to the backstop (1.763 V) with FGA
+    at ~0.1 V: before RDY the stacks' current boosts the tail to microamps, and N1's ~0.3 pF (MN1
+    and 16 x MO1, 2/1) then decays only as C n UT / t, so MO1 keeps sinking ~100 nA for microseconds.
+    With the backstop removed (tests/faults/no_backstop.patch) copies 2 to 8 read 2.04 to 2.25 V
+    (4.96 V with VREF pulled up): the loop alone does not catch 0.1 to 0.7 mV/ns in its first
+    ~10 us (the bang-bang clamp did). Mirrors at L = 0.5 (4 x less gate) cut the 27 uA copy to
+    1.657 V but not the others (1.765 to 1.813 V; `signoff sim ... clamp_ramp --corner tt` in a
+    copy). Fix not attempted in this session: reset N1 at RDY, or a tail boost that stops with RDY.
+
+68. **The knee's spread with the loop: 6 samples looked worse, 30 samples are better.** `signoff
+    sim signoff/melrect.toml clamp_iv --corner tt --samples 6`: knee 1.465 to 1.562 V, sigma 40.8
+    mV, 3 sigma low 1.394 V against the row's 1.40 V. The row's own 30 samples (`signoff sim
+    signoff/melrect.toml clamp_iv --corner tt`, the loop as merged): sigma 28.2 mV, mean +- 3 sigma
+    1.438 to 1.607 V (the bang-bang clamp: 1.416 to 1.635 V, CI run of commit 611dcbd), met; six
+    samples overstated the spread. One sample's knee is 1.464 V; it draws 0.36 uA at 1.40 V.
+69. **The held start reads 25 to 30 mV higher with the loop (rows already missed).** The clamp
+    bench with the loop (`signoff sim signoff/melrect.toml clamp --corner C`, the loop as merged):
+    vstore_max_v 1.857 / 1.805 / 1.788 V, vdiff_max_v 2.236 / 2.140 / 2.225 V, gate_stress_v
+    2.291 / 2.150 / 2.284 V, bulk_fwd_v 0.183 / 0.169 / 0.225 V (tt / ss_cold / ff_hot), against
+    1.830 / 1.778 / 1.759 V, 2.212 / 2.114 / 2.198 V, 2.273 / 2.126 / 2.258 V with the bang-bang
+    clamp (CI run of commit 611dcbd). The post accepted the held start at every corner (both feet
+    under 0.1 V before the step; at tt at most 0.087 V). A likely cause, not checked in a run: the
+    step is caught by the fast path, which now pulls the common gate of both feet (about 0.9 pF
+    with CF) through one pfet instead of each foot's own NAND. vstore_clamp stays met;
+    clamp_vdiff and clamp_gate_stress were missed before (the core's, review R3) and stay on
+    signoff/pending with these figures. Not attempted: a stronger fast-path pull-up.
+
+70. **The loop in the whole chip before it was merged; KLU on the chain.** Runs of the loop as
+    merged (`signoff sim signoff/melrect.toml BENCH --corner C` from a copy of commit 1eec92d with
+    the loop's netlist and benches), figures against the CI run of commit 611dcbd:
+    the chain (with `.option klu`): peak 1.4997 / 1.4836 / 1.4120 V (was 1.4989 / 1.491 / 1.409),
+    PG once at 1.465 / 1.477 / 1.403 V and 29.7 / 42.5 / 22.5 us (was 31.3 / 45.8 / 23.6 us),
+    gate_stress_v 1.853 / 1.743 / 1.744 V, rdy_falls 0, pg_low_ratio 0.0002 / 0.0002 / 0.0004
+    (tt / ss_cold / ff_hot), in 33.6 / 45.1 / 27.9 min; pce at tt 47.699 % (47.70), sensitivity at
+    ss_cold 0.41915 V (0.41922); clamp_ramp over its 30 samples at tt worst 1.8325 V (sample 7;
+    was 1.815 V), rdy_held 0; clamp_iv's 30 samples: entry 68; the clamp bench: entry 69.
+    KLU, measured before it was kept (review R5): the chain at tt on commit 1d10cbd's circuit with
+    and without `.option klu` printed the same figures to every digit (vstore_peak_v 1.4989 V,
+    vstore_at_pg_v 1.43905 V, pg_rise_us 31.311, gate_stress_v 1.85139 V, run_end_us 41.288; the
+    CI run of commit 611dcbd read the same) in 40.3 and 42.2 min, each beside other runs on this
+    machine: a few per cent, inside the machine's noise. Kept on the chain, whose loop runs above
+    were made with it; not tried on the other benches.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.

@@ -52,3 +52,22 @@ entries 58 to 61); no CI run was made of the final tree.
 | M7 | Run time: chain 32 min, make sim 48 min | RDY sooner (docs/failures.md, entry 29); the chain ends 20 us after PG's rise instead of at a fixed 65 us; 10 um fingers in the drawn core (entry 31); make sim runs its benches side by side | open: the chain took 47 / 64 / 38 min at tt / ss_cold / ff_hot in the CI run of commit 611dcbd (budget 15 min a corner; 41.3 / 55.7 / 33.6 us simulated, RDY later with both stacks on before it), the whole CI 91 minutes (plan: 45); `make sim` on a fresh clone 46.5 min (commit 0a5c5cd, partly alongside a CI run; plan: 20), bound by the chain at tt (docs/failures.md, entry 35) |
 | M8 | The 44 Mohm VBN feed is about 10,000 um2 of poly | the feed replaced by a crest detector and replicas (entry 32); signoff/rect_core.toml: DRC, LVS, pex and area | met: rect_core drawn in 17,562 um2, DRC (KLayout and Magic) and LVS clean (`signoff run signoff/rect_core.toml`, commit 7f272e1). Found in milestone 2, open: the crest-fed bias runs away at -5 dBm into a light load (1 Mohm and 20 pF): VSTORE overshoots to 1.59 V after the RF turns on, falls to 0.76 V with the feet off as VBP sinks 0.2 to 0.3 V under VSTORE, RDY falls, and VSTORE sits at 1.146 V with RDY low (tt only, scratch run to 92 us; docs/failures.md, entry 61); no row judges it yet |
 | M9 | RDY not held: five rises and falls in 1.9 us at ss_cold as VSTORE climbed after the foot let go | RDY latched, reset only by a brown-out (entry 29); rdy_falls printed by clamp_ramp, the clamp bench's held start and the chain; own rows rdy_held and chain_rdy_held (max 0) | fixed: rdy_falls 0 in vref_slope, in clamp_ramp at tt, ss_cold, ff_hot (branch runs) and in the chain at tt and ff_hot; rows rdy_held, rdy_held_clamp and chain_rdy_held in the CI run |
+
+## Review of milestone 2 (held on commit 1d10cbd)
+
+Its repairs are the next milestone's first part; this table says what stands today. Runs named
+"core_hot" are `signoff sim signoff/melrect.toml core_hot --corner C` on commit 1eec92d, the
+fault's in a copy with tests/faults/bbcc_gate_wrong_leg.patch applied and `make layout` rerun.
+
+| # | Failing case, in short | Covered by | Status |
+|---|---|---|---|
+| R1 | The MCU asleep at -5 dBm: the rail stops 0.09 to 0.13 V under the knee, and after another history the crest-fed bias runs away and VSTORE collapses to the start-up stacks' 1.15 V with RDY low | not yet built: the sleep bench and its rows (sleep_min, sleep_level, sleep_rdy_held, sleep_gate_stress) come with the core's bounded bias | open: found in milestone 2 (docs/failures.md, entry 61); the core's bias loop is not changed yet; the bench and rows are on signoff/pending as parts not built |
+| R2 | Sustained +5 dBm: the bang-bang clamp saw-tooths past 1.95 V (clamp_power_step 1.983 V at tt, 0.5 ns step, not converged) | clamp_step over 30 us after its step (row clamp_power_step) | RESULT_R2 |
+| R3 | At +5 dBm the bridge's own drops and the n gates' trough overstress it whatever the clamp does | rows clamp_gate_stress and clamp_vdiff (clamp bench); core_hot prints vdiff_max_v and gate_stress_v of the core alone with an ideal clamp at 1.52 V | open: core_hot (an ideal clamp, steady state at +5 dBm) reads vdiff_max_v 1.960 / 1.934 / 1.971 V and gate_stress_v 2.057 / 1.997 / 2.050 V (tt / ss_cold / ff_hot; MN0 or MN1 gate-drain), in line with entry 59's held start; no limiter or trough clip is built yet; both rows on signoff/pending |
+| R4 | Low-power harvest weaker; sensitivity at ss_cold read on a shelf (0.419 V at 5 us, 0.579 V settled at 16 us); -10 dBm cold start stalls at 0.737 V at ff_hot | sensitivity bench (row vstore_sensitivity) | open: the deck still ends at 5 us (entry 54); the bias is not changed yet |
+| R5 | CI 91 of its 120 minutes before the model exists; make sim 46.5 min | CI time and core-minutes in the README | RESULT_R5 |
+| R6 | A fresh clone's `make layout` and `make sim` fail without build/venv | the Makefile makes build/venv from requirements.txt as a prerequisite of layout, tables, pytest and match-table (sim and plots through layout); `.ci/run` calls `make venv` | fixed: `make venv layout` on a fresh clone of commit 1eec92d with an empty HOME made the venv and the GDS (18 s) |
+| R7 | The BBCC fault is a listed miss at -5 dBm | bench core_hot (rect_core alone behind the match at +5 dBm into 1 Mohm and 20 pF, VSTORE held at the knee, 1.52 V, through 10 ohm; 2.5 us, about 2.5 to 4 min a corner), own row bulk_bias_hot (<= 0.3 V); the fault's entry aimed at it | fixed: clean 0.172 / 0.158 / 0.222 V, with the fault 0.359 / 0.337 / 0.401 V (tt / ss_cold / ff_hot, core_hot runs); RESULT_R7 |
+| R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress and rdy_falls; pce.py and pgstate.py import it and not each other; pytest | fixed: pytest 29 passed (commit 1eec92d); the core's compaction is open with R1 and R3 |
+| R9 | The model bench as planned would judge the clamp's fast path | the model bench (milestone 3) | open: the model is not built (signoff/pending) |
+| R10 | A model run cannot fit 6 min as planned | the model bench (milestone 3) | open: the model is not built (signoff/pending) |
