@@ -142,9 +142,14 @@ XRBK BK GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=471
 * ~0.65 V; the lvt pfet lets BKB follow VSTORE from ~0.4 V at power-up (no spurious trip).
 XMBI1 BKB BK VSTORE VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBI2 BKB BK GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MBS: the trip's pull-up on FGA (~0.9 pF of gates and CF), 6/0.5 as the bang-bang clamp's pfet on
+* BKB in stack B's NAND; L = 0.5: off at VSG = 0 without leakage into the feet.
 XMBS FGA BKB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---- cold start: both feet on while RDY is low ------------------------------------------------
+* MRY: 3/0.5 holds the feet's common gate at VSTORE while RDY is low, against the amplifier's
+* sink (MO1; its tail is the reference's VBP, which has not settled then); L = 0.5 for leakage
+* once RDY is high.
 XMRY FGA RDY VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends clamp

@@ -16,7 +16,7 @@
 * Prints vstore_pre_v (just before the step), rdy_pre_v and fga_pre_v / fgb_pre_v (RDY and the
 * feet's gates over the last microsecond before it), vstore_max_v (the highest VSTORE in the 30 us
 * after the step), vstore_settle_v (at the end) and vstore_range_v (max - min of VSTORE over the
-* last 10 us, 270 to 280 us: row clamp_settle_range, R2). vstore_max_v is printed only when the case is reached:
+* last 10 us, 270 to 280 us: row clamp_settle_range, R2). Both are printed only when the case is reached:
 * RDY high (> 1 V) and both feet off (gates < 0.1 V) before the step; else the row has no value.
 VW W 0 PWL(0 0 100u 1.414)
 RW W VSTORE 10k
@@ -41,11 +41,11 @@ meas tran vstore_settle_v find v(VSTORE) at=279.9u
 meas tran late_max max v(VSTORE) from=270u to=280u
 meas tran late_min min v(VSTORE) from=270u to=280u
 let vstore_range_v = late_max - late_min
-echo "vstore_range_v = $&vstore_range_v"
 if rdy_pre_v > 1.0 and fga_pre_v < 0.1 and fgb_pre_v < 0.1
   echo "vstore_max_v = $&peak_after_v"
+  echo "vstore_range_v = $&vstore_range_v"
 else
-  echo "clamp_step: RDY low or a foot on before the step: the case is not reached, no vstore_max_v"
+  echo "clamp_step: RDY low or a foot on before the step: the case is not reached, no vstore_max_v and no vstore_range_v"
 end
 write clamp_step.raw v(VSTORE) v(xclamp.fga) v(xclamp.fgb) v(xclamp.out) v(xclamp.kb) v(xclamp.sn) v(xclamp.k2b) v(xclamp.cs) v(xclamp.bk) v(xclamp.tap) v(vref) v(rdy)
 .endc
