@@ -4,7 +4,7 @@
 * Shunt path: two stacks of two diode-connected nfet_01v8_lvt, each over its own wide nfet foot,
 * A (50 um, gate FGA) and B (100 um, gate FGB, tied to FGA through a poly link): 1.5 mA at about
 * 1.54 V at ss 0 C with both feet fully on, 1.41 V at tt (review M3; unchanged).
-* Loop (R2): an error amplifier compares a res_xhigh_po tap of VSTORE (TAP, ratio 0.3924) with
+* Loop (R2): an error amplifier compares a res_xhigh_po tap of VSTORE (TAP, ratio 0.4016) with
 *   VREF and drives the feet's gate FGA with a current (a symmetrical OTA); FGA integrates it, and
 *   CF, a capacitor from VSTORE to FGA, adds a proportional term: the shunt's current follows the
 *   excess continuously and VSTORE settles where TAP = VREF (the knee), whatever the excess. PI:
@@ -18,13 +18,14 @@
 *     mV/ns; it ends with the slope, not after a fixed stretch;
 *   backstop (M1): a pfet on a second tap TB into a resistor, VREF-free, trips near 1.74 V.
 * All devices 1.8 V; every MOS has ad, as, pd, ps (ad = as = 0.29 w, pd = ps = 2 w + 0.58).
-* Figures (`signoff sim signoff/melrect.toml BENCH --corner C`, commit of this netlist):
+* Figures (`signoff sim signoff/melrect.toml BENCH --corner C` on this netlist; the same in the CI
+* run of commit 8537977):
 *   clamp_iv tt / ff_hot: knee 1.525 / 1.521 V, release 1.535 / 1.536 V, 1.5 mA at 1.559 / 1.557 V,
 *     control current at 1.2 V 15.8 / 27.3 nA, backstop trip 1.740 / 1.666 V.
 *   clamp_step tt: first peak 1.914 V (the fast path's dead band), then held at the knee: range
 *     over the last 10 us 2.0 mV (the bang-bang clamp saw-toothed 1.41 to 1.98 V).
 *   clamp_ramp tt / ss_cold / ff_hot: 1.818 / 1.854 / 1.780 V, rdy_falls 0; just after RDY the
-*     backstop, not the loop, catches the ramps (docs/failures.md, entry 66, open).
+*     backstop, not the loop, catches the ramps (docs/failures.md, entry 67, open).
 *   clamp bench tt: 1.857 V (held start), feet off before the step (0.087 V).
 * Resistors: ratios in matched res_xhigh_po units of w = 0.35; a series string of units is one
 * instance of the summed length (same area and mismatch; traps: res_xhigh_po is slow).

@@ -28,6 +28,9 @@
 *       accuracy. 2 us after it: the peak comes within 30 ns of the step; at ss_cold stack B
 *       joins about 1 us after it and VSTORE then drifts about 1 mV per 0.1 us over the last 400
 *       periods (bulk_fwd_v's window).
+* The hold's reasons above (the comparator's release, the kick) are the bang-bang clamp's; with the
+* linear loop (review of milestone 2, R2) both feet were off before the step at every corner too
+* (docs/failures.md, entry 69).
 * Same source (rfenv, a B-source sine of zero phase: rfsrc with its amplitude on a node), match,
 * chip and load in both phases; the phase is the parameter HELD (alterparam, reset).
 * The post (python/melrect/pce.py --also) first checks the held start's case: both feet' gates

@@ -7,8 +7,9 @@
 * rerun it at every corner. Same source, match and load as the clamp bench (+5 dBm, 1 Mohm and
 * 20 pF); NB carries the p-well to deep n-well junction as in the top (0.5 pF to VSTORE), PB only
 * its own well. VSTORE is held by an ideal source behind 10 ohm, ramped 0 -> 1.52 V in 0.1 us
-* from 0 V (the clamp's knee, 1.52 to 1.53 V at the three corners by clamp_iv): an ideal clamp,
-* which takes what the bridge delivers (about 1 to 2 mA, 10 to 20 mV across the 10 ohm).
+* from 0 V (the clamp's knee, 1.521 to 1.525 V at the three corners by clamp_iv): an ideal clamp,
+* which takes what the bridge delivers (0.90 to 1.01 mA over the last 400 periods, about 10 mV
+* across the 10 ohm; tt / ss_cold / ff_hot, CI run of commit 8537977).
 * Cold start from 0 V (uic), 20 ps max step (the clamp bench's); post: pce.py over the last 400
 * whole periods (0.44 us of 2.5 us: the gate bias's 1 Mohm feeds settle in about 0.4 us).
 .include spice/match.spice
