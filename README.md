@@ -105,8 +105,8 @@ ss_cold / ff_hot, within its 30 nA), and the knee's 3 sigma spread narrowed (1.4
 the held start's figures rose 25 to 30 mV (entry 69), and just after RDY the backstop, not the
 loop, catches clamp_ramp's ramps (entry 67). The BBCC fault is caught by the new bench core_hot
 (entry 62). The chain runs with KLU (same figures at tt, entry 70). The commits after 8537977
-change the README, docs, the pending list's reasons, comments on two devices in spice/clamp.spice,
-and tb/clamp_step.sp, which now prints vstore_range_v only when its case is reached, as it did
+change the README, docs, the pending list's reasons, comments (spice/clamp.spice, tb/core_hot.sp,
+tb/clamp.sp, the BBCC fault's first lines), and tb/clamp_step.sp, which now prints vstore_range_v only when its case is reached, as it did
 vstore_max_v (reached at every corner in the CI run; rerun at tt, `signoff sim
 signoff/melrect.toml clamp_step --corner tt`: the same figures, 1.9144 V and 2.012 mV).
 
