@@ -15,7 +15,7 @@ CFG := signoff/melrect.toml
 CORE_CFG := signoff/rect_core.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: venv layout tables sim test pytest signoff plots match-table clean
+.PHONY: venv layout tables sim test pytest signoff plots match-table datasheet clean
 
 # The venv, from requirements.txt (remade when that file changes).
 $(VENV_STAMP): requirements.txt
@@ -72,6 +72,15 @@ plots: layout
 	$(PYTHON) python/melrect/plots.py chain build/sim/chain-tt/spec/chain/tt/chain.raw \
 	  docs/plots/chain_tt.png --title 'chain bench, -5 dBm cold start, 500 pF store, MCU after PG; tt'
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/rect_core.gds docs/plots/rect_core_layout.png
+
+# The datasheet (docs/datasheet.md and docs/plots/ds_*.png), from one sign-off run's folder:
+# by default this tree's last `make signoff` (build/signoff/melrect); RUN, COMMIT and RUN_CMD name
+# another run, e.g. a CI run's folder, the commit it ran on and how it was run.
+RUN ?= build/signoff/melrect
+COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_CMD ?= signoff run $(CFG)
+datasheet: $(NEED_VENV)
+	$(PYTHON) python/melrect/datasheet.py --run $(RUN) --commit "$(COMMIT)" --command "$(RUN_CMD)"
 
 clean:
 	rm -rf build/signoff build/gmid build/gds build/sim

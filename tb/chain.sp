@@ -2,7 +2,7 @@
 * Floating 50 ohm source -> board L-match -> whole top -> 500 pF board store, and the MCU model:
 * idle until PG, then 2 mA bursts (2 ns edges, 10 ns) every 0.5 us, 40 uA mean, 40 mV a burst.
 * From 0 V (uic, no .ic). VSTORE passes 0.9 V within a few us; RDY follows once VREF has settled
-* (about 11 us after VSTORE passes 0.9 V at tt, vref_slope bench), then 10 us of bursts.
+* (about 11 us after VSTORE passes 0.9 V at tt, vref_slope bench), then 4 us of bursts.
 * Time step at most 55 ps (20 points a period: the 915 MHz path sets the run time, and the
 * PCE bench's 27 ps step moved PCE by 0.8 % relative). The raw file keeps every time point (no
 * interp: a 5 ns grid misses the gates' RF peaks) but only the nets the post reads: VSTORE, PG,
@@ -26,15 +26,16 @@ XMCU vstore pg 0 mcu
 .control
 set num_threads=1
 save v(vstore) v(pg) v(xdut.rdy) v(xdut.nb) v(xdut.pb) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
-* The run ends 10 us after PG first passes 0.7 V (20 of the MCU's bursts), or at 80 us if PG never
-* does: RDY, and so PG, comes later at ss_cold (about 31 us after a fast edge, against 18 us at
-* tt, vref_fast bench), and a fixed length set for the slowest corner costs the others their
-* difference (review M7).
+* The run ends 4 us after PG first passes 0.7 V (8 of the MCU's bursts: its first bursts and the
+* rail's answer to them; review of milestone 2, R5: 10 us cost 6 us of the chain's ~1 min per
+* simulated us at every corner), or at 80 us if PG never does: RDY, and so PG, comes later at
+* ss_cold (about 31 us after a fast edge, against 18 us at tt, vref_fast bench), and a fixed
+* length set for the slowest corner costs the others their difference (review M7).
 stop when v(pg) > 0.7
 tran 5n 80u 0 55p uic
 let tlast = time[length(time)-1]
 if tlast < 79.9e-6
-  let tend = tlast + 10e-6
+  let tend = tlast + 4e-6
   delete all
   stop when time > $&tend
   resume

@@ -1,8 +1,13 @@
 * melrect sensitivity bench: -12 dBm available power into 20 kohm and 20 pF (row vstore_sensitivity)
-* Cold start from 0 V; 5 us (20 kohm x 60 pF = 1.2 us). Post: vstore_v, the mean over the last
-* 200 whole periods, refused unless VSTORE drifts < 0.5 % across them. At ss_cold 5 us ends on a
-* shelf (0.42 V) while the n gates' bias settles; a 16 us run settled at 0.579 V from 13 us on
-* (docs/failures.md, entry 54): there the figure is below the steady state.
+* Cold start from 0 V. The run goes on until VSTORE has settled (review of milestone 2, R4): from
+* 5 us on, every 1 us, the mean of VSTORE over the last 0.5 us is compared with its mean over the
+* 0.5 us that ended 2 us earlier; the run stops once they differ by < 0.5 %, or at 30 us. A run
+* that has not settled by 30 us writes no raw file, so the post fails and the row has no value (a
+* shelf is not a figure: at ss_cold a 5 us run ended on one at 0.42 V while the n gates' bias
+* settled, and a 16 us run settled at 0.579 V from 13 us on; docs/failures.md, entry 54).
+* 20 kohm x 60 pF = 1.2 us: the 2 us lag spans more than one time constant, so a rail still
+* charging shows as drift. Post: vstore_v, the mean over the last 200 whole periods, refused
+* unless VSTORE drifts < 0.5 % across them; settle_us, where the run stopped.
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice
@@ -13,7 +18,39 @@ XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=20k c=20p
 .control
 set num_threads=1
-tran 20p 5u 0 27p uic
-write sensitivity.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+stop when time > 5u
+tran 20p 30u 0 27p uic
+let settled = 0
+let k = 0
+* at most 25 checks (5 to 30 us, 1 us apart); a count, not a clock
+while k < 26
+  let tend = time[length(time)-1]
+  let t1 = tend - 0.5e-6
+  let t2 = tend - 2.5e-6
+  let t3 = tend - 2e-6
+  meas tran vlast avg v(vstore) from=$&t1 to=$&tend
+  meas tran vprev avg v(vstore) from=$&t2 to=$&t3
+  let drift = abs(vlast - vprev) / vlast
+  if drift < 0.005
+    let settled = 1
+    break
+  end
+  if tend > 29.9e-6
+    break
+  end
+  let tnext = tend + 1e-6
+  delete all
+  stop when time > $&tnext
+  resume
+  let k = k + 1
+end
+let settle_us = tend * 1e6
+echo "settle_us = $&settle_us"
+if settled = 1
+  write sensitivity.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+else
+  echo "sensitivity: VSTORE not settled by 30 us: no raw file written"
+end
 .endc
 .end

@@ -1,0 +1,391 @@
+"""melrect's datasheet (docs/datasheet.md and its plots under docs/plots/), generated from one
+`signoff run signoff/melrect.toml` (melrect architecture, section 9).
+
+Reads only what that run left in its folder (build/signoff/melrect by default):
+- spec/values.csv and spec/table.md: every row's figure at each corner (and sample), its limit,
+  worst place and status;
+- the run folders under spec/: the figures that the benches print besides their rows
+  ("name = number" in each run's logs: the model bench's vstore_tran_v and vstore_model_v, the
+  pg_threshold bench's vref_v, the pg_delay bench's delays, the model charge-up's PG times), and
+  clamp_iv.raw for the clamp's I-V.
+A figure the run did not leave is written as "not in this run" in the text and left out of its
+plot; a missing values.csv or table.md is an error (no datasheet without its run).
+
+    python3 python/melrect/datasheet.py --run build/signoff/melrect --commit COMMIT \
+        --command "bash .ci/run (CI run of ...)"
+"""
+import argparse
+import csv
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+if __package__ in (None, ""):  # run as a script
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from melrect import raw as rawmod  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_TEXT = {"tt": "tt, 27 C", "ss_cold": "ss, 0 C, high R and C", "ff_hot": "ff, 70 C, low R and C"}
+FIG = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+PIN_DBM = (-12, -10, -8, -6, -4, -2, 0, 2, 4, 5)
+RLOAD = 20e3
+CHARGE_DBM = (-10, -5, 0)
+
+
+def run_figures(spec, bench):
+    """{run folder name: {figure: value}} for every run of a bench: the last "name = number" of
+    each name in the run's logs (run.log, post.log)."""
+    out = {}
+    for d in sorted(glob.glob(os.path.join(spec, bench, "*"))):
+        if not os.path.isdir(d):
+            continue
+        figs = {}
+        for log in sorted(glob.glob(os.path.join(d, "*.log"))):
+            with open(log, errors="replace") as f:
+                for line in f:
+                    m = FIG.match(line)
+                    if m:
+                        figs[m.group(1)] = float(m.group(2))
+        out[os.path.basename(d)] = figs
+    return out
+
+
+def read_values(spec):
+    path = os.path.join(spec, "values.csv")
+    if not os.path.exists(path):
+        sys.exit(f"datasheet: {path} is missing: a datasheet needs its run")
+    with open(path) as f:
+        return list(csv.DictReader(f))
+
+
+def read_table(spec):
+    path = os.path.join(spec, "table.md")
+    if not os.path.exists(path):
+        sys.exit(f"datasheet: {path} is missing: a datasheet needs its run")
+    rows = []
+    with open(path) as f:
+        for line in f:
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row",) and not set(cells[0]) <= set("-"):
+                rows.append(dict(zip(("about", "limit", "worst", "unit", "where", "least", "greatest",
+                                      "status"), cells)))
+    return rows
+
+
+def typical(values, row):
+    """The row's figure at tt (27 C where the row has temperatures), or None."""
+    for v in values:
+        if v["row"] == row and v["where"] in ("tt", "tt temp=27"):
+            return v["value"]
+    return None
+
+
+def row_names():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "melrect.toml"), "rb") as f:
+        cfg = tomllib.load(f)
+    with open(os.path.join(ROOT, cfg["include"]), "rb") as f:
+        locked = tomllib.load(f)
+    return [(r["name"], r.get("about", ""), True) for r in locked["spec"]] + \
+        [(r["name"], r.get("about", ""), False) for r in cfg.get("spec", [])]
+
+
+def fmt(x, nd=4):
+    try:
+        return f"{float(x):.{nd}g}"
+    except (TypeError, ValueError):
+        return str(x) if x not in (None, "") else "-"
+
+
+# ---- plots ---------------------------------------------------------------------------------------
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_harvest(model_runs, out):
+    """PCE and VSTORE into 20 kohm against available power, transistor level and model, by corner."""
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2))
+    any_point = False
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        pts = []
+        for p in PIN_DBM:
+            f = model_runs.get(f"{corner}_pin_dbm_{p}", {})
+            if "vstore_tran_v" in f:
+                pts.append((p, f["vstore_tran_v"], f.get("vstore_model_v")))
+        if not pts:
+            continue
+        any_point = True
+        p = np.array([q[0] for q in pts], float)
+        vt = np.array([q[1] for q in pts])
+        pav = 1e-3 * 10 ** (p / 10)
+        a1.plot(p, vt, "o-", color=color, label=f"{corner} transistor")
+        a2.plot(p, 100 * vt ** 2 / RLOAD / pav, "o-", color=color, label=f"{corner} transistor")
+        vm = [(q[0], q[2]) for q in pts if q[2] is not None]
+        if vm:
+            pm = np.array([q[0] for q in vm], float)
+            vmv = np.array([q[1] for q in vm])
+            a1.plot(pm, vmv, "x--", color=color, label=f"{corner} model")
+            a2.plot(pm, 100 * vmv ** 2 / RLOAD / (1e-3 * 10 ** (pm / 10)), "x--", color=color,
+                    label=f"{corner} model")
+    if not any_point:
+        plt.close(fig)
+        return False
+    a1.set_xlabel("available power (dBm)"); a1.set_ylabel("VSTORE into 20 kohm (V)")
+    a2.set_xlabel("available power (dBm)"); a2.set_ylabel("PCE into 20 kohm (%)")
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    a1.legend(fontsize=6)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
+def plot_clamp_iv(spec, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    n = 0
+    for corner in CORNERS:
+        path = os.path.join(spec, "clamp_iv", corner, "clamp_iv.raw")
+        if not os.path.exists(path):
+            continue
+        t, w = rawmod.read(path, ["v(vs)", "i(vm)"])
+        up = (t > 200e-6) & (t < 950e-6)
+        ax.semilogy(w["v(vs)"][up], np.maximum(np.abs(w["i(vm)"][up]), 1e-10), label=corner)
+        n += 1
+    if not n:
+        plt.close(fig)
+        return False
+    ax.set_xlabel("VSTORE (V), rising at 1 V/ms, RDY high"); ax.set_ylabel("clamp current (A)")
+    ax.set_ylim(1e-9, 1e-2); ax.grid(alpha=0.3, which="both"); ax.legend(fontsize=7)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
+def plot_pg_thresholds(values, out):
+    plt = _plt()
+    rise, hyst = {}, {}
+    for v in values:
+        m = re.fullmatch(r"(\w+) temp=(-?\d+)", v["where"])
+        if m and v["row"] in ("pg_rise", "pg_hysteresis"):
+            (rise if v["row"] == "pg_rise" else hyst)[(m.group(1), int(m.group(2)))] = float(v["value"])
+    if not rise:
+        return False
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        temps = sorted(t for c, t in rise if c == corner)
+        r = [rise[(corner, t)] for t in temps]
+        ax.plot(temps, r, "o-", color=color, label=f"{corner} rising")
+        if all((corner, t) in hyst for t in temps):
+            ax.plot(temps, [rise[(corner, t)] - hyst[(corner, t)] for t in temps], "s--", color=color,
+                    label=f"{corner} falling")
+    ax.axhline(0.98, color="k", lw=0.6); ax.axhline(1.22, color="k", lw=0.6)
+    ax.set_xlabel("temperature (C)"); ax.set_ylabel("PG threshold at VSTORE (V)")
+    ax.grid(alpha=0.3); ax.legend(fontsize=6)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
+def plot_vref(thr_runs, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    n = 0
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        pts = sorted((int(m.group(1)), f["vref_v"]) for k, f in thr_runs.items()
+                     if (m := re.fullmatch(rf"{corner}_temp_(-?\d+)", k)) and "vref_v" in f)
+        if pts:
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", color=color, label=corner)
+            n += 1
+    if not n:
+        plt.close(fig)
+        return False
+    ax.set_xlabel("temperature (C)"); ax.set_ylabel("VREF (V), mean over the PG sweep")
+    ax.grid(alpha=0.3); ax.legend(fontsize=7)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
+def plot_pg_delay(delay_runs, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    n = 0
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        f = delay_runs.get(corner, {})
+        pts = sorted((int(m.group(1)), v) for k, v in f.items() if (m := re.fullmatch(r"delay_od(\d+)_us", k)))
+        if pts:
+            ax.loglog([p[0] for p in pts], [p[1] for p in pts], "o-", color=color, label=corner)
+            n += 1
+    if not n:
+        plt.close(fig)
+        return False
+    ax.set_xlabel("overdrive over 1.10 V (mV)"); ax.set_ylabel("PG delay (us)")
+    ax.grid(alpha=0.3, which="both"); ax.legend(fontsize=7)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
+def plot_chargeup(charge_runs, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    n = 0
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        f = charge_runs.get(corner, {})
+        pts = [(p, f[f"pg_rise_us_m{-p}dbm" if p < 0 else f"pg_rise_us_{p}dbm"])
+               for p in CHARGE_DBM if (f"pg_rise_us_m{-p}dbm" if p < 0 else f"pg_rise_us_{p}dbm") in f]
+        if pts:
+            ax.semilogy([p[0] for p in pts], [p[1] for p in pts], "o-", color=color, label=corner)
+            n += 1
+    if not n:
+        plt.close(fig)
+        return False
+    ax.set_xlabel("available power (dBm)"); ax.set_ylabel("PG rise after a cold start (us)")
+    ax.set_title("10 nF store, the Verilog-A model", fontsize=8)
+    ax.grid(alpha=0.3, which="both"); ax.legend(fontsize=7)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
+# ---- the document --------------------------------------------------------------------------------
+def match_values():
+    text = open(os.path.join(ROOT, "spice", "match.spice")).read()
+    lm = re.search(r"^L1 \S+ \S+ (\S+)", text, re.M).group(1)
+    rm = re.search(r"^R1 \S+ \S+ (\S+)", text, re.M).group(1)
+    cm = re.search(r"^CM \S+ \S+ (\S+)", text, re.M).group(1)
+    return lm, rm, cm
+
+
+def document(args, spec, plots):
+    values = read_values(spec)
+    table = read_table(spec)
+    names = row_names()
+    by_about = {r["about"]: r for r in table}
+    lm, rm, cm = match_values()
+    out = []
+    w = out.append
+    w("# melrect datasheet")
+    w("")
+    w(f"Generated by python/melrect/datasheet.py (`make datasheet`) from the sign-off run "
+      f"`{args.command}` of commit {args.commit}: its spec/values.csv and spec/table.md and the "
+      "figures its benches printed. Do not edit by hand; rerun the generator on a new run.")
+    w("")
+    w("## What melrect is")
+    w("")
+    w("A 915 MHz RF energy-harvesting front end for a batteryless MCU in SKY130: a differential-drive "
+      "CMOS bridge rectifier (nfet_01v8_lvt in deep n-well, pfet_01v8_lvt) with a bulk-biasing control "
+      "circuit, a linear shunt clamp of the storage rail VSTORE whose knee follows a nanoamp reference, "
+      "that reference (a self-biased beta multiplier with its ready signal RDY), and a power-good "
+      "detector (a continuous-time hysteretic comparator) that tells the MCU when VSTORE can run it. "
+      "The rectifier core is drawn and extracted (capacitance); the other blocks are simulated from "
+      "their hand-written netlists.")
+    w("")
+    w("melrect has no clocked logic: RDY's latch and PG's gating are transistor level in the "
+      "reference and the detector, so there is no synthesis or place-and-route flow.")
+    w("")
+    w("## Pins")
+    w("")
+    w("| Pin | Direction | Function |")
+    w("|---|---|---|")
+    w("| RFP, RFN | in | RF input, differential, from the board's L-match; DC-blocked on chip |")
+    w("| VSTORE | out | rectified storage rail; the board's store capacitor and the MCU's supply |")
+    w("| PG | out | power good, a logic level on VSTORE: high once VSTORE passes the rising threshold, low below the falling one; low until the reference is ready |")
+    w("| GND | - | ground and substrate |")
+    w("")
+    w("## Operating conditions")
+    w("")
+    w("| Quantity | Range |")
+    w("|---|---|")
+    w("| frequency | 915 MHz |")
+    w("| available power | -12 to +5 dBm (from a 50 ohm source through the board match) |")
+    w("| corners judged | " + "; ".join(f"{c} ({CORNER_TEXT[c]})" for c in CORNERS) + " |")
+    w("| VSTORE | 0 to the clamp's knee (about 1.5 V); every device is a 1.8 V device |")
+    w("")
+    w("## Application circuit")
+    w("")
+    w("A lumped differential L-match on the board (spice/match.spice): a series inductor of "
+      f"{lm}H in each leg with its loss ({rm} ohm, Q = 30), and {cm}F across RFP and RFN, tuned at tt "
+      "with the extracted core. The store on VSTORE is the board's (500 pF in the chain bench; the "
+      "model's charge-up uses 10 nF); the chip adds about 40 pF of its own.")
+    w("")
+    w("## Specification table")
+    w("")
+    w("Every row of the sign-off at every corner it names: its limit, worst figure and where, and the "
+      "typical figure (tt, 27 C). Status as the sign-off printed it; its \"on the schematic\" means "
+      "that not every cell of the run is drawn: rect_core is simulated from its extracted layout, "
+      "the clamp, the reference and the detector from their netlists. (own) marks the project's own "
+      "rows, beside the specification's.")
+    w("")
+    w("| Row | What | Limit | Worst | Where | Typical | Status |")
+    w("|---|---|---|---|---|---|---|")
+    for name, about, locked in names:
+        r = by_about.get(about)
+        if r is None:
+            w(f"| {name} | {about} | - | not in this run | - | - | not run |")
+            continue
+        unit = f" {r['unit']}" if r["unit"] else ""
+        w(f"| {name}{'' if locked else ' (own)'} | {about} | {r['limit']}{unit} | {r['worst']}{unit} | "
+          f"{r['where'] or '-'} | {fmt(typical(values, name))} | {r['status']} |")
+    w("")
+    w("## Curves")
+    w("")
+    captions = {
+        "harvest": "VSTORE and PCE into 20 kohm against available power at three corners: transistor "
+                   "level (the model bench's vstore_tran_v, whole chip behind the board match) and "
+                   "the Verilog-A model (vstore_model_v).",
+        "clamp_iv": "The clamp's current against VSTORE with the reference running (clamp_iv bench, "
+                    "quasi-static rising sweep).",
+        "pg_thresholds": "PG's rising and falling thresholds at the nine corner-temperature points "
+                         "(rows pg_rise and pg_hysteresis; falling = rising - hysteresis).",
+        "vref": "VREF against temperature (the pg_threshold bench's mean VREF over its sweep).",
+        "pg_delay": "PG's delay after a step of VSTORE to 1.10 V + overdrive, RDY high (pg_delay bench).",
+        "chargeup": "The Verilog-A model's charge-up of a 10 nF store from 0 V to PG's rise.",
+        "layout": "The drawn rectifier core (layout/rect_core.py; drawn by `make plots` with KLayout).",
+    }
+    for key, path in plots:
+        rel = os.path.relpath(path, os.path.join(ROOT, "docs"))
+        if os.path.exists(path):
+            w(f"![{key}]({rel})")
+            w("")
+            w(captions[key])
+        else:
+            w(f"{captions[key]} Not in this run: no plot.")
+        w("")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "melrect"))
+    ap.add_argument("--commit", required=True, help="the commit the run was made on")
+    ap.add_argument("--command", required=True, help="the command that made the run")
+    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "datasheet.md"))
+    ap.add_argument("--plots", default=os.path.join(ROOT, "docs", "plots"))
+    args = ap.parse_args(argv)
+    spec = os.path.join(args.run, "spec")
+    read_values(spec), read_table(spec)  # both must be there before anything is drawn
+    os.makedirs(args.plots, exist_ok=True)
+    p = lambda n: os.path.join(args.plots, f"ds_{n}.png")  # noqa: E731
+    plots = []
+    for key, fn, arg in (("harvest", plot_harvest, run_figures(spec, "model")),
+                         ("clamp_iv", plot_clamp_iv, spec),
+                         ("pg_thresholds", plot_pg_thresholds, read_values(spec)),
+                         ("vref", plot_vref, run_figures(spec, "pg_threshold")),
+                         ("pg_delay", plot_pg_delay, run_figures(spec, "pg_delay")),
+                         ("chargeup", plot_chargeup, run_figures(spec, "model_charge"))):
+        if not fn(arg, p(key)) and os.path.exists(p(key)):
+            os.remove(p(key))  # a stale plot from another run is not this run's
+        plots.append((key, p(key)))
+    plots.append(("layout", os.path.join(args.plots, "rect_core_layout.png")))
+    text = document(args, spec, plots)
+    with open(args.out, "w") as f:
+        f.write(text)
+    print(f"datasheet: wrote {args.out} and {sum(os.path.exists(q) for _, q in plots)} plots")
+
+
+if __name__ == "__main__":
+    main()
