@@ -15,7 +15,7 @@ CFG := signoff/melrect.toml
 CORE_CFG := signoff/rect_core.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: venv layout tables sim test pytest signoff plots match-table clean
+.PHONY: venv layout tables sim test pytest signoff plots match-table clean model-fit charge-up
 
 # The venv, from requirements.txt (remade when that file changes).
 $(VENV_STAMP): requirements.txt
@@ -72,6 +72,28 @@ plots: layout
 	$(PYTHON) python/melrect/plots.py chain build/sim/chain-tt/spec/chain/tt/chain.raw \
 	  docs/plots/chain_tt.png --title 'chain bench, -5 dBm cold start, 500 pF store, MCU after PG; tt'
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/rect_core.gds docs/plots/rect_core_layout.png
+
+# The Verilog-A model's parameters (model/melrect_CORNER.inc), from its own transistor runs at each
+# corner: tb/model_fit.sp (the harvest, rect_core behind the match, VSTORE forced at six powers)
+# and tb/model_fit_dc.sp (clamp, reference, detector on ideal VSTORE ramps), each
+# `signoff sim ... --corner C --out build/sim/BENCH-C`, FIT_JOBS of them at a time (one ngspice
+# each), then python/melrect/fit_model.py. About 9 core-minutes a corner at tt (docs/model.md).
+MODEL_CORNERS := tt ss_cold ff_hot
+FIT_JOBS ?= 2
+model-fit: layout
+	@mkdir -p build/sim; set -e; \
+	for c in $(MODEL_CORNERS); do for b in model_fit model_fit_dc; do echo "$$b $$c"; done; done | \
+	  xargs -P $(FIT_JOBS) -L 1 sh -c 'echo "== signoff sim $(CFG) $$0 --corner $$1 --out build/sim/$$0-$$1"; \
+	    $(SIGNOFF) sim $(CFG) $$0 --corner $$1 --out build/sim/$$0-$$1 > build/sim/$$0-$$1.log 2>&1 \
+	    || { echo "$$0 at $$1 failed: build/sim/$$0-$$1.log"; exit 255; }'
+	for c in $(MODEL_CORNERS); do \
+	  $(PYTHON) python/melrect/fit_model.py --corner $$c --harvest build/sim/model_fit-$$c/spec/model_fit/$$c \
+	    --dc build/sim/model_fit_dc-$$c/spec/model_fit_dc/$$c --out model || exit 1; done
+
+# The model's charge-up of 10 nF to PG at -10, -5 and 0 dBm at each corner (model alone, seconds).
+charge-up: $(NEED_VENV)
+	for c in $(MODEL_CORNERS); do echo "== $$c"; \
+	  $(PYTHON) python/melrect/charge_up.py --corner $$c --out build/charge_up/$$c || exit 1; done
 
 clean:
 	rm -rf build/signoff build/gmid build/gds build/sim
