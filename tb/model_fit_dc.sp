@@ -1,8 +1,11 @@
 * model_fit_dc: the Verilog-A model's own transistor runs without RF (no rows; `make model-fit`
 * runs it with tb/model_fit.sp at each corner). Ideal VSTORE sources, each with its own copy:
 *   S1  nano_ref + clamp + pg_det: 0 -> 1.2 V in 100 us (RDY's delay, as the vref bench), held to
-*       200 us (quiescent current), then 1.2 -> 1.95 V at 1 V/ms: the clamp's I-V after RDY (as
-*       clamp_iv). Current through VM1 (clamp) and VQ1 (reference and detector).
+*       200 us (quiescent current), then 1.2 -> 1.75 V at 0.1 V/ms: the clamp's I-V after RDY,
+*       slow for its loop's integrator. At clamp_iv's 1 V/ms the loop lags: 0.75 mA at 1.550 V,
+*       and the model so fitted held 1.552 V at +5 dBm into 20 kohm where the transistors held
+*       1.520 V (tt; docs/failures.md, entry 73). Current through VM1 (clamp) and VQ1 (reference
+*       and detector).
 *   S2  the clamp alone with RDY low (VREF at GND, VBP at VSTORE: the reference not running):
 *       0 -> 1.95 V in 1.6 ms: the start-up stacks' I-V. Current through VM2.
 *   S3  nano_ref + pg_det: 0 -> 0.8 V in 10 us, 0.8 -> 1.5 -> 0.6 V at 0.1 V/ms (as pg_threshold):
@@ -10,7 +13,7 @@
 *   S4  nano_ref + pg_det: 0 -> 1.4 V in 100 us (as pg_ramp): PG's delay.
 *   S5  nano_ref alone: 0 -> 1.0 V at 0.1 V/ms: the reference's minimum (VSTORE at RDY's rise).
 * One transient of 16 ms at steps <= 1 us (PG's thresholds at 0.1 mV, RDY's delay to 1 us).
-VS1 s1 0 PWL(0 0 100u 1.2 200u 1.2 950u 1.95)
+VS1 s1 0 PWL(0 0 100u 1.2 200u 1.2 5.7m 1.75 16.01m 1.75)
 VM1 s1 v1 0
 VQ1 s1 q1 0
 XR1 q1 0 vr1 vb1 rdy1 nano_ref

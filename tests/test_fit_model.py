@@ -49,14 +49,26 @@ def test_harvest_over_power_recovered_between_fitted_powers():
         assert v20k(got) == pytest.approx(v20k(want), rel=0.01)
 
 
-def test_iv_points_average_whole_cycles():
-    """A ripple at the RF frequency averages out; the current's sign is the delivered one."""
-    t = np.linspace(0, 2e-6, 200001)
-    v = 0.1 + 0.5e6 * t
-    i_in = -(50e-6 + 30e-6 * np.sin(2 * np.pi * F * t))
-    vs, cs = fit_model.iv_points(t, i_in, v, t_from=0.0)
-    assert np.allclose(cs, 50e-6, rtol=1e-2)
-    assert np.all(np.diff(vs) > 0)
+def test_harvest_from_four_levels():
+    """The staircase's four levels, the top one past voc (no current): the law from three."""
+    isc, voc, n = 100e-6, 0.9, 2.4
+    v = np.array([0.4, 0.6, 0.8, 0.95])
+    f_isc, f_voc, f_n = fit_model.fit_harvest_point(v, fit_model.harvest_law(v, isc, voc, n))
+    assert (f_isc, f_voc, f_n) == pytest.approx((isc, voc, n), rel=2e-2)
+
+
+def test_iv_points_average_the_levels():
+    """Each level read over its last 0.25 us: an RF ripple averages out, the sign is the
+    delivered current's, and a level that ends past the run is refused."""
+    t = np.linspace(0, 4.5e-6, 450001)
+    ends = [1.2e-6 + j * 1.1e-6 for j in range(4)]
+    v = 0.3 + 0.2 * np.searchsorted(ends, t, side="left").clip(0, 3)
+    i_in = -(50e-6 + 30e-6 * np.sin(2 * np.pi * F * t)) * (1 + v)
+    vs, cs = fit_model.iv_points(t, i_in, v, ends)
+    assert vs == pytest.approx([0.3, 0.5, 0.7, 0.9], abs=1e-4)
+    assert cs == pytest.approx(50e-6 * (1 + vs), rel=2e-3)
+    with pytest.raises(Exception):
+        fit_model.iv_points(t, i_in, v, ends + [5e-6])
 
 
 def test_clamp_recovered():

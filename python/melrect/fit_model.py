@@ -5,13 +5,13 @@ model_fit --corner C` and model_fit_dc) and then this script, which writes model
 a .model card that says it is generated and from which runs.
 
 What is fitted (architecture, section 7):
-- harvest, from model_fit (rect_core behind the match, VSTORE forced up a ramp at each of six
-  powers): at each power the delivered current as  i = isc (1 - (V/voc)^n), fitted over the
-  points where it is positive (the rectifier's output from short circuit to open circuit; past
+- harvest, from model_fit (rect_core behind the match, VSTORE forced up a staircase of four levels
+  at each of six powers): at each power the delivered current as  i = isc (1 - (V/voc)^n), fitted
+  over the levels where it is positive (the rectifier's output from short circuit to open circuit; past
   voc the same law goes negative, the bridge's conduction back from the rail). Then ln isc,
   ln voc and n, each a cubic in x = (P - pref)/10 over the six powers.
-- clamp, from model_fit_dc: after RDY (S1, the clamp_iv sweep) and before it (S2, the start-up
-  stacks alone), each as  i = g vs ln(1 + exp((V - vk)/vs))  over 1 uA to 3 mA.
+- clamp, from model_fit_dc: after RDY (S1, as the clamp_iv sweep at a tenth of its rate) and
+  before it (S2, the start-up stacks alone), each as  i = g vs ln(1 + exp((V - vk)/vs))  over 1 uA to 3 mA.
 - iq: the reference and detector's current at 1.2 V (S1, 180 to 200 us).
 - RDY: vrdy, VSTORE at RDY's rise on a 0.1 V/ms ramp (S5); tau_rdy from RDY's delay on the vref
   bench's ramp (S1): the model's R reaches 1/2 tau_rdy ln 2 after VSTORE passes vrdy.
@@ -33,27 +33,29 @@ if __package__ in (None, ""):
 from melrect import raw as rawmod  # noqa: E402
 from melrect.pgstate import edges, thresholds  # noqa: E402
 from melrect.measures import HIGH  # noqa: E402
+from melrect.pce import mean_over  # noqa: E402
 
 FREQ = 915e6
 HARVEST_PDBM = [-13.0, -9.4, -5.8, -2.2, 1.4, 5.0]   # tb/model_fit.sp, in its order
-T_SET = [2.0e-6, 1.5e-6, 0.7e-6, 0.7e-6, 0.6e-6, 0.6e-6]   # its hold at VLO, from which I-V points are read
+T_FIRST = [3.0e-6, 1.5e-6, 1.2e-6, 1.2e-6, 1.2e-6, 1.2e-6]   # the end of its first level
+T_LEVEL = 1.1e-6      # each next level: 0.1 us up, 1.0 us held
+T_READ = 0.25e-6      # each level is read over its last 0.25 us (229 RF periods)
 PREF = -4.0
 
 
 # ---- harvest ----------------------------------------------------------------------------------
 
-def iv_points(t, i_in, v, t_from=0.75e-6, win=40 / FREQ):
-    """(V, I) averaged over windows of 40 RF periods from t_from on; I is the current delivered
-    into the forced VSTORE (the source's current into the core, negated)."""
+def iv_points(t, i_in, v, ends, win=T_READ):
+    """(V, I) averaged over the last `win` before each time in `ends` (the ends of the staircase's
+    levels); I is the current delivered into the forced VSTORE (the source's current into the
+    core, negated)."""
     vs, cs = [], []
-    a = t_from
-    while a + win <= t[-1]:
-        m = (t >= a) & (t <= a + win)
-        tt = t[m]
-        if len(tt) > 2:
-            vs.append(np.trapezoid(v[m], tt) / (tt[-1] - tt[0]))
-            cs.append(-np.trapezoid(i_in[m], tt) / (tt[-1] - tt[0]))
-        a += win
+    for b in ends:
+        if b > t[-1] * (1 + 1e-9) or b - win < t[0]:
+            raise rawmod.RawError(f"level ending at {b:.3e} s outside the run (to {t[-1]:.3e} s)")
+        b = min(b, t[-1])
+        vs.append(mean_over(t, v, b - win, b))
+        cs.append(-mean_over(t, i_in, b - win, b))
     return np.array(vs), np.array(cs)
 
 
@@ -65,8 +67,8 @@ def fit_harvest_point(v, i):
     """isc, voc, n of i = isc (1 - (v/voc)^n) over the points with i > 0: for each n on a grid,
     linear least squares in (isc, isc/voc^n), relative to max(i, isc/10); the best n."""
     keep = (i > 0) & (v > 0.05)
-    if keep.sum() < 5:
-        raise ValueError("fewer than 5 points with a positive current")
+    if keep.sum() < 3:
+        raise ValueError(f"{keep.sum()} levels with a positive current: the law needs 3")
     v, i = v[keep], i[keep]
     best = None
     for n in np.arange(0.6, 4.0, 0.01):
@@ -210,7 +212,8 @@ def fit_corner(corner, hdir, ddir):
     points = []
     for k in range(len(HARVEST_PDBM)):
         t, w = rawmod.read(os.path.join(hdir, f"model_fit_h{k}.raw"), ["i(vm)", "v(vst)"])
-        points.append(iv_points(t, w["i(vm)"], w["v(vst)"], t_from=T_SET[k] - 40 / FREQ))
+        ends = [T_FIRST[k] + j * T_LEVEL for j in range(4)]
+        points.append(iv_points(t, w["i(vm)"], w["v(vst)"], ends))
     per, ci, cv, cn = fit_harvest(HARVEST_PDBM, points)
     p = {"pref": PREF, "pmin": min(HARVEST_PDBM), "pmax": max(HARVEST_PDBM)}
     for j in range(4):
@@ -222,8 +225,9 @@ def fit_corner(corner, hdir, ddir):
     names = ["i(vm1)", "i(vq1)", "i(vm2)", "v(s1)", "v(s2)", "v(s3)", "v(s4)", "v(s5)",
              "v(rdy1)", "v(rdy4)", "v(rdy5)", "v(pg3)", "v(pg4)"]
     t, w = rawmod.read(os.path.join(ddir, "model_fit_dc.raw"), names)
-    # clamp after RDY: S1 from 1.2 to 1.70 V on the way up (the backstop trips near 1.74 V)
-    m = (t >= 200e-6) & (t <= 950e-6) & (w["v(s1)"] <= 1.70)
+    # clamp after RDY: S1 from 1.2 to 1.70 V on the way up at 0.1 V/ms (the backstop trips near
+    # 1.74 V)
+    m = (t >= 200e-6) & (t <= 5.7e-3) & (w["v(s1)"] <= 1.70)
     p["vk1"], p["g1"], p["vs1"] = fit_clamp(w["v(s1)"][m], w["i(vm1)"][m])
     m = (t <= 1.6e-3)
     p["vk0"], p["g0"], p["vs0"] = fit_clamp(w["v(s2)"][m], w["i(vm2)"][m])

@@ -8,7 +8,7 @@ it in the project's root; it works in SIGNOFF_DIR):
    from 0 V until it has settled; its VSTORE is vstore_model_v;
 3. transistor level: the whole top (spice/melrect.spice) behind the board match and the source of
    tb/lib/rfenv.spice, into the same 20 kohm and 20 pF. VSTORE is held at vstore_model_v through
-   0.1 S with the RF off (2 ns steps: cheap) while the reference settles, then the source comes on
+   0.1 S with the RF off (steps up to 20 ns: cheap) while the reference settles, then the source comes on
    under the hold (steps guarded near 55 ps from there on), and the hold is released over 2 us
    (its conductance falls geometrically from 0.1 S to 1 uS, then to 0), so that VSTORE is never
    pushed and the clamp's fast path does not fire (R9). The run goes on for >= 3 time constants
@@ -44,9 +44,14 @@ TAU = RLOAD * (CLOAD + C_CHIP)
 T_RAMP = 1e-6         # the hold's voltage ramp from 0 V
 T_RF = 0.1e-6         # RF on under the full hold before the release starts; the release's first
                       # microsecond (0.1 S down to 1 mS) still holds VSTORE while the bias settles
+T_RF_LOW = 4e-6       # the same where the model's RDY stays low (VSTORE under the reference's
+                      # minimum, -12 and -10 dBm): the core's VBN took ~5 us to settle after the
+                      # RF's turn-on at -12 dBm, tt (docs/failures.md, entry 71)
 T_RELEASE = 2e-6      # the release (R9: >= 2 us)
 T_AFTER = 3.2 * TAU   # after the release: >= 3 time constants (R10)
 T_WINDOW = 1e-6       # judged over the last 1 us (915 whole periods)
+NAMES = ["v(vstore)", "v(xdut.rdy)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)",
+         "v(xdut.xclamp.k2b)", "v(xdut.xclamp.bkb)"]
 
 
 def env(name, default=None):
@@ -103,9 +108,9 @@ write model_only.raw
 """
 
 
-def tran_deck(root, pdbm, vhold, t_on, t_end):
+def tran_deck(root, pdbm, vhold, t_on, t_rf, t_end):
     vpk = math.sqrt(0.4 * 10 ** (pdbm / 10.0))
-    t_rel = t_on + T_RF
+    t_rel = t_on + t_rf
     t_rel_end = t_rel + T_RELEASE
     saves = ("v(vstore) v(xdut.rdy) v(xdut.xcore.vbn) v(xdut.xcore.vbp) "
              "v(xdut.xclamp.k2b) v(xdut.xclamp.bkb) v(xdut.xclamp.fga)")
@@ -130,13 +135,17 @@ VH vh 0 PWL(0 0 {T_RAMP:.9g} {vhold:.6f})
 VLG lg 0 PWL(0 -1 {t_rel:.9g} -1 {t_rel_end:.9g} -6)
 VON on 0 PWL(0 1 {t_rel_end:.9g} 1 {t_rel_end + 1e-9:.9g} 0)
 BHOLD 0 vstore I = (v(vh) - v(vstore)) * v(on) * pow(10, v(lg))
-* step guard near 55 ps from 25 ns before the RF's turn-on to the end
+* max step 20 ns while the RF is off (the clamp bench's 2 ns cost ~1 min here for nothing); the
+* step guard holds it near 55 ps from 40 ns before the RF's turn-on to the end
 VG1 g1 0 PWL(0 0 {t_on - 45e-9:.9g} 0 {t_on - 40e-9:.9g} 1)
 XG1 g1 stepguard freq=2.5e9
+* KLU: at -6 dBm, tt, VSTORE over the window 1.24343 V against 1.24317 V with the default solver,
+* in 5.6 min against 6.5 (docs/failures.md, entry 72)
+.option klu
 .control
 set num_threads=1
 save {saves}
-tran 20p {t_end:.9g} 0 2n uic
+tran 20p {t_end:.9g} 0 20n uic
 write model_tran.raw {saves}
 .endc
 .end
@@ -172,32 +181,37 @@ def main():
     # (tau_rdy ln 2, from the corner's transistor runs), given 1.5 times over and 2 us more. Where
     # the model's RDY stays low (VSTORE under the reference's minimum), 5 us.
     tau_rdy = card_params(model_card(root, corner))["tau_rdy"]
-    t_on = T_RAMP + 1.5 * tau_rdy * math.log(2.0) + 2e-6 if rdy_model else 5e-6
-    t_end = t_on + T_RF + T_RELEASE + T_AFTER
+    t_on = T_RAMP + 1.5 * tau_rdy * math.log(2.0) + 2e-6 if rdy_model else T_RAMP + 0.1e-6
+    t_rf = T_RF if rdy_model else T_RF_LOW
+    t_end = t_on + t_rf + T_RELEASE + T_AFTER
     with open(os.path.join(rundir, "model_tran.sp"), "w") as fh:
-        fh.write(tran_deck(root, pdbm, v_model, t_on, t_end))
-    names = ["v(vstore)", "v(xdut.rdy)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)",
-             "v(xdut.xclamp.k2b)", "v(xdut.xclamp.bkb)"]
+        fh.write(tran_deck(root, pdbm, v_model, t_on, t_rf, t_end))
     dt = run(["ngspice", "-b", "model_tran.sp"], "model_tran.log", rundir)
-    t, w = rawmod.read(os.path.join(rundir, "model_tran.raw"), names)
+    t, w = rawmod.read(os.path.join(rundir, "model_tran.raw"), NAMES)
+    print(f"# transistor run {dt / 60:.2f} min, bench {(time.time() - t_start) / 60:.2f} min")
+    return judge(t, w, v_model, t_on, rdy_model)
+
+
+def judge(t, w, v_model, t_on, rdy_model):
+    """Print the figures of a transistor run held at v_model; 0, or no error_ratio if refused."""
+    vs = w["v(vstore)"]
+    rdy = w["v(xdut.rdy)"]
     t1 = t[-1]
     t0 = t1 - round(T_WINDOW * FREQ) / FREQ
-    print(f"# RDY in the window: {'high' if np.all(np.interp([t0, t1], t, w['v(xdut.rdy)']) > 0.7 * np.interp([t0, t1], t, vs)) else 'low'}")
-    vs = w["v(vstore)"]
     m = (t >= t0) & (t <= t1)
     v_tran = mean_over(t, vs, t0, t1)
     print(f"vstore_tran_v = {v_tran:.6f}")
-    rdy_on = float(np.interp(t_on, t, w["v(xdut.rdy)"])) > 0.7 * float(np.interp(t_on, t, vs))
-    print(f"# RDY at the RF's turn-on: {'high' if rdy_on else 'low'} (model: {'high' if rdy_model else 'low'}); "
-          f"transistor run {dt / 60:.2f} min, bench {(time.time() - t_start) / 60:.2f} min")
-
+    rdy_on = float(np.interp(t_on, t, rdy)) > 0.7 * float(np.interp(t_on, t, vs))
+    rdy_high = rdy[m] > 0.7 * vs[m]
+    print(f"# RDY at the RF's turn-on: {'high' if rdy_on else 'low'} (model: "
+          f"{'high' if rdy_model else 'low'}); in the window: "
+          f"{'high' if np.all(rdy_high) else 'low' if not np.any(rdy_high) else 'changing'}")
     refused = []
     for name in ("v(vstore)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)"):
         d = steady_drift(t, w[name], FREQ, t0, t1)
         print(f"# drift of {name} across the window: {100 * d:.3f} %")
         if d > DRIFT_MAX:
             refused.append(f"{name} drifts {100 * d:.3f} % across the window")
-    rdy_high = w["v(xdut.rdy)"][m] > 0.7 * vs[m]
     for name, what in (("v(xdut.xclamp.k2b)", "the clamp's fast path"),
                        ("v(xdut.xclamp.bkb)", "the clamp's backstop")):
         low = (w[name][m] < 0.5 * vs[m]) & rdy_high

@@ -618,6 +618,46 @@ build/scratch decks (four copies of nano_ref + clamp: 1.5 mA and 150 uA into 20 
     machine: a few per cent, inside the machine's noise. Kept on the chain, whose loop runs above
     were made with it; not tried on the other benches.
 
+## Milestone 3 (the Verilog-A model)
+
+Runs named "model at P dBm" are `signoff sim signoff/melrect.toml model --corner tt --at
+pin_dbm=P --out build/sim/...` on the extracted rect_core (the other blocks' schematics), from
+the helper branch's commits c9a9bdb and after; "model_fit" is `signoff sim ... model_fit --corner
+tt`.
+
+71. **The harvest fitted on a ramp of VSTORE read the bridge off its bias.** First cut of
+    tb/model_fit.sp: rect_core behind the match, VSTORE forced up from 0.1 to 1.7 V at 0.5 V/us
+    at six powers. The model so fitted against transistor level at tt: -12 dBm model 0.5345 V,
+    transistor 0.5840 V, still rising (window refused: VBP drift 0.80 %); -6 dBm model 1.1553 V,
+    transistor 1.2432 V, still rising (refused: VSTORE 0.75 %, VBN 2.7 %, VBP 1.8 %). Cause: the
+    p gates' bias (1 Mohm with ~0.4 pF) lags a ramp by 0.4 us times its slope, so the bridge ran
+    some 0.2 V off its bias and delivered less near its open-circuit voltage: at -5.8 dBm the ramp
+    read ~0 A at 1.30 V, a staircase held 1 us at 1.30 V read 52 uA and still rising (35, 46,
+    52 uA over its last 0.75 us). A first exploration with a falling staircase (1.5 -> 0.3 V at
+    -12 dBm) read ~0 A from 0.9 V down with VBN at -0.35 V: a falling VSTORE couples VBN under
+    GND, where the crest detector's few nA leave it. Fix: a rising staircase of four levels held
+    1 us each (the first 1.2 to 3 us), read over the last 0.25 us of each level. Open: at the
+    level next to the open-circuit voltage 1 us is not enough (the -5.8 dBm run above), and at
+    -12 dBm the core's own VBN took about 5 us to settle after the RF's turn-on in the model bench
+    (0.01 -> 0.318 V; review R4's bias): the bench gives its low powers 4 us of RF under the hold.
+72. **KLU on the model bench, measured before it was kept.** The transistor deck of the model at
+    -6 dBm, tt, with and without `.option klu`: VSTORE over the last 1 us 1.24343 V and
+    1.24317 V, drifts 0.72 / 0.75 % (VSTORE), 2.58 / 2.68 % (VBN), 1.72 / 1.77 % (VBP), in 5.6
+    and 6.5 min side by side on this machine: kept.
+73. **The clamp's I-V after RDY read from clamp_iv's 1 V/ms sweep lags its loop.** The model
+    fitted on it (knee vk1 1.546 V, vs1 5.8 mV, g1 0.117 S) held 1.5520 V at +5 dBm into 20 kohm
+    where the transistors held 1.5201 V (model at +5 dBm, tt: error_ratio 0.247, all drifts under
+    0.1 %, RDY high, 6.5 min): the sweep reads 0.75 mA at 1.550 V while the loop's integrator
+    catches up; in steady state it holds TAP at VREF. Fix: tb/model_fit_dc.sp sweeps at
+    0.1 V/ms.
+74. **Before RDY the fast path's output reads "on".** The first model bench refused the -12 dBm
+    window because k2b was low: with the reference off, the slope detector's bias (VBP) is off,
+    KB sits low and K2B low at any slope. Before RDY both feet are on by RDY itself (MRY), so the
+    bench refuses a window for k2b or bkb only where RDY is high.
+75. **The model's charge-up started from its operating point.** The first charge-up deck had no
+    `uic`: ngspice's operating point put the 10 nF store at the settled level and PG rose at
+    0 us. With `uic` it starts at 0 V.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
@@ -629,3 +669,10 @@ build/scratch decks (four copies of nano_ref + clamp: 1.5 mA and 150 uA into 20 
   (`--rdy 'v(xdut.rdy)'`); a figure printed twice in a run (a `meas` and an `echo` of one name)
   is refused by a mismatch statistic.
 - signoff: `--only faults` runs the clean spec of the fault's benches as well as the planted copy.
+
+## Tool facts met in milestone 3
+- signoff: a command bench must read $SIGNOFF_NETLIST, or its figures are refused ("never read
+  $SIGNOFF_NETLIST"): a model-only run (the 10 nF charge-up) is a make target, not a bench.
+- ngspice with an OSDI model: an internal node N of instance NDUT is the vector `ndut#N`
+  (`v(ndut#r)`), written with `write FILE` (all vectors) or by that name.
+- ngspice: `write name$&k.raw` in a loop reads `&k.raw` as a variable: unroll such loops.
