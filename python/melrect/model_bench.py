@@ -42,8 +42,10 @@ CLOAD = 0.0           # no board capacitor: the store is the chip's own (row mod
 C_CHIP = 45e-12       # the top's own store CL (cap_mim 2 x 100 x 100 um, ~41 pF), wells, bridge
 TAU = RLOAD * (CLOAD + C_CHIP)
 T_RAMP = 1e-6         # the hold's voltage ramp from 0 V
-T_RF = 0.1e-6         # RF on under the full hold before the release starts; the release's first
-                      # microsecond (0.1 S down to 1 mS) still holds VSTORE while the bias settles
+T_RF = 1.5e-6         # RF on under the full hold before the release starts, while the core's bias
+                      # (VBN, VBP) settles: with 0.1 us, at -6 dBm (tt) VBN rose 0.137 -> 0.27 V
+                      # over ~2 us after the release had begun, VSTORE dipped 40 mV, and VBN still
+                      # drifted 1.1 % in the window (docs/failures.md, entry 76)
 T_RF_LOW = 4e-6       # the same where the model's RDY stays low (VSTORE under the reference's
                       # minimum, -12 and -10 dBm): the core's VBN took ~5 us to settle after the
                       # RF's turn-on at -12 dBm, tt (docs/failures.md, entry 71)
