@@ -657,6 +657,24 @@ tt`.
 75. **The model's charge-up started from its operating point.** The first charge-up deck had no
     `uic`: ngspice's operating point put the 10 nF store at the settled level and PG rose at
     0 us. With `uic` it starts at 0 V.
+76. **The model at -6 dBm, tt, refused for the core's bias drift.** Commit 2a1e9fd's model
+    (staircase harvest) at -6 dBm: model 1.2567 V, transistor 1.2476 V over the window (0.7 %
+    apart), but VBN drifted 1.12 % and VBP 0.84 % across it (VSTORE 0.29 %): refused, 5.8 min.
+    The RF came on 0.1 us before the release began; VBN rose 0.137 -> 0.27 V over the next 2 us
+    while the release had begun, VSTORE dipped from 1.256 to 1.214 V and came back, and VBN was
+    still falling 2.4 mV a 0.5 us at the end. Fix tried: 1.5 us of RF under the full hold before
+    the release (commit 8073db4); its run is in the hand-back.
+77. **The model at -12 dBm, tt, misses: the staircase's low levels are not settled either.**
+    Commit 2a1e9fd's model at -12 dBm: model 0.5094 V, transistor 0.5857 V (settled: drifts
+    0.03 / 0.03 / 0.16 % for VSTORE, VBN, VBP; RDY low throughout), error_ratio 1.308, 8.7 min
+    (4 us of RF under the hold, then the release and 2.9 us). The fitting run at -13 dBm read
+    20.1 / 16.0 / 12.6 / 3.5 uA at 0.30 / 0.45 / 0.55 / 0.65 V, its first level's current still
+    falling (29.7 -> 20.1 uA over 3 us); the whole top at -12 dBm delivers 29.3 uA at 0.586 V with
+    VBN at 0.318 V, a level VBN reached ~5 us after the RF's turn-on. At the lowest powers the
+    crest detector's current is a few nA, and each level of 1 us leaves VBN (and so the bridge's
+    conduction) short of the level it settles at in the model bench. Not fixed in this cut:
+    longer levels at -13 and -9.4 dBm (2.5 us or more each) or the bias of review R4, which the
+    core's redesign brings.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

@@ -1,0 +1,61 @@
+# melrect's Verilog-A model (milestone 3)
+
+model/melrect.va (OpenVAF), ports VSTORE PG GND PIN, PIN the available power in dBm as a voltage.
+Its equations are in its header; its parameters per corner are model/melrect_CORNER.inc,
+written by python/melrect/fit_model.py (`make model-fit`) from the project's own transistor runs:
+
+| Part | Law | Fitted on |
+|---|---|---|
+| harvest | i = isc (1 - (V/voc)^n); ln isc, ln voc, n cubics in the power | tb/model_fit.sp: rect_core behind the match, VSTORE forced up a staircase of four levels at -13, -9.4, -5.8, -2.2, +1.4, +5 dBm (not the model bench's powers or load) |
+| clamp after RDY | i = g1 vs1 ln(1 + exp((V - vk1)/vs1)) | tb/model_fit_dc.sp, S1: nano_ref + clamp on a 0.1 V/ms sweep |
+| clamp before RDY | the same law, vk0 g0 vs0 | S2: the clamp alone with RDY low |
+| iq | constant above ~0.1 V | S1 at 1.2 V |
+| RDY | state R: tau_rdy dR/dt = on(V - vrdy) - R, RDY = R > 1/2 | S5 (vrdy, 0.1 V/ms), S1 (delay on the vref bench's ramp) |
+| PG | state G: tau_pg dG/dt = RDY s((V - vrise + vhyst G)/wpg) - G, PG = G VSTORE | S3 (as pg_threshold), S4 (as pg_ramp; tau_pg by bisection on the same equations) |
+
+## The model bench (row model_accuracy)
+
+python/melrect/model_bench.py, the command bench `model`: one run a corner and power. It
+compiles the model in the run folder, runs it into 20 kohm from its operating point, then the
+whole top behind the match into 20 kohm, held at the model's VSTORE through 0.1 S with the RF off
+(20 ns steps) until RDY (the fitted delay, 1.5 times over), the RF on under the hold (1.5 us;
+4 us where the model's RDY stays low), the hold released over 2 us (conductance 0.1 S -> 1 uS
+geometrically), then 2.9 us (3.2 x 20 kohm x 45 pF) and judged over the last 1 us.
+
+No board capacitor on VSTORE: the row reads "into 20 kohm"; with the sensitivity bench's 20 pF
+the run needs 1.2 us more of RF (about 1.2 min at tt).
+
+Runs at tt (extracted rect_core, the other blocks' schematics; `signoff sim
+signoff/melrect.toml model --corner tt --at pin_dbm=P --out build/sim/model-tt-P-...`):
+
+| P (dBm) | model (V) | transistor (V) | error_ratio | run (min) | drifts VSTORE / VBN / VBP (%) | commit |
+|---|---|---|---|---|---|---|
+| -12 | 0.5094 | 0.5857 | 1.308 (miss) | 8.73 | 0.03 / 0.03 / 0.16 | 2a1e9fd |
+| -6 | 1.2567 | 1.2476 | refused (VBN 1.12 %, VBP 0.84 %) | 5.79 | 0.29 / 1.12 / 0.84 | 2a1e9fd |
+| 0 | 1.5453 | 1.5098 | 0.260 | 7.45 | 0.13 / 0.27 / 0.19 | 8073db4 |
+| +5 | 1.5572 | 1.5208 | 0.278 | 6.74 | 0.11 / 0.08 / 0.12 | 8073db4 |
+
+At 0 and +5 dBm the clamp sets VSTORE: its loop holds 1.510 to 1.521 V under RF, 30 to 35 mV
+below what its DC I-V (S1) gives at the same current (about 1 mA at 1.55 V); the model follows
+the DC I-V. Not explained yet: a rectified RF ripple at the tap or the OTA's input is a guess.
+
+## Cost
+
+`make model-fit`: tb/model_fit.sp 11.3 min a corner at tt (29.1 us of RF), tb/model_fit_dc.sp
+0.8 min: about 12 core-minutes a corner, 36 for three (the brief's budget: about 30).
+
+## Charge-up of 10 nF to PG (model alone, `make charge-up`)
+
+From 0 V, no load but the model's own iq; time from the source's turn-on to PG's rise:
+
+| corner | -10 dBm | -5 dBm | 0 dBm |
+|---|---|---|---|
+| tt | PG never rises (VSTORE 0.956 V after 20 ms) | 59.0 us (PG at 1.220 V) | 41.0 us (1.514 V) |
+| ss_cold | never (1.037 V) | 83.0 us (1.287 V) | 63.0 us (1.434 V) |
+| ff_hot | never (0.772 V) | 60.4 us (1.169 V) | 33.0 us (1.430 V) |
+
+The model's -10 dBm open-circuit level sits under PG's rising threshold (1.10 V) at every corner,
+as review R4 found at transistor level at ff_hot (0.737 V); at tt the model reads low at -12 dBm
+(0.509 against 0.586 V), so its -10 dBm level is likely low too. PG's rise at -5 and 0 dBm is set
+by RDY's delay (20 / 45 / 13 us after 0.87 / 0.91 / 0.81 V at tt / ss_cold / ff_hot), not by the
+charge. Cards: model/melrect_CORNER.inc of the helper branch's last commit.
