@@ -663,7 +663,8 @@ tt`.
     The RF came on 0.1 us before the release began; VBN rose 0.137 -> 0.27 V over the next 2 us
     while the release had begun, VSTORE dipped from 1.256 to 1.214 V and came back, and VBN was
     still falling 2.4 mV a 0.5 us at the end. Fix tried: 1.5 us of RF under the full hold before
-    the release (commit 8073db4); its run is in the hand-back.
+    the release (commit 8073db4): model 1.2567 V, transistor 1.2493 V, error_ratio 0.068, drifts
+    0.07 / 0.18 / 0.21 % (VSTORE, VBN, VBP), 7.4 min.
 77. **The model at -12 dBm, tt, misses: the staircase's low levels are not settled either.**
     Commit 2a1e9fd's model at -12 dBm: model 0.5094 V, transistor 0.5857 V (settled: drifts
     0.03 / 0.03 / 0.16 % for VSTORE, VBN, VBP; RDY low throughout), error_ratio 1.308, 8.7 min

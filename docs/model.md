@@ -30,8 +30,9 @@ signoff/melrect.toml model --corner tt --at pin_dbm=P --out build/sim/model-tt-P
 
 | P (dBm) | model (V) | transistor (V) | error_ratio | run (min) | drifts VSTORE / VBN / VBP (%) | commit |
 |---|---|---|---|---|---|---|
-| -12 | 0.5094 | 0.5857 | 1.308 (miss) | 8.73 | 0.03 / 0.03 / 0.16 | 2a1e9fd |
-| -6 | 1.2567 | 1.2476 | refused (VBN 1.12 %, VBP 0.84 %) | 5.79 | 0.29 / 1.12 / 0.84 | 2a1e9fd |
+| -12 | 0.5094 | 0.5857 | 1.308 (miss) | 8.73 | 0.03 / 0.03 / 0.16 | 2a1e9fd (the -12 dBm run's path is unchanged in 8073db4) |
+| -6 | 1.2567 | 1.2476 | refused (VBN 1.12 %, VBP 0.84 %; 0.1 us of RF before the release) | 5.79 | 0.29 / 1.12 / 0.84 | 2a1e9fd |
+| -6 | 1.2567 | 1.2493 | 0.068 | 7.44 | 0.07 / 0.18 / 0.21 | 8073db4 |
 | 0 | 1.5453 | 1.5098 | 0.260 | 7.45 | 0.13 / 0.27 / 0.19 | 8073db4 |
 | +5 | 1.5572 | 1.5208 | 0.278 | 6.74 | 0.11 / 0.08 / 0.12 | 8073db4 |
 
