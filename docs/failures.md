@@ -677,6 +677,16 @@ tt`.
     longer levels at -13 and -9.4 dBm (2.5 us or more each) or the bias of review R4, which the
     core's redesign brings.
 
+78. **The model bench at the other corners: ff_hot 0 dBm 0.540, ss_cold -6 dBm refused.**
+    Commit 657745b, `signoff sim signoff/melrect.toml model --corner C --at pin_dbm=P`:
+    ff_hot at 0 dBm model 1.5414 V, transistor 1.4672 V (settled, drifts 0.20 / 0.08 / 0.22 %),
+    error_ratio 0.540, 7.1 min: met, over the plan's 0.5; the transistors sit 74 mV under the
+    model, which follows the clamp's DC I-V (not analysed further). ss_cold at -6 dBm: model
+    1.2698 V; at transistor level VBN fell to -0.09 V at the RF's turn-on under the hold, VSTORE
+    fell from 1.27 to 0.90 V after the release, and the window drifted 14.5 / 40.5 / 22.0 %:
+    refused, 7.4 min. The core's bias at ss_cold does not settle in the bench's 6.4 us of RF
+    (review R4); the bench refuses it, as R10 asks.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.

@@ -36,6 +36,18 @@ signoff/melrect.toml model --corner tt --at pin_dbm=P --out build/sim/model-tt-P
 | 0 | 1.5453 | 1.5098 | 0.260 | 7.45 | 0.13 / 0.27 / 0.19 | 8073db4 |
 | +5 | 1.5572 | 1.5208 | 0.278 | 6.74 | 0.11 / 0.08 / 0.12 | 8073db4 |
 
+Other corners (commit 657745b's cards and bench, `--corner C`):
+
+| corner, P | model (V) | transistor (V) | error_ratio | run (min) | drifts VSTORE / VBN / VBP (%) |
+|---|---|---|---|---|---|
+| ff_hot, 0 dBm | 1.5414 | 1.4672 | 0.540 (met; target 0.5 missed) | 7.09 | 0.20 / 0.08 / 0.22 |
+| ss_cold, -6 dBm | 1.2698 | 0.9294 (falling) | refused | 7.37 | 14.5 / 40.5 / 22.0 |
+
+At ss_cold, -6 dBm, VBN fell to -0.09 V when the RF came on under the hold and stayed near 0 V
+for the 1.5 us; released, VSTORE fell from 1.27 to 0.90 V while VBN climbed back to 0.31 V: the
+core's bias at ss_cold (review R4: 13 to 16 us to settle) is far from settled in this bench's
+time, whatever the model says (docs/failures.md, entry 78).
+
 At 0 and +5 dBm the clamp sets VSTORE: its loop holds 1.510 to 1.521 V under RF, 30 to 35 mV
 below what its DC I-V (S1) gives at the same current (about 1 mA at 1.55 V); the model follows
 the DC I-V. Not explained yet: a rectified RF ripple at the tap or the OTA's input is a guess.
