@@ -618,6 +618,75 @@ build/scratch decks (four copies of nano_ref + clamp: 1.5 mA and 150 uA into 20 
     machine: a few per cent, inside the machine's noise. Kept on the chain, whose loop runs above
     were made with it; not tried on the other benches.
 
+## Milestone 3 (the Verilog-A model)
+
+Runs named "model at P dBm" are `signoff sim signoff/melrect.toml model --corner tt --at
+pin_dbm=P --out build/sim/...` on the extracted rect_core (the other blocks' schematics), from
+the helper branch's commits c9a9bdb and after; "model_fit" is `signoff sim ... model_fit --corner
+tt`.
+
+71. **The harvest fitted on a ramp of VSTORE read the bridge off its bias.** First cut of
+    tb/model_fit.sp: rect_core behind the match, VSTORE forced up from 0.1 to 1.7 V at 0.5 V/us
+    at six powers. The model so fitted against transistor level at tt: -12 dBm model 0.5345 V,
+    transistor 0.5840 V, still rising (window refused: VBP drift 0.80 %); -6 dBm model 1.1553 V,
+    transistor 1.2432 V, still rising (refused: VSTORE 0.75 %, VBN 2.7 %, VBP 1.8 %). Cause: the
+    p gates' bias (1 Mohm with ~0.4 pF) lags a ramp by 0.4 us times its slope, so the bridge ran
+    some 0.2 V off its bias and delivered less near its open-circuit voltage: at -5.8 dBm the ramp
+    read ~0 A at 1.30 V, a staircase held 1 us at 1.30 V read 52 uA and still rising (35, 46,
+    52 uA over its last 0.75 us). A first exploration with a falling staircase (1.5 -> 0.3 V at
+    -12 dBm) read ~0 A from 0.9 V down with VBN at -0.35 V: a falling VSTORE couples VBN under
+    GND, where the crest detector's few nA leave it. Fix: a rising staircase of four levels held
+    1 us each (the first 1.2 to 3 us), read over the last 0.25 us of each level. Open: at the
+    level next to the open-circuit voltage 1 us is not enough (the -5.8 dBm run above), and at
+    -12 dBm the core's own VBN took about 5 us to settle after the RF's turn-on in the model bench
+    (0.01 -> 0.318 V; review R4's bias): the bench gives its low powers 4 us of RF under the hold.
+72. **KLU on the model bench, measured before it was kept.** The transistor deck of the model at
+    -6 dBm, tt, with and without `.option klu`: VSTORE over the last 1 us 1.24343 V and
+    1.24317 V, drifts 0.72 / 0.75 % (VSTORE), 2.58 / 2.68 % (VBN), 1.72 / 1.77 % (VBP), in 5.6
+    and 6.5 min side by side on this machine: kept.
+73. **The clamp's I-V after RDY read from clamp_iv's 1 V/ms sweep lags its loop.** The model
+    fitted on it (knee vk1 1.546 V, vs1 5.8 mV, g1 0.117 S) held 1.5520 V at +5 dBm into 20 kohm
+    where the transistors held 1.5201 V (model at +5 dBm, tt: error_ratio 0.247, all drifts under
+    0.1 %, RDY high, 6.5 min): the sweep reads 0.75 mA at 1.550 V while the loop's integrator
+    catches up; in steady state it holds TAP at VREF. Fix: tb/model_fit_dc.sp sweeps at
+    0.1 V/ms.
+74. **Before RDY the fast path's output reads "on".** The first model bench refused the -12 dBm
+    window because k2b was low: with the reference off, the slope detector's bias (VBP) is off,
+    KB sits low and K2B low at any slope. Before RDY both feet are on by RDY itself (MRY), so the
+    bench refuses a window for k2b or bkb only where RDY is high.
+75. **The model's charge-up started from its operating point.** The first charge-up deck had no
+    `uic`: ngspice's operating point put the 10 nF store at the settled level and PG rose at
+    0 us. With `uic` it starts at 0 V.
+76. **The model at -6 dBm, tt, refused for the core's bias drift.** Commit 2a1e9fd's model
+    (staircase harvest) at -6 dBm: model 1.2567 V, transistor 1.2476 V over the window (0.7 %
+    apart), but VBN drifted 1.12 % and VBP 0.84 % across it (VSTORE 0.29 %): refused, 5.8 min.
+    The RF came on 0.1 us before the release began; VBN rose 0.137 -> 0.27 V over the next 2 us
+    while the release had begun, VSTORE dipped from 1.256 to 1.214 V and came back, and VBN was
+    still falling 2.4 mV a 0.5 us at the end. Fix tried: 1.5 us of RF under the full hold before
+    the release (commit 8073db4): model 1.2567 V, transistor 1.2493 V, error_ratio 0.068, drifts
+    0.07 / 0.18 / 0.21 % (VSTORE, VBN, VBP), 7.4 min.
+77. **The model at -12 dBm, tt, misses: the staircase's low levels are not settled either.**
+    Commit 2a1e9fd's model at -12 dBm: model 0.5094 V, transistor 0.5857 V (settled: drifts
+    0.03 / 0.03 / 0.16 % for VSTORE, VBN, VBP; RDY low throughout), error_ratio 1.308, 8.7 min
+    (4 us of RF under the hold, then the release and 2.9 us). The fitting run at -13 dBm read
+    20.1 / 16.0 / 12.6 / 3.5 uA at 0.30 / 0.45 / 0.55 / 0.65 V, its first level's current still
+    falling (29.7 -> 20.1 uA over 3 us); the whole top at -12 dBm delivers 29.3 uA at 0.586 V with
+    VBN at 0.318 V, a level VBN reached ~5 us after the RF's turn-on. At the lowest powers the
+    crest detector's current is a few nA, and each level of 1 us leaves VBN (and so the bridge's
+    conduction) short of the level it settles at in the model bench. Not fixed in this cut:
+    longer levels at -13 and -9.4 dBm (2.5 us or more each) or the bias of review R4, which the
+    core's redesign brings.
+
+78. **The model bench at the other corners: ff_hot 0 dBm 0.540, ss_cold -6 dBm refused.**
+    Commit 657745b, `signoff sim signoff/melrect.toml model --corner C --at pin_dbm=P`:
+    ff_hot at 0 dBm model 1.5414 V, transistor 1.4672 V (settled, drifts 0.20 / 0.08 / 0.22 %),
+    error_ratio 0.540, 7.1 min: met, over the plan's 0.5; the transistors sit 74 mV under the
+    model, which follows the clamp's DC I-V (not analysed further). ss_cold at -6 dBm: model
+    1.2698 V; at transistor level VBN fell to -0.09 V at the RF's turn-on under the hold, VSTORE
+    fell from 1.27 to 0.90 V after the release, and the window drifted 14.5 / 40.5 / 22.0 %:
+    refused, 7.4 min. The core's bias at ss_cold does not settle in the bench's 6.4 us of RF
+    (review R4); the bench refuses it, as R10 asks.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
@@ -629,3 +698,10 @@ build/scratch decks (four copies of nano_ref + clamp: 1.5 mA and 150 uA into 20 
   (`--rdy 'v(xdut.rdy)'`); a figure printed twice in a run (a `meas` and an `echo` of one name)
   is refused by a mismatch statistic.
 - signoff: `--only faults` runs the clean spec of the fault's benches as well as the planted copy.
+
+## Tool facts met in milestone 3
+- signoff: a command bench must read $SIGNOFF_NETLIST, or its figures are refused ("never read
+  $SIGNOFF_NETLIST"): a model-only run (the 10 nF charge-up) is a make target, not a bench.
+- ngspice with an OSDI model: an internal node N of instance NDUT is the vector `ndut#N`
+  (`v(ndut#r)`), written with `write FILE` (all vectors) or by that name.
+- ngspice: `write name$&k.raw` in a loop reads `&k.raw` as a variable: unroll such loops.
