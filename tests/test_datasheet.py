@@ -35,7 +35,7 @@ def fake_run(tmp_path, with_table=True):
 def test_datasheet_names_its_run_and_tabulates_its_rows(tmp_path):
     run = fake_run(tmp_path)
     out = tmp_path / "ds.md"
-    datasheet.main(["--run", str(run), "--commit", "abc1234", "--command", "signoff run X",
+    datasheet.main(["--run", str(run), "--commit", "abc1234", "--command", "signoff run X", "--no-model",
                     "--out", str(out), "--plots", str(tmp_path / "plots")])
     text = out.read_text()
     assert "commit abc1234" in text and "`signoff run X`" in text
@@ -50,6 +50,6 @@ def test_datasheet_names_its_run_and_tabulates_its_rows(tmp_path):
 def test_run_without_its_table_is_an_error(tmp_path):
     run = fake_run(tmp_path, with_table=False)
     with pytest.raises(SystemExit):
-        datasheet.main(["--run", str(run), "--commit", "x", "--command", "y",
+        datasheet.main(["--run", str(run), "--commit", "x", "--command", "y", "--no-model",
                         "--out", str(tmp_path / "ds.md"), "--plots", str(tmp_path / "plots")])
     assert not (tmp_path / "ds.md").exists()

@@ -42,33 +42,75 @@ write charge_{tag}.raw v(vstore) v(pg)
 """
 
 
+def charge(root, rundir, corner, pdbm, tag, t_end=T_END):
+    """One model run: 10 nF from 0 V at pdbm. Returns (t_rise_s or None, v_at_rise, v_end)."""
+    name = f"charge_{tag}.sp"
+    with open(os.path.join(rundir, name), "w") as fh:
+        fh.write(deck(root, corner, pdbm, tag).replace(f"tran 1u {T_END}", f"tran 1u {t_end}"))
+    run(["ngspice", "-b", name], f"charge_{tag}.log", rundir)
+    t, w = rawmod.read(os.path.join(rundir, f"charge_{tag}.raw"), ["v(vstore)", "v(pg)"])
+    vs, pg = w["v(vstore)"], w["v(pg)"]
+    up = np.nonzero((pg > HIGH * vs) & (vs > 0.3))[0]
+    if len(up) == 0:
+        return None, None, float(vs[-1])
+    k = up[0]
+    return float(t[k]), float(vs[k]), float(vs[-1])
+
+
+def compile_model(root, rundir):
+    os.makedirs(rundir, exist_ok=True)
+    run(["openvaf", os.path.join(root, "model", "melrect.va"), "-o",
+         os.path.join(rundir, "melrect.osdi")], "openvaf.log", rundir)
+
+
+def floor_dbm(root, rundir, corner, lo=-20.0, hi=-4.0, step=0.25):
+    """The lowest available power (to `step` dB) at which the model's PG rises within T_END from a
+    cold start into 10 nF, by bisection between lo (assumed not to rise) and hi (must rise).
+    Returns (power, t_rise_s) or None if PG does not rise even at hi."""
+    t_hi = charge(root, rundir, corner, hi, "floor_hi")[0]
+    if t_hi is None:
+        return None
+    if charge(root, rundir, corner, lo, "floor_lo")[0] is not None:
+        return lo, None
+    k = 0
+    while hi - lo > step and k < 12:  # a count, not a clock
+        mid = round((hi + lo) / 2 / step) * step
+        if mid in (lo, hi):
+            break
+        t_mid = charge(root, rundir, corner, mid, f"floor_{k}")[0]
+        if t_mid is None:
+            lo = mid
+        else:
+            hi, t_hi = mid, t_mid
+        k += 1
+    return hi, t_hi
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--floor", action="store_true",
+                    help="also print floor_dbm: the lowest power at which PG rises within the run")
     args = ap.parse_args()
     root = os.getcwd()
     rundir = os.path.abspath(args.out)
-    os.makedirs(rundir, exist_ok=True)
-    corner = args.corner
-    run(["openvaf", os.path.join(root, "model", "melrect.va"), "-o",
-         os.path.join(rundir, "melrect.osdi")], "openvaf.log", rundir)
+    compile_model(root, rundir)
     for pdbm, tag in POWERS:
-        name = f"charge_{tag}.sp"
-        with open(os.path.join(rundir, name), "w") as fh:
-            fh.write(deck(root, corner, pdbm, tag))
-        run(["ngspice", "-b", name], f"charge_{tag}.log", rundir)
-        t, w = rawmod.read(os.path.join(rundir, f"charge_{tag}.raw"), ["v(vstore)", "v(pg)"])
-        vs, pg = w["v(vstore)"], w["v(pg)"]
-        up = np.nonzero((pg > HIGH * vs) & (vs > 0.3))[0]
-        if len(up) == 0:
+        t_rise, v_rise, v_end = charge(root, rundir, args.corner, pdbm, tag)
+        if t_rise is None:
             print(f"# {pdbm} dBm: PG never rose within {T_END * 1e3:.0f} ms "
-                  f"(VSTORE {vs[-1]:.3f} V at the end)")
+                  f"(VSTORE {v_end:.3f} V at the end)")
             continue
-        k = up[0]
-        print(f"pg_rise_us_{tag} = {t[k] * 1e6:.2f}")
-        print(f"vstore_at_pg_v_{tag} = {vs[k]:.4f}")
-        print(f"vstore_end_v_{tag} = {vs[-1]:.4f}")
+        print(f"pg_rise_us_{tag} = {t_rise * 1e6:.2f}")
+        print(f"vstore_at_pg_v_{tag} = {v_rise:.4f}")
+        print(f"vstore_end_v_{tag} = {v_end:.4f}")
+    if args.floor:
+        fl = floor_dbm(root, rundir, args.corner)
+        if fl is None:
+            print("# floor: PG does not rise even at -4 dBm")
+        else:
+            print(f"floor_dbm = {fl[0]:.2f}")
     return 0
 
 

@@ -230,23 +230,37 @@ def plot_pg_delay(delay_runs, out):
     return True
 
 
-def plot_chargeup(charge_runs, out):
+def model_chargeup(workdir):
+    """The model's charge-up of 10 nF at -10, -5 and 0 dBm and its cold-start floor, at each corner
+    (python/melrect/charge_up.py; the model alone, seconds a run). Returns {corner: {...}}."""
+    from melrect import charge_up
+    out = {}
+    for corner in CORNERS:
+        rundir = os.path.join(workdir, corner)
+        charge_up.compile_model(ROOT, rundir)
+        res = {"curves": {}}
+        for pdbm, tag in charge_up.POWERS:
+            res[pdbm] = charge_up.charge(ROOT, rundir, corner, pdbm, tag)
+            t, w = rawmod.read(os.path.join(rundir, f"charge_{tag}.raw"), ["v(vstore)", "v(pg)"])
+            res["curves"][pdbm] = (t, w["v(vstore)"], w["v(pg)"])
+        res["floor"] = charge_up.floor_dbm(ROOT, rundir, corner)
+        out[corner] = res
+    return out
+
+
+def plot_chargeup(charge, out):
+    if not charge:
+        return False
     plt = _plt()
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    n = 0
-    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
-        f = charge_runs.get(corner, {})
-        pts = [(p, f[f"pg_rise_us_m{-p}dbm" if p < 0 else f"pg_rise_us_{p}dbm"])
-               for p in CHARGE_DBM if (f"pg_rise_us_m{-p}dbm" if p < 0 else f"pg_rise_us_{p}dbm") in f]
-        if pts:
-            ax.semilogy([p[0] for p in pts], [p[1] for p in pts], "o-", color=color, label=corner)
-            n += 1
-    if not n:
-        plt.close(fig)
-        return False
-    ax.set_xlabel("available power (dBm)"); ax.set_ylabel("PG rise after a cold start (us)")
-    ax.set_title("10 nF store, the Verilog-A model", fontsize=8)
-    ax.grid(alpha=0.3, which="both"); ax.legend(fontsize=7)
+    for pdbm, color in zip((-10, -5, 0), ("C0", "C1", "C2")):
+        t, vs, pg = charge["tt"]["curves"][pdbm]
+        m = t <= 300e-6
+        ax.plot(1e6 * t[m], vs[m], color=color, label=f"VSTORE, {pdbm} dBm")
+        ax.plot(1e6 * t[m], pg[m], "--", color=color, lw=0.8, label=f"PG, {pdbm} dBm")
+    ax.set_xlabel("time from the RF's turn-on (us)"); ax.set_ylabel("V")
+    ax.set_title("10 nF store from 0 V, the Verilog-A model, tt", fontsize=8)
+    ax.grid(alpha=0.3); ax.legend(fontsize=6)
     fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
     return True
 
@@ -260,7 +274,7 @@ def match_values():
     return lm, rm, cm
 
 
-def document(args, spec, plots):
+def document(args, spec, plots, charge):
     values = read_values(spec)
     table = read_table(spec)
     names = row_names()
@@ -331,6 +345,31 @@ def document(args, spec, plots):
         w(f"| {name}{'' if locked else ' (own)'} | {about} | {r['limit']}{unit} | {r['worst']}{unit} | "
           f"{r['where'] or '-'} | {fmt(typical(values, name))} | {r['status']} |")
     w("")
+    w("## Cold start (the Verilog-A model)")
+    w("")
+    if not charge:
+        w("Not made in this generation (--no-model).")
+    else:
+        w("From a cold start (0 V) into a 10 nF store, the model of this commit (model/melrect.va with "
+          "model/melrect_CORNER.inc: its harvest fitted on the project's transistor runs of the core "
+          "behind the match, its clamp before RDY on the clamp's runs), run by this generator "
+          "(python/melrect/charge_up.py): the time to PG's rise, and the lowest available power at "
+          "which PG rises within 20 ms (bisection to 0.25 dB). The model is judged against transistor "
+          "level by the row model_accuracy (table above) into 20 kohm, not at these loads.")
+        w("")
+        w("| Corner | PG at -10 dBm | PG at -5 dBm | PG at 0 dBm | Lowest cold-start power |")
+        w("|---|---|---|---|---|")
+        for corner in CORNERS:
+            c = charge[corner]
+            cells = []
+            for p in (-10, -5, 0):
+                t_rise, _, v_end = c[p]
+                cells.append(f"{t_rise * 1e6:.0f} us" if t_rise is not None else
+                             f"none in 20 ms (VSTORE {v_end:.3f} V)")
+            fl = c["floor"]
+            cells.append("above -4 dBm" if fl is None else f"{fl[0]:.2f} dBm")
+            w(f"| {corner} | " + " | ".join(cells) + " |")
+        w("")
     w("## Curves")
     w("")
     captions = {
@@ -365,23 +404,28 @@ def main(argv=None):
     ap.add_argument("--command", required=True, help="the command that made the run")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "datasheet.md"))
     ap.add_argument("--plots", default=os.path.join(ROOT, "docs", "plots"))
+    ap.add_argument("--work", default=os.path.join(ROOT, "build", "datasheet"),
+                    help="where the model's charge-up runs are made")
+    ap.add_argument("--no-model", action="store_true",
+                    help="leave out the model's charge-up runs (tests without openvaf)")
     args = ap.parse_args(argv)
     spec = os.path.join(args.run, "spec")
     read_values(spec), read_table(spec)  # both must be there before anything is drawn
     os.makedirs(args.plots, exist_ok=True)
     p = lambda n: os.path.join(args.plots, f"ds_{n}.png")  # noqa: E731
+    charge = model_chargeup(os.path.join(args.work, "charge_up")) if not args.no_model else {}
     plots = []
     for key, fn, arg in (("harvest", plot_harvest, run_figures(spec, "model")),
                          ("clamp_iv", plot_clamp_iv, spec),
                          ("pg_thresholds", plot_pg_thresholds, read_values(spec)),
                          ("vref", plot_vref, run_figures(spec, "pg_threshold")),
                          ("pg_delay", plot_pg_delay, run_figures(spec, "pg_delay")),
-                         ("chargeup", plot_chargeup, run_figures(spec, "model_charge"))):
+                         ("chargeup", plot_chargeup, charge)):
         if not fn(arg, p(key)) and os.path.exists(p(key)):
             os.remove(p(key))  # a stale plot from another run is not this run's
         plots.append((key, p(key)))
     plots.append(("layout", os.path.join(args.plots, "rect_core_layout.png")))
-    text = document(args, spec, plots)
+    text = document(args, spec, plots, charge)
     with open(args.out, "w") as f:
         f.write(text)
     print(f"datasheet: wrote {args.out} and {sum(os.path.exists(q) for _, q in plots)} plots")
