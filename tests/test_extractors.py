@@ -369,3 +369,38 @@ def test_runtimes_names_a_run_without_its_times(tmp_path, capsys):
     (d / "run.log.cmd").write_text("cmd")
     assert runtimes.main([str(tmp_path / "spec")]) == 1
     assert "no start or end time" in capsys.readouterr().err
+
+
+# ---- sleep bench (review of milestone 2, R1) --------------------------------------------------
+def _sleep_waves(t, vs, rdy):
+    z = np.zeros_like(t)
+    w = {"v(vstore)": vs, "v(xdut.rdy)": rdy, "v(xdut.nb)": z, "v(xdut.pb)": vs}
+    for n in ("a", "c", "gn0", "gn1"):
+        w[f"v(xdut.xcore.{n})"] = z
+    for n in ("gp0", "gp1"):
+        w[f"v(xdut.xcore.{n})"] = vs
+    return w
+
+
+def test_sleep_figures_min_after_settle_and_last_window_mean():
+    from melrect import sleep
+    t = np.linspace(0, 20e-6, 20001)
+    vs = np.where(t < 3e-6, 1.40, 1.50)
+    vs = np.where((t > 3.5e-6) & (t < 4e-6), 1.30, vs)  # a dip inside the 2 us after release: not counted
+    vs = np.where(t > 18e-6, 1.46, vs)
+    f = sleep.figures(t, _sleep_waves(t, vs, vs.copy()), tfree=3e-6)
+    assert f["sleep_min_v"] == pytest.approx(1.46)
+    assert f["sleep_level_v"] == pytest.approx(1.46, abs=1e-3)
+    assert f["rdy_falls"] == 0
+    # gate to drain: vstore on the p gates against 0 on the legs
+    assert f["gate_stress_v"] == pytest.approx(1.50)
+
+
+def test_sleep_counts_an_rdy_fall_and_refuses_a_short_run():
+    from melrect import sleep
+    t = np.linspace(0, 20e-6, 20001)
+    vs = np.full_like(t, 1.5)
+    rdy = np.where((t > 10e-6) & (t < 11e-6), 0.0, 1.5)
+    assert sleep.figures(t, _sleep_waves(t, vs, rdy), tfree=3e-6)["rdy_falls"] == 1
+    with pytest.raises(raw.RawError):
+        sleep.figures(t, _sleep_waves(t, vs, rdy), tfree=17e-6)

@@ -618,6 +618,70 @@ build/scratch decks (four copies of nano_ref + clamp: 1.5 mA and 150 uA into 20 
     machine: a few per cent, inside the machine's noise. Kept on the chain, whose loop runs above
     were made with it; not tried on the other benches.
 
+### Review R1: a bounded gate bias (session of 2026-12-25, third)
+Scratch runs: build/scratch/run.py (not committed), ngspice on the kit's corner files (the gm/ID
+script's header), rect_core alone behind the board match at -5 dBm with the top's 40 pF store,
+0.5 pF on NB and 1 Mohm and 20 pF, VSTORE held at 1.40 V through a 0.1 S hold released at 0.5 us,
+read 3.5 us later ("the sleep proxy"); or into 2 kohm ("the 2k proxy", VSTORE at 3 us). The
+extracted core is `signoff extract signoff/melrect.toml rect_core` of the drawn (old) core with
+its bias devices deleted and the new ones added ("extracted base").
+
+71. **The schematic core reads the sleep proxy 0.36 V low: the match is tuned to the drawn
+    core.** The old core (crest-fed bias) in the sleep proxy at tt: 1.226 V on the schematic,
+    1.575 V on the extracted core; in the 2k proxy 0.524 and 0.554 V. The board match (CM 0.150
+    pF, entry 30) was tuned with the extracted legs' parasitics. Schematic benches
+    (`--schematic`) therefore read the core low at light load; the figures below name which.
+72. **Ideal bias sources: the rail's ceiling at ff_hot is about 1.48 V whatever the bias.**
+    Extracted base with VBN and VSTORE - VBP set by ideal sources, sleep proxy: tt 0.3 / 0.2 V
+    1.581 V; ss_cold 0.3 / 0.2 V 1.749 V, 0.2 / 0.1 V 1.811 V; ff_hot 0.3 / 0.2 V 1.351 V,
+    0.3 / 0.1 V 1.410 V, 0.2 / 0.2 V 1.414 V, 0.2 / 0.1 V 1.454 V, 0.1 / 0.0 V 1.484 V,
+    0.0 / -0.1 V 1.476 V. The 2k proxy at tt: 0.3 / 0.2 V 0.5385 V, 0.2 / 0.1 V 0.5015 V. At
+    ff_hot the lvt pfet leaks 110 nA/um at VSG = 0 (gm/ID table, L 0.35, 70 C): the bridge's
+    200 um of pfet leak tens of uA at any bias, and no bias lifts the unloaded rail to the
+    knee (1.52 V) there. Small offsets at ff_hot, larger ones at the pce bench's 0.55 V.
+73. **Resistor-set replica current, first cut (XRB 8 Mohm, XMBN 20 um, XMMX 1:1, XMBP 10 um):
+    ff_hot 1.300 V.** Extracted base, sleep proxy: tt 1.510 V, ff_hot 1.300 V (VBN 0.229 V, VBP
+    0.129 V under VSTORE); 2k proxy tt 0.5551 V (48.7 %), ff_hot 0.5233 V. The p gates' mean
+    sat 0.175 V under VBP at ff_hot (0.04 V with the ideal sources): a DC current of about
+    0.18 uA out of each gate node through its 1 Mohm feed, so the pfets ran with 0.31 V of
+    offset. 0.3 and 1 pF on VBN and VBP changed nothing (1.319 / 1.320 V). XMMX halved: 1.341
+    V; XMBN doubled: 1.315 V.
+74. **250 kohm gate feeds: ff_hot 1.436 to 1.452 V (kept).** The same with 333 kohm ideal
+    resistors in parallel with each 1 Mohm feed (250 kohm): the p gate's mean 0.026 V under
+    VBP, sleep proxy ff_hot 1.436 V (XMMX halved); with XMBN 40 um and XMMX a quarter 1.452 V
+    (VBN 0.203 V, VBP 0.091 V under VSTORE) and the 2k proxy at tt 0.5437 V (46.8 %; the old
+    core 0.5540 V, 48.6 %, in the same proxy). The schematic 2k proxy at tt: old 0.5243 V,
+    new 0.5081 V, new with 1 Mohm feeds 0.5179 V: the 250 kohm feeds cost about 1 point of
+    PCE, the rest is the bias. Kept: XRB 8 Mohm, XMBN 40 um, XMMX 10 um, XMBP 10 um, feeds 250
+    kohm (commit 64a439e). Open: the cause of the gate nodes' DC current (not found in this
+    session); the n gates' trough clip (R3) not built.
+
+75. **The new core in the project's benches, schematic core (`--schematic`; the drawn core is
+    not redrawn yet), tt, commit 64a439e.** `signoff sim signoff/melrect.toml BENCH --corner tt
+    --schematic --out build/sim/...`: pce 40.02 % (bulk_fwd_v 0.076 V); core_hot bulk_fwd_v
+    0.150 V, gate_stress_v 2.088 V, vdiff_max_v 1.983 V; sensitivity no value (VSTORE 0.27 V at
+    4 us, 0.30 V at 5 us, still rising: the post refused it as unsettled); sleep: sleep_min_v
+    1.2478 V, sleep_level_v 1.2482 V, rdy_falls 0, gate_stress_v 2.067 V. Against the same
+    netlist kind: the old core on the schematic reads the 2k proxy 0.5243 V (new 0.5081 V), the
+    sleep proxy 1.226 V, and -12 dBm into 20 kohm 0.262 V at 5 us (scratch, core alone): the
+    schematic's light-load levels are the match's detuning (entry 71), not the bias. On the
+    extracted base (entry 74) -12 dBm into 20 kohm at 5 us: new 0.5218 V, old 0.5235 V at tt
+    (at 2 us 0.467 against 0.446 V); new 0.483 V at ss_cold (old, CI: 0.419 V). Not met on the
+    schematic: sleep_min, sleep_level, sleep_gate_stress at tt.
+76. **Gate stress in the sleep bench is set by two transients, not by the sleeping state.**
+    sleep at tt (schematic, entry 75) by phase: RF off under the hold 2.008 V (MP0 gate-drain,
+    GP0 to 1.995 V at 44.86 us), RF on under the hold 2.067 V (MN0 gate-drain at 50.0004 us, the
+    20 ns turn-on: A to 1.63 V, GN0 to -0.46 V), after the release 1.658 V, settled 1.531 V.
+    With the RF off and VSTORE held at 1.40 V the capacitively cross-coupled bridge is a
+    relaxation oscillator: one leg sits high and the other low, the gates relax to their bias
+    through the feeds, the legs drift, and the bridge snaps over, kicking both gates by the legs'
+    full swing. Scratch (core alone, RF off, VSTORE held at 1.40 V, 6 us, schematic, tt): the old
+    core 4 flips, 2.1 uA from the hold, gate stress 1.995 V; the new core 15 flips, 13.0 uA,
+    1.978 V: the 250 kohm feeds relax the gates four times faster. Not fixed: the n gates'
+    trough clip (R3) would cut GN0's -0.46 to -0.51 V; the flip needs a defined idle state
+    with the RF off (for example the gates' DC held apart from the legs' common mode) or slower
+    feeds; the RF-off drain of 13 uA is a new cost of the 250 kohm feeds.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.

@@ -64,7 +64,7 @@ fault's in a copy with tests/faults/bbcc_gate_wrong_leg.patch applied and `make 
 
 | # | Failing case, in short | Covered by | Status |
 |---|---|---|---|
-| R1 | The MCU asleep at -5 dBm: the rail stops 0.09 to 0.13 V under the knee, and after another history the crest-fed bias runs away and VSTORE collapses to the start-up stacks' 1.15 V with RDY low | not yet built: the sleep bench and its rows (sleep_min, sleep_level, sleep_rdy_held, sleep_gate_stress) come with the core's bounded bias | open: found in milestone 2 (docs/failures.md, entry 61); the core's bias loop is not changed yet; the bench and rows are on signoff/pending as parts not built |
+| R1 | The MCU asleep at -5 dBm: the rail stops 0.09 to 0.13 V under the knee, and after another history the crest-fed bias runs away and VSTORE collapses to the start-up stacks' 1.15 V with RDY low | bench sleep (tb/sleep.sp, python/melrect/sleep.py; held at 1.40 V with the RF off to 50 us, -5 dBm under the hold for 3 us, released into 1 Mohm and 20 pF for 15 us), own rows sleep_min, sleep_level, sleep_rdy_held, sleep_gate_stress, every corner | open: the crest detector is out, the bias is a resistor-set replica current (XRB 8 Mohm, no loop through the legs) with 250 kohm gate feeds (docs/failures.md, entries 71 to 76); on the schematic core at tt sleep reads 1.248 V (min and level), rdy_falls 0, gate stress 2.067 V (the RF turn-on and an RF-off relaxation of the bridge, entry 76); the schematic reads light load about 0.36 V low against the drawn core (entry 71), and the core alone on the extracted base reaches 1.45 V at ff_hot in the sleep proxy; the core is not redrawn and the extracted sleep run is not made |
 | R2 | Sustained +5 dBm: the bang-bang clamp saw-tooths past 1.95 V (clamp_power_step 1.983 V at tt, 0.5 ns step, not converged) | the clamp as a linear shunt loop (an OTA on TAP against VREF drives the feet's common gate, a capacitor from VSTORE adds a proportional term, the tail boosted by a copy of the stack's current; RDY low, the fast path and the backstop pull the gate up and hand it back on; 47 devices, from 83); clamp_step over 30 us (row clamp_power_step) and VSTORE's range over its last 10 us (own row clamp_settle_range <= 0.05 V); clamp_ramp, the knee rows and the backstop fault kept | met (closing CI run): clamp_power_step 1.914 / 1.921 / 1.915 V, converged (1.91441 V at tt at 0.5 and 0.25 ns max steps), clamp_settle_range 2.0 / 0.8 / 3.4 mV (tt / ss_cold / ff_hot). Not met, targets of the plan: 1.80 V (the first peak is the fast path's, as before); open: right after RDY the loop is slow and the backstop catches clamp_ramp's ramps (entry 67); the held start's figures rose 25 to 30 mV (entry 69) |
 | R3 | At +5 dBm the bridge's own drops and the n gates' trough overstress it whatever the clamp does | rows clamp_gate_stress and clamp_vdiff (clamp bench); core_hot prints vdiff_max_v and gate_stress_v of the core alone with an ideal clamp at 1.52 V | open: core_hot (an ideal clamp, steady state at +5 dBm) reads vdiff_max_v 1.960 / 1.934 / 1.971 V and gate_stress_v 2.057 / 1.997 / 2.050 V (tt / ss_cold / ff_hot; MN0 or MN1 gate-drain), in line with entry 59's held start; no limiter or trough clip is built yet; both rows on signoff/pending |
 | R4 | Low-power harvest weaker; sensitivity at ss_cold read on a shelf (0.419 V at 5 us, 0.579 V settled at 16 us); -10 dBm cold start stalls at 0.737 V at ff_hot | sensitivity bench (row vstore_sensitivity) | open: the deck still ends at 5 us (entry 54); the bias is not changed yet |
