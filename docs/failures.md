@@ -682,6 +682,17 @@ its bias devices deleted and the new ones added ("extracted base").
     with the RF off (for example the gates' DC held apart from the legs' common mode) or slower
     feeds; the RF-off drain of 13 uA is a new cost of the 250 kohm feeds.
 
+77. **ss_cold and ff_hot, and the chain proxy (commit 64a439e's circuit).** `signoff sim
+    signoff/melrect.toml sleep --corner ff_hot --schematic`: sleep_min_v 1.1258 V, sleep_level_v
+    1.1260 V, rdy_falls 0, gate_stress_v 2.1005 V (schematic core; missed). `signoff sim
+    signoff/melrect.toml sensitivity --corner ss_cold --schematic`: no value (VSTORE 0.167 /
+    0.203 / 0.220 V at 2 / 4 / 5 us, rising; the schematic's detuning, entry 71; the extracted
+    base reads 0.483 V at 5 us, entry 75). Chain proxy (core alone on the extracted base, -5 dBm
+    into 35 kohm, from a 1.40 V hold, 3.5 us after release): tt new 1.456 V, old 1.447 V;
+    ff_hot new 1.341 V, old 1.308 V (the proxy under 1.40 V at ff_hot for both; the chain
+    itself read 1.412 V there with the old core, CI run of commit 8537977). The chain bench was
+    not run.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
