@@ -69,9 +69,9 @@ tran 20p 4u 0 20p uic
 write clamp.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1)
 alterparam held=1
 reset
-save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fga) v(xdut.xclamp.fgb) v(xdut.xclamp.k2b) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
+save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fga) v(xdut.xclamp.fgb) v(xdut.xclamp.k2b) v(xdut.xclamp.bkb) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 * TSTEP + 2 us = 55 us (numbers: .control does not read .param)
 tran 20p 55u 0 2n uic
-write clamp_held.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fga) v(xdut.xclamp.fgb) v(xdut.xclamp.k2b) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
+write clamp_held.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.vref) v(xdut.xclamp.fga) v(xdut.xclamp.fgb) v(xdut.xclamp.k2b) v(xdut.xclamp.bkb) v(xdut.xclamp.out) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 .endc
 .end

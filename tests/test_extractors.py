@@ -404,3 +404,23 @@ def test_sleep_counts_an_rdy_fall_and_refuses_a_short_run():
     assert sleep.figures(t, _sleep_waves(t, vs, rdy), tfree=3e-6)["rdy_falls"] == 1
     with pytest.raises(raw.RawError):
         sleep.figures(t, _sleep_waves(t, vs, rdy), tfree=17e-6)
+
+
+def test_overrides_idle_passes_when_every_override_stays_high():
+    t = np.linspace(0, 10e-6, 1001)
+    vs = np.full_like(t, 1.5)
+    assert pce.overrides_idle(t, vs, {"v(k2b)": vs * 0.95, "v(bkb)": vs.copy()}, 2e-6, 9e-6) is None
+
+
+def test_overrides_idle_names_an_override_that_is_on_before_the_step():
+    t = np.linspace(0, 10e-6, 1001)
+    vs = np.full_like(t, 1.5)
+    k2b = np.where((t > 5e-6) & (t < 6e-6), 0.1, 1.5)
+    msg = pce.overrides_idle(t, vs, {"v(k2b)": k2b, "v(bkb)": vs.copy()}, 2e-6, 9e-6)
+    assert msg and "v(k2b)" in msg
+
+
+def test_overrides_idle_with_no_sample_in_the_window_is_an_error():
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(raw.RawError):
+        pce.overrides_idle(t, np.ones_like(t), {"v(k2b)": np.ones_like(t)}, 20e-6, 30e-6)

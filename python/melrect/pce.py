@@ -16,7 +16,7 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script by a bench's post line
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
-from melrect.measures import gate_stress, rdy_falls  # noqa: E402
+from melrect.measures import HIGH, gate_stress, rdy_falls  # noqa: E402
 
 DRIFT_MAX = 0.005
 
@@ -123,6 +123,21 @@ def feet_off(t, traces, t0, t1, vmax=0.1):
     return None
 
 
+def overrides_idle(t, vs, traces, t0, t1):
+    """The case of the clamp bench's held start once the core sleeps at the clamp's knee (review R1):
+    the clamp's overrides, active low (the fast path's K2B, the backstop's BKB), stay high
+    (above HIGH x v(VSTORE)) over [t0, t1], so that the step meets the linear loop alone. Returns
+    None if so, else a message naming the first override found on."""
+    m = (t >= t0) & (t <= t1)
+    if not m.any():
+        raise rawmod.RawError(f"no sample between {t0:g} and {t1:g} s")
+    for name, v in traces.items():
+        low = v[m] <= HIGH * vs[m]
+        if low.any():
+            return f"{name} low (on) at {t[m][np.argmax(low)]:g} s"
+    return None
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
@@ -153,6 +168,10 @@ def main(argv=None):
                     help="the last --also file's case: these nodes (the clamp's foot gates) stay "
                          "under 0.1 V from T0 to T1 (before the held start's step); if not, no "
                          "figure is printed and the script exits non-zero (the case was not reached)")
+    ap.add_argument("--idle", metavar="NODE,NODE:T0:T1",
+                    help="the last --also file's case: these active-low override nodes (the clamp's "
+                         "fast path and backstop) stay high from T0 to T1 (before the held start's "
+                         "step); if not, no figure is printed and the script exits non-zero")
     ap.add_argument("--core", default="xcore.", help="hierarchy of rect_core inside a copy")
     ap.add_argument("--a", default="xcore.a")
     ap.add_argument("--c", default="xcore.c")
@@ -172,8 +191,8 @@ def main(argv=None):
             if args.stress:
                 names.update(f"v({prefix}{args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1"))
         files = [args.raw] + args.also
-        if args.feet_off and not args.also:
-            rawmod.fail("--feet-off judges the last --also file, and none is given")
+        if (args.feet_off or args.idle) and not args.also:
+            rawmod.fail("--feet-off and --idle judge the last --also file, and none is given")
         figs = []
         for k, path in enumerate(files):
             want = set(names)
@@ -186,7 +205,17 @@ def main(argv=None):
                 fnodes, ft0, ft1 = args.feet_off.split(":")
                 fnames = [f"v({n})" for n in fnodes.split(",")]
                 want.update(fnames)
+            idle_here = args.idle and k == len(files) - 1
+            if idle_here:
+                inodes, it0, it1 = args.idle.split(":")
+                inames = [f"v({n})" for n in inodes.split(",")]
+                want.update(inames)
             t, w = rawmod.read(rawmod.run_path(path), sorted(want))
+            if idle_here:
+                vs_name = duts[0][1]
+                msg = overrides_idle(t, w[vs_name], {n: w[n] for n in inames}, float(it0), float(it1))
+                if msg:
+                    rawmod.fail(f"{path}: the case is not reached, an override is on before the step: {msg}")
             if feet_here:
                 msg = feet_off(t, {n: w[n] for n in fnames}, float(ft0), float(ft1))
                 if msg:
