@@ -72,18 +72,18 @@ N_MB1 = ("n", True, 1.0, 0.15, ["C", "NB"], ["GN1"])
 # XMB3 A->PB (gate GP0) and XMB4 C->PB (gate GP1): pfet_01v8_lvt w=2 l=0.35
 P_MB3 = ("p", True, 2.0, 0.35, ["PB", "A"], ["GP0"])
 P_MB4 = ("p", True, 2.0, 0.35, ["C", "PB"], ["GP1"])
-# XMBN: VBN diode, nfet_01v8_lvt w=10 l=0.15 m=2, bulk NB; XMMX: its mirror into VBP, the same
-N_MBN = ("n", True, 10.0, 0.15) + diode("GND", "VBN", 1)
-N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP", "GND"], ["VBN", "VBN"])
-# XMDT: crest detector, pfet_01v8_lvt w=1 l=0.35, source and bulk PB, gate VSTORE, drain VBN
-P_MDT = ("p", True, 1.0, 0.35, ["PB", "VBN"], ["VSTORE"])
+# XMBN: VBN diode, nfet_01v8_lvt w=10 l=0.15 m=4, bulk NB (review R1: 40 um, was 20)
+N_MBN = ("n", True, 10.0, 0.15) + diode("GND", "VBN", 2)
+# XMMX: its mirror into VBP, nfet_01v8_lvt w=10 l=0.15 m=1 (a quarter of XMBN; was m=2)
+N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP"], ["VBN"])
 # XMBP: p replica, pfet_01v8_lvt w=10 l=0.35, diode VBP, source VSTORE, bulk PB
 P_MBP = ("p", True, 10.0, 0.35, ["VSTORE", "VBP"], ["VBP"])
+# (XMDT, the crest detector, is gone: review R1.)
 
 ROWS = [
     # (well: "dnw" = p-well NB in deep n-well / "nwell" with its bulk net / "sub"), strips west to east
     ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX]),
-    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MDT, P_MBP]),
+    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP]),
 ]
 # Capacitors (west to east): (top plate net, bottom plate net, w, l). Mirror-symmetric.
 CAPS = [
@@ -96,13 +96,17 @@ CAPS = [
     ("C", "GN0", 10, 10),     # XCN0
     ("C", "RFN", 30, 30),     # XCA1
 ]
-# Resistors: (net a, net b, total l, units). w = 0.35 um units in series.
+# Resistors: (net a, net b, total l, units). w = 0.35 um units in series, an even count so that
+# both ends sit at the leads' side.
 RES = [
-    ("GN1", "VBN", 150, 6),     # XRN1
-    ("GP1", "VBP", 150, 6),     # XRP1
-    ("GP0", "VBP", 150, 6),     # XRP0
-    ("GN0", "VBN", 150, 6),     # XRN0
+    ("GN1", "VBN", 37.5, 2),    # XRN1 (250 kohm, was 150 um)
+    ("GP1", "VBP", 37.5, 2),    # XRP1
+    ("GP0", "VBP", 37.5, 2),    # XRP0
+    ("GN0", "VBN", 37.5, 2),    # XRN0
 ]
+# XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm) as 30 units of 40 um, drawn
+# south of the channel, west of the device rows, its leads at its north end.
+RES_B = ("VSTORE", "VBN", 1200, 30)
 # riser side of each net: west (A's), east (C's), both (supplies)
 WEST = {"A", "GN1", "GP1", "RFP"}
 EAST = {"C", "GN0", "GP0", "RFN"}
@@ -252,6 +256,40 @@ def ring(lay, x0, y0, x1, y1, kind, width=0.34):
     return x0 + h, y0 + h, x1 - h, y1 - h
 
 
+UNIT_P, HEAD = 1.0, 2.08   # resistor unit pitch; head (contact end) length of a unit
+
+
+def draw_res(lay, x, y_end, lu, n, down):
+    """n straight res_xhigh_po units (w 0.35 um, body lu) in series, U-turns by li bridges, the
+    first unit's left edge at x. Both ends (n even) sit at y_end, the block rising from it
+    (down=False) or hanging from it (down=True). Returns the units' centres and the far edge."""
+    sg = -1 if down else 1
+
+    def box(layer, a0, v0, a1, v1):
+        lay.rect(layer, a0, y_end + sg * v0, a1, y_end + sg * v1)
+
+    xs = [x + 0.175 + i * UNIT_P for i in range(n)]
+    top = 2 * HEAD + lu
+    for cx in xs:
+        box("poly", cx - 0.175, 0, cx + 0.175, top)
+        box("polyres", cx - 0.175, HEAD, cx + 0.175, HEAD + lu)
+        for hv in (0, top - HEAD):
+            box("licon", cx - 0.095, hv + 0.04, cx + 0.095, hv + HEAD - 0.04)
+            box("li", cx - 0.175, hv, cx + 0.175, hv + HEAD)
+    # bridges: far end between (0,1), (2,3) ...; near end between (1,2), (3,4) ...
+    for i in range(n - 1):
+        hv = top - 0.5 if i % 2 == 0 else 0
+        box("li", xs[i] - 0.175, hv, xs[i + 1] + 0.175, hv + 0.5)
+    for cx in (xs[0], xs[-1]):
+        lay.cuts("mcon", cx - 0.085, min(y_end + sg * 0.1, y_end + sg * (HEAD - 0.1)),
+                 cx + 0.085, max(y_end + sg * 0.1, y_end + sg * (HEAD - 0.1)), 0.17, 0.19)
+    bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
+    box("urpm", bx0, -0.2, bx1, top + 0.2)
+    box("npc", xs[0] - 0.27, -0.095, xs[-1] + 0.27, top + 0.095)
+    box("psdm", bx0 - 0.1, -0.3, bx1 + 0.1, top + 0.3)
+    return xs, y_end + sg * top
+
+
 def build(out):
     lay = Layout("rect_core")
     # ---- device rows --------------------------------------------------------------------------
@@ -367,7 +405,7 @@ def build(out):
     # Each lead from a plate or a resistor drops straight to its track; the tracks end at their
     # outermost lead (the first drawn core had full-width tracks and 150 um cap leads: about
     # 85 fF on each leg, docs/failures.md).
-    CAP_GAP, UNIT_P, HEAD, RES_GAP = 2.5, 1.0, 2.08, 2.5
+    CAP_GAP, RES_GAP = 2.5, 2.5
     y_c0 = y_ch1 + 1.0
     y_r0 = y_ch1 - 1.0
     caps_w = sum(c[2] for c in CAPS) + CAP_GAP * (len(CAPS) - 1)
@@ -391,31 +429,25 @@ def build(out):
     res_top = y_r0
     for grp, x in zip(res_groups, (xr_w, xr_e)):
         for (na, nb, ltot, n) in grp:
-            lu = ltot / n
-            xs = [x + 0.175 + i * UNIT_P for i in range(n)]
-            top = y_r0 + 2 * HEAD + lu
-            for i, cx in enumerate(xs):
-                lay.rect("poly", cx - 0.175, y_r0, cx + 0.175, top)
-                lay.rect("polyres", cx - 0.175, y_r0 + HEAD, cx + 0.175, y_r0 + HEAD + lu)
-                for hy in (y_r0, top - HEAD):
-                    lay.rect("licon", cx - 0.095, hy + 0.04, cx + 0.095, hy + HEAD - 0.04)
-                    lay.rect("li", cx - 0.175, hy, cx + 0.175, hy + HEAD)
-            # bridges: top between (0,1), (2,3) ...; bottom between (1,2), (3,4) ...
-            for i in range(n - 1):
-                hy = top - 0.5 if i % 2 == 0 else y_r0
-                lay.rect("li", xs[i] - 0.175, hy, xs[i + 1] + 0.175, hy + 0.5)
+            xs, top = draw_res(lay, x, y_r0, ltot / n, n, False)
             for cx, net in ((xs[0], na), (xs[-1], nb)):
-                lay.cuts("mcon", cx - 0.085, y_r0 + 0.1, cx + 0.085, y_r0 + HEAD - 0.1, 0.17, 0.19)
                 lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_r0 + HEAD - 0.05)
                 lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
                 track_x[net].append(cx)
-            bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
-            lay.rect("urpm", bx0, y_r0 - 0.2, bx1, top + 0.2)
-            lay.rect("npc", xs[0] - 0.27, y_r0 - 0.095, xs[-1] + 0.27, top + 0.095)
-            lay.rect("psdm", bx0 - 0.1, y_r0 - 0.3, bx1 + 0.1, top + 0.3)
             res_top = max(res_top, top)
             x = xs[-1] + RES_GAP - 0.175
-    x_left, x_right = xr_w - 1.0, xr_e + group_w[1] + 1.0
+    # XRB, south of the channel and west of the west riser zone, its leads at its north end
+    na, nb, ltot, n = RES_B
+    yb = y_ch0 - 2.0
+    xb1 = zone[0][0] - 2.0
+    xs, bot = draw_res(lay, xb1 - (n - 1) * UNIT_P - 0.35, yb, ltot / n, n, True)
+    for cx, net in ((xs[0], na), (xs[-1], nb)):
+        lay.rect("m1", cx - 0.13, yb - HEAD + 0.05, cx + 0.13, track_y[net] + 0.16)
+        lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
+        track_x[net].append(cx)
+    res_bot = bot
+    xb0 = xs[0] - 0.175
+    x_left, x_right = min(xr_w, xb0) - 1.0, xr_e + group_w[1] + 1.0
     full_w = x_right - x_left
 
     x = x_caps
@@ -478,7 +510,7 @@ def build(out):
         lay.rect("m2", a, ty - TRACK_H / 2, b, ty + TRACK_H / 2)
         lay.label("m2", n, (a + b) / 2 if n in ("A", "C") else a + 0.3, ty)
     # ---- substrate ring on GND around everything ---------------------------------------------------
-    gx0, gy0 = tx0 - 1.5, min(r["outer"][1] for r in rows_out) - 2.0
+    gx0, gy0 = tx0 - 1.5, min(min(r["outer"][1] for r in rows_out), res_bot) - 2.0
     gx1, gy1 = tx1 + 1.5, max(y_c0 + max(c[3] for c in CAPS), res_top) + 2.0
     gring = ring(lay, gx0, gy0, gx1, gy1, "p")
     ty = track_y["GND"]
