@@ -13,11 +13,15 @@ Floor plan, from south to north (melrect architecture, section 6):
   bars (two fingers around a drain share one poly bar and contact) rise to metal2 straps above.
 - riser zones left and right of the rows: metal3 verticals, one a net, from the straps up to the
   channel; A's nets on the left, C's on the right (mirror), the supplies on both sides.
+- beside the riser zones, south of the channel (review R8, compaction): the DC blocks XCA0 (west)
+  and XCA1 (east), their leads straight up into the channel, the top plate's (the leg's) on the
+  rows' side; under each, one half of XRB (32 straight units hanging from their leads' end, whose
+  metal1 leads pass beside the capacitor; the halves meet on the channel's track XRBM).
 - the channel: one horizontal metal2 track a net; every lead ends there with its via.
-- the resistor row: res_xhigh_po units of w = 0.35 um, straight, in series as U-turns, both ends at
-  the south so that metal1 leads drop straight to the channel.
-- the capacitor row: cap_mim_m3_1 (metal3 bottom plate, metal4 top plate through via3), A's on the
-  left and C's on the right, mirror-symmetric; metal3 leads drop over the resistor row.
+- the north row: the gate coupling capacitors and XSP (cap_mim_m3_1: metal3 bottom plate, metal4
+  top plate through via3), A's on the left and C's on the right, mirror-symmetric, and the gate
+  feeds (res_xhigh_po units of w = 0.35 um, straight, in series as U-turns, both ends at the south
+  so that metal1 leads drop straight to the channel) at its two ends.
 - a p-tap ring on GND around everything (the substrate ring), which also biases the resistors' body.
 Ports and the inner nets (A, C, gate nodes) are labelled on their channel tracks, in the top cell.
 
@@ -85,33 +89,43 @@ ROWS = [
     ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX]),
     ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP]),
 ]
-# Capacitors (west to east): (top plate net, bottom plate net, w, l). Mirror-symmetric.
+# Capacitors of the north row (west to east): (top plate net, bottom plate net, w, l).
+# Mirror-symmetric.
 CAPS = [
-    ("A", "RFP", 30, 30),     # XCA0
     ("A", "GN1", 10, 10),     # XCN1
     ("A", "GP1", 12, 12),     # XCP1
     ("GP1", "VSTORE", 7, 7),  # XSP1
     ("GP0", "VSTORE", 7, 7),  # XSP0
     ("C", "GP0", 12, 12),     # XCP0
     ("C", "GN0", 10, 10),     # XCN0
-    ("C", "RFN", 30, 30),     # XCA1
 ]
-# Resistors: (net a, net b, total l, units). w = 0.35 um units in series, an even count so that
-# both ends sit at the leads' side.
+# The DC blocks, south of the channel beside the device rows (review R8: they filled the north
+# row's ends), A's west and C's east, each with its top plate's lead on the rows' side.
+SIDE_CAPS = [
+    ("A", "RFP", 30, 30),     # XCA0, west
+    ("C", "RFN", 30, 30),     # XCA1, east
+]
+# Resistors of the north row: (net a, net b, total l, units). w = 0.35 um units in series, an
+# even count so that both ends sit at the leads' side; A's gates west, C's east.
 RES = [
-    ("GN1", "VBN", 37.5, 2),    # XRN1 (250 kohm, was 150 um)
-    ("GP1", "VBP", 37.5, 2),    # XRP1
-    ("GP0", "VBP", 37.5, 2),    # XRP0
-    ("GN0", "VBN", 37.5, 2),    # XRN0
+    ("GN1", "VBN", 37.5, 4),    # XRN1 (250 kohm, was 150 um), 4 units of 9.375 um
+    ("GP1", "VBP", 37.5, 4),    # XRP1
+    ("GP0", "VBP", 37.5, 4),    # XRP0
+    ("GN0", "VBN", 37.5, 4),    # XRN0
 ]
-# XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm) as 30 units of 40 um, drawn
-# south of the channel, west of the device rows, its leads at its north end.
-RES_B = ("VSTORE", "VBN", 1200, 30)
+# XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm), 64 units of 18.75 um in two
+# halves of 32 joined by the channel's track XRBM (an inner net of the series chain, no label):
+# the west half under XCA0, the east half under XCA1, each with its leads at its north end.
+RES_B = [
+    ("VSTORE", "XRBM", 600, 32),   # XRB, west half
+    ("XRBM", "VBN", 600, 32),      # XRB, east half
+]
 # riser side of each net: west (A's), east (C's), both (supplies)
 WEST = {"A", "GN1", "GP1", "RFP"}
 EAST = {"C", "GN0", "GP0", "RFN"}
 PORTS = ["RFP", "RFN", "VSTORE", "GND", "NB", "PB"]
 INNER_LABELS = ["A", "C", "GN0", "GN1", "GP0", "GP1", "VBN", "VBP"]
+NO_LABEL = {"XRBM"}   # the inner node of XRB's series chain
 
 
 def g(v):
@@ -390,8 +404,8 @@ def build(out):
     y_rows_top = max(r["outer"][3] for r in rows_out)
 
     # ---- the channel: one metal2 track a net ---------------------------------------------------
-    cap_nets = [n for c in CAPS for n in c[:2]]
-    res_nets = [n for rr in RES for n in rr[:2]]
+    cap_nets = [n for c in SIDE_CAPS + CAPS for n in c[:2]]
+    res_nets = [n for rr in RES + RES_B for n in rr[:2]]
     tracks = []
     for n in PORTS + row_nets + cap_nets + res_nets:
         if n not in tracks:
@@ -400,8 +414,60 @@ def build(out):
     y_ch0 = y_rows_top + 2.0
     track_y = {n: y_ch0 + i * TRACK_P for i, n in enumerate(tracks)}
     y_ch1 = y_ch0 + (len(tracks) - 1) * TRACK_P + 2.0
+    track_x = {n: [] for n in tracks}
+    zone = [(min(v) - 1.0, max(v) + 1.0) for v in (
+        [x for n in west for x in riser_x[n] if x < 0], [x for n in east for x in riser_x[n] if x > 0])]
 
-    # ---- capacitor row, right above the channel, with the resistors at its two ends -----------
+    def free_x(x0, step):
+        x = x0
+        while any(a <= x <= b for a, b in zone):
+            x += step
+        return x
+
+    def cap(c0, y0, w, l):
+        lay.rect("capm", c0, y0, c0 + w, y0 + l)
+        lay.rect("m3", c0 - 0.2, y0 - 0.2, c0 + w + 0.2, y0 + l + 0.2)
+        lay.cuts("via3", c0 + 0.3, y0 + 0.3, c0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
+        lay.rect("m4", c0 + 0.15, y0 + 0.15, c0 + w - 0.15, y0 + l - 0.15)
+
+    def top_lead(xt, y_plate, yv, net):
+        """top plate: metal4 from the plate past its metal3 (capm.11: 1.34 from other metal3),
+        via3 down to a metal3 lead to the net's track"""
+        lay.rect("m4", xt - 0.25, yv - 0.25, xt + 0.25, y_plate)
+        lay.via34(xt, yv)
+        lay.rect("m3", xt - 0.25, track_y[net] - 0.25, xt + 0.25, yv)
+        lay.via23(xt, track_y[net])
+        track_x[net].append(xt)
+
+    def bot_lead(xb, y_plate, net):
+        lay.rect("m3", xb - 0.25, track_y[net] - 0.25, xb + 0.25, y_plate)
+        lay.via23(xb, track_y[net])
+        track_x[net].append(xb)
+
+    # ---- the DC blocks and XRB's halves, south of the channel beside the rows' riser zones ------
+    # Each column from north to south: XCA (its leads straight up into the channel), 2 um, half of
+    # XRB hanging from its leads' end, whose metal1 leads pass beside the capacitor.
+    SIDE_GAP = 3.0
+    bottoms = []
+    for i, ((top_net, bot_net, w, l), (na, nb, ltot, n)) in enumerate(zip(SIDE_CAPS, RES_B)):
+        c0 = zone[0][0] - SIDE_GAP - w if i == 0 else zone[1][1] + SIDE_GAP
+        c1 = c0 + w
+        y1 = y_ch0 - 3.5
+        y0 = y1 - l
+        cap(c0, y0, w, l)
+        inner, outer = (c1 - 1.0, c0 + 1.0) if i == 0 else (c0 + 1.0, c1 - 1.0)
+        top_lead(inner, y1 - 1.0, y1 + 1.9, top_net)
+        bot_lead(outer, y1, bot_net)
+        rw = (n - 1) * UNIT_P + 0.35
+        yb = y0 - 2.0
+        xs, bot = draw_res(lay, (c0 + c1) / 2 - rw / 2, yb, ltot / n, n, True)
+        for cx, net in ((xs[0], na), (xs[-1], nb)):
+            lay.rect("m1", cx - 0.13, yb - HEAD + 0.05, cx + 0.13, track_y[net] + 0.16)
+            lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
+            track_x[net].append(cx)
+        bottoms.append(bot)
+
+    # ---- capacitor row, right above the channel, with the gate feeds at its two ends ------------
     # Each lead from a plate or a resistor drops straight to its track; the tracks end at their
     # outermost lead (the first drawn core had full-width tracks and 150 um cap leads: about
     # 85 fF on each leg, docs/failures.md).
@@ -412,20 +478,9 @@ def build(out):
     res_groups = (RES[:len(RES) // 2], RES[len(RES) // 2:])   # A's gates west, C's east
     group_w = [sum(n for (_, _, _, n) in grp) * UNIT_P + RES_GAP * (len(grp) - 1) - UNIT_P + 0.35
                for grp in res_groups]
-    zone = [(min(v) - 1.0, max(v) + 1.0) for v in (
-        [x for n in west for x in riser_x[n] if x < 0], [x for n in east for x in riser_x[n] if x > 0])]
-    # the caps are centred on the rows; the resistors sit outside the riser zones
     x_caps = (xw - caps_w) / 2
-    xr_w = min(zone[0][0], x_caps) - 3.0 - group_w[0]
-    xr_e = max(zone[1][1], x_caps + caps_w) + 3.0
-    track_x = {n: [] for n in tracks}
-
-    def free_x(x0, step):
-        x = x0
-        while any(a <= x <= b for a, b in zone):
-            x += step
-        return x
-
+    xr_w = x_caps - 3.0 - group_w[0]
+    xr_e = x_caps + caps_w + 3.0
     res_top = y_r0
     for grp, x in zip(res_groups, (xr_w, xr_e)):
         for (na, nb, ltot, n) in grp:
@@ -436,42 +491,14 @@ def build(out):
                 track_x[net].append(cx)
             res_top = max(res_top, top)
             x = xs[-1] + RES_GAP - 0.175
-    # XRB, south of the channel and west of the west riser zone, its leads at its north end
-    na, nb, ltot, n = RES_B
-    yb = y_ch0 - 2.0
-    xb1 = zone[0][0] - 2.0
-    xs, bot = draw_res(lay, xb1 - (n - 1) * UNIT_P - 0.35, yb, ltot / n, n, True)
-    for cx, net in ((xs[0], na), (xs[-1], nb)):
-        lay.rect("m1", cx - 0.13, yb - HEAD + 0.05, cx + 0.13, track_y[net] + 0.16)
-        lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
-        track_x[net].append(cx)
-    res_bot = bot
-    xb0 = xs[0] - 0.175
-    x_left, x_right = min(xr_w, xb0) - 1.0, xr_e + group_w[1] + 1.0
-    full_w = x_right - x_left
-
     x = x_caps
     for (top_net, bot_net, w, l) in CAPS:
         c0, c1 = x, x + w
-        lay.rect("capm", c0, y_c0, c1, y_c0 + l)
-        lay.rect("m3", c0 - 0.2, y_c0 - 0.2, c1 + 0.2, y_c0 + l + 0.2)
-        lay.cuts("via3", c0 + 0.3, y_c0 + 0.3, c1 - 0.3, y_c0 + l - 0.3, 0.2, 0.2)
-        lay.rect("m4", c0 + 0.15, y_c0 + 0.15, c1 - 0.15, y_c0 + l - 0.15)
+        cap(c0, y_c0, w, l)
         # bottom plate: metal3 lead from the plate's south edge, near its west corner, straight
         # down to its track; leads kept out of the riser zones (both are metal3 in the channel)
-        xb = free_x(c0 + 1.0, +0.5)
-        lay.rect("m3", xb - 0.25, track_y[bot_net] - 0.25, xb + 0.25, y_c0)
-        lay.via23(xb, track_y[bot_net])
-        track_x[bot_net].append(xb)
-        # top plate: metal4 lead south, past the plate's metal3, via3 down to a
-        # metal3 lead (capm.11: 1.34 from other metal3)
-        xt = free_x(c1 - 1.0, -0.5)
-        yv = y_ch1 - 1.0
-        lay.rect("m4", xt - 0.25, yv - 0.25, xt + 0.25, y_c0 + 1.0)
-        lay.via34(xt, yv)
-        lay.rect("m3", xt - 0.25, track_y[top_net] - 0.25, xt + 0.25, yv)
-        lay.via23(xt, track_y[top_net])
-        track_x[top_net].append(xt)
+        bot_lead(free_x(c0 + 1.0, +0.5), y_c0, bot_net)
+        top_lead(free_x(c1 - 1.0, -0.5), y_c0 + 1.0, y_ch1 - 1.0, top_net)
         x = c1 + CAP_GAP
     # ---- risers and straps drawn ------------------------------------------------------------------
     for r in rows_out:
@@ -499,25 +526,23 @@ def build(out):
             lay.rect("m3", rx - 0.25, min(ys_all) - 0.25, rx + 0.25, track_y[net] + 0.25)
             lay.via23(rx, track_y[net])
             track_x[net].append(rx)
+    # ---- substrate ring on GND around everything, 2 um clear ----------------------------------
+    (bx0, by0), (bx1, by1) = lay.cell.bounding_box()
+    gx0, gy0, gx1, gy1 = bx0 - 2.0, by0 - 2.0, bx1 + 2.0, by1 + 2.0
+    gring = ring(lay, gx0, gy0, gx1, gy1, "p")
     # tracks: each from its first to its last lead (GND's to the substrate ring, both sides)
-    tx0 = x_left - 1.0
-    tx1 = x_left + full_w + 1.0
-    track_x["GND"] += [tx0 - 1.5, tx1 + 1.5]
+    track_x["GND"] += [gring[0] + 0.5, gring[2] - 0.5]
     for n, ty in track_y.items():
         if not track_x[n]:
             raise SystemExit(f"rect_core.py: net {n} has a track but no lead")
         a, b = min(track_x[n]) - 0.5, max(track_x[n]) + 0.5
         lay.rect("m2", a, ty - TRACK_H / 2, b, ty + TRACK_H / 2)
-        lay.label("m2", n, (a + b) / 2 if n in ("A", "C") else a + 0.3, ty)
-    # ---- substrate ring on GND around everything ---------------------------------------------------
-    gx0, gy0 = tx0 - 1.5, min(min(r["outer"][1] for r in rows_out), res_bot) - 2.0
-    gx1, gy1 = tx1 + 1.5, max(y_c0 + max(c[3] for c in CAPS), res_top) + 2.0
-    gring = ring(lay, gx0, gy0, gx1, gy1, "p")
+        if n not in NO_LABEL:
+            lay.label("m2", n, (a + b) / 2 if n in ("A", "C") else a + 0.3, ty)
     ty = track_y["GND"]
     for xx in (gring[0], gring[2]):
         lay.li_m1(xx, ty)
         lay.via12(xx, ty)
-    lay.rect("m2", gring[0] - 0.2, ty - TRACK_H / 2, gring[2] + 0.2, ty + TRACK_H / 2)
     lay.rect("bound", gx0, gy0, gx1, gy1)
     return lay, rows_out, xw
 
