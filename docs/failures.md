@@ -687,6 +687,29 @@ tt`.
     refused, 7.4 min. The core's bias at ss_cold does not settle in the bench's 6.4 us of RF
     (review R4); the bench refuses it, as R10 asks.
 
+79. **rect_core redrawn for the resistor-set bias (review R1) and compacted (R8); the core bench
+    unsettled at ss_cold.** spice/rect_core.spice as the core's run folder has it (commit 64a439e):
+    XMDT out, XRB 8 Mohm, XMBN m=4, XMMX m=1, gate feeds 37.5 um. First redraw (commit 47354df): the
+    feeds as 2 units of 18.75 um, XRB as 30 units of 40 um south of the channel, west of the rows;
+    DRC and LVS clean, 15,751 um2 by the GDS's bounding box (was 17,562). Compacted (commit
+    8e01334): the DC blocks moved from the north row's ends to beside the rows' riser zones, south
+    of the channel, XRB in two halves of 32 units of 18.75 um under them (joined by the unlabelled
+    track XRBM; LVS merges the 64 units into XRB), the feeds as 4 units of 9.375 um; DRC and LVS
+    clean, 11,812 um2 (rect_core.area_um2; the box 128.2 x 92.2 um). Wiring capacitance of the legs
+    (sum of the extraction's capacitors on the net, `signoff extract`): A 173.5 / 172.0 / 172.1 fF,
+    C 176.6 / 174.7 / 171.9 fF (old drawn core / first redraw / compacted); RFP and RFN 95.7 to 95.8
+    fF in all three; VBN 93.0 / 85.0 / 81.8 fF. `signoff run -j 2 signoff/rect_core.toml` on commit
+    8e01334 with the 3 us core bench: core_pce 46.83 % tt, 41.65 % ff_hot, and no value at ss_cold:
+    VSTORE drifted 0.60 % across the window (cycle means 0.5232 / 0.5287 / 0.5327 V at 2.5 / 2.75 /
+    3.0 us, still rising with a time constant of about 0.8 us; at tt 0.5438 / 0.5441 / 0.5443 V).
+    The slower settling is most likely the new bias's (VBN charged through XRB, 8 Mohm at its high
+    corner, into the replicas' gates and, through the 250 kohm feeds, the n gates), not the
+    drawing's: VBN's wiring fell from 93 to 82 fF. Fix: the core bench runs 4 us (was 3; 16
+    core-minutes a corner instead of 12). A first full run started three ngspice at once (signoff's
+    default) and was stopped; every run since with `-j 2`. The pce bench on the compacted core
+    (extracted; clamp, nano_ref and pg_det schematic), `signoff sim signoff/melrect.toml pce
+    --corner tt --out build/sim/pce-tt-lay`, commit 7abc18b: pce_pct 45.92 %, bulk_fwd_v 0.085 V.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
