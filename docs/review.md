@@ -71,6 +71,6 @@ fault's in a copy with tests/faults/bbcc_gate_wrong_leg.patch applied and `make 
 | R5 | CI 91 of its 120 minutes before the model exists; make sim 46.5 min | CI time and core-minutes in the README (python/melrect/runtimes.py) | in part: the closing CI run took 57.8 min on 8 cores (264.7 core-minutes of ngspice in the melrect spec stage; the chain 33.1 / 42.6 / 26.9 min); KLU kept on the chain (the same figures at tt, a few per cent faster, entry 70); `make sim` on a fresh clone of commit 8537977 33.9 min (budget 20), bound by the chain at tt; the model's runs are not built yet |
 | R6 | A fresh clone's `make layout` and `make sim` fail without build/venv | the Makefile makes build/venv from requirements.txt as a prerequisite of layout, tables, pytest and match-table (sim and plots through layout); `.ci/run` calls `make venv` | fixed: `make venv layout` on a fresh clone of commit 1eec92d with an empty HOME made the venv and the GDS (18 s); on fresh clones of commit 8537977 `make sim` and `.ci/run` (which calls `make venv`, then `make test`) each made build/venv themselves |
 | R7 | The BBCC fault is a listed miss at -5 dBm | bench core_hot (rect_core alone behind the match at +5 dBm into 1 Mohm and 20 pF, VSTORE held at the knee, 1.52 V, through 10 ohm; 2.5 us, about 2.5 to 4 min a corner), own row bulk_bias_hot (<= 0.3 V); the fault's entry aimed at it | fixed: clean 0.172 / 0.158 / 0.222 V, with the fault 0.359 / 0.337 / 0.401 V (tt / ss_cold / ff_hot, core_hot runs); caught in the closing CI run's fault stage (bulk_bias_hot, 3 of 3 corners outside) |
-| R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress and rdy_falls; pce.py and pgstate.py import it and not each other; pytest | fixed: pytest 29 passed (commit 1eec92d). The core compacted with R1's redraw: the DC blocks beside the device rows, XRB's two halves under them; rect_core.area_um2 11,812 (was 17,562), DRC and LVS clean; the legs' wiring 172.1 / 171.9 fF on A / C (was 173.5 / 176.6 fF; docs/failures.md, entry 79); core_pce in `signoff run signoff/rect_core.toml`: RESULT |
+| R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress and rdy_falls; pce.py and pgstate.py import it and not each other; pytest | fixed: pytest 29 passed (commit 1eec92d). The core compacted with R1's redraw: the DC blocks beside the device rows, XRB's two halves under them; rect_core.area_um2 11,812 (was 17,562), DRC and LVS clean; the legs' wiring 172.1 / 171.9 fF on A / C (was 173.5 / 176.6 fF; docs/failures.md, entry 79); `signoff run -j 2 signoff/rect_core.toml` (commit 7abc18b's layout, the core bench at 4 us): SIGNOFF PASS, core_pce 46.84 / 46.13 / 41.66 % (tt / ss_cold / ff_hot); pce bench at tt on the extracted core 45.92 % |
 | R9 | The model bench as planned would judge the clamp's fast path | the model bench (python/melrect/model_bench.py, command bench `model`): the source comes on under the hold at the model's VSTORE, the hold's conductance then falls geometrically from 0.1 S to 1 uS over 2 us; the window is refused if k2b or bkb is low while RDY is high | in part (tt; ff_hot 0 dBm and ss_cold -6 dBm once, entry 78): no window refused for the fast path or backstop at -12, -6, 0 and +5 dBm; with RDY high the clamp's feet held VSTORE at its RF level (1.510 V at 0 dBm, 1.520 V at +5 dBm); the other corners not run at every power |
 | R10 | A model run cannot fit 6 min as planned | the model bench: the model first (its settled VSTORE), transistor level held there with the RF off while the reference settles (20 ns steps), then 55 ps steps, KLU (entry 72), judged over the last 1 us >= 3 x 20 kohm x 45 pF after the release, counted only if VSTORE, VBN and VBP drift < 0.5 % | open: at tt a run takes 7.4 min (-6 dBm), 7.5 min (0 dBm), 6.7 min (+5 dBm) and 8.7 min (-12 dBm, 4 us of RF under the hold while VBN settles): over the 4 min aimed at, within the plan's 8 except at -12 dBm (about 230 core-minutes for the 30 runs); the drift rule refused -6 dBm with 0.1 us of RF before the release and passed it with 1.5 us (entry 76); a wrong model showed as a miss, not as drift, at -12 dBm (entry 77) |
