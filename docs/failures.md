@@ -709,7 +709,7 @@ tt`.
     default) and was stopped; every run since with `-j 2`. The pce bench on the compacted core
     (extracted; clamp, nano_ref and pg_det schematic), `signoff sim signoff/melrect.toml pce
     --corner tt --out build/sim/pce-tt-lay`, commit 7abc18b: pce_pct 45.92 %, bulk_fwd_v 0.085 V.
-    With the 4 us bench, `signoff run -j 2 signoff/rect_core.toml` on commit 014f378: SIGNOFF PASS,
+    With the 4 us bench, `signoff run -j 2 signoff/rect_core.toml` on commit 7abc18b: SIGNOFF PASS,
     core_pce 46.84 / 46.13 / 41.66 % (tt / ss_cold / ff_hot), bulk_fwd_v 0.086 / 0.072 / 0.099 V,
     rect_core.area_um2 11,812; the spec stage took 838 s with two runs at a time.
 
