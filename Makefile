@@ -53,9 +53,17 @@ pytest: $(NEED_VENV)
 
 # Both sign-off configurations: melrect (every row of the specification and the own rows) and
 # rect_core (its DRC, LVS, extraction and its own row). Only SIGNOFF PASS is signed off.
+# The two run side by side (review R5: rect_core's three corners fill cores that melrect's long
+# benches leave idle); rect_core's output goes to its log, printed once both have ended.
 signoff: layout
-	$(SIGNOFF) run $(CORE_CFG)
-	$(SIGNOFF) run $(CFG)
+	@mkdir -p build; st=0; \
+	echo "== $(SIGNOFF) run $(CORE_CFG) (beside the next; log build/signoff-rect_core.log)"; \
+	$(SIGNOFF) run $(CORE_CFG) > build/signoff-rect_core.log 2>&1 & core=$$!; \
+	echo "== $(SIGNOFF) run $(CFG)"; \
+	$(SIGNOFF) run $(CFG) || st=1; \
+	wait $$core || st=1; \
+	echo "== $(SIGNOFF) run $(CORE_CFG): its output"; cat build/signoff-rect_core.log; \
+	exit $$st
 
 test: pytest signoff
 

@@ -424,3 +424,16 @@ def test_overrides_idle_with_no_sample_in_the_window_is_an_error():
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(raw.RawError):
         pce.overrides_idle(t, np.ones_like(t), {"v(k2b)": np.ones_like(t)}, 20e-6, 30e-6)
+
+
+def test_runtimes_reads_a_command_bench_run(tmp_path, capsys):
+    from melrect import runtimes
+    d = tmp_path / "spec" / "model" / "tt_pin_dbm_-6"
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("python3 python/melrect/model_bench.py\n")
+    (d / "command.log").write_text("error_ratio = 0.1\n")
+    t0 = os.path.getmtime(d / "command.log.cmd")
+    os.utime(d / "command.log", (t0 + 300, t0 + 300))
+    runtimes.main([str(tmp_path / "spec")])
+    out = capsys.readouterr().out
+    assert "| model | 1 | 5.0 |" in out

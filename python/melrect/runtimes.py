@@ -2,8 +2,8 @@
 
 Each run of a deck is one ngspice on one core (`set num_threads=1`), so its wall time is its
 core-minutes. A run's time is read from its folder under build/signoff/NAME/spec/BENCH/RUN/:
-from the time its command file (run.log.cmd) was written to the last write of its log or post
-log. Prints a Markdown table: bench, runs, core-minutes in all, the longest run and where.
+from the time its command file (run.log.cmd, or command.log.cmd for a command bench) was written
+to the last write of its log, post log or command log. Prints a Markdown table: bench, runs, core-minutes in all, the longest run and where.
 A run folder without those files is named on stderr and makes the exit non-zero.
 """
 import argparse
@@ -13,11 +13,12 @@ from pathlib import Path
 
 
 def run_minutes(folder):
-    cmd = folder / "run.log.cmd"
-    ends = [folder / n for n in ("run.log", "post.log") if (folder / n).exists()]
-    if not cmd.exists() or not ends:
+    # a deck's run: run.log.cmd, run.log (and post.log); a command bench's: command.log.cmd, command.log
+    cmds = [folder / n for n in ("run.log.cmd", "command.log.cmd") if (folder / n).exists()]
+    ends = [folder / n for n in ("run.log", "post.log", "command.log") if (folder / n).exists()]
+    if not cmds or not ends:
         return None
-    return (max(os.path.getmtime(p) for p in ends) - os.path.getmtime(cmd)) / 60.0
+    return (max(os.path.getmtime(p) for p in ends) - min(os.path.getmtime(p) for p in cmds)) / 60.0
 
 
 def main(argv=None):
@@ -31,7 +32,7 @@ def main(argv=None):
     rows, missing = [], []
     for bench in sorted(p for p in root.iterdir() if p.is_dir()):
         runs = {}
-        for cmd in sorted(bench.rglob("run.log.cmd")):
+        for cmd in sorted(list(bench.rglob("run.log.cmd")) + list(bench.rglob("command.log.cmd"))):
             m = run_minutes(cmd.parent)
             if m is None:
                 missing.append(str(cmd.parent))
