@@ -787,6 +787,150 @@ its bias devices deleted and the new ones added ("extracted base").
     core_pce 46.84 / 46.13 / 41.66 % (tt / ss_cold / ff_hot), bulk_fwd_v 0.086 / 0.072 / 0.099 V,
     rect_core.area_um2 11,812; the spec stage took 838 s with two runs at a time.
 
+### Review R3: the RF limiter (session of 2026-12-25, third; attempt 5 on the rows clamp_gate_stress and clamp_vdiff, after entries 32, 49, 51 and 59)
+Built and run in a separate run folder (a clone of commit 139e5b8 with the crest-fed core; its commits named below are
+that folder's) and not merged: its loop saw-tooths at ff_hot (entries 93, 95, 96). The circuit, for a later attempt:
+XML, nfet_01v8 40/0.15 (8 x 5 um) across A and C in rect_core, bulk NB, gate LIM (a new port); in the clamp, MCL
+(nfet_01v8_lvt 0.42/0.15, a copy of stack B's lower device), MLS (RDY's switch), MLD/MLM (pfet_01v8 1/1 mirror) into
+RLM (res_xhigh_po, 800 um) and CLM (0.5 pF) in the first cut; MLM x 40 into MLR (a diode-connected nfet_01v8 0.42/0.15)
+with RLM in series to XML's gate in the second.
+Scratch runs here are copies of the benches run with ngspice directly on the kit's models (the
+header of python/melrect/gmid.py), schematic netlists; the held start shortened to a 40 us hold,
+1 us at -5 dBm and 4 us at +5 dBm (its figures in 0.25 us windows after the step).
+
+87. **The limiter's gate against the bridge's current (an ideal LIM).** core_hot (VSTORE held at
+    1.52 V, +5 dBm) with XML (nfet_01v8 40/0.15 across A and C, bulk NB) and LIM from an ideal
+    source, tt: LIM 0 / 0.5 / 0.6 / 0.7 / 0.8 / 0.9 V gave the hold 1.052 / 1.036 / 0.990 / 0.796 /
+    0.394 / -0.038 mA, vdiff 1.992 / 1.985 / 1.974 / 1.929 / 1.823 / 1.654 V, gate stress 2.074 /
+    2.057 / 2.051 / 2.020 / 1.938 / 1.818 V. At -5 dBm (VSTORE 1.37 V) LIM 0.3 V changed nothing
+    (n gate -0.148 / 0.718 V against -0.150 / 0.716 V). So the limiter must sit near 0.8 to 0.85 V at
+    +5 dBm, and its law is steep: 4 mA/V at the bridge.
+
+88. **First drive: a 4x mirror on BC (MCB's node) into 2.1 Mohm and 2 or 0.5 pF; VSTORE collapsed
+    (design failure).** Scratch held starts at tt: with 2 pF VSTORE fell to 0.99 V for 0.7 us after the
+    step and then settled (1.48 V, gate stress 1.80 V at 4 us); with 0.5 pF it relaxed between 1.0
+    and 1.96 V every 1 to 1.5 us; peak gate stress 2.67 and 2.93 V against 2.35 V without the
+    limiter (the same deck, LIM tied low). Cause: the copy also runs while RDY is low, when the feet
+    are held on: the hold at 1.40 V fed the stacks and LIM sat at 1.34 V for 20 us with the RF off;
+    the limiter tied A to C, no leg was low for the BBCC, NB drifted to +0.2 V and stayed there once
+    the RF came on, the n gates 0.5 V low (GN0 -0.84 / +0.19 V against -0.26 / +0.65 V before the
+    step). Fix: the copy taken from stack B on its own path (MCL, MLD, MLM; BC, the tail's boost,
+    left alone) and switched by RDY (MLS): zero drive while RDY is low, as the brief asks.
+
+89. **The RDY-gated drive: settled, no saw-tooth (scratch, tt).** RLM 400 um (about 2.9 Mohm), CLM
+    0.5 pF: LIM 0 before the step, 0.80 V from 1 us after it; VSTORE 1.510 to 1.515 V over the last
+    0.25 us (no saw-tooth), vdiff 1.788 V and gate stress 1.867 V (MN1 gate-drain) in steady state,
+    against 1.944 and 2.012 V without the limiter (the same deck). CLM 1 pF: the same steady state
+    after 1.5 us. Not met: the peak within 0.25 us of the step, 2.391 V (2.368 V with 1 pF) against
+    2.354 V without the limiter: the loop's drive comes through the clamp's loop and the copy's RC,
+    so the first 30 ns after a step are the core's own (its gate bias, R3's trough clip). The law
+    (a Norton into VSTORE, clamp with nano_ref, tt): LIM 0.079 / 0.189 / 0.414 / 1.11 V at 38 / 88
+    / 187 / 488 uA of shunt current, 2.25 kohm: the 0.42 um copy reads under its width ratio, so
+    about 0.35 mA stays in the shunt at +5 dBm; a larger RLM would leave less there, untried.
+
+90. **The limiter in the project's benches at tt (schematic core; rows clamp_gate_stress and
+    clamp_vdiff still missed).** RLM 800 um (law 4.4 kohm; scratch held start, tt: steady gate
+    stress 1.826 V and vdiff 1.742 V, against 1.867 / 1.788 V with 400 um, settled in 1 us, no
+    ringing). `signoff sim signoff/melrect.toml BENCH --corner tt --schematic`, commit 9af932c:
+    clamp: vstore_max_v 1.773 V, vdiff_max_v 2.208 V, gate_stress_v 2.319 V (MN0 gate-drain),
+    bulk_fwd_v 0.152 V, rdy_falls 0, both feet off before the step. Where the peaks are (the held
+    start in windows): 2.226 V within 0.1 us of the RF's turn-on at -5 dBm (TREL, the limiter off
+    and meant to be); 2.319 V / 2.208 V within 30 ns of the step to +5 dBm, LIM still under 0.03 V;
+    then 2.18 V at 0.25 to 0.5 us, 1.946 V at 0.75 to 1 us, 1.843 V (vdiff 1.754 V, LIM 0.83 V) in
+    the last 0.25 us, VSTORE 1.514 to 1.522 V and falling. The cold start (RDY low, LIM 0):
+    1.857 V, vdiff 1.823 V. core_hot (LIM from the hold's current, 0.2 us): bulk_fwd_v 0.110 V,
+    gate_stress_v 1.898 V, vdiff_max_v 1.961 V over the whole run (the first 0.25 us, VSTORE's
+    ramp, before the limiter is on); last 0.44 us vdiff 1.777 V, gate stress 1.898 V, hold 0.264 mA,
+    LIM 0.827 V. So the limiter takes the sustained +5 dBm state under 1.95 V (not under the 1.85 V
+    target in core_hot); what is left over 1.95 V in the rows are the first 30 ns of a power step
+    and the RF's turn-on, faster than any drive through the clamp's loop: the core's gate bias
+    and the n gates' trough clip (R3's second half), not attempted here.
+
+91. **The limiter off below the knee: pce, clamp_iv and clamp_step at tt (schematic).**
+    `signoff sim signoff/melrect.toml BENCH --corner tt --schematic`, commit 9af932c: pce 45.23 %
+    (bulk_fwd_v 0.081 V); the same run deck with XML taken out (scratch copy of the run folder,
+    ngspice directly) 42.24 % (0.080 V): the limiter's 40 um of junction and overlap add to the
+    legs' capacitance, which the board's match (tuned on the extracted core, 0.150 pF) expects
+    more of on the schematic; the drawn core will need CM checked again. clamp_iv: knee 1.5247 V,
+    release 1.535 V, 1.5 mA at 1.5586 V, control at 1.2 V 15.8 nA (as before: the copy is zero
+    with the shunt off), backstop 1.740 V; 30 samples 1.4459 to 1.5999 V (3 sigma). clamp_step
+    (no core in it, so no limiter): 1.9143 V, range 2.0 mV, as before.
+
+92. **sensitivity at tt on the schematic reads 0.278 V, with or without the limiter (row missed on
+    the schematic only).** `signoff sim signoff/melrect.toml sensitivity --corner tt --schematic`,
+    commit 9af932c: vstore_v 0.27763 V (bulk_fwd_v 0.050 V), against 0.4 V; the same run deck with
+    XML taken out (scratch copy, ngspice directly) 0.26224 V. So the limiter costs nothing at
+    -12 dBm (RDY is low there: MLS holds LIM at 0 V); the low figure is the schematic core behind
+    the match tuned on the extracted core's capacitance (README's table: 0.419 to 0.516 V on the drawn core),
+    not checked further here.
+
+93. **At ff_hot the limiter's loop saw-tooths (open, design failure).** `signoff sim
+    signoff/melrect.toml clamp --corner ff_hot --schematic`, commit 9af932c: vstore_max_v 1.809 V,
+    vdiff_max_v 2.218 V, gate_stress_v 2.238 V, bulk_fwd_v 0.201 V, rdy_falls 0 (rows clamp_vdiff
+    and clamp_gate_stress missed). In windows of the held start: after the step VSTORE swings
+    between 0.92 and 1.81 V for the whole 2 us (0.99 to 1.81 V at 0.25 to 0.5 us, 0.94 to 1.75 V at
+    1 to 1.5 us, 1.02 to 1.31 V in the last 0.25 us), LIM 0.67 to 0.81 V, the feet's gate kicked to
+    1.25 to 1.45 V again and again. Cause, as read: LIM is a voltage (copy current into RLM) and
+    the limiter's current is exponential-to-square in it, so the loop's gain follows the nfet's
+    threshold: at ff (Vt 0.72 V against 0.77 V at tt, table nfet_01v8 L=0.15) LIM 0.8 V shuts the
+    bridge off, VSTORE falls under the knee with the feet still on, then the fast path kicks on the
+    way back up. Fix to try next: make the drive a current mirror, not a resistor: LIM the gate of
+    a diode-connected nfet_01v8 replica of XML's finger carrying the copy (the limiter then takes
+    N times the copy, whatever the corner, and the copy is zero below the knee and while RDY is
+    low, so no dead zone is needed); then ss_cold and ff_hot of the clamp bench and core_hot.
+
+94. **The replica drive, first try: no saw-tooth at ff_hot, but the limiter too slow (design
+    failure).** The copy (MCL, MLD) mirrored 40x (MLM) into a diode-connected nfet_01v8 0.42/0.15
+    (MLR), a replica of XML's L, so XML carries a fixed multiple of the copy over corners (scratch
+    op, 6 uA into MLR: 0.825 / 0.804 / 0.864 V at tt / ff 70 C / ss -40 C); RLM (800 um) moved in
+    series from MLR to XML's gate, CLM on the gate (2.9 us, the first cut's pole). `signoff sim
+    signoff/melrect.toml clamp --corner C --schematic`, commit f829397: ff_hot vstore_max_v 1.842 V,
+    vdiff_max_v 2.267 V, gate_stress_v 2.268 V, bulk_fwd_v 0.201 V, rdy_falls 0; tt 1.750 / 2.149 /
+    2.226 / 0.165 V, 0. Windows of the held start (scratch/ev3.py): ff_hot, VSTORE 1.23 to 1.84 V
+    from 53.25 to 54 us (feet's gate kicked to 1.3 V, LIM only 0.39 to 0.56 V, so the clamp's own
+    settling at ff_hot, not the limiter's), then 1.507 to 1.539 V in the last 0.25 us (no saw-tooth);
+    its last 1 us: VSTORE 1.507 to 1.698 V, vdiff 2.090 V, stress 2.137 V, LIM 0.547 to 0.698 V and
+    rising; tt's last 1 us: VSTORE 1.540 to 1.601 V, vdiff 2.003 V, stress 2.094 V, LIM 0.306 to
+    0.507 V and rising. Cause: the replica holds its node near 0.85 V, so LIM only follows it through
+    the 2.9 us RC, linearly (0.2 V/us); the first cut's resistor slewed fast because the copy's
+    target was far above 0.8 V. Fix: RLM 100 um (0.36 us). Also seen: with the copy off (RDY high,
+    -5 dBm, ff_hot) LIM sits at 0.33 V (the copy's leakage times 40 into MLR; 0 V with the
+    resistor), VSTORE 1.180 V at 53 us against 1.195 V with the first cut.
+
+95. **RLM at 100 um (0.36 us): settled at tt, saw-tooth again at ff_hot (open, design failure).**
+    `signoff sim signoff/melrect.toml clamp --corner C --schematic -j 1`, commit 2ff8de8: tt
+    vstore_max_v 1.752 V, vdiff_max_v 2.147 V, gate_stress_v 2.226 V, bulk_fwd_v 0.152 V,
+    rdy_falls 0; held start's last 1 us VSTORE 1.517 to 1.564 V, vdiff 1.809 V, stress 1.903 V, LIM
+    0.810 to 0.836 V; last 0.25 us 1.517 to 1.527 V, vdiff 1.763 V, stress 1.855 V (MN1 gate-drain),
+    LIM 0.818 to 0.836 V (no saw-tooth; the first cut's 1.843 / 1.754 V). ff_hot: 1.751 / 2.183 /
+    2.186 / 0.201 V, 0; VSTORE swings 1.01 to 1.75 V with a period of about 1 us from 53.5 us to the
+    end (last 1 us: 1.008 to 1.751 V, vdiff 2.062 V, stress 2.145 V, LIM 0.670 to 0.783 V), the
+    feet's gate kicked to 1.25 V at each rise. So the replica did not remove the cycle: XML's source
+    is the low leg, whose trough goes under GND, and its bulk is NB (0.2 V forward at ff_hot), so
+    it is no mirror of MLR (source and bulk at GND): near LIM 0.75 V at ff_hot it still cuts the
+    bridge off. The cycle, as read: the limiter, held by its pole (RLM with CLM, and MLD's node with
+    40 gates on 0.15 uA, about 0.1 to 0.3 us), keeps the bridge shut after VSTORE has fallen under
+    the knee; on its release the bridge's full current lifts VSTORE fast, the slope path kicks the
+    feet on, and VSTORE is pulled to 1.0 V. Next: a limiter with no memory below the knee (no
+    series RLM, CLM on the replica's node; short MLD and MLM), or a weaker one (a smaller M).
+
+96. **ss_cold settles; the limiter with no memory still saw-tooths at ff_hot (open, design
+    failure).** `signoff sim signoff/melrect.toml clamp --corner ss_cold --schematic -j 1`, commit
+    2ff8de8: vstore_max_v 1.819 V, vdiff_max_v 2.173 V, gate_stress_v 2.341 V (at the -5 dBm
+    turn-on, 50 to 53 us, LIM 0.07 to 0.09 V: the core's, as at tt), bulk_fwd_v 0.148 V, rdy_falls
+    0; held start's last 1 us VSTORE 1.539 to 1.586 V, vdiff 1.885 V, stress 1.955 V, LIM 0.786 to
+    0.874 V; last 0.25 us 1.539 to 1.548 V, vdiff 1.788 V, stress 1.842 V, LIM 0.86 V (no
+    saw-tooth). clamp_iv at tt (same commit, `-j 1`): knee 1.5247 V, 1.5 mA at 1.5581 V, release
+    1.535 V, control 15.8 nA, backstop 1.740 V, 30 samples 3 sigma 1.4424 to 1.6043 V. Then, on
+    branch lim-nomem (commit 9b08b00, not on main): no series RLM, CLM on MLR's node, MLD and MLM
+    at L 0.5; ff_hot: 1.753 / 2.184 / 2.187 / 0.201 V, 0; VSTORE 0.94 to 1.75 V every 0.75 us to
+    the end, LIM 0.68 to 1.16 V, and LIM 0.73 to 0.79 V while VSTORE sat at 0.95 to 1.05 V. Cause,
+    as read now: the copy follows the feet, not VSTORE's excess: each rise of VSTORE kicks the slope
+    path, the feet are held on for its stretch, stack B conducts under the knee, and the copy
+    drives the limiter (LIM 1.16 V at the kick), which shuts the bridge while the feet drain the
+    rail. Next: no copy while the fast path holds the feet (gate MLS with the kick's node as well
+    as RDY), or the limiter gated by VSTORE above the knee; then the three corners again.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
