@@ -15,7 +15,7 @@ CFG := signoff/melrect.toml
 CORE_CFG := signoff/rect_core.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: venv layout tables sim test pytest signoff plots match-table datasheet clean model-fit charge-up
+.PHONY: venv layout tables sim chain test pytest signoff plots match-table datasheet clean model-fit charge-up
 
 # The venv, from requirements.txt (remade when that file changes).
 $(VENV_STAMP): requirements.txt
@@ -33,20 +33,28 @@ build/gds/rect_core.gds: layout/rect_core.py $(NEED_VENV)
 tables: $(NEED_VENV)
 	$(PYTHON) python/melrect/gmid.py --out build/gmid
 
-# The main job: the chain and the RF benches at tt, side by side (one ngspice each), then the
-# results table, printed also when a row is missed (make then exits 1). Each bench has its own
-# out folder, build/sim/BENCH-tt.
-SIM_BENCHES := chain pce sensitivity clamp
-sim: layout
-	@set -e; pids=""; for b in $(SIM_BENCHES); do \
+# The main job: the RF benches at tt, side by side (one ngspice each), then the results table,
+# printed also when a row is missed (make then exits 1). Each bench has its own out folder,
+# build/sim/BENCH-tt. The chain (cold start to PG and the MCU's bursts, 25 to 35 min a corner) is
+# `make chain`: with it `make sim` took 34 min against its 20 (review R5).
+SIM_BENCHES := pce sensitivity core_hot sleep
+define side_by_side
+	@set -e; pids=""; for b in $(1); do \
 	  echo "== signoff sim $(CFG) $$b --corner tt --out build/sim/$$b-tt (log build/sim/$$b-tt.log)"; \
 	  mkdir -p build/sim; \
 	  $(SIGNOFF) sim $(CFG) $$b --corner tt --out build/sim/$$b-tt > build/sim/$$b-tt.log 2>&1 & pids="$$pids $$!"; \
 	done; st=0; for p in $$pids; do wait $$p || st=1; done; \
-	for b in $(SIM_BENCHES); do echo "== $$b"; tail -n 5 build/sim/$$b-tt.log; done; \
-	$(PYTHON) python/melrect/results.py $(addprefix build/sim/,$(addsuffix -tt,$(SIM_BENCHES))) || st=1; \
-	[ $$st = 0 ] || echo "make sim: a bench missed a row or failed (its log above); the table is printed all the same"; \
+	for b in $(1); do echo "== $$b"; tail -n 5 build/sim/$$b-tt.log; done; \
+	$(PYTHON) python/melrect/results.py $(addprefix build/sim/,$(addsuffix -tt,$(1))) || st=1; \
+	[ $$st = 0 ] || echo "make: a bench missed a row or failed (its log above); the table is printed all the same"; \
 	exit $$st
+endef
+sim: layout
+	$(call side_by_side,$(SIM_BENCHES))
+
+# The chain bench at tt alone (its raw file feeds `make plots`).
+chain: layout
+	$(call side_by_side,chain)
 
 pytest: $(NEED_VENV)
 	$(PYTHON) -m pytest -q tests
@@ -72,7 +80,7 @@ match-table: $(NEED_VENV)
 	$(PYTHON) python/melrect/match_sweep.py --jobs 4 > docs/match_sweep.md
 
 # The datasheet's plots (docs/plots/*.png), from runs of the benches at tt.
-# chain_tt.png needs a run of the chain bench first (make sim). The layout plot needs KLayout's
+# chain_tt.png needs a run of the chain bench first (make chain). The layout plot needs KLayout's
 # Python module ($(PYTHON_EXE)).
 PYTHON_EXE ?= python3
 plots: layout
