@@ -113,12 +113,17 @@ RES = [
     ("GP0", "VBP", 37.5, 4),    # XRP0
     ("GN0", "VBN", 37.5, 4),    # XRN0
 ]
-# XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm), 64 units of 18.75 um in two
-# halves of 32 joined by the channel's track XRBM (an inner net of the series chain, no label):
+# XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm), 24 units of 50 um in two
+# halves of 12 joined by the channel's track XRBM (an inner net of the series chain, no label):
 # the west half under XCA0, the east half under XCA1, each with its leads at its north end.
+# Few, long units: the extraction keeps every unit as its own res_xhigh_po, each a nonlinear body
+# with two inner nodes (traps: res_xhigh_po is slow). The first compact drawing had 80 units (64
+# of XRB's 18.75 um, 16 of the feeds' 9.375 um; 11,812 um2) against the old core's 24, and its runs
+# beside other runs took 1.6 to 2 times as long (pce at tt 7.6 min against 4.7 in the CI run of
+# commit 8537977; model_fit 23 min against 11); 24 + 16 units here (15,562 um2).
 RES_B = [
-    ("VSTORE", "XRBM", 600, 32),   # XRB, west half
-    ("XRBM", "VBN", 600, 32),      # XRB, east half
+    ("VSTORE", "XRBM", 600, 12),   # XRB, west half
+    ("XRBM", "VBN", 600, 12),      # XRB, east half
 ]
 # riser side of each net: west (A's), east (C's), both (supplies)
 WEST = {"A", "GN1", "GP1", "RFP"}
