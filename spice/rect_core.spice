@@ -1,5 +1,5 @@
 * rect_core: differential-drive CMOS bridge rectifier with a bulk-biasing control circuit (BBCC),
-* gate coupling capacitors and a resistor-set replica gate bias. The drawn core of melrect.
+* gate coupling capacitors and a crest-fed gate bias. The drawn core of melrect.
 *
 * Ports: RFP RFN  RF inputs (from the board's L-match)     VSTORE  rectified output
 *        GND      substrate and bridge ground              NB      isolated p-well of the nfets
@@ -7,7 +7,7 @@
 *
 * Plan of record: melrect architecture, sections 1 and 2; design review F1, F2, M2, M8.
 * Each gate of the bridge and of the BBCC is driven from the opposite leg through a cap_mim and
-* set in DC through 250 kohm to its bias:
+* set in DC through 1 Mohm to its bias:
 *   n gates to VBN, the VGS of a diode-connected copy of the bridge nfet (XMBN);
 *   p gates to VBP, VSTORE less the VSG of a diode-connected copy of the bridge pfet (XMBP).
 * Gate stress (M2): a capacitively driven gate swings as far past its rail (off side) as it
@@ -25,9 +25,11 @@
 * 100 um), so the nfet's gate-drain (crest of the leg less the n gate's dip) is 1.99 V at
 * VSTORE 1.48 V and 2.09 V at 1.58 V (ss 0 C): see the hand-back report.
 *
-* Bias (M8, review of milestone 2 R1): VBN and VBP from replicas fed by a resistor from VSTORE
-* (XRB, 8 Mohm), a current that does not follow the crest: see the bias section below. (The first
-* bias was fed from the crest through PB and ran away at light load: docs/failures.md, entry 61.)
+* Bias (M8): no 44 Mohm feed. The bias current comes from PB, the well that the BBCC holds at the
+* legs' crest: XMDT (pfet, source PB, gate VSTORE) conducts by the crest's overshoot above VSTORE,
+* tens of nA at -5 dBm, some uA at +5 dBm, so both offsets grow with the RF level, where the
+* crossing current no longer matters and the drive does. One branch: XMDT -> XMBN sets VBN; XMMX
+* mirrors it 1:1 into XMBP, which sets VBP. About 200 um2 of devices against 10,000 um2 of poly.
 *
 * Sizes from the device sweeps (scratch/devsweep.py, the kit's models, |VDS| 0.3 and 0.75 V;
 * python/melrect/gmid.py gives the same tables): nfet_01v8_lvt L=0.15 tt 1.5 nA/um at VGS 0.3 V,
@@ -63,7 +65,7 @@ XMP1 C GP1 VSTORE PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=10 ad=2.9 as=2.9 
 XMB1 C GN1 NB NB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 A GN0 NB NB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MB3 A->PB while A is highest (gate GP0 low with C's trough), MB4 C->PB while C is highest.
-* W = 2 um: the p gates swing less than the n gates (bulk_fwd_v 0.16 V at +5 dBm, tt).
+* W = 2 um: the p gates now swing less, and PB also feeds XMDT (bulk_fwd_v 0.16 V at +5 dBm, tt).
 XMB3 A GP0 PB PB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 C GP1 PB PB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -82,43 +84,26 @@ XCP1 A GP1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 8 x 8 um, + 0.43 V without).
 XSP0 GP0 VSTORE sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XSP1 GP1 VSTORE sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Gate bias: 250 kohm res_xhigh_po (w 0.35 um, one straight 37.5 um unit; was 1 Mohm): 0.1 us with
-* the gate's 0.4 pF, 100 RF periods, so the gate's DC follows VSTORE but not the RF swing. 1 Mohm
-* let the gate's mean sit well off its bias: at ff_hot, -5 dBm into 1 Mohm, the p gate's mean
-* stood 0.175 V under VBP (a DC current of the gate node of about 0.18 uA through the feed), so
-* the pfets ran with 0.3 V of offset instead of 0.13 V and the rail stopped at 1.32 V; with
-* 250 kohm the same gate sits 0.03 V under VBP and the rail reaches 1.44 to 1.45 V (scratch,
-* docs/failures.md entry 71). The feeds' RF loss, 4 x 0.4^2 / (2 x 250 kohm) = 1.3 uW, is 0.4 %
-* of -5 dBm.
-XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=37.5
-XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=37.5
-XRP0 GP0 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=37.5
-XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=37.5
+* Gate bias: 1 Mohm res_xhigh_po (w 0.35 um, straight 150 um units): 0.4 us with the gate's
+* 0.4 pF, 400 RF periods, so the gate's DC follows VSTORE's rise but not the RF swing.
+XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XRP0 GP0 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 
-* ---- bias from a resistor-set current (review of milestone 2, R1) ---------------------------
-* The crest-fed bias (a pfet from PB gated by VSTORE) fed itself: its current grew with the crest's
-* overshoot above VSTORE, which the larger offsets it set made larger (docs/failures.md, entry
-* 61). Here the current does not see the crest at all: XRB from VSTORE sets it, bounded by
-* VSTORE / XRB whatever the RF does, and no loop closes through the legs. It grows with VSTORE
-* (about 5 x from the pce bench's 0.55 V to 1.5 V), which moves the offsets only by n UT ln 5,
-* about 0.06 V (subthreshold replicas).
-* XRB: 8 Mohm res_xhigh_po (w 0.35 um, 8 straight 150 um units in series, about 450 um2 with
-* spacing, against the old 44 Mohm feed's 10,000 um2): 27 nA at VSTORE 0.55 V, 150 nA at 1.5 V,
-* 40 nA at 0.6 V (-12 dBm): VBN's node (about 0.3 pF with its replica and mirror) reaches its
-* level in about 2 us there, instead of the crest detector's tens of us at ss_cold (R4).
-XRB VSTORE VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1200
-* XMBN: n replica, the bridge's own finger (10 um x 0.15 um), 40 um: 27 / 150 nA is 0.7 / 3.7
-* nA/um, VBN 0.26 / 0.33 V at tt (gm/ID tables, nfet_01v8_lvt L 0.15: 0.29 V at 1 nA/um tt,
-* 0.40 ss, 0.15 ff; the diode's own VDS is lower than the table's 0.6 V, so a little higher);
-* the bridge nfet then carries 2.5 x the replica's current at the crossing.
-XMBN VBN VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XMMX: a quarter of XMBN (one 10 um finger) into the p replica, 7 to 40 nA. A 1:1 mirror (as the
-* crest-fed bias had) gave VBP 0.13 V under VSTORE at ff_hot and the rail 1.34 V there (scratch,
-* 1 Mohm feeds); a quarter, 0.09 V.
-XMMX VBP VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XMBP: p replica, the bridge's pfet finger, 10 um: 0.7 to 4 nA/um, VSG 0.2 V at tt (the pce
-* bench's VSTORE), under 0.1 V at ff_hot, where the lvt pfet leaks 110 nA/um at VSG = 0 (gm/ID
-* table, L 0.35 ff 70 C) and the offset must be smallest.
+* ---- bias from the crest (M8) --------------------------------------------------------------
+* XMDT: the crest detector, pfet_01v8_lvt W = 1 um L = 0.35 um from PB (the crest level) gated by
+* VSTORE: at -5 dBm PB stands 0.15 to 0.2 V over VSTORE (about 40 nA/um, table pfet_01v8_lvt tt
+* 0.2 V), at +5 dBm 0.3 to 0.45 V (about 2 uA/um). Its drain current is the whole bias branch.
+XMDT VBN VSTORE PB PB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMBN: n replica, the bridge's own device (10 um x 0.15 um fingers), 20 um: 40 nA is 2 nA/um,
+* VBN 0.29 V at tt (0.36 V ss 0 C, 0.28 V ff 70 C); the bridge nfet at the crossing then carries
+* 5x the replica, about 0.2 uA.
+XMBN VBN VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XMMX: 1:1 mirror of XMBN into the p replica.
+XMMX VBP VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XMBP: p replica, the bridge's pfet finger, 10 um: 40 nA is 4 nA/um, VSG 0.17 V at tt, 0.30 V ss,
+* 0.10 V ff (the leaky corner gets the smallest offset); 0.25 V at +5 dBm, tt.
 XMBP VBP VBP VSTORE PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends rect_core

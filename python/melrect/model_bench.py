@@ -42,14 +42,13 @@ CLOAD = 0.0           # no board capacitor: the store is the chip's own (row mod
 C_CHIP = 45e-12       # the top's own store CL (cap_mim 2 x 100 x 100 um, ~41 pF), wells, bridge
 TAU = RLOAD * (CLOAD + C_CHIP)
 T_RAMP = 1e-6         # the hold's voltage ramp from 0 V
-T_RF = 0.5e-6         # RF on under the full hold before the release starts. The core's bias is set
-                      # by a resistor from VSTORE (review R1), not by the RF, so VBN and VBP settle
-                      # under the RF-off hold; 0.5 us lets the gates' 250 kohm feeds (~0.1 us) and
-                      # the p replica (~1 us at its quarter current) take the RF's turn-on. With the
-                      # crest-fed bias it took 1.5 us (docs/failures.md, entry 76)
-T_RF_LOW = 2e-6       # the same where the model's RDY stays low (VSTORE under the reference's
-                      # minimum, -12 and -10 dBm); the crest-fed bias took ~5 us there (entry 71)
-T_OFF_LOW = 1e-6      # RF off under the hold after its ramp, where RDY stays low: the bias settles
+T_RF = 1.5e-6         # RF on under the full hold before the release starts, while the core's bias
+                      # (VBN, VBP) settles: with 0.1 us, at -6 dBm (tt) VBN rose 0.137 -> 0.27 V
+                      # over ~2 us after the release had begun, VSTORE dipped 40 mV, and VBN still
+                      # drifted 1.1 % in the window (docs/failures.md, entry 76)
+T_RF_LOW = 4e-6       # the same where the model's RDY stays low (VSTORE under the reference's
+                      # minimum, -12 and -10 dBm): the core's VBN took ~5 us to settle after the
+                      # RF's turn-on at -12 dBm, tt (docs/failures.md, entry 71)
 T_RELEASE = 2e-6      # the release (R9: >= 2 us)
 T_AFTER = 3.2 * TAU   # after the release: >= 3 time constants (R10)
 T_WINDOW = 1e-6       # judged over the last 1 us (915 whole periods)
@@ -182,9 +181,9 @@ def main():
     # 3. transistor level, held at the model's VSTORE. The reference settles under the hold with
     # the RF off (cheap): the hold reaches VSTORE in 1 us, RDY follows the model's fitted delay
     # (tau_rdy ln 2, from the corner's transistor runs), given 1.5 times over and 2 us more. Where
-    # the model's RDY stays low (VSTORE under the reference's minimum), T_OFF_LOW.
+    # the model's RDY stays low (VSTORE under the reference's minimum), 5 us.
     tau_rdy = card_params(model_card(root, corner))["tau_rdy"]
-    t_on = T_RAMP + 1.5 * tau_rdy * math.log(2.0) + 2e-6 if rdy_model else T_RAMP + T_OFF_LOW
+    t_on = T_RAMP + 1.5 * tau_rdy * math.log(2.0) + 2e-6 if rdy_model else T_RAMP + 0.1e-6
     t_rf = T_RF if rdy_model else T_RF_LOW
     t_end = t_on + t_rf + T_RELEASE + T_AFTER
     with open(os.path.join(rundir, "model_tran.sp"), "w") as fh:

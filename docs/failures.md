@@ -931,6 +931,28 @@ header of python/melrect/gmid.py), schematic netlists; the held start shortened 
     rail. Next: no copy while the fast path holds the feet (gate MLS with the kick's node as well
     as RDY), or the limiter gated by VSTORE above the knee; then the three corners again.
 
+97. **The bounded bias merged, drawn, and taken out again for its run time (review R1 open).** The
+    resistor-set bias (entries 81 to 85) was merged with its redraw (entry 86: 80 res_xhigh_po units
+    in the extraction, 11,812 um2) at commit 5429705. On that core, beside four to five other runs on
+    8 cores: the clamp bench at tt took about 38 min (19.4 min in the CI run of commit 8537977), the
+    sleep bench at tt did not finish in its 40 min, tb/model_fit.sp took 23 min a corner against 11
+    on the old core, and pce at tt 7.6 min against 4.7. The clamp bench's figures at tt on it
+    (post rerun with the overrides' check, `--idle`, K2B only, as its raw file had no BKB):
+    cold start at +5 dBm vstore_max_v 1.376 V (1.857 V on the old core), held start 1.761 V, vdiff
+    2.225 V, gate stress 2.282 V, bulk_fwd_v 0.170 V, rdy_falls 0; both feet on before the step
+    (FGA 0.640 V: the core now sleeps at the knee, so the feet-off check could not hold). Two causes
+    of the run time, as read: every extracted res_xhigh_po unit is a nonlinear body with two inner
+    nodes (80 units against 24); and with the RF off under a hold the capacitively cross-coupled
+    bridge relaxes from one state to the other, four times as often with the 250 kohm feeds (entry
+    84), which forces small steps through the benches' RF-off holds (clamp, sleep, model: tens of us
+    each). XRB redrawn as 24 units of 50 um (40 units in all, 15,562 um2, DRC and LVS clean, commit
+    after 5429705) was not timed. Estimate for the CI run with that core: about 1,000
+    core-minutes, over the 120-minute limit on 8 cores. So the core of commit 139e5b8 (crest-fed
+    bias) is back in spice/rect_core.spice, layout/rect_core.py and the core bench, and R1 stays
+    open: the sleep rows are on signoff/pending. Next: the bounded bias with 1 Mohm feeds or a
+    defined idle state of the gates with the RF off (no relaxation), XRB in few long units, then
+    the benches' cost measured on the core alone before the merge.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
