@@ -36,8 +36,9 @@ tables: $(NEED_VENV)
 # The main job: the RF benches at tt, side by side (one ngspice each), then the results table,
 # printed also when a row is missed (make then exits 1). Each bench has its own out folder,
 # build/sim/BENCH-tt. The chain (cold start to PG and the MCU's bursts, 25 to 35 min a corner) is
-# `make chain`: with it `make sim` took 34 min against its 20 (review R5).
-SIM_BENCHES := pce sensitivity core_hot sleep
+# `make chain`, and the sleep and clamp benches (held starts, 20 to 40 min a corner) run in the
+# sign-off: with the chain `make sim` took 34 min against its 20 (review R5).
+SIM_BENCHES := pce sensitivity core_hot clamp_step pg_delay
 define side_by_side
 	@set -e; pids=""; for b in $(1); do \
 	  echo "== signoff sim $(CFG) $$b --corner tt --out build/sim/$$b-tt (log build/sim/$$b-tt.log)"; \

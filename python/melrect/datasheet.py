@@ -192,42 +192,38 @@ def plot_pg_thresholds(values, out):
     return True
 
 
-def plot_vref(thr_runs, out):
+def plot_by_corner(points, out, xlabel, ylabel, log=False):
+    """One line a corner from points(corner) -> [(x, y)]; False (no file) if no corner has any."""
     plt = _plt()
     fig, ax = plt.subplots(figsize=(5, 3.2))
     n = 0
     for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
-        pts = sorted((int(m.group(1)), f["vref_v"]) for k, f in thr_runs.items()
-                     if (m := re.fullmatch(rf"{corner}_temp_(-?\d+)", k)) and "vref_v" in f)
+        pts = sorted(points(corner))
         if pts:
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", color=color, label=corner)
+            (ax.loglog if log else ax.plot)([p[0] for p in pts], [p[1] for p in pts], "o-",
+                                            color=color, label=corner)
             n += 1
     if not n:
         plt.close(fig)
         return False
-    ax.set_xlabel("temperature (C)"); ax.set_ylabel("VREF (V), mean over the PG sweep")
-    ax.grid(alpha=0.3); ax.legend(fontsize=7)
-    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
-    return True
-
-
-def plot_pg_delay(delay_runs, out):
-    plt = _plt()
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    n = 0
-    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
-        f = delay_runs.get(corner, {})
-        pts = sorted((int(m.group(1)), v) for k, v in f.items() if (m := re.fullmatch(r"delay_od(\d+)_us", k)))
-        if pts:
-            ax.loglog([p[0] for p in pts], [p[1] for p in pts], "o-", color=color, label=corner)
-            n += 1
-    if not n:
-        plt.close(fig)
-        return False
-    ax.set_xlabel("overdrive over 1.10 V (mV)"); ax.set_ylabel("PG delay (us)")
+    ax.set_xlabel(xlabel); ax.set_ylabel(ylabel)
     ax.grid(alpha=0.3, which="both"); ax.legend(fontsize=7)
     fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
     return True
+
+
+def plot_vref(thr_runs, out):
+    return plot_by_corner(
+        lambda corner: [(int(m.group(1)), f["vref_v"]) for k, f in thr_runs.items()
+                        if (m := re.fullmatch(rf"{corner}_temp_(-?\d+)", k)) and "vref_v" in f],
+        out, "temperature (C)", "VREF (V), mean over the PG sweep")
+
+
+def plot_pg_delay(delay_runs, out):
+    return plot_by_corner(
+        lambda corner: [(int(m.group(1)), v) for k, v in delay_runs.get(corner, {}).items()
+                        if (m := re.fullmatch(r"delay_od(\d+)_us", k))],
+        out, "overdrive over 1.10 V (mV)", "PG delay (us)", log=True)
 
 
 def model_chargeup(workdir):

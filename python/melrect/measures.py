@@ -6,6 +6,7 @@ neither imports the other).
 - gate_stress: the largest gate-drain, gate-source or gate-bulk voltage of the bridge and BBCC
   devices of rect_core (design review M2).
 - rdy_falls: falls of RDY after its first rise while VSTORE stays high (design review M9).
+- mean_over: the time-average of a trace over a window (pce.py and sleep.py).
 """
 import numpy as np
 
@@ -53,3 +54,13 @@ def rdy_falls(t, vs, rdy, v_min=1.0):
     if not risen:
         raise rawmod.RawError("RDY never rose")
     return falls
+
+
+def mean_over(t, y, t0, t1):
+    """Time-average of y over [t0, t1], linear between ngspice's (unequal) points."""
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise rawmod.RawError(f"window {t0:.4e}..{t1:.4e} s outside the run {t[0]:.4e}..{t[-1]:.4e} s")
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
+    return np.trapezoid(yy, tt) / (t1 - t0)

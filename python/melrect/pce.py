@@ -16,7 +16,7 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script by a bench's post line
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
-from melrect.measures import HIGH, gate_stress, rdy_falls  # noqa: E402
+from melrect.measures import HIGH, gate_stress, mean_over, rdy_falls  # noqa: E402
 
 DRIFT_MAX = 0.005
 
@@ -32,16 +32,6 @@ def window(t, freq, cycles):
     if t0 < t[0]:
         raise rawmod.RawError(f"window of {cycles} cycles starts before the run ({t0:.3e} s)")
     return t0, t_end
-
-
-def mean_over(t, y, t0, t1):
-    """Time-average of y over [t0, t1], linear between ngspice's (unequal) points."""
-    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
-        raise rawmod.RawError(f"window {t0:.4e}..{t1:.4e} s outside the run {t[0]:.4e}..{t[-1]:.4e} s")
-    inner = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inner], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
-    return np.trapezoid(yy, tt) / (t1 - t0)
 
 
 def steady_drift(t, v, freq, t0, t1):

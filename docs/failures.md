@@ -953,6 +953,25 @@ header of python/melrect/gmid.py), schematic netlists; the held start shortened 
     defined idle state of the gates with the RF off (no relaxation), XRB in few long units, then
     the benches' cost measured on the core alone before the merge.
 
+### Milestone 3: the benches (session of 2026-12-25, third)
+98. **pg_delay's first stimulus held the filter, not the overdrive.** The new pg_delay bench first
+   stepped VSTORE from 0.90 V (under the falling threshold) to 1.10 V + OD: for OD = 100 mV it read
+   10.5 / 20.6 / 7.0 us at tt / ss_cold / ff_hot (`signoff sim signoff/melrect.toml pg_delay
+   --corner C`, commit 259b4b3), over the plan's 20 us at ss_cold. Cause: the step started 200 mV
+   under the threshold, so the delay held the VDIV filter's travel (5.2 us at tt, longer with the
+   high-resistance corner) up to the threshold, which is no overdrive. Fix: each step now starts
+   from 1.05 V (50 mV under the nominal threshold, PG low after a visit to 0.90 V) and the filter
+   settles there first: 6.19 / 9.14 / 3.69 us (same command, this commit's deck). The design was
+   not changed.
+
+99. **make model-fit timed out at every corner beside five other runs.** `make model-fit
+    FIT_JOBS=3` on the bounded-bias core (entry 97), beside the sleep and clamp benches: each
+    tb/model_fit.sp run stopped at signoff's 15 min (about 11 min a corner on the model's first
+    cut, docs/model.md). Cause: the time-out was set by a run on an idle machine, and the core of
+    entry 97 ran slower. Fix: model_fit's time-out 40 min and model_fit_dc's 30; the cards in
+    model/ are those of the model's first cut, fitted on the crest-fed core that ships (a second fit
+    was stopped when that core came back, entry 97).
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
