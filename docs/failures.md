@@ -938,8 +938,9 @@ header of python/melrect/gmid.py), schematic netlists; the held start shortened 
     sleep bench at tt did not finish in its 40 min, tb/model_fit.sp took 23 min a corner against 11
     on the old core, and pce at tt 7.6 min against 4.7. The clamp bench's figures at tt on it
     (post rerun with the overrides' check, `--idle`, K2B only, as its raw file had no BKB):
-    cold start at +5 dBm vstore_max_v 1.376 V (1.857 V on the old core), held start 1.761 V, vdiff
-    2.225 V, gate stress 2.282 V, bulk_fwd_v 0.170 V, rdy_falls 0; both feet on before the step
+    cold start at +5 dBm vstore_max_v 1.376 V, held start 1.761 V, vdiff 2.225 V, gate stress
+    2.282 V, bulk_fwd_v 0.170 V, rdy_falls 0 (the old core in the CI run of commit 76bce61: 1.373,
+    1.857, 2.236, 2.291, 0.183 V, 0); both feet on before the step
     (FGA 0.640 V: the core now sleeps at the knee, so the feet-off check could not hold). Two causes
     of the run time, as read: every extracted res_xhigh_po unit is a nonlinear body with two inner
     nodes (80 units against 24); and with the RF off under a hold the capacitively cross-coupled
