@@ -119,15 +119,20 @@ def plot_harvest(model_runs, out):
         for p in PIN_DBM:
             f = model_runs.get(f"{corner}_pin_dbm_{p}", {})
             if "vstore_tran_v" in f:
-                pts.append((p, f["vstore_tran_v"], f.get("vstore_model_v")))
+                pts.append((p, f["vstore_tran_v"], f.get("vstore_model_v"), "error_ratio" in f))
         if not pts:
             continue
         any_point = True
         p = np.array([q[0] for q in pts], float)
         vt = np.array([q[1] for q in pts])
         pav = 1e-3 * 10 ** (p / 10)
-        a1.plot(p, vt, "o-", color=color, label=f"{corner} transistor")
-        a2.plot(p, 100 * vt ** 2 / RLOAD / pav, "o-", color=color, label=f"{corner} transistor")
+        a1.plot(p, vt, "-", color=color, label=f"{corner} transistor")
+        a2.plot(p, 100 * vt ** 2 / RLOAD / pav, "-", color=color)
+        # filled: a judged window; hollow: refused (VSTORE, VBN or VBP still drifting)
+        ok = np.array([q[3] for q in pts])
+        for axis, y in ((a1, vt), (a2, 100 * vt ** 2 / RLOAD / pav)):
+            axis.plot(p[ok], y[ok], "o", color=color)
+            axis.plot(p[~ok], y[~ok], "o", mfc="none", color=color)
         vm = [(q[0], q[2]) for q in pts if q[2] is not None]
         if vm:
             pm = np.array([q[0] for q in vm], float)
@@ -370,8 +375,9 @@ def document(args, spec, plots, charge):
     w("")
     captions = {
         "harvest": "VSTORE and PCE into 20 kohm against available power at three corners: transistor "
-                   "level (the model bench's vstore_tran_v, whole chip behind the board match) and "
-                   "the Verilog-A model (vstore_model_v).",
+                   "level (the model bench's vstore_tran_v, whole chip behind the board match; filled "
+                   "where its window was judged, hollow where it was refused because VSTORE, VBN or "
+                   "VBP still drifted) and the Verilog-A model (vstore_model_v, crosses).",
         "clamp_iv": "The clamp's current against VSTORE with the reference running (clamp_iv bench, "
                     "quasi-static rising sweep).",
         "pg_thresholds": "PG's rising and falling thresholds at the nine corner-temperature points "
