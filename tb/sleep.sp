@@ -15,7 +15,8 @@
 * Post (python/melrect/sleep.py): sleep_min_v, the lowest VSTORE from 2 us after TFREE;
 * sleep_level_v, VSTORE's mean over the last 2 us; rdy_falls after RDY's first rise (whole run);
 * gate_stress_v over the whole run, bridge and BBCC.
-* Cost: about 18 us at 55 ps of the whole chip, about 20 min a corner.
+* Cost: about 18 us at 55 ps of the whole chip: 77 core-minutes for the three corners, 26 min at
+* tt, in the CI run of commit 76bce61.
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfenv.spice

@@ -45,109 +45,103 @@ gdstk script, clean in DRC and LVS, and extracted: every bench simulates the ext
 
 ## Table of results
 
-Copied from `build/signoff/melrect/spec/table.md` of one CI run (`bash .ci/run` on a clean clone
-with an empty HOME and a read-only copy of the shared folder beside it: make test, that is
-pytest, `make layout`, `signoff run signoff/rect_core.toml` and `signoff run
-signoff/melrect.toml`) at commit 8537977; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the
-specification's limits file gives them; mismatch rows over 30 samples; every bench on the
-extracted rect_core (the other blocks are not drawn yet, hence "on the schematic"; core_hot
-simulates the extracted core alone).
+Made by `signoff run signoff/melrect.toml` (in `bash .ci/run`) at commit 76bce61; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PCE at -5 dBm available power into 2 kohm and 100 pF, extracted core | at least 25 | 44.714 | % | ff_hot | 44.714 | 47.699 | met on the schematic |
-| VSTORE at -12 dBm into 20 kohm and 20 pF | at least 0.4 | 0.41915 | V | ss_cold | 0.41915 | 0.51612 | met on the schematic |
-| Highest VSTORE at +5 dBm into 1 Mohm and 20 pF, from 0 V | at most 1.95 | 1.8572 | V | tt | 1.7876 | 1.8572 | met on the schematic |
-| PG rising threshold, untrimmed | at least 0.98, at most 1.22 | 1.1083 | V | ss_cold temp=70 | 1.0971 | 1.1083 | met on the schematic |
-| PG rising threshold under mismatch, mean +- 3 sigma | at least 0.98, at most 1.22 | 1.1733 | V | ss_cold temp=70, 3sigma of 30 samples | 1.0385 | 1.1733 | met on the schematic |
-| PG hysteresis, untrimmed | at least 0.06, at most 0.16 | 0.12555 | V | ss_cold temp=0 | 0.11823 | 0.12555 | met on the schematic |
-| PG hysteresis under mismatch, mean +- 3 sigma | at least 0.06, at most 0.16 | 0.13052 | V | ss_cold temp=0, 3sigma of 30 samples | 0.11272 | 0.13052 | met on the schematic |
-| PG edges while VSTORE sits at 1.30 V under a 150 mV peak-to-peak 1 MHz burst | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Reference and detector current at VSTORE 1.2 V | at most 400 | 249.16 | nA | tt | 249.16 | 249.16 | met on the schematic |
-| PG rise, from the start of a 100 us ramp of VSTORE from 0 to 1.4 V (100 us after its end) | at most 200 | 105.73 | us | ss_cold | 85.06 | 105.73 | met on the schematic |
-| Largest forward bias of any bridge source- or drain-bulk junction, -5 dBm, steady state | at most 0.3 | 0.11584 | V | ff_hot | 0.07266 | 0.11584 | met on the schematic |
-| Largest forward bias of any bridge source- or drain-bulk junction, +5 dBm, steady state | at most 0.3 | 0.22543 | V | ff_hot | 0.16943 | 0.22543 | met on the schematic |
-| PG edges over one slow sweep up and down: one rise and one fall | at least 2, at most 2 | 2 |  | tt temp=0 | 2 | 2 | met on the schematic |
-| PG edges over one slow sweep, in every mismatch sample | at least 2, at most 2 | 2 |  | tt temp=0 sample 1 | 2 | 2 | met on the schematic |
-| Worst error of the Verilog-A model's VSTORE into 20 kohm, -12 to +5 dBm, as a share of 10% or 20 mV, whichever is larger | at most 1 |  |  |  |  |  | not measured |
-| PG threshold shift below a 1 MHz ripple on VSTORE | at least 30 | 43.876 | dB | ss_cold | 43.876 | 50.229 | met on the schematic (stretch) |
-| Source, match, whole top, 500 pF store and MCU at -5 dBm: VSTORE passes 1.40 V (F2, M6) | at least 1.4 | 1.412 | V | ff_hot | 1.412 | 1.4997 | met on the schematic |
-| The chain at -5 dBm: exactly one PG rise | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| The chain at -5 dBm: PG rises at VSTORE >= 0.98 V (F5) | at least 0.98 | 1.4034 | V | ff_hot | 1.4034 | 1.4769 | met on the schematic |
-| The chain at -5 dBm, MCU running: largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device (M2) | at most 1.95 | 1.853 | V | tt | 1.7432 | 1.853 | met on the schematic |
-| The chain's cold start: largest v(PG)/v(VSTORE) while VSTORE is between 0.3 V and its first pass of 0.9 V, PG on the MCU pin (M5) | at most 0.3 | 0.0004 |  | ff_hot | 0.0002 | 0.0004 | met on the schematic |
-| The 100 us ramp: largest v(PG)/v(VSTORE) while VSTORE is between 0.3 V and its first pass of 0.9 V (M5) | at most 0.3 | 0.0173 |  | ss_cold | 0.0085 | 0.0173 | met on the schematic |
-| The chain: RDY never falls after its first rise while VSTORE stays above 1.0 V (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PG rises at VSTORE >= 0.98 V on the 100 us ramp (F5) | at least 0.98 | 1.1908 | V | ff_hot | 1.1908 | 1.4 | met on the schematic |
-| Largest abs(v(A) - v(C)) at +5 dBm: device stress on 1.8 V devices (F9) | at most 1.95 | 2.2364 | V | tt | 2.14 | 2.2364 | missed on the schematic |
-| rect_core alone at +5 dBm into 1 Mohm and 20 pF, VSTORE held at the clamp's knee (1.52 V): largest forward bias of any bridge source- or drain-bulk junction, steady state (invariant 1; second review of milestone 2, R7) | at most 0.3 | 0.2215 | V | ff_hot | 0.15779 | 0.2215 | met |
-| Charge ramps of 0.05 to 1 mV/ns into 540 pF after RDY, and a dip to 0.5 V: VSTORE never passes 1.95 V, whatever VREF does (M1) | at most 1.95 | 1.8542 | V | ss_cold | 1.7799 | 1.8542 | met on the schematic |
-| clamp_ramp in every one of 30 mismatch samples, at tt only (eight copies a run; three corners would triple the CI's longest mismatch job) (M1, M4) | at most 1.95 | 1.8325 | V | tt sample 7 | 1.8144 | 1.8325 | met on the schematic |
-| RDY never falls after its first rise while VSTORE stays above 1.0 V, summed over clamp_ramp's eight copies (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| The clamp bench's held start: RDY never falls after its first rise while VSTORE stays above 1.0 V (M9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| The clamp's knee (10 uA on the way up): above the chain's 1.40 V, below the gate-stress budget (M4) | at least 1.4, at most 1.65 | 1.5208 | V | ff_hot | 1.5208 | 1.5247 | met on the schematic |
-| The clamp's knee under mismatch, mean +- 3 sigma of 30 samples (M4) | at least 1.4, at most 1.65 | 1.4379 | V | tt, 3sigma of 30 samples | 1.4379 | 1.607 | met on the schematic |
-| Largest gate-drain, gate-source or gate-bulk voltage of any bridge or BBCC device at +5 dBm (second review, case 2) | at most 1.95 | 2.2913 | V | tt | 2.1496 | 2.2913 | missed on the schematic |
-| Highest VSTORE over 30 us after a step to +5 dBm (1.5 mA Norton stand-in) with the reference running and the foot off (second review, case 1) | at most 1.95 | 1.9214 | V | ss_cold | 1.9144 | 1.9214 | met on the schematic |
-| Sustained +5 dBm (clamp_step's 1.5 mA Norton): VSTORE's range over the last 10 us of the 30 us after the step, no saw-tooth (milestone-2 review R2) | at most 0.05 | 0.00339 | V | ff_hot | 0.000791 | 0.00339 | met on the schematic |
-| No PG edge while VSTORE sits at 0.95 V from 1 us on and VREF settles (second review, case 4) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Row | Kind | Limit | tt figure | Worst figure (where) | Status |
+|---|---|---|---|---|---|
+| pce | specification | >= 25 % | 47.6993 | 44.714 (ff_hot) | met on the schematic |
+| vstore_sensitivity | specification | >= 0.4 V | 0.51678 | 0.41915 (ss_cold) | met on the schematic |
+| vstore_clamp | specification | <= 1.95 V | 1.85723 | 1.8572 (tt) | met on the schematic |
+| pg_rise | specification | 0.98 to 1.22 V | 1.1035 | 1.1083 (ss_cold temp=70) | met on the schematic |
+| pg_rise_mismatch | specification | 0.98 to 1.22 V | - | 1.1733 (ss_cold temp=70, 3sigma of 30 samples) | met on the schematic |
+| pg_hysteresis | specification | 0.06 to 0.16 V | 0.11956 | 0.12555 (ss_cold temp=0) | met on the schematic |
+| pg_hysteresis_mismatch | specification | 0.06 to 0.16 V | - | 0.13052 (ss_cold temp=0, 3sigma of 30 samples) | met on the schematic |
+| pg_burst | specification | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| quiescent_current | specification | <= 400 nA | 249.163 | 249.16 (tt) | met on the schematic |
+| pg_response | specification | <= 200 us | 88.2207 | 105.73 (ss_cold) | met on the schematic |
+| bulk_bias_pce | specification | <= 0.3 V | 0.08991 | 0.11584 (ff_hot) | met on the schematic |
+| bulk_bias_clamp | specification | <= 0.3 V | 0.18314 | 0.22543 (ff_hot) | met on the schematic |
+| pg_chatter | specification | 2 to 2 | 2.0 | 2 (tt temp=0) | met on the schematic |
+| pg_chatter_mismatch | specification | 2 to 2 | - | 2 (tt temp=0 sample 1) | met on the schematic |
+| model_accuracy | specification | <= 1 | - | - | not measured |
+| pg_ripple_rejection | specification (stretch) | >= 30 dB | 50.1728 | 43.876 (ss_cold) | met on the schematic (stretch) |
+| chain_vstore | own | >= 1.4 V | 1.489933 | 1.412 (ff_hot) | met on the schematic |
+| chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
+| chain_pg_level | own | >= 0.98 V | 1.46526 | 1.4034 (ff_hot) | met on the schematic |
+| chain_gate_stress | own | <= 1.95 V | 1.83181 | 1.8318 (tt) | met on the schematic |
+| pg_low | own | <= 0.3 | 0.0002 | 0.0004 (ff_hot) | met on the schematic |
+| pg_low_ramp | own | <= 0.3 | 0.0121 | 0.0173 (ss_cold) | met on the schematic |
+| chain_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| pg_ramp_level | own | >= 0.98 V | 1.23509 | 1.1908 (ff_hot) | met on the schematic |
+| clamp_vdiff | own | <= 1.95 V | 2.23641 | 2.2364 (tt) | missed on the schematic |
+| bulk_bias_hot | own | <= 0.3 V | 0.17178 | 0.2215 (ff_hot) | met |
+| sleep_min | own | >= 1.4 V | 1.42728 | 1.3894 (ff_hot) | missed on the schematic |
+| sleep_level | own | >= 1.45 V | 1.43046 | 1.3923 (ff_hot) | missed on the schematic |
+| sleep_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| sleep_gate_stress | own | <= 1.95 V | 2.13897 | 2.139 (tt) | missed on the schematic |
+| clamp_ramp | own | <= 1.95 V | 1.81781 | 1.8542 (ss_cold) | met on the schematic |
+| clamp_ramp_mismatch | own | <= 1.95 V | - | 1.8325 (tt sample 7) | met on the schematic |
+| rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| rdy_held_clamp | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| clamp_knee | own | 1.4 to 1.65 V | 1.52466 | 1.5208 (ff_hot) | met on the schematic |
+| clamp_knee_mismatch | own | 1.4 to 1.65 V | - | 1.4379 (tt, 3sigma of 30 samples) | met on the schematic |
+| clamp_gate_stress | own | <= 1.95 V | 2.29133 | 2.2913 (tt) | missed on the schematic |
+| clamp_power_step | own | <= 1.95 V | 1.91441 | 1.9214 (ss_cold) | met on the schematic |
+| clamp_settle_range | own | <= 0.05 V | 0.002012 | 0.00339 (ff_hot) | met on the schematic |
+| pg_early_quiet | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| pg_delay | own | <= 20 us | 6.18715 | 9.1351 (ss_cold) | met on the schematic |
 
-rect_core alone (`signoff run signoff/rect_core.toml`, same run): DRC (KLayout and Magic), LVS and
-extraction clean, its row core_pce met; its last line was **SIGNOFF PASS rect_core**. The last
-line for melrect was **SIGNOFF OPEN melrect (not signed off)**: the three rows it fails
-(model_accuracy, not built; clamp_vdiff and clamp_gate_stress, the held start at +5 dBm) stand on
-`signoff/pending` with their figures, which is not a sign-off. Planted faults: four of four
-caught (no_startup_kick by pg_response, hysteresis_switch_off by pg_hysteresis, no_backstop by
-clamp_ramp, bbcc_gate_wrong_leg by bulk_bias_hot at every corner, 0.337 to 0.401 V). pytest: 31
-passed. The run took 57.8 minutes on 8 cores (`time bash .ci/run`; the melrect spec stage 50.8
-min, its faults 4.6 min; the previous CI run, of commit 611dcbd, 91 min).
+rect_core alone (`signoff run signoff/rect_core.toml`, same run, beside melrect's): DRC (KLayout
+and Magic), LVS and extraction clean, its row core_pce met; its last line was **SIGNOFF PASS
+rect_core**. The last line for melrect was **SIGNOFF OPEN melrect (not signed off)**: its spec
+stage passed 34 of 40 items and the six rows it misses (model_accuracy, clamp_vdiff,
+clamp_gate_stress, sleep_min, sleep_level, sleep_gate_stress) stand on `signoff/pending` with
+their figures, which is not a sign-off. Planted faults: four of four caught (no_startup_kick by pg_response, hysteresis_switch_off by pg_hysteresis, no_backstop by clamp_ramp, bbcc_gate_wrong_leg by bulk_bias_hot at every corner), 276 s. pytest: 46 passed. The run took
+86 minutes on 8 cores (the melrect spec stage 82 min; the previous CI run, of commit 8537977,
+57.8 min without the model, the sleep bench and pg_delay).
 
-Since the CI run of commit 611dcbd: the clamp is a linear shunt loop (review of milestone 2, R2;
-docs/failures.md, entries 63 to 69): clamp_power_step is met at every corner with its figure
-converged (1.91441 V at tt with a max step of 0.5 and of 0.25 ns) and no saw-tooth (own row
-clamp_settle_range, 0.8 to 3.4 mV), the control draws 15.8 / 11.5 / 27.3 nA at 1.2 V (tt /
-ss_cold / ff_hot, within its 30 nA), and the knee's 3 sigma spread narrowed (1.438 to 1.607 V);
-the held start's figures rose 25 to 30 mV (entry 69), and just after RDY the backstop, not the
-loop, catches clamp_ramp's ramps (entry 67). The BBCC fault is caught by the new bench core_hot
-(entry 62). The chain runs with KLU (same figures at tt, entry 70). The commits after 8537977
-change the README, docs, the pending list's reasons, comments (spice/clamp.spice, tb/core_hot.sp,
-tb/clamp.sp, the BBCC fault's first lines), and tb/clamp_step.sp, which now prints vstore_range_v only when its case is reached, as it did
-vstore_max_v (reached at every corner in the CI run; rerun at tt, `signoff sim
-signoff/melrect.toml clamp_step --corner tt`: the same figures, 1.9144 V and 2.012 mV).
+Commits after 76bce61 change: the README, docs (the datasheet and its plots, generated from this run; review, failures, model notes), the pending list's reasons (sleep_rdy_held, met, left it), comments (tb/sleep.sp's cost), the Makefile's `make sim` (pce, sensitivity, core_hot, clamp_step and pg_delay; the chain is `make chain`), and two refactors whose figures were checked: mean_over moved into python/melrect/measures.py (the sleep and pce posts rerun on this run's raw files printed the same figures) and the datasheet's per-corner plots (its pytest).
 
 Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
-build/signoff/melrect/spec; one ngspice a run on one core; the faults' reruns and rect_core's
-sign-off are not in it):
+build/signoff/melrect/spec, printed by `.ci/run`; one ngspice a run on one core; the faults' reruns
+and rect_core's sign-off are not in it):
 
 | Bench | Runs | Core-minutes | Longest run (min) | Where |
 |---|---|---|---|---|
-| chain | 3 | 102.5 | 42.6 | ss_cold |
-| clamp | 3 | 56.2 | 19.4 | tt |
-| clamp_ramp | 33 | 30.7 | 1.1 | tt_sample_3 |
-| sensitivity | 3 | 22.8 | 7.7 | ss_cold |
-| clamp_step | 3 | 17.3 | 5.8 | ff_hot |
-| pce | 3 | 14.3 | 4.8 | ss_cold |
-| pg_threshold | 189 | 7.6 | 0.1 | ss_cold_temp_0_sample_29 |
-| core_hot | 3 | 6.9 | 2.3 | tt |
-| clamp_iv | 33 | 4.4 | 0.1 | tt |
-| pg_ripple | 3 | 0.7 | 0.3 | ss_cold |
-| pg_burst | 3 | 0.7 | 0.2 | tt |
-| pg_early | 3 | 0.3 | 0.1 | ss_cold |
-| pg_ramp | 3 | 0.2 | 0.1 | ff_hot |
+| model | 30 | 249.1 | 10.2 | ss_cold_pin_dbm_-10 |
+| chain | 3 | 89.3 | 38.4 | ss_cold |
+| sleep | 3 | 77.0 | 26.0 | tt |
+| clamp | 3 | 59.4 | 20.0 | tt |
+| sensitivity | 3 | 30.3 | 13.4 | tt |
+| clamp_ramp | 33 | 25.8 | 1.0 | tt_sample_16 |
+| clamp_step | 3 | 20.9 | 7.1 | tt |
+| pce | 3 | 17.6 | 6.0 | ff_hot |
+| pg_threshold | 189 | 7.8 | 0.1 | tt_temp_0_sample_3 |
+| core_hot | 3 | 6.6 | 2.3 | ff_hot |
+| clamp_iv | 33 | 4.4 | 0.2 | tt_sample_18 |
+| pg_burst | 3 | 0.7 | 0.3 | ss_cold |
+| pg_ripple | 3 | 0.7 | 0.3 | ff_hot |
+| pg_early | 3 | 0.3 | 0.1 | ff_hot |
+| pg_ramp | 3 | 0.3 | 0.1 | tt |
+| pg_delay | 3 | 0.2 | 0.1 | ff_hot |
 | iq | 1 | 0.0 | 0.0 | tt |
-| all | 286 | 264.7 | | |
+| all | 322 | 590.6 | | |
 
-Known defects, open (docs/failures.md; each is a repair of the review of milestone 2, the next
-milestone's first part): the held-start rows clamp_vdiff and clamp_gate_stress miss even with an
-ideal clamp (entry 59; core_hot, the core alone held at the knee at +5 dBm, reads 1.960 V and
-2.057 V at tt in steady state, entry 62): at +5 dBm the core's drops and gate swing stand about
-0.5 V above VSTORE (review R3). At -5 dBm into a light load (1 Mohm, 20 pF) the core's crest-fed
-bias runs away after the RF turns on: VSTORE falls from 1.59 V to 0.76 V, RDY falls, and the chip
-sits at 1.15 V with RDY low (tt, scratch, with the bang-bang clamp; entry 61; review R1); no row
-judges it yet (the sleep bench is on `signoff/pending` as a part not built). At ss_cold the -12 dBm
-row is read at 5 us on a shelf: a 16 us run of the same deck settled at 0.579 V (entry 54, R4).
-The run-time budgets of the review of milestone 1 (M7) are missed: `make sim` below, the chain
-28 to 43 min a corner (budget 15).
+Known defects, open (docs/failures.md; each a repair of the review of milestone 2):
+- **The MCU asleep at -5 dBm (R1).** With only 1 Mohm and 20 pF on VSTORE the rail settles under
+  the clamp's knee: sleep_level 1.4305 / 1.3946 / 1.3923 V against 1.45 V, sleep_min under 1.40 V at
+  ss_cold and ff_hot. The crest-fed bias can also run away after another history (entry 61). A
+  bounded bias was built, drawn and merged, then taken out again because the benches ran 1.6 to 2
+  times as long on it (entry 97).
+- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.236 V and clamp_gate_stress 2.291 V at
+  worst. An RF limiter built beside the project held the sustained state at tt and ss_cold but
+  saw-tooths at ff_hot (entries 87 to 96); the n gates' trough clip is not built.
+- **The model's judgement.** model_accuracy is met at 18 of 30 corner-powers; the transistor runs
+  drift away from a held level on this core (R10 needs R1 first).
+- **The sensitivity bench's settle rule passes ss_cold's shelf** (0.419 V at 5 us; 0.579 V settled
+  at 16 us in milestone 2), R4.
+- **Run time.** The CI run took 86 min against the plan's 90 (the model's 30 runs are 249
+  core-minutes; signoff starts the chain after them).
 
 ![chain at tt](docs/plots/chain_tt.png)
 

@@ -57,6 +57,13 @@ the DC I-V. Not explained yet: a rectified RF ripple at the tap or the OTA's inp
 `make model-fit`: tb/model_fit.sp 11.3 min a corner at tt (29.1 us of RF), tb/model_fit_dc.sp
 0.8 min: about 12 core-minutes a corner, 36 for three (the brief's budget: about 30).
 
+The model bench in the CI run of commit 76bce61 (`bash .ci/run`, 8 runs at a time on 8 cores): 30
+runs, 249.1 core-minutes, 7.3 to 10.2 min a run (over the plan's 8 min at -12 and -10 dBm, where
+4 us of RF run under the hold); error_ratio met at 18 of 30 corner-powers, missed at tt -12 dBm
+(1.308), ss_cold -12 dBm (2.140) and ff_hot -8 dBm (4.819), and refused at 9 for drift (the
+crest-fed core's light-load runaway, review R1): row model_accuracy on signoff/pending. The cards
+in model/ were fitted on that core (the core the CI run simulated).
+
 ## Charge-up of 10 nF to PG (model alone, `make charge-up`)
 
 From 0 V, no load but the model's own iq; time from the source's turn-on to PG's rise:
