@@ -167,7 +167,8 @@ res_xhigh_po bias units at the two ends. 17,562 um2.
   signoff/melrect.toml` runs every row of the specification at every corner and ends with one
   line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every miss is on
   `signoff/pending`, which is not a sign-off.
-- ngspice 45, Magic, netgen and KLayout (used by `signoff run` for DRC, LVS and extraction), the
+- ngspice 45, OpenVAF (the model bench and the datasheet compile model/melrect.va), Magic, netgen and
+  KLayout (used by `signoff run` for DRC, LVS and extraction), the
   sky130A kit under `$PDK_ROOT`, make, and Python 3 with numpy, matplotlib, spicelib, gdstk and
   pytest (`requirements.txt`), in `build/venv`, which the Makefile makes on first use (Debian's
   python3-venv). The layout plot needs KLayout's Python module (`$PYTHON_EXE`).
@@ -176,7 +177,7 @@ res_xhigh_po bias units at the two ends. 17,562 um2.
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest (extractors), `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) |
+| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) side by side; 86 minutes in the CI run of commit 76bce61 |
 | `make venv` | build/venv from requirements.txt; every target below that runs Python makes it first, so a fresh clone needs no step before `make sim` or `make test` |
 | `make layout` | rect_core's GDS from layout/rect_core.py into build/gds (never committed) |
 | `make sim` | the main job: the benches pce, sensitivity, core_hot, clamp_step and pg_delay at tt side by side, then the results table (it exits non-zero, after its table, when a row on `signoff/pending` is missed); 11.6 minutes on a fresh clone of commit 44ba717 with an empty HOME (8 cores, nothing else running; budget 20): it made build/venv and the GDS itself, printed its table and exited 0 |
