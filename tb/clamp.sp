@@ -36,10 +36,12 @@
 * The post (python/melrect/pce.py --also) first checks the held start's case: the clamp's
 * overrides off from 52 to 52.95 us (before the step at 53 us), the fast path's K2B and the
 * backstop's BKB high, so that the step meets the core at -5 dBm with the linear loop alone; if
-* not, it prints no figure and the rows have no value. With the core's bounded bias (review R1) the
-* rail at -5 dBm into 1 Mohm reaches the clamp's knee, so the loop may hold a little current there:
-* the case of a step that meets the feet off (review M3) is clamp_step's (a Norton step with the
-* reference running and the foot off). Until R1 the check was both feet's gates under 0.1 V. Then it prints every figure as the worst of both runs:
+* not, it prints no figure and the rows have no value. A core that sleeps at the clamp's knee
+* (review R1's aim; the bounded bias tried in milestone 3 did, with FGA at 0.64 V before the step,
+* docs/failures.md, entry 97) has the loop holding a little current there, so the check is on the
+* overrides, not on the feet; the case of a step that meets the feet off (review M3) is
+* clamp_step's (a Norton step with the reference running and the foot off). Until milestone 3 the
+* check was both feet's gates under 0.1 V. Then it prints every figure as the worst of both runs:
 * vstore_max_v, vdiff_max_v, gate_stress_v over each whole run, bulk_fwd_v over each run's last
 * 400 periods; rdy_falls over the held run (design review M9, row rdy_held).
 .include spice/melrect.spice

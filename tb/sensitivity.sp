@@ -8,6 +8,9 @@
 * 20 kohm x 60 pF = 1.2 us: the 2 us lag spans more than one time constant, so a rail still
 * charging shows as drift. Post: vstore_v, the mean over the last 200 whole periods, refused
 * unless VSTORE drifts < 0.5 % across them; settle_us, where the run stopped.
+* Open (review R4): the rule does not see ss_cold's shelf, flat over 2 us while VBN creeps: the CI
+* run of commit 76bce61 stopped there at 5 us (0.41915 V; tt 8 us, 0.51678 V; ff_hot 5 us,
+* 0.48766 V). VBN's drift belongs in the rule (docs/failures.md, entry 100).
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice

@@ -325,27 +325,6 @@ def test_rdy_mode_sums_the_copies_and_fails_on_a_copy_that_never_rose(tmp_path):
     assert "rdy_falls" not in r.stdout and "never rose" in r.stderr
 
 
-def test_feet_off_passes_when_every_gate_stays_low():
-    t = np.linspace(0, 10e-6, 1001)
-    low = np.zeros_like(t)
-    assert pce.feet_off(t, {"v(fga)": low, "v(fgb)": low + 0.05}, 2e-6, 9e-6) is None
-
-
-def test_feet_off_names_a_gate_that_is_on_before_the_step():
-    t = np.linspace(0, 10e-6, 1001)
-    on = np.where(t > 5e-6, 1.3, 0.0)
-    msg = pce.feet_off(t, {"v(fga)": np.zeros_like(t), "v(fgb)": on}, 2e-6, 9e-6)
-    assert msg is not None and "v(fgb)" in msg
-
-
-def test_feet_off_with_no_sample_in_the_window_is_an_error():
-    t = np.linspace(0, 10e-6, 11)
-    with pytest.raises(raw.RawError):
-        pce.feet_off(t, {"v(fga)": np.zeros_like(t)}, 20e-6, 30e-6)
-
-
-# ---- run times for the README's core-minutes table (review R5) ------------------------------
-
 def test_runtimes_sums_each_bench_from_its_run_folders(tmp_path, capsys):
     from melrect import runtimes
     spec = tmp_path / "spec"

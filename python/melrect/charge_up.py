@@ -42,11 +42,11 @@ write charge_{tag}.raw v(vstore) v(pg)
 """
 
 
-def charge(root, rundir, corner, pdbm, tag, t_end=T_END):
+def charge(root, rundir, corner, pdbm, tag):
     """One model run: 10 nF from 0 V at pdbm. Returns (t_rise_s or None, v_at_rise, v_end)."""
     name = f"charge_{tag}.sp"
     with open(os.path.join(rundir, name), "w") as fh:
-        fh.write(deck(root, corner, pdbm, tag).replace(f"tran 1u {T_END}", f"tran 1u {t_end}"))
+        fh.write(deck(root, corner, pdbm, tag))
     run(["ngspice", "-b", name], f"charge_{tag}.log", rundir)
     t, w = rawmod.read(os.path.join(rundir, f"charge_{tag}.raw"), ["v(vstore)", "v(pg)"])
     vs, pg = w["v(vstore)"], w["v(pg)"]

@@ -101,18 +101,6 @@ def _each(figs, args):
     return out
 
 
-def feet_off(t, traces, t0, t1, vmax=0.1):
-    """The case of the clamp bench's held start: every foot gate below vmax over [t0, t1].
-    Returns None if so, else a message naming the first gate found above it."""
-    m = (t >= t0) & (t <= t1)
-    if not m.any():
-        raise rawmod.RawError(f"no sample between {t0:g} and {t1:g} s")
-    for name, v in traces.items():
-        if v[m].max() >= vmax:
-            return f"{name} reached {v[m].max():.3f} V between {t0:g} and {t1:g} s"
-    return None
-
-
 def overrides_idle(t, vs, traces, t0, t1):
     """The case of the clamp bench's held start once the core sleeps at the clamp's knee (review R1):
     the clamp's overrides, active low (the fast path's K2B, the backstop's BKB), stay high
@@ -154,10 +142,6 @@ def main(argv=None):
                          "stderr")
     ap.add_argument("--rdy", help="VSTORE:RDY nodes of a copy whose rdy_falls is printed, counted "
                                   "in the last --also file if any (the held start), else in RAW")
-    ap.add_argument("--feet-off", metavar="NODE,NODE:T0:T1",
-                    help="the last --also file's case: these nodes (the clamp's foot gates) stay "
-                         "under 0.1 V from T0 to T1 (before the held start's step); if not, no "
-                         "figure is printed and the script exits non-zero (the case was not reached)")
     ap.add_argument("--idle", metavar="NODE,NODE:T0:T1",
                     help="the last --also file's case: these active-low override nodes (the clamp's "
                          "fast path and backstop) stay high from T0 to T1 (before the held start's "
@@ -181,8 +165,8 @@ def main(argv=None):
             if args.stress:
                 names.update(f"v({prefix}{args.core}{g})" for g in ("gn0", "gn1", "gp0", "gp1"))
         files = [args.raw] + args.also
-        if (args.feet_off or args.idle) and not args.also:
-            rawmod.fail("--feet-off and --idle judge the last --also file, and none is given")
+        if args.idle and not args.also:
+            rawmod.fail("--idle judges the last --also file, and none is given")
         figs = []
         for k, path in enumerate(files):
             want = set(names)
@@ -190,11 +174,6 @@ def main(argv=None):
             if rdy_here:
                 rv, rr = args.rdy.split(":")
                 want.update({f"v({rv})", f"v({rr})"})
-            feet_here = args.feet_off and k == len(files) - 1
-            if feet_here:
-                fnodes, ft0, ft1 = args.feet_off.split(":")
-                fnames = [f"v({n})" for n in fnodes.split(",")]
-                want.update(fnames)
             idle_here = args.idle and k == len(files) - 1
             if idle_here:
                 inodes, it0, it1 = args.idle.split(":")
@@ -206,10 +185,6 @@ def main(argv=None):
                 msg = overrides_idle(t, w[vs_name], {n: w[n] for n in inames}, float(it0), float(it1))
                 if msg:
                     rawmod.fail(f"{path}: the case is not reached, an override is on before the step: {msg}")
-            if feet_here:
-                msg = feet_off(t, {n: w[n] for n in fnames}, float(ft0), float(ft1))
-                if msg:
-                    rawmod.fail(f"{path}: the case is not reached, a foot is on before the step: {msg}")
             these = [dut_figures(t, w, args, p, v, te if te is not None else t[-1]) for p, v, te in duts]
             if len(files) > 1:
                 print(f"{path}: " + ", ".join(_each(these, args)), file=sys.stderr)

@@ -100,7 +100,7 @@ their figures, which is not a sign-off. Planted faults: four of four caught (no_
 86 minutes on 8 cores (the melrect spec stage 82 min; the previous CI run, of commit 8537977,
 57.8 min without the model, the sleep bench and pg_delay).
 
-Commits after 76bce61 change: the README, docs (the datasheet and its plots, generated from this run; review, failures, model notes), the pending list's reasons (sleep_rdy_held, met, left it), comments (tb/sleep.sp's cost), the Makefile's `make sim` (pce, sensitivity, core_hot, clamp_step and pg_delay; the chain is `make chain`), and two refactors whose figures were checked: mean_over moved into python/melrect/measures.py (the sleep and pce posts rerun on this run's raw files printed the same figures) and the datasheet's per-corner plots (its pytest).
+Commits after 76bce61 change: the README, docs (the datasheet and its plots, generated from this run; review, failures, model notes), the pending list's reasons (sleep_rdy_held, met, left it), comments (tb/sleep.sp's cost), the Makefile's `make sim` (pce, sensitivity, core_hot, clamp_step and pg_delay; the chain is `make chain`), comments (tb/clamp.sp and tb/sensitivity.sp: what the held-start check and the settle rule do with the core as shipped), the unused `--feet-off` option of python/melrect/pce.py removed (the clamp post rerun on this run's tt raw files with the new code printed the same figures) and an unused parameter of charge_up.py, and two refactors whose figures were checked: mean_over moved into python/melrect/measures.py (the sleep and pce posts rerun on this run's raw files printed the same figures) and the datasheet's per-corner plots (its pytest).
 
 Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
 build/signoff/melrect/spec, printed by `.ci/run`; one ngspice a run on one core; the faults' reruns

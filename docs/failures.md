@@ -973,6 +973,14 @@ header of python/melrect/gmid.py), schematic netlists; the held start shortened 
     model/ are those of the model's first cut, fitted on the crest-fed core that ships (a second fit
     was stopped when that core came back, entry 97).
 
+100. **The sensitivity bench's settle rule passes ss_cold's shelf (review R4, open).** The rule
+    (VSTORE's mean over the last 0.5 us against the 0.5 us ending 2 us earlier, < 0.5 %, checked
+    every 1 us from 5 us) stopped the CI run of commit 76bce61 at 8 / 5 / 5 us (tt / ss_cold / ff_hot), reading 0.51678 / 0.41915 / 0.48766 V: at
+    ss_cold VSTORE is flat over 2 us on the shelf while VBN still creeps, so the rule took the
+    shelf (0.579 V settled at 16 us, entry 54). Fix, tried and not finished: VBN's drift over the
+    same lag in the rule (a scratch copy at three corners, stopped before it ended to leave the
+    cores to the CI run). The row itself is met at every corner.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
