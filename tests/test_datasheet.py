@@ -53,3 +53,22 @@ def test_run_without_its_table_is_an_error(tmp_path):
         datasheet.main(["--run", str(run), "--commit", "x", "--command", "y", "--no-model",
                         "--out", str(tmp_path / "ds.md"), "--plots", str(tmp_path / "plots")])
     assert not (tmp_path / "ds.md").exists()
+
+
+def test_harvest_against_the_clamp_reads_the_cards(tmp_path):
+    """The cold-start table is made from the fitted cards: a known card gives its law back, and a
+    card without its harvest lines is an error, not an empty table."""
+    import numpy as np
+    card = ("* harvest at -5.0 dBm: isc 100.0 uA, voc 1.5 V, n 2.0\n.model melrect_m melrect\n"
+            + "".join(f"+ {k}={v}\n" for k, v in (("vk0", 1.3), ("g0", 0.01), ("vs0", 0.08), ("vk1", 1.55),
+                                                  ("g1", 0.09), ("vs1", 0.006), ("iq", 2e-7),
+                                                  ("vrdy", 0.9), ("vrise", 1.1))))
+    for c in datasheet.CORNERS:
+        (tmp_path / f"melrect_{c}.inc").write_text(card)
+    rows, q = datasheet.harvest_margins(str(tmp_path))["tt"]
+    p, h0, d0, h1, d1 = rows[0]
+    assert p == -5.0 and np.isclose(h0, 100e-6 * (1 - (0.9 / 1.5) ** 2))
+    assert np.isclose(d0, 0.01 * 0.08 * np.log1p(np.exp((0.9 - 1.3) / 0.08)) + 2e-7)
+    (tmp_path / "melrect_tt.inc").write_text(".model melrect_m melrect\n+ vk0=1.3\n")
+    with pytest.raises(SystemExit):
+        datasheet.harvest_margins(str(tmp_path))

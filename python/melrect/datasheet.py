@@ -266,6 +266,73 @@ def plot_chargeup(charge, out):
     return True
 
 
+# ---- the harvest I-V against the clamp's draw (review R4) ----------------------------------------
+CARD_HARVEST = re.compile(r"^\* harvest at ([-+0-9.]+) dBm: isc ([0-9.eE+-]+) uA, voc ([0-9.eE+-]+) V, "
+                          r"n ([0-9.eE+-]+)\s*$", re.M)
+CARD_PARAM = re.compile(r"^\+ ([a-z_0-9]+)=([-+0-9.eE]+)\s*$", re.M)
+
+
+def read_card(corner, model_dir=None):
+    """The fitted card of one corner (model/melrect_CORNER.inc, written by fit_model.py): the
+    transistor harvest at each fitted power (its comment lines: isc, voc and n of the law
+    i = isc (1 - (V/voc)^n), fitted on model_fit's forced-VSTORE staircase of rect_core behind the
+    match) and the .model parameters. A card without them is an error."""
+    path = os.path.join(model_dir or os.path.join(ROOT, "model"), f"melrect_{corner}.inc")
+    text = open(path).read()
+    harvest = [(float(p), float(i) * 1e-6, float(v), float(n)) for p, i, v, n in CARD_HARVEST.findall(text)]
+    params = {k: float(v) for k, v in CARD_PARAM.findall(text)}
+    missing = [k for k in ("vk0", "g0", "vs0", "vk1", "g1", "vs1", "iq", "vrdy", "vrise") if k not in params]
+    if not harvest or missing:
+        raise SystemExit(f"datasheet: {path}: no harvest lines or missing {missing}")
+    return harvest, params
+
+
+def harvest_i(v, isc, voc, n):
+    """The fitted transistor harvest into a rail at v (A); negative past voc."""
+    return isc * (1.0 - (np.maximum(v, 0.0) / voc) ** n)
+
+
+def clamp_draw(v, params, rdy):
+    """The clamp's current before (rdy 0) or after (rdy 1) RDY plus the reference's iq (model/melrect.va)."""
+    k = "1" if rdy else "0"
+    u = (v - params["vk" + k]) / params["vs" + k]
+    return params["g" + k] * params["vs" + k] * np.logaddexp(0.0, u) + params["iq"]
+
+
+def harvest_margins(model_dir=None):
+    """{corner: [(pdbm, harvest at vrdy, draw before RDY at vrdy, harvest at vrise, draw after RDY at
+    vrise)]}: whether each fitted power can lift the rail to RDY against the clamp's draw before
+    RDY, and on to PG's rise against its draw after RDY (a cold start with no load)."""
+    out = {}
+    for corner in CORNERS:
+        harvest, q = read_card(corner, model_dir)
+        rows = []
+        for p, isc, voc, n in harvest:
+            rows.append((p, harvest_i(q["vrdy"], isc, voc, n), clamp_draw(q["vrdy"], q, 0),
+                         harvest_i(q["vrise"], isc, voc, n), clamp_draw(q["vrise"], q, 1)))
+        out[corner] = (rows, q)
+    return out
+
+
+def plot_harvest_iv(model_dir, out):
+    plt = _plt()
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.0), sharey=True)
+    for ax, corner in zip(axes, CORNERS):
+        harvest, q = read_card(corner, model_dir)
+        v = np.linspace(0.0, 1.6, 321)
+        for (p, isc, voc, n), color in zip(harvest, ("C0", "C1", "C2", "C3", "C4", "C5")):
+            i = harvest_i(v, isc, voc, n)
+            ax.semilogy(v[i > 0], i[i > 0], color=color, lw=1, label=f"{p:+.1f} dBm")
+        ax.semilogy(v, clamp_draw(v, q, 0), "k--", lw=1, label="clamp before RDY + iq")
+        ax.semilogy(v, clamp_draw(v, q, 1), "k:", lw=1, label="clamp after RDY + iq")
+        ax.axvline(q["vrdy"], color="grey", lw=0.6); ax.axvline(q["vrise"], color="grey", lw=0.6)
+        ax.set_title(corner, fontsize=8); ax.set_xlabel("VSTORE (V)")
+        ax.set_ylim(1e-7, 3e-3); ax.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("current (A)"); axes[0].legend(fontsize=5)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
 # ---- the document --------------------------------------------------------------------------------
 def match_values():
     text = open(os.path.join(ROOT, "spice", "match.spice")).read()
@@ -371,6 +438,30 @@ def document(args, spec, plots, charge):
             cells.append("above -4 dBm" if fl is None else f"{fl[0]:.2f} dBm")
             w(f"| {corner} | " + " | ".join(cells) + " |")
         w("")
+    w("## Cold start (transistor level: the harvest against the clamp's draw)")
+    w("")
+    margins = harvest_margins(args.model_dir)
+    w("The rectifier's harvest at each fitted power (rect_core behind the board match, VSTORE forced "
+      "up a staircase: the transistor runs of tb/model_fit.sp, fitted as isc (1 - (V/voc)^n) in "
+      "model/melrect_CORNER.inc) against what the chip draws at no load: before RDY the clamp's start-up "
+      "stacks, after it the clamp's loop, each plus the reference and detector's iq (tb/model_fit_dc.sp's "
+      "transistor runs, fitted). A cold start reaches RDY where the harvest exceeds the draw before RDY "
+      "at RDY's level, and PG where it exceeds the draw after RDY at PG's rising threshold. Currents in "
+      "uA; the card's commit is named in its header. The plot below (ds_harvest_iv) shows the same "
+      "laws over VSTORE.")
+    w("")
+    w("| Corner | Power | Harvest at RDY's level | Draw before RDY | Harvest at PG's rise | Draw after RDY | Reaches |")
+    w("|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        rows, q = margins[corner]
+        voc_of = {p: voc for p, _, voc, _ in read_card(corner, args.model_dir)[0]}
+        for p, h0, d0, h1, d1 in rows:
+            reach = "PG" if (h0 > d0 and h1 > d1) else ("RDY only" if h0 > d0 else "neither")
+            cell = lambda h, v: (f"{1e6 * h:.1f} (at {v:.3f} V)" if h > 0 else  # noqa: E731
+                                 f"none (open-circuit {voc_of[p]:.3f} V)")
+            w(f"| {corner} | {p:+.1f} dBm | {cell(h0, q['vrdy'])} | {1e6 * d0:.2f} | "
+              f"{cell(h1, q['vrise'])} | {1e6 * d1:.2f} | {reach} |")
+    w("")
     w("## Curves")
     w("")
     captions = {
@@ -385,6 +476,9 @@ def document(args, spec, plots, charge):
         "vref": "VREF against temperature (the pg_threshold bench's mean VREF over its sweep).",
         "pg_delay": "PG's delay after a step of VSTORE to 1.10 V + overdrive, RDY high (pg_delay bench).",
         "chargeup": "The Verilog-A model's charge-up of a 10 nF store from 0 V to PG's rise.",
+        "harvest_iv": "The transistor harvest at the six fitted powers (model/melrect_CORNER.inc's fits of "
+                      "tb/model_fit.sp) against the clamp's draw before and after RDY plus iq; grey lines "
+                      "at RDY's level and PG's rising threshold.",
         "layout": "The drawn rectifier core (layout/rect_core.py; drawn by `make plots` with KLayout).",
     }
     for key, path in plots:
@@ -408,6 +502,8 @@ def main(argv=None):
     ap.add_argument("--plots", default=os.path.join(ROOT, "docs", "plots"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "datasheet"),
                     help="where the model's charge-up runs are made")
+    ap.add_argument("--model-dir", default=os.path.join(ROOT, "model"),
+                    help="where the fitted cards melrect_CORNER.inc are")
     ap.add_argument("--no-model", action="store_true",
                     help="leave out the model's charge-up runs (tests without openvaf)")
     args = ap.parse_args(argv)
@@ -422,7 +518,8 @@ def main(argv=None):
                          ("pg_thresholds", plot_pg_thresholds, read_values(spec)),
                          ("vref", plot_vref, run_figures(spec, "pg_threshold")),
                          ("pg_delay", plot_pg_delay, run_figures(spec, "pg_delay")),
-                         ("chargeup", plot_chargeup, charge)):
+                         ("chargeup", plot_chargeup, charge),
+                         ("harvest_iv", plot_harvest_iv, args.model_dir)):
         if not fn(arg, p(key)) and os.path.exists(p(key)):
             os.remove(p(key))  # a stale plot from another run is not this run's
         plots.append((key, p(key)))
