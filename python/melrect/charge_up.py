@@ -57,6 +57,34 @@ def charge(root, rundir, corner, pdbm, tag):
     return float(t[k]), float(vs[k]), float(vs[-1])
 
 
+def chain_deck(root, corner, t_end):
+    return f"""* charge_up: the Verilog-A model in the chain bench's load (tb/chain.sp): -5 dBm, 500 pF and the
+* MCU model (idle until PG, then its bursts), from 0 V, corner {corner}
+.include {model_card(root, corner)}
+.include {os.path.join(root, "tb", "lib", "mcu.spice")}
+VPIN pin 0 -5
+NDUT vstore pg 0 pin melrect_m
+CSTORE vstore 0 500p
+XMCU vstore pg 0 mcu
+.control
+pre_osdi melrect.osdi
+tran 1n {t_end:.3e} 0 1n uic
+write chain_model.raw v(vstore) v(pg)
+.endc
+.end
+"""
+
+
+def chain_model(root, rundir, corner, t_end):
+    """The model beside the chain bench's transistor run (datasheet): -5 dBm into 500 pF and the
+    MCU from 0 V, as long as that run. Returns (t, vstore, pg)."""
+    with open(os.path.join(rundir, "chain_model.sp"), "w") as fh:
+        fh.write(chain_deck(root, corner, t_end))
+    run(["ngspice", "-b", "chain_model.sp"], "chain_model.log", rundir)
+    t, w = rawmod.read(os.path.join(rundir, "chain_model.raw"), ["v(vstore)", "v(pg)"])
+    return t, w["v(vstore)"], w["v(pg)"]
+
+
 def compile_model(root, rundir):
     os.makedirs(rundir, exist_ok=True)
     run(["openvaf", os.path.join(root, "model", "melrect.va"), "-o",

@@ -266,6 +266,42 @@ def plot_chargeup(charge, out):
     return True
 
 
+def chain_beside_model(spec, workdir):
+    """The chain bench's transistor run at tt (spec/chain/tt/chain.raw: -5 dBm, 500 pF and the MCU,
+    from 0 V) and the model in the same load over the same time (charge_up.chain_model). Returns
+    {"tran": (t, vstore, pg), "model": (t, vstore, pg)} or {} when the run left no chain raw file."""
+    path = os.path.join(spec, "chain", "tt", "chain.raw")
+    if not os.path.exists(path):
+        return {}
+    from melrect import charge_up
+    t, w = rawmod.read(path, ["v(vstore)", "v(pg)"])
+    rundir = os.path.join(workdir, "tt")
+    charge_up.compile_model(ROOT, rundir)
+    return {"tran": (t, w["v(vstore)"], w["v(pg)"]),
+            "model": charge_up.chain_model(ROOT, rundir, "tt", float(t[-1]))}
+
+
+def pg_rise(t, vs, pg):
+    k = np.nonzero((pg > 0.7 * vs) & (vs > 0.3))[0]
+    return (float(t[k[0]]), float(vs[k[0]])) if len(k) else (None, None)
+
+
+def plot_chain(chain, out):
+    if not chain:
+        return False
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for key, style, label in (("tran", "-", "transistor level (chain bench)"), ("model", "--", "model")):
+        t, vs, pg = chain[key]
+        ax.plot(1e6 * t, vs, style, color="C0", lw=1, label=f"VSTORE, {label}")
+        ax.plot(1e6 * t, pg, style, color="C3", lw=0.8, label=f"PG, {label}")
+    ax.set_xlabel("time from the RF's turn-on (us)"); ax.set_ylabel("V")
+    ax.set_title("-5 dBm into 500 pF and the MCU from 0 V, tt", fontsize=8)
+    ax.grid(alpha=0.3); ax.legend(fontsize=6)
+    fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
+    return True
+
+
 # ---- the harvest I-V against the clamp's draw (review R4) ----------------------------------------
 CARD_HARVEST = re.compile(r"^\* harvest at ([-+0-9.]+) dBm: isc ([0-9.eE+-]+) uA, voc ([0-9.eE+-]+) V, "
                           r"n ([0-9.eE+-]+)\s*$", re.M)
@@ -342,7 +378,7 @@ def match_values():
     return lm, rm, cm
 
 
-def document(args, spec, plots, charge):
+def document(args, spec, plots, charge, chain=None):
     values = read_values(spec)
     table = read_table(spec)
     names = row_names()
@@ -438,6 +474,17 @@ def document(args, spec, plots, charge):
             cells.append("above -4 dBm" if fl is None else f"{fl[0]:.2f} dBm")
             w(f"| {corner} | " + " | ".join(cells) + " |")
         w("")
+    if chain:
+        (tt_, tv, _), (mt, mv, _) = chain["tran"], chain["model"]
+        rt, rv = pg_rise(*chain["tran"])
+        rm, vm = pg_rise(*chain["model"])
+        f = lambda r, v: "never" if r is None else f"{r * 1e6:.1f} us (VSTORE {v:.3f} V)"  # noqa: E731
+        w("The model beside transistor level, once: the chain bench's run at tt of this sign-off run "
+          "(-5 dBm, the 500 pF board store and the MCU model, from 0 V) and the model in the same load "
+          f"over the same {tt_[-1] * 1e6:.1f} us (plot ds_chain below). PG rises at {f(rt, rv)} in the "
+          f"transistor run and at {f(rm, vm)} in the model's; VSTORE at the end {tv[-1]:.3f} V and "
+          f"{mv[-1]:.3f} V.")
+        w("")
     w("## Cold start (transistor level: the harvest against the clamp's draw)")
     w("")
     margins = harvest_margins(args.model_dir)
@@ -476,6 +523,8 @@ def document(args, spec, plots, charge):
         "vref": "VREF against temperature (the pg_threshold bench's mean VREF over its sweep).",
         "pg_delay": "PG's delay after a step of VSTORE to 1.10 V + overdrive, RDY high (pg_delay bench).",
         "chargeup": "The Verilog-A model's charge-up of a 10 nF store from 0 V to PG's rise.",
+        "chain": "The chain bench's transistor run at tt (-5 dBm, 500 pF, the MCU; solid) and the "
+                 "Verilog-A model in the same load (dashed).",
         "harvest_iv": "The transistor harvest at the six fitted powers (model/melrect_CORNER.inc's fits of "
                       "tb/model_fit.sp) against the clamp's draw before and after RDY plus iq; grey lines "
                       "at RDY's level and PG's rising threshold.",
@@ -512,6 +561,7 @@ def main(argv=None):
     os.makedirs(args.plots, exist_ok=True)
     p = lambda n: os.path.join(args.plots, f"ds_{n}.png")  # noqa: E731
     charge = model_chargeup(os.path.join(args.work, "charge_up")) if not args.no_model else {}
+    chain = chain_beside_model(spec, os.path.join(args.work, "chain")) if not args.no_model else {}
     plots = []
     for key, fn, arg in (("harvest", plot_harvest, run_figures(spec, "model")),
                          ("clamp_iv", plot_clamp_iv, spec),
@@ -519,12 +569,13 @@ def main(argv=None):
                          ("vref", plot_vref, run_figures(spec, "pg_threshold")),
                          ("pg_delay", plot_pg_delay, run_figures(spec, "pg_delay")),
                          ("chargeup", plot_chargeup, charge),
+                         ("chain", plot_chain, chain),
                          ("harvest_iv", plot_harvest_iv, args.model_dir)):
         if not fn(arg, p(key)) and os.path.exists(p(key)):
             os.remove(p(key))  # a stale plot from another run is not this run's
         plots.append((key, p(key)))
     plots.append(("layout", os.path.join(args.plots, "rect_core_layout.png")))
-    text = document(args, spec, plots, charge)
+    text = document(args, spec, plots, charge, chain)
     with open(args.out, "w") as f:
         f.write(text)
     print(f"datasheet: wrote {args.out} and {sum(os.path.exists(q) for _, q in plots)} plots")
