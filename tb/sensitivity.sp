@@ -1,16 +1,17 @@
 * melrect sensitivity bench: -12 dBm available power into 20 kohm and 20 pF (row vstore_sensitivity)
-* Cold start from 0 V. The run goes on until VSTORE has settled (review of milestone 2, R4): from
-* 5 us on, every 1 us, the mean of VSTORE over the last 0.5 us is compared with its mean over the
-* 0.5 us that ended 2 us earlier; the run stops once they differ by < 0.5 %, or at 30 us. A run
-* that has not settled by 30 us writes no raw file, so the post fails and the row has no value (a
-* shelf is not a figure: at ss_cold a 5 us run ended on one at 0.42 V while the n gates' bias
-* settled, and a 16 us run settled at 0.579 V from 13 us on; docs/failures.md, entry 54).
+* Cold start from 0 V. The run goes on until VSTORE and the core's n-gate bias VBN have settled
+* (review of milestone 2, R4): from 5 us on, every 1 us, the means of VSTORE and of VBN over the
+* last 0.5 us are compared with their means over the 0.5 us that ended 2 us earlier; the run stops
+* once both differ by < 0.5 % (VBN against its level plus 10 mV, so a bias near 0 V cannot divide
+* by zero), or at 30 us. A run that has not settled by 30 us writes no raw file,
+* so the post fails and the row has no value (a shelf is not a figure). VBN is in the rule because
+* VSTORE alone passed ss_cold's shelf: flat over 2 us (0.39 %) at 5 us while VBN still crept
+* (1.95 %, then 29 % over the next 2 us), so the CI run of commit 76bce61 read 0.41915 V there at
+* 5 us (docs/failures.md, entries 54 and 100). Each check echoes "check t vstore_last vstore_prev
+* vbn_last vbn_prev drift_vstore drift_vbn" into the run's log.
 * 20 kohm x 60 pF = 1.2 us: the 2 us lag spans more than one time constant, so a rail still
 * charging shows as drift. Post: vstore_v, the mean over the last 200 whole periods, refused
 * unless VSTORE drifts < 0.5 % across them; settle_us, where the run stopped.
-* Open (review R4): the rule does not see ss_cold's shelf, flat over 2 us while VBN creeps: the CI
-* run of commit 76bce61 stopped there at 5 us (0.41915 V; tt 8 us, 0.51678 V; ff_hot 5 us,
-* 0.48766 V). VBN's drift belongs in the rule (docs/failures.md, entry 100).
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfsrc.spice
@@ -21,7 +22,7 @@ XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=20k c=20p
 .control
 set num_threads=1
-save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb)
+save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.vbn)
 stop when time > 5u
 tran 20p 30u 0 27p uic
 let settled = 0
@@ -34,8 +35,12 @@ while k < 26
   let t3 = tend - 2e-6
   meas tran vlast avg v(vstore) from=$&t1 to=$&tend
   meas tran vprev avg v(vstore) from=$&t2 to=$&t3
+  meas tran blast avg v(xdut.xcore.vbn) from=$&t1 to=$&tend
+  meas tran bprev avg v(xdut.xcore.vbn) from=$&t2 to=$&t3
   let drift = abs(vlast - vprev) / vlast
-  if drift < 0.005
+  let bdrift = abs(blast - bprev) / (abs(blast) + 0.01)
+  echo "check $&tend $&vlast $&vprev $&blast $&bprev $&drift $&bdrift"
+  if drift < 0.005 & bdrift < 0.005
     let settled = 1
     break
   end
