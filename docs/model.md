@@ -52,6 +52,28 @@ At 0 and +5 dBm the clamp sets VSTORE: its loop holds 1.510 to 1.521 V under RF,
 below what its DC I-V (S1) gives at the same current (about 1 mA at 1.55 V); the model follows
 the DC I-V. Not explained yet: a rectified RF ripple at the tap or the OTA's input is a guess.
 
+## The held start against a cold start (review R10)
+
+The model bench starts transistor level held at the model's VSTORE; the issue asked for one
+comparison with a cold start. At -12 dBm into 20 kohm both benches ran in the CI run of commit
+76bce61 (`bash .ci/run`, the crest-fed core as drawn): the model bench's transistor level
+(vstore_tran_v, held start, no board capacitor) against the sensitivity bench (from 0 V, 20 pF
+beside the load, stopped by its settle rule):
+
+| corner | held start (model bench) | cold start (sensitivity) | cold start settled |
+|---|---|---|---|
+| tt | 0.5857 V | 0.5168 V (8 us) | - |
+| ss_cold | 0.6364 V | 0.4192 V (5 us, a shelf) | 0.5797 V at 16 us (the rule with VBN, scratch copy of commit 200ab6f) |
+| ff_hot | 0.4954 V | 0.4877 V (5 us) | 0.4878 V at 6 us (same scratch copy) |
+
+At tt the two starts differ by 69 mV (12 %), at ss_cold by 57 mV once the cold start has settled;
+at ff_hot by 8 mV. So on this core the level depends on the history (review R1): the held start
+is not yet a fair start for the model's judgement at low power, and model_accuracy's misses at
+-12 dBm (tt 1.308, ss_cold 2.140) are of the same size as this difference: in error_ratio's
+units (abs(difference) / max(10 % of the transistor level, 20 mV)) the gap between the two starts
+alone is 1.18 at tt and 0.89 at ss_cold (against the held start). The comparison is to be made
+again once the core has one settled level.
+
 ## Cost
 
 `make model-fit`: tb/model_fit.sp 11.3 min a corner at tt (29.1 us of RF), tb/model_fit_dc.sp
