@@ -13,11 +13,17 @@ Floor plan, from south to north (melrect architecture, section 6):
   bars (two fingers around a drain share one poly bar and contact) rise to metal2 straps above.
 - riser zones left and right of the rows: metal3 verticals, one a net, from the straps up to the
   channel; A's nets on the left, C's on the right (mirror), the supplies on both sides.
+- beside the riser zones, south of the channel (review R8, compaction): the DC blocks XCA0 (west)
+  and XCA1 (east), their leads straight up into the channel, the top plate's (the leg's) on the
+  rows' side.
+- south of everything: XRB as one block of 11 straight horizontal res_xhigh_po units of 109 um
+  (review R1: few long units, each one extracted device), VSTORE's end west and VBN's end east,
+  each with a metal1 lead straight north (under the DC blocks) to its channel track.
 - the channel: one horizontal metal2 track a net; every lead ends there with its via.
-- the resistor row: res_xhigh_po units of w = 0.35 um, straight, in series as U-turns, both ends at
-  the south so that metal1 leads drop straight to the channel.
-- the capacitor row: cap_mim_m3_1 (metal3 bottom plate, metal4 top plate through via3), A's on the
-  left and C's on the right, mirror-symmetric; metal3 leads drop over the resistor row.
+- the north row: the gate coupling capacitors and XSP (cap_mim_m3_1: metal3 bottom plate, metal4
+  top plate through via3), A's on the left and C's on the right, mirror-symmetric, and the gate
+  feeds (1 Mohm: 6 res_xhigh_po units of 25 um, w = 0.35 um, straight, in series as U-turns, both ends at the south
+  so that metal1 leads drop straight to the channel) at its two ends.
 - a p-tap ring on GND around everything (the substrate ring), which also biases the resistors' body.
 Ports and the inner nets (A, C, gate nodes) are labelled on their channel tracks, in the top cell.
 
@@ -72,42 +78,57 @@ N_MB1 = ("n", True, 1.0, 0.15, ["C", "NB"], ["GN1"])
 # XMB3 A->PB (gate GP0) and XMB4 C->PB (gate GP1): pfet_01v8_lvt w=2 l=0.35
 P_MB3 = ("p", True, 2.0, 0.35, ["PB", "A"], ["GP0"])
 P_MB4 = ("p", True, 2.0, 0.35, ["C", "PB"], ["GP1"])
-# XMBN: VBN diode, nfet_01v8_lvt w=10 l=0.15 m=2, bulk NB; XMMX: its mirror into VBP, the same
-N_MBN = ("n", True, 10.0, 0.15) + diode("GND", "VBN", 1)
-N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP", "GND"], ["VBN", "VBN"])
-# XMDT: crest detector, pfet_01v8_lvt w=1 l=0.35, source and bulk PB, gate VSTORE, drain VBN
-P_MDT = ("p", True, 1.0, 0.35, ["PB", "VBN"], ["VSTORE"])
+# XMBN: VBN diode, nfet_01v8_lvt w=10 l=0.15 m=4, bulk NB (review R1: 40 um, was 20)
+N_MBN = ("n", True, 10.0, 0.15) + diode("GND", "VBN", 2)
+# XMMX: its mirror into VBP, nfet_01v8_lvt w=10 l=0.15 m=1 (a quarter of XMBN; was m=2)
+N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP"], ["VBN"])
 # XMBP: p replica, pfet_01v8_lvt w=10 l=0.35, diode VBP, source VSTORE, bulk PB
 P_MBP = ("p", True, 10.0, 0.35, ["VSTORE", "VBP"], ["VBP"])
+# (XMDT, the crest detector, is gone: review R1.)
 
 ROWS = [
     # (well: "dnw" = p-well NB in deep n-well / "nwell" with its bulk net / "sub"), strips west to east
     ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX]),
-    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MDT, P_MBP]),
+    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP]),
 ]
-# Capacitors (west to east): (top plate net, bottom plate net, w, l). Mirror-symmetric.
+# Capacitors of the north row (west to east): (top plate net, bottom plate net, w, l).
+# Mirror-symmetric.
 CAPS = [
-    ("A", "RFP", 30, 30),     # XCA0
     ("A", "GN1", 10, 10),     # XCN1
     ("A", "GP1", 12, 12),     # XCP1
     ("GP1", "VSTORE", 7, 7),  # XSP1
     ("GP0", "VSTORE", 7, 7),  # XSP0
     ("C", "GP0", 12, 12),     # XCP0
     ("C", "GN0", 10, 10),     # XCN0
-    ("C", "RFN", 30, 30),     # XCA1
 ]
-# Resistors: (net a, net b, total l, units). w = 0.35 um units in series.
+# The DC blocks, south of the channel beside the device rows (review R8: they filled the north
+# row's ends), A's west and C's east, each with its top plate's lead on the rows' side.
+SIDE_CAPS = [
+    ("A", "RFP", 30, 30),     # XCA0, west
+    ("C", "RFN", 30, 30),     # XCA1, east
+]
+# Resistors of the north row: (net a, net b, total l, units). w = 0.35 um units in series, an
+# even count so that both ends sit at the leads' side; A's gates west, C's east.
 RES = [
-    ("GN1", "VBN", 150, 6),     # XRN1
+    ("GN1", "VBN", 150, 6),     # XRN1 (1 Mohm), 6 units of 25 um
     ("GP1", "VBP", 150, 6),     # XRP1
     ("GP0", "VBP", 150, 6),     # XRP0
     ("GN0", "VBN", 150, 6),     # XRN0
 ]
+# XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm), as ONE block of 11 straight
+# horizontal units of 109.09 um south of everything (rows and DC blocks), stacked at 1 um pitch and
+# joined by li U-turns at alternating ends: VSTORE's end west (first unit, the northmost), VBN's east
+# (last unit), each with a metal1 lead straight north to its channel track. Few, long units: every
+# extracted res_xhigh_po unit is a nonlinear body with two inner nodes (traps: res_xhigh_po is slow);
+# the earlier drawings had 64 units of 18.75 um (11,812 um2) and 24 of 50 um hanging under the DC
+# blocks (15,562 um2), and the 80-unit core ran 1.6 to 2 times as long (docs/failures.md, 97).
+RES_B = ("VSTORE", "VBN", 1200, 11)
 # riser side of each net: west (A's), east (C's), both (supplies)
 WEST = {"A", "GN1", "GP1", "RFP"}
 EAST = {"C", "GN0", "GP0", "RFN"}
 PORTS = ["RFP", "RFN", "VSTORE", "GND", "NB", "PB"]
 INNER_LABELS = ["A", "C", "GN0", "GN1", "GP0", "GP1", "VBN", "VBP"]
+NO_LABEL = set()
 
 
 def g(v):
@@ -252,6 +273,69 @@ def ring(lay, x0, y0, x1, y1, kind, width=0.34):
     return x0 + h, y0 + h, x1 - h, y1 - h
 
 
+UNIT_P, HEAD = 1.0, 2.08   # resistor unit pitch; head (contact end) length of a unit
+
+
+def draw_res(lay, x, y_end, lu, n, down):
+    """n straight res_xhigh_po units (w 0.35 um, body lu) in series, U-turns by li bridges, the
+    first unit's left edge at x. Both ends (n even) sit at y_end, the block rising from it
+    (down=False) or hanging from it (down=True). Returns the units' centres and the far edge."""
+    sg = -1 if down else 1
+
+    def box(layer, a0, v0, a1, v1):
+        lay.rect(layer, a0, y_end + sg * v0, a1, y_end + sg * v1)
+
+    xs = [x + 0.175 + i * UNIT_P for i in range(n)]
+    top = 2 * HEAD + lu
+    for cx in xs:
+        box("poly", cx - 0.175, 0, cx + 0.175, top)
+        box("polyres", cx - 0.175, HEAD, cx + 0.175, HEAD + lu)
+        for hv in (0, top - HEAD):
+            box("licon", cx - 0.095, hv + 0.04, cx + 0.095, hv + HEAD - 0.04)
+            box("li", cx - 0.175, hv, cx + 0.175, hv + HEAD)
+    # bridges: far end between (0,1), (2,3) ...; near end between (1,2), (3,4) ...
+    for i in range(n - 1):
+        hv = top - 0.5 if i % 2 == 0 else 0
+        box("li", xs[i] - 0.175, hv, xs[i + 1] + 0.175, hv + 0.5)
+    for cx in (xs[0], xs[-1]):
+        lay.cuts("mcon", cx - 0.085, min(y_end + sg * 0.1, y_end + sg * (HEAD - 0.1)),
+                 cx + 0.085, max(y_end + sg * 0.1, y_end + sg * (HEAD - 0.1)), 0.17, 0.19)
+    bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
+    box("urpm", bx0, -0.2, bx1, top + 0.2)
+    box("npc", xs[0] - 0.27, -0.095, xs[-1] + 0.27, top + 0.095)
+    box("psdm", bx0 - 0.1, -0.3, bx1 + 0.1, top + 0.3)
+    return xs, y_end + sg * top
+
+
+def draw_res_h(lay, x0, y_top, lu, n):
+    """n straight res_xhigh_po units (w 0.35 um, body lu) along x, in series, stacked southwards from
+    y_top at UNIT_P, li U-turns at alternating ends; n odd, so the first unit's west end and the last
+    unit's east end are the block's ends. Returns those two ends' (x, y) for the metal1 leads."""
+    if n % 2 == 0:
+        raise SystemExit("rect_core.py: draw_res_h needs an odd unit count")
+    top = 2 * HEAD + lu
+    ys = [y_top - 0.175 - i * UNIT_P for i in range(n)]
+    for cy in ys:
+        lay.rect("poly", x0, cy - 0.175, x0 + top, cy + 0.175)
+        lay.rect("polyres", x0 + HEAD, cy - 0.175, x0 + HEAD + lu, cy + 0.175)
+        for hx in (x0, x0 + top - HEAD):
+            lay.rect("licon", hx + 0.04, cy - 0.095, hx + HEAD - 0.04, cy + 0.095)
+            lay.rect("li", hx, cy - 0.175, hx + HEAD, cy + 0.175)
+    # U-turns: east end between (0,1), (2,3) ...; west end between (1,2), (3,4) ...
+    for i in range(n - 1):
+        hx = x0 + top - 0.5 if i % 2 == 0 else x0
+        lay.rect("li", hx, ys[i + 1] - 0.175, hx + 0.5, ys[i] + 0.175)
+    ends = []
+    for hx, cy in ((x0, ys[0]), (x0 + top - HEAD, ys[-1])):
+        lay.cuts("mcon", hx + 0.1, cy - 0.085, hx + HEAD - 0.1, cy + 0.085, 0.17, 0.19)
+        lay.rect("m1", hx + 0.05, cy - 0.15, hx + HEAD - 0.05, cy + 0.15)
+        ends.append((hx + HEAD / 2, cy))
+    lay.rect("urpm", x0 - 0.2, ys[-1] - 0.635, x0 + top + 0.2, ys[0] + 0.635)
+    lay.rect("npc", x0 - 0.095, ys[-1] - 0.27, x0 + top + 0.095, ys[0] + 0.27)
+    lay.rect("psdm", x0 - 0.3, ys[-1] - 0.735, x0 + top + 0.3, ys[0] + 0.735)
+    return ends
+
+
 def build(out):
     lay = Layout("rect_core")
     # ---- device rows --------------------------------------------------------------------------
@@ -352,8 +436,8 @@ def build(out):
     y_rows_top = max(r["outer"][3] for r in rows_out)
 
     # ---- the channel: one metal2 track a net ---------------------------------------------------
-    cap_nets = [n for c in CAPS for n in c[:2]]
-    res_nets = [n for rr in RES for n in rr[:2]]
+    cap_nets = [n for c in SIDE_CAPS + CAPS for n in c[:2]]
+    res_nets = [n for rr in RES + [RES_B] for n in rr[:2]]
     tracks = []
     for n in PORTS + row_nets + cap_nets + res_nets:
         if n not in tracks:
@@ -362,25 +446,9 @@ def build(out):
     y_ch0 = y_rows_top + 2.0
     track_y = {n: y_ch0 + i * TRACK_P for i, n in enumerate(tracks)}
     y_ch1 = y_ch0 + (len(tracks) - 1) * TRACK_P + 2.0
-
-    # ---- capacitor row, right above the channel, with the resistors at its two ends -----------
-    # Each lead from a plate or a resistor drops straight to its track; the tracks end at their
-    # outermost lead (the first drawn core had full-width tracks and 150 um cap leads: about
-    # 85 fF on each leg, docs/failures.md).
-    CAP_GAP, UNIT_P, HEAD, RES_GAP = 2.5, 1.0, 2.08, 2.5
-    y_c0 = y_ch1 + 1.0
-    y_r0 = y_ch1 - 1.0
-    caps_w = sum(c[2] for c in CAPS) + CAP_GAP * (len(CAPS) - 1)
-    res_groups = (RES[:len(RES) // 2], RES[len(RES) // 2:])   # A's gates west, C's east
-    group_w = [sum(n for (_, _, _, n) in grp) * UNIT_P + RES_GAP * (len(grp) - 1) - UNIT_P + 0.35
-               for grp in res_groups]
+    track_x = {n: [] for n in tracks}
     zone = [(min(v) - 1.0, max(v) + 1.0) for v in (
         [x for n in west for x in riser_x[n] if x < 0], [x for n in east for x in riser_x[n] if x > 0])]
-    # the caps are centred on the rows; the resistors sit outside the riser zones
-    x_caps = (xw - caps_w) / 2
-    xr_w = min(zone[0][0], x_caps) - 3.0 - group_w[0]
-    xr_e = max(zone[1][1], x_caps + caps_w) + 3.0
-    track_x = {n: [] for n in tracks}
 
     def free_x(x0, step):
         x = x0
@@ -388,58 +456,84 @@ def build(out):
             x += step
         return x
 
+    def cap(c0, y0, w, l):
+        lay.rect("capm", c0, y0, c0 + w, y0 + l)
+        lay.rect("m3", c0 - 0.2, y0 - 0.2, c0 + w + 0.2, y0 + l + 0.2)
+        lay.cuts("via3", c0 + 0.3, y0 + 0.3, c0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
+        lay.rect("m4", c0 + 0.15, y0 + 0.15, c0 + w - 0.15, y0 + l - 0.15)
+
+    def top_lead(xt, y_plate, yv, net):
+        """top plate: metal4 from the plate past its metal3 (capm.11: 1.34 from other metal3),
+        via3 down to a metal3 lead to the net's track"""
+        lay.rect("m4", xt - 0.25, yv - 0.25, xt + 0.25, y_plate)
+        lay.via34(xt, yv)
+        lay.rect("m3", xt - 0.25, track_y[net] - 0.25, xt + 0.25, yv)
+        lay.via23(xt, track_y[net])
+        track_x[net].append(xt)
+
+    def bot_lead(xb, y_plate, net):
+        lay.rect("m3", xb - 0.25, track_y[net] - 0.25, xb + 0.25, y_plate)
+        lay.via23(xb, track_y[net])
+        track_x[net].append(xb)
+
+    # ---- the DC blocks, south of the channel beside the rows' riser zones -------------------------
+    # Each: XCA (its leads straight up into the channel), A's west and C's east.
+    SIDE_GAP = 3.0
+    cap_x = []
+    for i, (top_net, bot_net, w, l) in enumerate(SIDE_CAPS):
+        c0 = zone[0][0] - SIDE_GAP - w if i == 0 else zone[1][1] + SIDE_GAP
+        c1 = c0 + w
+        y1 = y_ch0 - 3.5
+        y0 = y1 - l
+        cap(c0, y0, w, l)
+        inner, outer = (c1 - 1.0, c0 + 1.0) if i == 0 else (c0 + 1.0, c1 - 1.0)
+        top_lead(inner, y1 - 1.0, y1 + 1.9, top_net)
+        bot_lead(outer, y1, bot_net)
+        cap_x.append((c0, c1, y0))
+    # ---- XRB: one block of horizontal units south of the rows and the DC blocks ----------------
+    na, nb, ltot, n = RES_B
+    lu = ltot / n
+    y_low = min(min(r["outer"][1] for r in rows_out), min(c[2] for c in cap_x))
+    y_top = y_low - 3.0
+    x_mid = (cap_x[0][0] + cap_x[1][1]) / 2
+    ends = draw_res_h(lay, x_mid - (lu + 2 * HEAD) / 2, y_top, lu, n)
+    for (cx, cy), net in zip(ends, (na, nb)):
+        lay.rect("m1", cx - 0.13, cy - 0.15, cx + 0.13, track_y[net] + 0.16)
+        lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
+        track_x[net].append(cx)
+
+    # ---- capacitor row, right above the channel, with the gate feeds at its two ends ------------
+    # Each lead from a plate or a resistor drops straight to its track; the tracks end at their
+    # outermost lead (the first drawn core had full-width tracks and 150 um cap leads: about
+    # 85 fF on each leg, docs/failures.md).
+    CAP_GAP, RES_GAP = 2.5, 2.5
+    y_c0 = y_ch1 + 1.0
+    y_r0 = y_ch1 - 1.0
+    caps_w = sum(c[2] for c in CAPS) + CAP_GAP * (len(CAPS) - 1)
+    res_groups = (RES[:len(RES) // 2], RES[len(RES) // 2:])   # A's gates west, C's east
+    group_w = [sum(n for (_, _, _, n) in grp) * UNIT_P + RES_GAP * (len(grp) - 1) - UNIT_P + 0.35
+               for grp in res_groups]
+    x_caps = (xw - caps_w) / 2
+    xr_w = x_caps - 3.0 - group_w[0]
+    xr_e = x_caps + caps_w + 3.0
     res_top = y_r0
     for grp, x in zip(res_groups, (xr_w, xr_e)):
         for (na, nb, ltot, n) in grp:
-            lu = ltot / n
-            xs = [x + 0.175 + i * UNIT_P for i in range(n)]
-            top = y_r0 + 2 * HEAD + lu
-            for i, cx in enumerate(xs):
-                lay.rect("poly", cx - 0.175, y_r0, cx + 0.175, top)
-                lay.rect("polyres", cx - 0.175, y_r0 + HEAD, cx + 0.175, y_r0 + HEAD + lu)
-                for hy in (y_r0, top - HEAD):
-                    lay.rect("licon", cx - 0.095, hy + 0.04, cx + 0.095, hy + HEAD - 0.04)
-                    lay.rect("li", cx - 0.175, hy, cx + 0.175, hy + HEAD)
-            # bridges: top between (0,1), (2,3) ...; bottom between (1,2), (3,4) ...
-            for i in range(n - 1):
-                hy = top - 0.5 if i % 2 == 0 else y_r0
-                lay.rect("li", xs[i] - 0.175, hy, xs[i + 1] + 0.175, hy + 0.5)
+            xs, top = draw_res(lay, x, y_r0, ltot / n, n, False)
             for cx, net in ((xs[0], na), (xs[-1], nb)):
-                lay.cuts("mcon", cx - 0.085, y_r0 + 0.1, cx + 0.085, y_r0 + HEAD - 0.1, 0.17, 0.19)
                 lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_r0 + HEAD - 0.05)
                 lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
                 track_x[net].append(cx)
-            bx0, bx1 = xs[0] - 0.635, xs[-1] + 0.635
-            lay.rect("urpm", bx0, y_r0 - 0.2, bx1, top + 0.2)
-            lay.rect("npc", xs[0] - 0.27, y_r0 - 0.095, xs[-1] + 0.27, top + 0.095)
-            lay.rect("psdm", bx0 - 0.1, y_r0 - 0.3, bx1 + 0.1, top + 0.3)
             res_top = max(res_top, top)
             x = xs[-1] + RES_GAP - 0.175
-    x_left, x_right = xr_w - 1.0, xr_e + group_w[1] + 1.0
-    full_w = x_right - x_left
-
     x = x_caps
     for (top_net, bot_net, w, l) in CAPS:
         c0, c1 = x, x + w
-        lay.rect("capm", c0, y_c0, c1, y_c0 + l)
-        lay.rect("m3", c0 - 0.2, y_c0 - 0.2, c1 + 0.2, y_c0 + l + 0.2)
-        lay.cuts("via3", c0 + 0.3, y_c0 + 0.3, c1 - 0.3, y_c0 + l - 0.3, 0.2, 0.2)
-        lay.rect("m4", c0 + 0.15, y_c0 + 0.15, c1 - 0.15, y_c0 + l - 0.15)
+        cap(c0, y_c0, w, l)
         # bottom plate: metal3 lead from the plate's south edge, near its west corner, straight
         # down to its track; leads kept out of the riser zones (both are metal3 in the channel)
-        xb = free_x(c0 + 1.0, +0.5)
-        lay.rect("m3", xb - 0.25, track_y[bot_net] - 0.25, xb + 0.25, y_c0)
-        lay.via23(xb, track_y[bot_net])
-        track_x[bot_net].append(xb)
-        # top plate: metal4 lead south, past the plate's metal3, via3 down to a
-        # metal3 lead (capm.11: 1.34 from other metal3)
-        xt = free_x(c1 - 1.0, -0.5)
-        yv = y_ch1 - 1.0
-        lay.rect("m4", xt - 0.25, yv - 0.25, xt + 0.25, y_c0 + 1.0)
-        lay.via34(xt, yv)
-        lay.rect("m3", xt - 0.25, track_y[top_net] - 0.25, xt + 0.25, yv)
-        lay.via23(xt, track_y[top_net])
-        track_x[top_net].append(xt)
+        bot_lead(free_x(c0 + 1.0, +0.5), y_c0, bot_net)
+        top_lead(free_x(c1 - 1.0, -0.5), y_c0 + 1.0, y_ch1 - 1.0, top_net)
         x = c1 + CAP_GAP
     # ---- risers and straps drawn ------------------------------------------------------------------
     for r in rows_out:
@@ -467,25 +561,23 @@ def build(out):
             lay.rect("m3", rx - 0.25, min(ys_all) - 0.25, rx + 0.25, track_y[net] + 0.25)
             lay.via23(rx, track_y[net])
             track_x[net].append(rx)
+    # ---- substrate ring on GND around everything, 2 um clear ----------------------------------
+    (bx0, by0), (bx1, by1) = lay.cell.bounding_box()
+    gx0, gy0, gx1, gy1 = bx0 - 2.0, by0 - 2.0, bx1 + 2.0, by1 + 2.0
+    gring = ring(lay, gx0, gy0, gx1, gy1, "p")
     # tracks: each from its first to its last lead (GND's to the substrate ring, both sides)
-    tx0 = x_left - 1.0
-    tx1 = x_left + full_w + 1.0
-    track_x["GND"] += [tx0 - 1.5, tx1 + 1.5]
+    track_x["GND"] += [gring[0] + 0.5, gring[2] - 0.5]
     for n, ty in track_y.items():
         if not track_x[n]:
             raise SystemExit(f"rect_core.py: net {n} has a track but no lead")
         a, b = min(track_x[n]) - 0.5, max(track_x[n]) + 0.5
         lay.rect("m2", a, ty - TRACK_H / 2, b, ty + TRACK_H / 2)
-        lay.label("m2", n, (a + b) / 2 if n in ("A", "C") else a + 0.3, ty)
-    # ---- substrate ring on GND around everything ---------------------------------------------------
-    gx0, gy0 = tx0 - 1.5, min(r["outer"][1] for r in rows_out) - 2.0
-    gx1, gy1 = tx1 + 1.5, max(y_c0 + max(c[3] for c in CAPS), res_top) + 2.0
-    gring = ring(lay, gx0, gy0, gx1, gy1, "p")
+        if n not in NO_LABEL:
+            lay.label("m2", n, (a + b) / 2 if n in ("A", "C") else a + 0.3, ty)
     ty = track_y["GND"]
     for xx in (gring[0], gring[2]):
         lay.li_m1(xx, ty)
         lay.via12(xx, ty)
-    lay.rect("m2", gring[0] - 0.2, ty - TRACK_H / 2, gring[2] + 0.2, ty + TRACK_H / 2)
     lay.rect("bound", gx0, gy0, gx1, gy1)
     return lay, rows_out, xw
 

@@ -1,5 +1,5 @@
 * rect_core: differential-drive CMOS bridge rectifier with a bulk-biasing control circuit (BBCC),
-* gate coupling capacitors and a crest-fed gate bias. The drawn core of melrect.
+* gate coupling capacitors and a resistor-set replica gate bias. The drawn core of melrect.
 *
 * Ports: RFP RFN  RF inputs (from the board's L-match)     VSTORE  rectified output
 *        GND      substrate and bridge ground              NB      isolated p-well of the nfets
@@ -25,11 +25,9 @@
 * 100 um), so the nfet's gate-drain (crest of the leg less the n gate's dip) is 1.99 V at
 * VSTORE 1.48 V and 2.09 V at 1.58 V (ss 0 C): see the hand-back report.
 *
-* Bias (M8): no 44 Mohm feed. The bias current comes from PB, the well that the BBCC holds at the
-* legs' crest: XMDT (pfet, source PB, gate VSTORE) conducts by the crest's overshoot above VSTORE,
-* tens of nA at -5 dBm, some uA at +5 dBm, so both offsets grow with the RF level, where the
-* crossing current no longer matters and the drive does. One branch: XMDT -> XMBN sets VBN; XMMX
-* mirrors it 1:1 into XMBP, which sets VBP. About 200 um2 of devices against 10,000 um2 of poly.
+* Bias (M8, review of milestone 2 R1): VBN and VBP from replicas fed by a resistor from VSTORE
+* (XRB, 8 Mohm), a current that does not follow the crest: see the bias section below. (The first
+* bias was fed from the crest through PB and ran away at light load: docs/failures.md, entry 61.)
 *
 * Sizes from the device sweeps (scratch/devsweep.py, the kit's models, |VDS| 0.3 and 0.75 V;
 * python/melrect/gmid.py gives the same tables): nfet_01v8_lvt L=0.15 tt 1.5 nA/um at VGS 0.3 V,
@@ -65,7 +63,7 @@ XMP1 C GP1 VSTORE PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=10 ad=2.9 as=2.9 
 XMB1 C GN1 NB NB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 A GN0 NB NB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MB3 A->PB while A is highest (gate GP0 low with C's trough), MB4 C->PB while C is highest.
-* W = 2 um: the p gates now swing less, and PB also feeds XMDT (bulk_fwd_v 0.16 V at +5 dBm, tt).
+* W = 2 um: the p gates swing less than the n gates (bulk_fwd_v 0.16 V at +5 dBm, tt).
 XMB3 A GP0 PB PB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 C GP1 PB PB sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -84,26 +82,50 @@ XCP1 A GP1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 8 x 8 um, + 0.43 V without).
 XSP0 GP0 VSTORE sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XSP1 GP1 VSTORE sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Gate bias: 1 Mohm res_xhigh_po (w 0.35 um, straight 150 um units): 0.4 us with the gate's
-* 0.4 pF, 400 RF periods, so the gate's DC follows VSTORE's rise but not the RF swing.
+* Gate bias: 1 Mohm res_xhigh_po (w 0.35 um, 150 um, drawn as 6 straight units of 25 um): 0.4 us
+* with the gate's 0.4 pF, 400 RF periods, so the gate's DC follows VSTORE but not the RF swing.
+* Not 250 kohm: the gate node has no DC path but its feed (igcmod = igbmod = 0 in the kit's lvt
+* models, the cap_mim is an ideal capacitor), and the "0.18 uA out of each p gate" that 1 Mohm seemed
+* to show at ff_hot (docs/failures.md, 81) is ngspice's: with reltol 1e-3 the gate node's KCL is
+* solved only to about 1e-3 of its RF displacement current (0.3 to 0.9 mA peak), and that residual
+* sat as a DC bias of 0.19 uA in one run. The same old core, same corner: 1.298 V with the p gate
+* 0.19 V under VBP at reltol 1e-3; 1.437 V and 0.017 V at reltol 1e-4; 1.434 V and 0.018 V at 1e-3
+* with 0 V sources in the gate's branches (which measure 20 nA in the feed, into the pfets' gate
+* charge, within the window's error) (docs/failures.md, 101). 1 Mohm keeps the bridge's RF-off
+* relaxation as slow as the old core's (4x faster with 250 kohm, 84) and its RF loss at 0.3 uW.
 XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP0 GP0 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 
-* ---- bias from the crest (M8) --------------------------------------------------------------
-* XMDT: the crest detector, pfet_01v8_lvt W = 1 um L = 0.35 um from PB (the crest level) gated by
-* VSTORE: at -5 dBm PB stands 0.15 to 0.2 V over VSTORE (about 40 nA/um, table pfet_01v8_lvt tt
-* 0.2 V), at +5 dBm 0.3 to 0.45 V (about 2 uA/um). Its drain current is the whole bias branch.
-XMDT VBN VSTORE PB PB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* XMBN: n replica, the bridge's own device (10 um x 0.15 um fingers), 20 um: 40 nA is 2 nA/um,
-* VBN 0.29 V at tt (0.36 V ss 0 C, 0.28 V ff 70 C); the bridge nfet at the crossing then carries
-* 5x the replica, about 0.2 uA.
-XMBN VBN VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XMMX: 1:1 mirror of XMBN into the p replica.
-XMMX VBP VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XMBP: p replica, the bridge's pfet finger, 10 um: 40 nA is 4 nA/um, VSG 0.17 V at tt, 0.30 V ss,
-* 0.10 V ff (the leaky corner gets the smallest offset); 0.25 V at +5 dBm, tt.
+* ---- bias from a resistor-set current (review of milestone 2, R1) ---------------------------
+* The crest-fed bias (a pfet from PB gated by VSTORE) fed itself: its current grew with the crest's
+* overshoot above VSTORE, which the larger offsets it set made larger (docs/failures.md, entry
+* 61). Here the current does not see the crest at all: XRB from VSTORE sets it, bounded by
+* VSTORE / XRB whatever the RF does, and no loop closes through the legs. It grows with VSTORE
+* (about 5 x from the pce bench's 0.55 V to 1.5 V), which moves the offsets only by n UT ln 5,
+* about 0.06 V (subthreshold replicas).
+* XRB: 8 Mohm res_xhigh_po (w 0.35 um, 1200 um): 27 nA at VSTORE 0.55 V, 150 nA at 1.5 V, 40 nA at
+* 0.6 V (-12 dBm): VBN's node (about 0.3 pF with its replica and mirror) reaches its level in about
+* 2 us there, instead of the crest detector's tens of us at ss_cold (R4). Drawn as 11 straight units
+* of 109 um in one block south of the rows (each extracted unit is a nonlinear body with two inner
+* nodes, so few and long: the 64-unit drawing ran the benches 1.6 to 2 times as long, failures 97).
+* Not a long-channel MOS: a pfet_01v8_lvt 0.42/20 from VSTORE (gate GND) gives 520 nA at 1.4 V but
+* 3.7 nA at 0.5 V (tt) and less at ss, and a pfet_01v8 0.42/20 172 nA and 1 pA: the bias would not
+* come up at -12 dBm (R4), where the resistor still gives 35 to 45 nA (failures 102).
+XRB VSTORE VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1200
+* XMBN: n replica, the bridge's own finger (10 um x 0.15 um), 40 um: 27 / 150 nA is 0.7 / 3.7
+* nA/um, VBN 0.26 / 0.33 V at tt (gm/ID tables, nfet_01v8_lvt L 0.15: 0.29 V at 1 nA/um tt,
+* 0.40 ss, 0.15 ff; the diode's own VDS is lower than the table's 0.6 V, so a little higher);
+* the bridge nfet then carries 2.5 x the replica's current at the crossing.
+XMBN VBN VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XMMX: a quarter of XMBN (one 10 um finger) into the p replica, 7 to 40 nA. A 1:1 mirror (as the
+* crest-fed bias had) gave VBP 0.13 V under VSTORE at ff_hot and the rail 1.34 V there (scratch,
+* 1 Mohm feeds); a quarter, 0.09 V.
+XMMX VBP VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XMBP: p replica, the bridge's pfet finger, 10 um: 0.7 to 4 nA/um, VSG 0.2 V at tt (the pce
+* bench's VSTORE), under 0.1 V at ff_hot, where the lvt pfet leaks 110 nA/um at VSG = 0 (gm/ID
+* table, L 0.35 ff 70 C) and the offset must be smallest.
 XMBP VBP VBP VSTORE PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends rect_core
