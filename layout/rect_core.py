@@ -22,8 +22,9 @@ Floor plan, from south to north (melrect architecture, section 6):
 - the channel: one horizontal metal2 track a net; every lead ends there with its via.
 - the north row: the gate coupling capacitors and XSP (cap_mim_m3_1: metal3 bottom plate, metal4
   top plate through via3), A's on the left and C's on the right, mirror-symmetric, and the gate
-  feeds (1 Mohm: 6 res_xhigh_po units of 25 um, w = 0.35 um, straight, in series as U-turns, both ends at the south
-  so that metal1 leads drop straight to the channel) at its two ends.
+  feeds (1 Mohm: 2 res_xhigh_po units of 75 um, few and long as XRB's, w = 0.35 um, straight,
+  in series as U-turns, both ends at the south so that metal1 leads drop straight to the
+  channel) at its two ends.
 - a p-tap ring on GND around everything (the substrate ring), which also biases the resistors' body.
 Ports and the inner nets (A, C, gate nodes) are labelled on their channel tracks, in the top cell.
 
@@ -110,10 +111,10 @@ SIDE_CAPS = [
 # Resistors of the north row: (net a, net b, total l, units). w = 0.35 um units in series, an
 # even count so that both ends sit at the leads' side; A's gates west, C's east.
 RES = [
-    ("GN1", "VBN", 150, 6),     # XRN1 (1 Mohm), 6 units of 25 um
-    ("GP1", "VBP", 150, 6),     # XRP1
-    ("GP0", "VBP", 150, 6),     # XRP0
-    ("GN0", "VBN", 150, 6),     # XRN0
+    ("GN1", "VBN", 150, 2),     # XRN1 (1 Mohm), 2 units of 75 um
+    ("GP1", "VBP", 150, 2),     # XRP1
+    ("GP0", "VBP", 150, 2),     # XRP0
+    ("GN0", "VBN", 150, 2),     # XRN0
 ]
 # XRB: the bias current's resistor, VSTORE to VBN, 1200 um (8 Mohm), as ONE block of 11 straight
 # horizontal units of 109.09 um south of everything (rows and DC blocks), stacked at 1 um pitch and

@@ -82,7 +82,7 @@ XCP1 A GP1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 8 x 8 um, + 0.43 V without).
 XSP0 GP0 VSTORE sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XSP1 GP1 VSTORE sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Gate bias: 1 Mohm res_xhigh_po (w 0.35 um, 150 um, drawn as 6 straight units of 25 um): 0.4 us
+* Gate bias: 1 Mohm res_xhigh_po (w 0.35 um, 150 um, drawn as 2 straight units of 75 um): 0.4 us
 * with the gate's 0.4 pF, 400 RF periods, so the gate's DC follows VSTORE but not the RF swing.
 * Not 250 kohm: the gate node has no DC path but its feed (igcmod = igbmod = 0 in the kit's lvt
 * models, the cap_mim is an ideal capacitor), and the "0.18 uA out of each p gate" that 1 Mohm seemed
