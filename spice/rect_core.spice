@@ -16,8 +16,9 @@
 * VSTORE at the chain's -5 dBm (2.26 V gate-drain) against 0.6 V of drive. This cut:
 *   - p coupling 0.3 pF with 0.1 pF from the gate to VSTORE (XSP): off-side k about 0.5
 *     instead of 0.9, so the p gate stays within about 0.3 V of VSTORE when off;
-*   - the drive that this gives away is taken back by the bias: VBP sits 0.10 to 0.30 V under
-*     VSTORE (replica, so the crossing current tracks the corner), VBN at 0.28 to 0.36 V;
+*   - the drive that this gives away is taken back by the bias: VBP sits 0.08 to 0.33 V under
+*     VSTORE (replica, so the crossing current tracks the corner), VBN at 0.20 to 0.39 V
+*     (ff_hot to ss_cold, -5 dBm asleep);
 *   - n coupling 0.2 pF (was 0.8): the n gate dips about 0.18 V under GND instead of 0.32 V.
 * Weaker p coupling also cut the reverse conduction at light load: the chain proxy (-5 dBm into
 * 35 kohm) rose from 1.444 to 1.516 V at tt; gate stress there 2.26 -> 1.86 V (scratch runs).
@@ -106,8 +107,9 @@ XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 * (about 5 x from the pce bench's 0.55 V to 1.5 V), which moves the offsets only by n UT ln 5,
 * about 0.06 V (subthreshold replicas).
 * XRB: 8 Mohm res_xhigh_po (w 0.35 um, 1200 um): 27 nA at VSTORE 0.55 V, 150 nA at 1.5 V, 40 nA at
-* 0.6 V (-12 dBm): VBN's node (about 0.3 pF with its replica and mirror) reaches its level in about
-* 2 us there, instead of the crest detector's tens of us at ss_cold (R4). Drawn as 11 straight units
+* 0.6 V (-12 dBm): at ss_cold, -12 dBm into 20 kohm, VBN is 0.339 V at 5 us and 0.364 V at 16 us
+* and VSTORE 0.524 / 0.595 V (the crest-fed bias: 0.419 V at 5 us), so the bias comes up in a few us
+* but VSTORE still creeps with it (R4, failures 105). Drawn as 11 straight units
 * of 109 um in one block south of the rows (each extracted unit is a nonlinear body with two inner
 * nodes, so few and long: the 64-unit drawing ran the benches 1.6 to 2 times as long, failures 97).
 * Not a long-channel MOS: a pfet_01v8_lvt 0.42/20 from VSTORE (gate GND) gives 520 nA at 1.4 V but
@@ -126,6 +128,9 @@ XMMX VBP VBN GND NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=1 ad=2.9 as=2.9 pd
 * XMBP: p replica, the bridge's pfet finger, 10 um: 0.7 to 4 nA/um, VSG 0.2 V at tt (the pce
 * bench's VSTORE), under 0.1 V at ff_hot, where the lvt pfet leaks 110 nA/um at VSG = 0 (gm/ID
 * table, L 0.35 ff 70 C) and the offset must be smallest.
+* Measured (scratch sleep proxy on the drawn core's extraction, -5 dBm into 1 Mohm, VSTORE 1.45 to
+* 1.58 V): VBN / VSTORE - VBP 0.309 / 0.203 V tt, 0.385 / 0.327 V ss_cold, 0.199 / 0.077 V ff_hot
+* (docs/failures.md, 105).
 XMBP VBP VBP VSTORE PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends rect_core

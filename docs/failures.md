@@ -981,6 +981,106 @@ header of python/melrect/gmid.py), schematic netlists; the held start shortened 
     same lag in the rule (a scratch copy at three corners, stopped before it ended to leave the
     cores to the CI run). The row itself is met at every corner.
 
+### Review R1, again: the bounded bias at today's cost (session of 2026-12-26; after entries 79 to 86 and 97)
+Scratch runs: build/scratch/run.py (not committed), ngspice on the kit's corner files (the gm/ID
+script's header), reltol 1e-3 as the benches, rect_core alone behind the board match with the top's
+40 pF store and 0.5 pF on NB. Modes: "off" (RF off, VSTORE held at 1.40 V through 10 ohm for 10 us,
+max step 2 ns, as the benches' RF-off holds; flips = sign changes of v(A) - v(C) through +-0.4 V);
+"sleep" (-5 dBm, 0.1 S hold at 1.40 V released at 0.5 us, 1 Mohm and 20 pF, read over the last
+0.3 us at 4 us); "2k" (-5 dBm into 2 kohm, the same release, at 3 us); "m12" (-12 dBm into 20 kohm,
+released from 0.45 V at 0.5 us, at 5 and 16 us). Cost is ngspice's `rusage all`: accepted time
+points and transient iterations. "old" is today's drawn core (crest-fed, commit 200ab6f) extracted
+with `signoff extract signoff/melrect.toml rect_core`; every new core below is extracted the same
+way, so both sides are the same netlist kind.
+
+101. **The p gates' "DC current" at ff_hot is ngspice's residual, not a current (entry 81's open
+    question).** Nothing on a gate node conducts: the kit's lvt models have igcmod = igbmod = 0, the
+    cap_mim is an ideal capacitor, and res_xhigh_po's voltage terms change its value by under 1e-4
+    at these swings. Yet in the sleep proxy at ff_hot the old core read VSTORE 1.298 V with the p
+    gates' mean 0.192 V under VBP (0.19 uA through each 1 Mohm feed, growing from the release on).
+    The same netlist with 0 V sources in each branch of GP0 (feed, pfet gates, BBCC gate, XCP0, XSP0)
+    read 1.434 V and 0.018 V (feed 19.7 nA, the pfets' gates -21 nA, the capacitors within the
+    window's error), and the plain netlist with `.option reltol=1e-4` read 1.437 V and 0.017 V
+    (acc 157,100, iterations 573,100 against 148,200 and 453,900). Cause: at reltol 1e-3 the gate
+    node is solved only to about 1e-3 of its voltage, against RF displacement currents of 0.3 to 0.9
+    mA peak, and the residual settles as a DC charge that only the 1 Mohm feed drains: 0.1 to 0.2 V
+    of false offset, which a 250 kohm feed cut to a quarter (entry 82). A 0 V source makes the
+    feed's current an unknown checked to 1 pA, which is why the instrumented runs are right. So the
+    feeds stay at 1 Mohm (the circuit does not need 250 kohm), but every RF bench at reltol 1e-3 can
+    read light load at ff_hot 0.1 V low on either core (open for the benches: reltol 1e-4 on the
+    sleep bench, about 1.26x its iterations, or the light-load rows judged knowing this).
+102. **A long-channel MOS as the current-setting element: rejected (DC sweep, 0.4 to 1.8 V).** From
+    VSTORE to VBN with its gate on GND, W 0.42 um L 20 um: pfet_01v8_lvt 520 / 674 nA at 1.4 V and
+    3.7 / 21 nA at 0.5 V (tt / ff); pfet_01v8 172 / 214 nA at 1.4 V and 1 pA at 0.5 V (tt); the ss
+    sweep stopped on a BSIM4 parameter check. At -12 dBm (VSTORE about 0.5 V) the bias would not
+    come up (R4), where XRB still gives 35 to 45 nA. Kept: XRB.
+103. **Resistor-set bias with 1 Mohm feeds, XRB as 10 units of 120 um, on the extracted base (old
+    drawn core less XMDT, XMBN, XMMX and XMBP, the new devices added as schematic devices).** XMBN
+    40 um, XMMX 10 um, XMBP 10 um (entry 82's sizes). Sleep proxy: tt 1.557 V (VBN 0.305 V, VSTORE -
+    VBP 0.203 V), ss_cold 1.584 V (0.380 / 0.328 V), ff_hot 1.423 V with the p gates 0.106 V under
+    VBP (entry 101's residual) and 1.458 V with the gate branches instrumented (0.021 V). Old core,
+    same proxy: tt 1.575 V, ff_hot 1.298 V (1.434 to 1.437 V without the residual). RF off, tt: 7 flips
+    in 10 us (old 6), acc 5,640 / it 17,150 (old 5,524 / 16,044), but 0.41 ms of device load an
+    iteration against 0.30.
+104. **Drawn (commit 5c40bd6): XRB as 11 horizontal units of 109 um south of everything, feeds as 6
+    units of 25 um: 35 res_xhigh_po units, 13,755 um2; its runs cost 1.4x an iteration.** DRC and
+    LVS clean first time (`signoff run signoff/rect_core.toml --only drc,lvs`); legs' wiring 171.5 /
+    171.4 fF (old 173.5 / 176.6 fF). Sleep proxy on its extraction: tt 1.546 V, ff_hot 1.415 V
+    (residual); RF off tt: 7 flips, acc 5,646, it 17,233 (1.02x and 1.07x the old core) but device
+    load 0.420 ms an iteration against 0.299 (1.40x; sleep proxy at ff_hot 0.365 against 0.273). The
+    counts met the 1.2x target and the run time did not: per unit, the res_xhigh_po model (a
+    resistor whose value is an expression of its voltages, two heads and two parasitic capacitors)
+    costs about as much as 15 BSIM4 instances (two runs: 24 units + 50 MOS 0.299 ms, 35 units + 50
+    MOS 0.420 ms). Fix: the feeds as 2 units of 75 um (entry 105).
+105. **Feeds as 2 units of 75 um (commit 5e7d8ed): 19 res_xhigh_po units (old 24), 20,060 um2; the
+    sleep proxy holds at tt and ss_cold and sits at the limit at ff_hot.** DRC and LVS clean; legs'
+    wiring 171.5 / 171.4 fF. On its extraction: RF off at tt, 7 flips in 10 us (old 6), hold current
+    4.5 uA (old 3.7), acc 5,653 and it 17,311 (1.02x and 1.08x the old core's 5,524 and 16,044),
+    device load 0.238 ms an iteration (old 0.299; see 107 for both timed side by side). Sleep proxy,
+    VSTORE 3.5 us after the release / VBN / VSTORE - VBP: tt 1.547 / 0.309 / 0.203 V (old 1.575 V);
+    ss_cold 1.581 / 0.385 / 0.327 V; ff_hot 1.416 / 0.204 / 0.089 V at reltol 1e-3 with the p gates
+    0.108 V under VBP (entry 101's residual), 1.449 / 0.199 / 0.077 V at reltol 1e-4 (the p gates
+    0.021 V under VBP); its lowest after release+2 us 1.534 / 1.556 / 1.446 V (1e-4 at ff_hot); gate
+    stress 1.83 / 1.80 / 1.82 V. Proxy cost at ff_hot: acc 148,200 and it 460,200 against 148,200
+    and 453,900 (1.01x), at tt 477,900 it. 2k proxy at tt (after the 1.40 V hold): 0.5297 V, 44.4 %
+    (old core in the same proxy 0.4787 V, 36.2 %: its crest-fed VBN falls to 0.10 V after the hold
+    and has not come back at 3 us). -12 dBm into 20 kohm at ss_cold: 0.524 V at 5 us, 0.595 V at
+    16 us (VBN 0.339 then 0.364 V; the CI's sensitivity bench on the old core 0.419 V at 5 us, 0.579
+    V settled at 16 us, entry 54): the row's 0.4 V met at 5 us; VSTORE still rises 14 % from 5 to
+    16 us, so R4's settled reading is not met by the bias alone. ff_hot stays the open corner:
+    1.449 V in the proxy against 1.45 V, and 1.416 V at the benches' reltol.
+106. **The project's sleep bench at tt on the drawn core of commit 5e7d8ed: sleep_min and
+    sleep_level met, gate stress missed; the core bench needs 4 us at ss_cold.** `signoff sim
+    signoff/melrect.toml sleep --corner tt --out build/sim/sleep-tt-E` (rect_core extracted from
+    the GDS; clamp, nano_ref and pg_det schematic): sleep_min_v 1.4864 V, sleep_level_v 1.5033 V,
+    rdy_falls 0, gate_stress_v 2.0294 V (the crest-fed core in the CI run of commit 76bce61: 1.4273,
+    1.4305, 0, 2.139 V); 22.0 min wall beside two other helpers' runs (CI, old core: 26 min). The
+    stress is MN0's gate-drain at 50.0005 us, the RF's 20 ns turn-on under the hold (2.019 V at the
+    end of the RF-off phase, 1.837 V after the release and settled): entry 84's transient, which the
+    bias does not set (R3's n-gate clip would). 48 flips of the bridge in the bench's 50 us RF-off
+    hold (26,919 of its 386,930 points). VBN 0.305 V, VSTORE - VBP 0.197 V over the last 2 us.
+    `signoff run -j 2 signoff/rect_core.toml` with the 3 us core bench: DRC, LVS, extraction pass,
+    core_pce 48.11 % (tt) and 42.49 % (ff_hot), and no value at ss_cold (VSTORE drifted 0.59 %
+    across the window, as entry 86's 0.60 %: VBN's node charged through XRB). Fix, as entry 86:
+    tb/core.sp runs 4 us (its cost 4/3). Then `signoff run -j 2 signoff/rect_core.toml` (commit
+    ed0783d): SIGNOFF PASS rect_core, core_pce 48.16 / 46.59 / 42.48 % (tt / ss_cold / ff_hot),
+    bulk_fwd_v 0.091 / 0.072 / 0.104 V, rect_core.area_um2 20,060, spec stage 276 s two at a time.
+107. **Cost, the old and the new core timed side by side (same machine load, commit 5e7d8ed's
+    extraction against today's drawn core's).** RF off, VSTORE held at 1.40 V, 10 us, tt: old 6
+    flips, acc 5,524, it 16,044, 5.85 s (device load 4.18 s); new 7 flips, acc 5,653 (1.02x), it
+    17,311 (1.08x), 5.12 s (0.87x; load 3.69 s). Sleep proxy at tt: old acc 148,200, it 478,400,
+    177.3 s; new acc 148,200, it 477,900 (1.00x), 152.4 s (0.86x). The counts stay within the 1.2x
+    target and the run time falls, because the extraction has 19 res_xhigh_po units against 24.
+    The bridge still relaxes and flips with the RF off (7 against 6 in 10 us, about 1 a us in the
+    sleep bench's hold, entry 106): no defined idle state was found or tried in this session.
+108. **ff_hot, two sizes tried on the extraction of commit 5e7d8ed (replica devices edited in the
+    extracted netlist, not drawn), sleep proxy at reltol 1e-4.** Drawn sizes: 1.449 V (VBN 0.199 V,
+    VSTORE - VBP 0.077 V). XMMX an eighth (5 um): 1.459 V (0.198 / 0.022 V; gate stress 1.902 V
+    against 1.823). XMBN 80 um (m 8): 1.459 V (0.176 / 0.060 V; stress 1.851 V). Both 10 mV above
+    the 1.45 V line in the proxy, neither run at tt or ss_cold nor in the pce bench, so neither is
+    adopted; XMBN 80 um is the next try (less stress), then the sleep bench at ff_hot at reltol 1e-4
+    and 1e-3 (entry 101).
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
@@ -999,3 +1099,11 @@ header of python/melrect/gmid.py), schematic netlists; the held start shortened 
 - ngspice with an OSDI model: an internal node N of instance NDUT is the vector `ndut#N`
   (`v(ndut#r)`), written with `write FILE` (all vectors) or by that name.
 - ngspice: `write name$&k.raw` in a loop reads `&k.raw` as a variable: unroll such loops.
+- ngspice at reltol 1e-3: a node with no DC path but a large resistor (a capacitively driven gate
+  and its 1 Mohm feed) can settle 0.1 to 0.2 V off its DC level at -5 dBm: the Newton residual
+  against mA of RF displacement current acts as a DC current of 0.1 to 0.2 uA. reltol 1e-4, or a
+  0 V source in the resistor's branch (its current becomes an unknown checked to abstol), removes
+  it (entry 101).
+- ngspice: one res_xhigh_po instance (a resistor valued by an expression of its voltages, two heads,
+  two parasitic capacitors) costs about as much device load as 15 BSIM4 instances: count the
+  extracted units before the MOS (entry 104).
