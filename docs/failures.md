@@ -1081,6 +1081,27 @@ way, so both sides are the same netlist kind.
     adopted; XMBN 80 um is the next try (less stress), then the sleep bench at ff_hot at reltol 1e-4
     and 1e-3 (entry 101).
 
+### Review R4: the sensitivity bench's settle rule and the -10 dBm chain (session of 2026-12-26)
+109. **The settle rule with VBN (the fix of entry 100).** The rule now also compares VBN's mean over
+    the last 0.5 us with the 0.5 us ending 2 us earlier (< 0.5 % of its level plus 10 mV). A scratch
+    copy of the bench run to 20 us with each check echoed (`signoff sim signoff/melrect.toml
+    sensitivity --corner C -j 1`, commit 200ab6f's crest-fed drawn core): at ss_cold the 5 us check
+    had VSTORE 0.39 % (passed alone) and VBN 1.95 %, then VSTORE 2.4 % and VBN 29 % at 6 us; the
+    rule first holds at 16 us (VSTORE 0.014 %, VBN 0.23 %): 0.5797 V, as entry 54's 16 us run. At
+    ff_hot it holds at 6 us (0.4878 V; the CI run read 0.48766 V at 5 us). The committed deck at tt
+    (`signoff sim signoff/melrect.toml sensitivity --corner tt -j 1`, commit d4fbfce): settles at
+    9 us (VSTORE 0.37 %, VBN 0.37 %). Cost: ss_cold's run about three times as long (16 us of RF
+    against 5 us).
+110. **The one-off chain at -10 dBm at ff_hot, crest-fed core (review R4).** tb/chain.sp with the
+    source at -10 dBm in a scratch copy (`signoff sim signoff/melrect.toml chain --corner ff_hot -j 1`,
+    commit 200ab6f, the drawn crest-fed core): VSTORE 0.645 V at 5 us, 0.705 V at 10 us, 0.737 V at
+    20 us, 0.750 V from 40 us to the run's end at 80 us; RDY never rises, so neither does PG (the
+    review's deck: 0.737 V). The datasheet's transistor table (the harvest at each fitted power
+    against the clamp's draw before RDY, from the fitted cards) reads the same: at ff_hot -9.4 dBm
+    gives 18.9 uA at RDY's 0.806 V against 18.0 uA of draw before RDY, and -13 dBm none; the
+    start-up stacks' draw before RDY (18 uA at 0.81 V at ff_hot against 4.7 uA at tt) is what stops
+    the rail, not the bias.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
