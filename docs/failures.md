@@ -1102,6 +1102,80 @@ way, so both sides are the same netlist kind.
     start-up stacks' draw before RDY (18 uA at 0.81 V at ff_hot against 4.7 uA at tt) is what stops
     the rail, not the bias.
 
+### Review R3, round 3: no copy while the fast path holds the feet (session of 2026-12-26; attempt 6 on the rows clamp_gate_stress and clamp_vdiff)
+The limiter of entries 87 to 96 ported by hand onto a clone of the project (XML, nfet_01v8 40/0.15 across A and
+C in NB, gate LIM, a new port of rect_core and clamp; the benches given the port; `pce.py --lim`
+judges XML's gate), with a new drive. Built in a separate run folder (a clone of commit 200ab6f, the crest-fed core; its commits named below are that folder's) and not merged: the rows it is for are still missed, and the drawn core has no XML. All runs on the schematic core (`--schematic`: layout/rect_core.py
+is not redrawn with XML, so the extracted core has no LIM). Windows of the held start below are
+read from the bench's own clamp_held.raw (VSTORE's range, vdiff and gate stress with XML, LIM).
+
+111. **The copy taken from the amplifier's sourcing output: no saw-tooth at ff_hot, but the limiter
+    leaked under the knee (design failure, fixed in 112).** The drive: MLC, a 2x copy of MO3 (PD,
+    16 x (I2 - 0.3 I1) past MXC's dead zone), into MLR (the replica of entry 94) and CLM 0.5 pF, LIM
+    pulled to GND by MLS while RDY is low (MLI1/MLI2 invert RDY). The copy flows only while TAP
+    is over VREF, whatever holds the feet (fast path, RDY, backstop, the integrator's charge).
+    Scratch law (clamp and nano_ref on a Norton into 60 pF, tt, 3x copy): PD 1.46 / 2.60 / 4.40 /
+    7.53 uA at 30 / 100 / 300 / 1000 uA of shunt. `signoff sim signoff/melrect.toml clamp --corner C
+    --schematic -j 1`, commit f38610b: ff_hot vstore_max_v 1.840 V, vdiff_max_v 2.257 V,
+    gate_stress_v 2.258 V, bulk_fwd_v 0.201 V, rdy_falls 0; tt 1.737 / 2.119 / 2.160 / 0.152 V, 0.
+    ff_hot: the clamp's own settling for 1 us after the step (feet kicked, VSTORE 1.21 to 1.84 V,
+    LIM 0.44 to 0.68 V), then no saw-tooth: last 0.25 us VSTORE 1.506 to 1.528 V, vdiff 1.797 V,
+    stress 1.911 V, LIM 0.71 to 0.74 V. tt last 0.25 us: 1.521 to 1.533 V, 1.765 V, 1.858 V, LIM 0.82
+    to 0.84 V. But before the step (-5 dBm, RDY high, under the knee) LIM sat at 0.56 V (tt) and
+    0.45 V (ff_hot), and at 0.59 V under the 1.40 V hold with the RF off: a scratch copy of the held
+    start to 53 us (tt) read VSTORE 1.291 V at 53 us against 1.321 V with XML's gate tied to GND.
+    Cause: under the knee the amplifier is not steered all the way (1.40 V held, tt: TAP 22 mV under
+    VREF, I2 about 0.6 of I1, PD 37 nA past MXC), and MLR turns 75 nA into 0.59 V, on which XML,
+    whose source is the low leg's trough, takes microamps. Fix: 112.
+
+112. **RLD, 2 Mohm on LIM: the limiter off under the knee; settled at all three corners, rows still
+    missed (open).** RLD (res_xhigh_po 0.35/270) from LIM to GND: a dead zone in current (the
+    75 nA copy is 0.15 V; MLR takes over above about 0.25 uA; 7 % of the operating 6 uA). Scratch,
+    clamp and nano_ref held at 1.40 V, 50 us: LIM 0.16 / 0.30 / 0.11 V at tt / ff_hot / ss_cold
+    (0.59 V at tt without RLD); the held start's copy to 53 us (tt): VSTORE 1.3214 V against
+    1.3209 V with XML's gate at GND. `signoff sim signoff/melrect.toml clamp --corner C --schematic
+    -j 1`, commit 0807880 (vstore_max_v, vdiff_max_v, gate_stress_v, bulk_fwd_v, rdy_falls):
+    tt 1.752 / 2.146 / 2.275 / 0.152 V, 0; ss_cold 1.792 / 2.149 / 2.179 / 0.149 V, 0; ff_hot 1.822 /
+    2.249 / 2.250 / 0.201 V, 0 (rows clamp_vdiff and clamp_gate_stress missed at all three; the
+    rest met). The held start's end (last 0.25 us; last 1 us in brackets): tt VSTORE 1.519 to
+    1.530 V (1.519 to 1.566), vdiff 1.764 V (1.804), stress 1.855 V (1.894), LIM 0.82 to 0.84 V;
+    ss_cold 1.539 to 1.548 V (1.539 to 1.568), 1.763 V (1.788), 1.800 V (1.834), LIM 0.89 to 0.90
+    V; ff_hot 1.500 to 1.522 V (1.500 to 1.659), 1.794 V (1.965), 1.908 V (2.032), LIM 0.71 to
+    0.73 V: no saw-tooth at any corner, the sustained state under 1.95 V at all three and under the
+    1.85 V target only at ss_cold. VSTORE is still falling toward the knee at the run's end (the
+    integrator; -20 to -40 mV a us). Where the rows' worst figures are: tt 2.275 V (MN0
+    gate-drain) at the RF's turn-on at -5 dBm, 50.0 to 50.5 us, LIM 0.16 V (the limiter off, meant
+    to be; it is the core's turn-on transient: with 111's leaky limiter, LIM 0.59 V, it read
+    2.111 V); ss_cold 2.179 V and tt's 2.181 V within 0.25 us of the step (LIM still under 0.3 V
+    at tt); ff_hot 2.250 V at 0.25 to 0.75 us after the step, the clamp's own settling (feet
+    kicked to 1.3 to 1.5 V, VSTORE 1.24 to 1.82 V) while LIM rises only from 0.08 to 0.55 V: the
+    copy comes through the amplifier's output mirror, whose nodes (N1, OUT, 16 gates each) charge
+    from a tail that was near its 5 nA rest under the knee (VSTORE 1.19 V before the step at
+    ff_hot). clamp_iv at tt (same commit): knee 1.5241 V, 1.5 mA at 1.5585 V, release 1.534 V,
+    control 15.8 nA, backstop 1.740 V, 30 samples 3 sigma 1.4441 V low. Next, not tried: a faster
+    turn-on of the copy (the amplifier's output mirror is its pole), and the core's own turn-on and
+    first 30 ns after a step (R3's trough clip, in the core's gate-bias section).
+
+113. **ff_hot over 4 us after the step: settled, 14 mV under the clamp's own level (scratch).**
+    A scratch copy of the clamp bench's held start (ngspice on the kit's models, schematic
+    netlists, the bench's hold and -5 dBm phase, then 4 us at +5 dBm instead of 2), ff_hot, commit
+    0807880's circuit: last 1.5 us VSTORE 1.486 to 1.492 V (6 mV), vdiff 1.762 V, stress 1.869 V,
+    LIM 0.72 V, FGA 0.63 V: no saw-tooth. The same deck with XML's gate tied to GND: 1.500 to
+    1.509 V, vdiff 1.947 V, stress 2.007 V, FGA 0.72 V. So the limiter takes the sustained state
+    from 2.007 to 1.869 V of stress (not under the 1.85 V target at ff_hot) and the rail settles
+    14 mV lower than the clamp alone holds it (the copy is the amplifier's output, so the rail sits
+    at the amplifier's balance; with less current in the shunt its balance moves), both 20 to 35 mV
+    under clamp_iv's knee at ff_hot (1.521 V) and within its +- 0.10 V. pce at tt (`signoff sim
+    signoff/melrect.toml pce --corner tt --schematic -j 1`, commit 0807880): 45.14 %, bulk_fwd_v
+    0.081 V (RDY is low at 2 kohm's 0.5 V: LIM at GND).
+114. **Not merged (the limiter, round 3).** The limiter settles the sustained +5 dBm state at every
+    corner, but the rows clamp_gate_stress and clamp_vdiff are set by the RF's turn-on and the first
+    0.25 to 0.75 us after a step, which its drive is too slow for; it costs 2.5 points of PCE on the
+    schematic (45.14 % against about 47.7 % drawn, not compared on one netlist kind); the drawn core
+    has no XML. The run folder's circuit is kept for a later attempt (its files: spice/clamp.spice,
+    spice/rect_core.spice, spice/melrect.spice, the clamp and core benches, pce.py --lim).
+
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
