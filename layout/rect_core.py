@@ -21,10 +21,12 @@ Floor plan, from south to north (melrect architecture, section 6):
   each with a metal1 lead straight north (under the DC blocks) to its channel track.
 - the channel: one horizontal metal2 track a net; every lead ends there with its via.
 - the north row: the gate coupling capacitors and XSP (cap_mim_m3_1: metal3 bottom plate, metal4
-  top plate through via3), A's on the left and C's on the right, mirror-symmetric, and the gate
-  feeds (1 Mohm: 2 res_xhigh_po units of 75 um, few and long as XRB's, w = 0.35 um, straight,
-  in series as U-turns, both ends at the south so that metal1 leads drop straight to the
-  channel) at its two ends.
+  top plate through via3), A's on the left and C's on the right, mirror-symmetric.
+- the gate feeds (1 Mohm: 2 res_xhigh_po units of 75 um, few and long as XRB's, w = 0.35 um,
+  straight, in series as U-turns) in two columns, A's west of XCA0 and C's east of XCA1 (mirror),
+  hanging from their heads just above the channel down to XRB's level, metal1 leads from the
+  heads straight to the tracks (review R8: standing up from the cap row's ends they left the top
+  of the box empty, 20,060 um2).
 - a p-tap ring on GND around everything (the substrate ring), which also biases the resistors' body.
 Ports and the inner nets (A, C, gate nodes) are labelled on their channel tracks, in the top cell.
 
@@ -157,8 +159,10 @@ class Layout:
         pitch = size + space
         nx = max(1, int((x1 - x0 - 2 * ex - size) // pitch + 1 + 1e-9))
         ny = max(1, int((y1 - y0 - 2 * ey - size) // pitch + 1 + 1e-9))
-        sx = x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2
-        sy = y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2
+        # the array's origin on the grid, so that every cut keeps its size and spacing after
+        # rounding (an off-grid origin rounded the ring's cuts to 0.165 um on one box height)
+        sx = g(x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2)
+        sy = g(y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2)
         for i in range(nx):
             for j in range(ny):
                 cx, cy = sx + i * pitch, sy + j * pitch
@@ -275,6 +279,7 @@ def ring(lay, x0, y0, x1, y1, kind, width=0.34):
 
 
 UNIT_P, HEAD = 1.0, 2.08   # resistor unit pitch; head (contact end) length of a unit
+RES_GAP = 2.5              # between two feeds in a column
 
 
 def draw_res(lay, x, y_end, lu, n, down):
@@ -503,30 +508,40 @@ def build(out):
         lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
         track_x[net].append(cx)
 
-    # ---- capacitor row, right above the channel, with the gate feeds at its two ends ------------
-    # Each lead from a plate or a resistor drops straight to its track; the tracks end at their
-    # outermost lead (the first drawn core had full-width tracks and 150 um cap leads: about
-    # 85 fF on each leg, docs/failures.md).
-    CAP_GAP, RES_GAP = 2.5, 2.5
-    y_c0 = y_ch1 + 1.0
-    y_r0 = y_ch1 - 1.0
-    caps_w = sum(c[2] for c in CAPS) + CAP_GAP * (len(CAPS) - 1)
+    # ---- the gate feeds: two columns outside the DC blocks, hanging from above the channel --------
+    # (review R8, compaction: standing tall at the cap row's ends they set the box's north edge 65 um
+    # above the caps.) Each column holds one leg's two feeds, 4 units of 75 um hanging from their
+    # heads (both ends of a feed, n even) 2.5 um above the channel, the far U-turns ending no lower
+    # than XRB's block; metal1 leads drop from the heads straight to the tracks. A's gates west of
+    # XCA0, C's east of XCA1, each column the other's mirror (gate feeds outermost, VBN/VBP ends
+    # inward), so the gate tracks reach past the DC blocks, away from A's and C's tracks.
+    FEED_GAP = 0.5     # from the DC block's metal3 to the column's implant (no rule between them)
     res_groups = (RES[:len(RES) // 2], RES[len(RES) // 2:])   # A's gates west, C's east
     group_w = [sum(n for (_, _, _, n) in grp) * UNIT_P + RES_GAP * (len(grp) - 1) - UNIT_P + 0.35
                for grp in res_groups]
-    x_caps = (xw - caps_w) / 2
-    xr_w = x_caps - 3.0 - group_w[0]
-    xr_e = x_caps + caps_w + 3.0
-    res_top = y_r0
-    for grp, x in zip(res_groups, (xr_w, xr_e)):
+    lu_f = res_groups[0][0][2] / res_groups[0][0][3]
+    y_xrb_low = y_top - 0.175 - (n - 1) * UNIT_P - 0.735    # XRB's implant, its south edge
+    y_f = max(y_ch1 + 2.5, y_xrb_low + 2 * HEAD + lu_f + 0.3)
+    xr_w = cap_x[0][0] - 0.2 - FEED_GAP - 0.735 - group_w[0]
+    xr_e = cap_x[1][1] + 0.2 + FEED_GAP + 0.735
+    for k, (grp, x) in enumerate(zip(res_groups, (xr_w, xr_e))):
         for (na, nb, ltot, n) in grp:
-            xs, top = draw_res(lay, x, y_r0, ltot / n, n, False)
-            for cx, net in ((xs[0], na), (xs[-1], nb)):
-                lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_r0 + HEAD - 0.05)
+            xs, _ = draw_res(lay, x, y_f, ltot / n, n, True)
+            # west column: gate end west; east column (mirror): gate end east
+            ends = ((xs[0], na), (xs[-1], nb)) if k == 0 else ((xs[-1], na), (xs[0], nb))
+            for cx, net in ends:
+                lay.rect("m1", cx - 0.13, track_y[net] - 0.16, cx + 0.13, y_f - 0.05)
                 lay.rect("via", cx - 0.075, track_y[net] - 0.075, cx + 0.075, track_y[net] + 0.075)
                 track_x[net].append(cx)
-            res_top = max(res_top, top)
             x = xs[-1] + RES_GAP - 0.175
+    # ---- capacitor row, right above the channel ------------------------------------------------
+    # Each lead from a plate drops straight to its track; the tracks end at their outermost lead
+    # (the first drawn core had full-width tracks and 150 um cap leads: about 85 fF on each leg,
+    # docs/failures.md).
+    CAP_GAP = 2.5
+    y_c0 = y_ch1 + 1.0
+    caps_w = sum(c[2] for c in CAPS) + CAP_GAP * (len(CAPS) - 1)
+    x_caps = (xw - caps_w) / 2
     x = x_caps
     for (top_net, bot_net, w, l) in CAPS:
         c0, c1 = x, x + w
