@@ -110,8 +110,8 @@ SIDE_CAPS = [
     ("A", "RFP", 30, 30),     # XCA0, west
     ("C", "RFN", 30, 30),     # XCA1, east
 ]
-# Resistors of the north row: (net a, net b, total l, units). w = 0.35 um units in series, an
-# even count so that both ends sit at the leads' side; A's gates west, C's east.
+# The gate feeds, in two columns outside the DC blocks: (net a, net b, total l, units). w = 0.35 um
+# units in series, an even count so that both ends sit at the heads; A's gates west, C's east.
 RES = [
     ("GN1", "VBN", 150, 2),     # XRN1 (1 Mohm), 2 units of 75 um
     ("GP1", "VBP", 150, 2),     # XRP1
