@@ -1080,32 +1080,6 @@ way, so both sides are the same netlist kind.
     the 1.45 V line in the proxy, neither run at tt or ss_cold nor in the pce bench, so neither is
     adopted; XMBN 80 um is the next try (less stress), then the sleep bench at ff_hot at reltol 1e-4
     and 1e-3 (entry 101).
-Y1. **Compaction of the resistor-set core (review R8), first drawing: DRC failed on the substrate
-    ring's contacts.** The gate feeds moved from the north row's ends (2 units of 75 um standing up,
-    the box's north edge 65 um above the caps) into two columns outside the DC blocks, hanging from
-    above the channel. The new box height put the ring's licon arrays on an off-grid origin, and
-    rounding each cut's edges separately drew 6 cuts 0.165 um wide and 136 pairs 0.165 um apart
-    (`signoff run -j 2 signoff/rect_core.toml`: KLayout licon.2 / licon.3, Magic licon.1 / licon.2,
-    all at x = -61.215 and 81.585; LVS and extraction passed; the run was stopped in its spec stage).
-    Fix: `Layout.cuts` snaps the array's origin to the 5 nm grid, so every cut keeps 0.17 um and its
-    spacing; the other arrays moved by 2.5 nm at most. DRC clean after.
-Y2. **Compaction (review R8): 13,171 um2 against 20,060, SIGNOFF PASS (commit fd51c90).** A's two
-    feeds (XRN1, XRP1) in a column west of XCA0 and C's (XRP0, XRN0) east of XCA1, mirror images
-    (gate ends outermost), hanging from their heads 2.5 um above the channel to XRB's level, metal1
-    leads from the heads straight down to the tracks, 0.5 um from the DC block's metal3 (2.0 um gave
-    13,453 um2). Box 140.4 x 93.8 um (was 126.1 x 159.1). Still 19 res_xhigh_po units in the
-    extraction (11 XRB, 8 feeds). Capacitance summed over the extraction's capacitors on each net
-    (`signoff extract signoff/rect_core.toml rect_core`, this drawing against commit 3f4188c's):
-    A 171.5 / 171.5 fF and C 171.4 / 171.4 fF (unchanged: the legs' tracks still end at their
-    own leads, inside the feed columns); the gate nodes gain the longer tracks out to the columns,
-    GN0 33.5 -> 36.6, GN1 33.6 -> 35.8, GP0 42.9 -> 45.4, GP1 45.0 -> 47.3 fF, VBN 84.3 -> 88.8,
-    VBP 57.3 -> 63.7 fF; all wiring 840.8 -> 854.3 fF (rect_core.wiring_fF). `signoff run -j 2
-    signoff/rect_core.toml` (extracted core): DRC, LVS, extraction pass, core_pce 48.12 / 46.47 /
-    42.42 % (tt / ss_cold / ff_hot; commit ed0783d's drawing: 48.16 / 46.59 / 42.48 %), bulk_fwd_v
-    0.091 / 0.072 / 0.104 V (same), spec stage 273 s two at a time, SIGNOFF PASS. What is left of
-    the box: XRB's 113 um block sets the width with the DC blocks, and 16 um under each DC block stays
-    empty (the rows are 45 um tall, the DC blocks 30); the earlier 11,812 um2 had 64 short units.
-
 ### Review R4: the sensitivity bench's settle rule and the -10 dBm chain (session of 2026-12-26)
 109. **The settle rule with VBN (the fix of entry 100).** The rule now also compares VBN's mean over
     the last 0.5 us with the 0.5 us ending 2 us earlier (< 0.5 % of its level plus 10 mV). A scratch
@@ -1200,6 +1174,33 @@ read from the bench's own clamp_held.raw (VSTORE's range, vdiff and gate stress 
     has no XML. The run folder's circuit is kept for a later attempt (its files: spice/clamp.spice,
     spice/rect_core.spice, spice/melrect.spice, the clamp and core benches, pce.py --lim).
 
+
+### Review R8: the resistor-set core compacted (session of 2026-12-26)
+117. **Compaction of the resistor-set core (review R8), first drawing: DRC failed on the substrate
+    ring's contacts.** The gate feeds moved from the north row's ends (2 units of 75 um standing up,
+    the box's north edge 65 um above the caps) into two columns outside the DC blocks, hanging from
+    above the channel. The new box height put the ring's licon arrays on an off-grid origin, and
+    rounding each cut's edges separately drew 6 cuts 0.165 um wide and 136 pairs 0.165 um apart
+    (`signoff run -j 2 signoff/rect_core.toml`: KLayout licon.2 / licon.3, Magic licon.1 / licon.2,
+    all at x = -61.215 and 81.585; LVS and extraction passed; the run was stopped in its spec stage).
+    Fix: `Layout.cuts` snaps the array's origin to the 5 nm grid, so every cut keeps 0.17 um and its
+    spacing; the other arrays moved by 2.5 nm at most. DRC clean after.
+118. **Compaction (review R8): 13,171 um2 against 20,060, SIGNOFF PASS (commit fd51c90).** A's two
+    feeds (XRN1, XRP1) in a column west of XCA0 and C's (XRP0, XRN0) east of XCA1, mirror images
+    (gate ends outermost), hanging from their heads 2.5 um above the channel to XRB's level, metal1
+    leads from the heads straight down to the tracks, 0.5 um from the DC block's metal3 (2.0 um gave
+    13,453 um2). Box 140.4 x 93.8 um (was 126.1 x 159.1). Still 19 res_xhigh_po units in the
+    extraction (11 XRB, 8 feeds). Capacitance summed over the extraction's capacitors on each net
+    (`signoff extract signoff/rect_core.toml rect_core`, this drawing against commit 3f4188c's):
+    A 171.5 / 171.5 fF and C 171.4 / 171.4 fF (unchanged: the legs' tracks still end at their
+    own leads, inside the feed columns); the gate nodes gain the longer tracks out to the columns,
+    GN0 33.5 -> 36.6, GN1 33.6 -> 35.8, GP0 42.9 -> 45.4, GP1 45.0 -> 47.3 fF, VBN 84.3 -> 88.8,
+    VBP 57.3 -> 63.7 fF; all wiring 840.8 -> 854.3 fF (rect_core.wiring_fF). `signoff run -j 2
+    signoff/rect_core.toml` (extracted core): DRC, LVS, extraction pass, core_pce 48.12 / 46.47 /
+    42.42 % (tt / ss_cold / ff_hot; commit ed0783d's drawing: 48.16 / 46.59 / 42.48 %), bulk_fwd_v
+    0.091 / 0.072 / 0.104 V (same), spec stage 273 s two at a time, SIGNOFF PASS. What is left of
+    the box: XRB's 113 um block sets the width with the DC blocks, and 16 um under each DC block stays
+    empty (the rows are 45 um tall, the DC blocks 30); the earlier 11,812 um2 had 64 short units.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

@@ -74,6 +74,6 @@ with tests/faults/bbcc_gate_wrong_leg.patch applied and `make layout` rerun.
 | R5 | CI 91 of its 120 minutes before the model exists; make sim 46.5 min | CI time and core-minutes in the README (python/melrect/runtimes.py, printed by `.ci/run`) | in part: milestone 3: the CI run: rc 0 in 86 min on 8 cores: SIGNOFF PASS rect_core; SIGNOFF OPEN melrect, its six misses on signoff/pending; faults four of four caught; pytest 46 passed; levers taken: the chain ends 4 us after PG (was 10), KLU on the chain and the model bench, rect_core's and melrect's sign-offs side by side, `make sim` without the chain and the held-start benches (`make chain` for the chain): 11.6 min on a fresh clone of commit 44ba717 with an empty HOME (budget 20, met). Over the 90-minute budget: the model's 30 runs cost 7.3 to 10.2 min each (249.1 of the run's 590.6 core-minutes; the chain 89.3, sleep 77.0, clamp 59.4), and signoff started the chain only after them, so the spec stage took 82 min |
 | R6 | A fresh clone's `make layout` and `make sim` fail without build/venv | the Makefile makes build/venv from requirements.txt as a prerequisite of layout, tables, pytest and match-table (sim and plots through layout); `.ci/run` calls `make venv` | fixed: `make venv layout` on a fresh clone of commit 1eec92d with an empty HOME made the venv and the GDS (18 s); on fresh clones of commit 8537977 `make sim` and `.ci/run` (which calls `make venv`, then `make test`) each made build/venv themselves |
 | R7 | The BBCC fault is a listed miss at -5 dBm | bench core_hot (rect_core alone behind the match at +5 dBm into 1 Mohm and 20 pF, VSTORE held at the knee, 1.52 V, through 10 ohm; 2.5 us, about 2.5 to 4 min a corner), own row bulk_bias_hot (<= 0.3 V); the fault's entry aimed at it | fixed: clean 0.172 / 0.158 / 0.222 V, with the fault 0.359 / 0.337 / 0.401 V (tt / ss_cold / ff_hot, core_hot runs); caught in the closing CI run's fault stage (bulk_bias_hot, 3 of 3 corners outside); milestone 3: caught again (bulk_bias_hot, the fault stage's four of four) |
-| R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress, rdy_falls and mean_over; pce.py, pgstate.py and sleep.py import it and not each other; pytest | fixed (the imports): pytest 46 passed. Open (the compaction): the core compacted to 11,812 um2 with R1's redraw (entry 86) went out with that core (entry 97); the drawn core is 17,562 um2 again. 2026-12-26: the redraw for R1 (commit 5e7d8ed) is 20,060 um2 (the feeds' 75 um units rise above the north row; 13,755 um2 with 25 um units, commit 5c40bd6, whose 35 res units cost 1.4x an iteration: docs/failures.md, 104). Compacted (docs/failures.md, Y1 and Y2; commit fd51c90): the feeds in two mirror columns outside the DC blocks, 13,171 um2 (under 17,562), 19 res_xhigh_po units, legs A / C 171.5 / 171.4 fF as before; `signoff run -j 2 signoff/rect_core.toml` on the extracted core: SIGNOFF PASS, core_pce 48.12 / 46.47 / 42.42 % (tt / ss_cold / ff_hot). Fixed (compaction, to what this floor plan allows; not back to 11,812) |
+| R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress, rdy_falls and mean_over; pce.py, pgstate.py and sleep.py import it and not each other; pytest | fixed (the imports): pytest 46 passed. Open (the compaction): the core compacted to 11,812 um2 with R1's redraw (entry 86) went out with that core (entry 97); the drawn core is 17,562 um2 again. 2026-12-26: the redraw for R1 (commit 5e7d8ed) is 20,060 um2 (the feeds' 75 um units rise above the north row; 13,755 um2 with 25 um units, commit 5c40bd6, whose 35 res units cost 1.4x an iteration: docs/failures.md, 104). Compacted (docs/failures.md, entries 117 and 118; commit fd51c90): the feeds in two mirror columns outside the DC blocks, 13,171 um2 (under 17,562), 19 res_xhigh_po units, legs A / C 171.5 / 171.4 fF as before; `signoff run -j 2 signoff/rect_core.toml` on the extracted core: SIGNOFF PASS, core_pce 48.12 / 46.47 / 42.42 % (tt / ss_cold / ff_hot). Fixed (compaction, to what this floor plan allows; not back to 11,812) |
 | R9 | The model bench as planned would judge the clamp's fast path | the model bench (python/melrect/model_bench.py, command bench `model`): the source comes on under the hold at the model's VSTORE, the hold's conductance then falls geometrically from 0.1 S to 1 uS over 2 us; the window is refused if k2b or bkb is low while RDY is high | met as a rule: milestone 3, no window of the 30 runs was refused for the fast path or the backstop |
 | R10 | A model run cannot fit 6 min as planned | the model bench: the model first (its settled VSTORE), transistor level held there with the RF off while the reference settles (20 ns steps), then 55 ps steps, KLU (entry 72), judged over the last 1 us >= 3 x 20 kohm x 45 pF after the release, counted only if VSTORE, VBN and VBP drift < 0.5 % | open: milestone 3: 7.3 to 10.2 min a run; error_ratio met at 18 of 30 corner-powers (0.05 to 0.85; <= 0.5 at 13), missed at tt -12 dBm (1.308), ss_cold -12 dBm (2.140), ff_hot -8 dBm (4.819), refused at 9. The start is fair only once R1 leaves the core one settled level: on the crest-fed core the runs at -8 dBm (every corner), -6 dBm (ss_cold) and -10 dBm (ff_hot) drift away from the held level, VBN and VBP with them (the light-load runaway of R1), and several near the knee drift by 0.7 to 2 % in VBN; model_accuracy is on signoff/pending |
