@@ -12,7 +12,8 @@
 * lags a ramp of VSTORE by 0.4 us x its slope, so at 0.5 V/us the bridge ran 0.2 V off its
 * bias and read less current than when settled: the model so fitted gave 1.155 V at -6 dBm into
 * 20 kohm against ~1.25 V at transistor level (tt). Rising only: a falling VSTORE couples VBN
-* below GND, where at low power the crest detector's few nA leave it for microseconds (a scratch
+* below GND, where at low power the crest detector's few nA (the crest-fed core of milestone 2;
+* the resistor-set bias that replaced it gives 35 to 45 nA) left it for microseconds (a scratch
 * staircase 1.5 -> 0.3 V at -12 dBm read ~0 A from 0.9 V down, VBN -0.35 V). The lowest powers
 * hold their first level longer (VBN took ~5 us to settle at -12 dBm after the RF's turn-on).
 * Cost at tt: about 22 s a simulated us, 29.1 us in all.

@@ -36,7 +36,7 @@ gdstk script, clean in DRC and LVS, and extracted: every bench simulates the ext
 
 | Block | File | What it does |
 |---|---|---|
-| rect_core | spice/rect_core.spice, layout/rect_core.py | nfet/pfet lvt bridge (W 100 um each, 10 um fingers, interdigitated); every gate driven from the other leg through a MIM cap (0.2 pF n, 0.3 pF p, with 0.1 pF from each p gate to VSTORE) and biased from replicas of the bridge devices (VBN, VBP), fed by a crest detector on PB; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks. Drawn: 13,171 um2 (figure rect_core.area_um2 of `signoff run -j 2 signoff/rect_core.toml` on commit fd51c90, SIGNOFF PASS; not yet a CI run) |
+| rect_core | spice/rect_core.spice, layout/rect_core.py | nfet/pfet lvt bridge (W 100 um each, 10 um fingers, interdigitated); every gate driven from the other leg through a MIM cap (0.2 pF n, 0.3 pF p, with 0.1 pF from each p gate to VSTORE) and biased from replicas of the bridge devices (VBN, VBP) that carry a current set by an 8 Mohm resistor from VSTORE (review R1: bounded, blind to the crest), through 1 Mohm feeds; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks. Drawn: 13,171 um2 (figure rect_core.area_um2 of `signoff run -j 2 signoff/rect_core.toml` on commit fd51c90, SIGNOFF PASS; not yet a CI run) |
 | clamp | spice/clamp.spice | two diode-connected stacks over wide feet whose common gate a linear loop drives (review R2): a symmetrical OTA (a res_xhigh_po tap of VSTORE, ratio 0.4016, against VREF) sources or sinks current into the gate, a capacitor from VSTORE adds a proportional term, the tail is boosted by a copy of the stack's current; the knee is 1.525 V at tt; a slope detector pulls the gate up while VSTORE rises faster than ~0.65 mV/ns, and a VREF-free backstop (a pfet on a second tap) above about 1.74 V; the feet conduct until RDY; 47 devices |
 | nano_ref | spice/nano_ref.spice | beta multiplier (I0 20 nA) with resistor-degenerated PMOS mirrors for matching; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY latched once the start-up has let go and a timer has let VREF settle, reset only by a brown-out; the start-up kick is blocked after RDY |
 | pg_det | spice/pg_det.spice | res_xhigh_po divider (16/30, 16/27 with PG high), filtered; two-stage comparator held low until RDY; output NAND with RDY |
@@ -158,8 +158,9 @@ VSTORE first passes 0.9 V (the CI run of the same commit).
 rect_core as drawn by layout/rect_core.py (`make layout`, plot by `make plots`): the p-well of the
 nfets in its deep n-well (bottom) and the pfets' n-well above it, interdigitated A and C strips;
 metal3 risers on both sides (A's nets west, C's east); the metal2 channel; the MIM caps (DC
-blocks at the ends, gate coupling and p-gate caps in the middle, mirror-symmetric) and the
-res_xhigh_po bias units at the two ends. 17,562 um2.
+blocks at the ends, gate coupling and p-gate caps in the middle, mirror-symmetric); the bias
+resistor XRB as 11 long res_xhigh_po units along the south edge and the four gate feeds in two
+mirror columns beside the DC blocks. 13,171 um2 (commit fd51c90).
 
 ## Tools the project needs
 
