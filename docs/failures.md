@@ -1202,6 +1202,22 @@ read from the bench's own clamp_held.raw (VSTORE's range, vdiff and gate stress 
     the box: XRB's 113 um block sets the width with the DC blocks, and 16 um under each DC block stays
     empty (the rows are 45 um tall, the DC blocks 30); the earlier 11,812 um2 had 64 short units.
 
+### Review R1: the resistor-set core in the project's benches (session of 2026-12-26)
+119. **The sleep bench at ss_cold and ff_hot, and the model at tt, on the resistor-set core.**
+    `signoff sim signoff/melrect.toml sleep --corner C -j 1` (commit fefa8e3: the drawing of commit
+    ed0783d, before the compaction of entry 118, whose circuit is the same; the bench now at reltol
+    1e-4, entry 101), each beside four to six other runs: ss_cold sleep_min_v 1.5023 V, sleep_level_v
+    1.5224 V, rdy_falls 0, gate_stress_v 1.9354 V (all four rows met); ff_hot 1.4376 V, 1.4382 V, 0,
+    2.0114 V (sleep_level missed by 12 mV, sleep_gate_stress missed); 56 min wall at ff_hot (the
+    crest-fed core's tt run took 26 min in the CI run of commit 76bce61, alone on its core). With
+    tt's 1.4864 V (entry 106), sleep_min is met at every corner and leaves signoff/pending;
+    sleep_level (ff_hot) and sleep_gate_stress (tt and ff_hot: the RF's turn-on under the hold,
+    R3's trough clip) stay. The model's cards refitted on the compacted drawing (`make model-fit
+    FIT_JOBS=3`, commit 0ec74d2, 20 min beside four other runs); `signoff sim signoff/melrect.toml
+    model --corner tt --at pin_dbm=P -j 1`: -12 dBm model 0.54416 V, transistor 0.58209 V,
+    error_ratio 0.655 (the crest-fed core: 1.308); -8 dBm 0.99002 / 0.97999 V, 0.108 (refused for
+    drift before): the transistor run now settles at one level where it drifted.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
