@@ -1099,7 +1099,11 @@ way, so both sides are the same netlist kind.
     against the clamp's draw before RDY, from the fitted cards) reads the same: at ff_hot -9.4 dBm
     gives 18.9 uA at RDY's 0.806 V against 18.0 uA of draw before RDY, and -13 dBm none; the
     start-up stacks' draw before RDY (18 uA at 0.81 V at ff_hot against 4.7 uA at tt) is what stops
-    the rail, not the bias.
+    the rail, not the bias. The same one-off on the resistor-set core (scratch copy of commit
+    fefa8e3, its drawing before the compaction; same command): 0.674 V at 5 us, 0.722 V at 10 us,
+    0.736 V from 40 us to 80 us, RDY never rises: the bounded bias does not change it (54 min wall
+    beside four to six other runs). Open (R4): the cold start at -10 dBm at ff_hot needs less draw
+    before RDY from the clamp's start-up stacks, not attempted.
 
 ### Review R3, round 3: no copy while the fast path holds the feet (session of 2026-12-26; attempt 6 on the rows clamp_gate_stress and clamp_vdiff)
 The limiter of entries 87 to 96 ported by hand onto a clone of the project (XML, nfet_01v8 40/0.15 across A and
