@@ -1325,6 +1325,21 @@ devices. tt only.
     (ff_hot's p clip conducts about 20 times more). Kept on branch r3-clip for the next session.
 
 
+### Review R4 on the resistor-set core: the -12 dBm cold start at ff_hot does not settle (session of 2026-12-26)
+128. **sensitivity at ff_hot: a slow swing instead of a settled level (open, design failure).** The
+    CI rehearsal of commit 4a4bead (`bash .ci/run` on a clean clone; `signoff sim` of the same bench
+    reads the same deck): tt settles at 7 us, 0.51966 V; ss_cold at 11 us, 0.58404 V (the crest-fed
+    core's shelf is gone); ff_hot never: from 5 us to the 30 us cap VSTORE's 0.5 us means swing
+    between 0.455 and 0.470 V and VBN's between 0.177 and 0.191 V, with a period near 3 us (the
+    rule's checks, echoed in the run's log), so the post has no raw file and the locked row
+    vstore_sensitivity has no value at ff_hot (on signoff/pending, so the run ends SIGNOFF OPEN, not
+    FAIL). The held start of the model bench at ff_hot -12 dBm settles (0.4825 V, drifts 0.03 to
+    0.4 %). As read, not yet proven: a loop through the bias: VSTORE sets XRB's current, which
+    sets VBN and so the n gates' drive and the bridge's reverse leakage at ff_hot, which sets
+    VSTORE; with XRB's 8 Mohm into VBN's node and the 1 Mohm feeds into the gates the loop has two
+    slow poles. Also possible: entry 101's residual at reltol 1e-3 on the gate nodes, largest at
+    ff_hot. A scratch copy of the CI run's deck at reltol 1e-4 was started to tell the two apart.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
