@@ -9,6 +9,11 @@
 * (1.95 %, then 29 % over the next 2 us), so the CI run of commit 76bce61 read 0.41915 V there at
 * 5 us (docs/failures.md, entries 54 and 100). Each check echoes "check t vstore_last vstore_prev
 * vbn_last vbn_prev drift_vstore drift_vbn" into the run's log.
+* reltol 1e-4 in this bench (the project's 1e-3 elsewhere), as in the sleep bench: at 1e-3 the
+* capacitively driven gate nodes carry a residual that settles as a false bias offset, largest at
+* ff_hot (docs/failures.md, entry 101); at ff_hot this deck at 1e-3 never settled (VSTORE's 0.5 us
+* means 0.455 to 0.470 V, VBN 0.177 to 0.191 V, a ~3 us swing to the 30 us cap) and the same deck
+* at 1e-4 sat at 0.4408 V from 5 us, drifting 0.03 % (entry 128).
 * 20 kohm x 60 pF = 1.2 us: the 2 us lag spans more than one time constant, so a rail still
 * charging shows as drift. Post: vstore_v, the mean over the last 200 whole periods, refused
 * unless VSTORE drifts < 0.5 % across them; settle_us, where the run stopped.
@@ -20,6 +25,7 @@ XSRC sp sn rfsrc pdbm=-12
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=20k c=20p
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.vbn)
