@@ -1326,7 +1326,7 @@ devices. tt only.
 
 
 ### Review R4 on the resistor-set core: the -12 dBm cold start at ff_hot does not settle (session of 2026-12-26)
-128. **sensitivity at ff_hot: a slow swing instead of a settled level (open, design failure).** The
+128. **sensitivity at ff_hot: a slow swing instead of a settled level (a bench failure: the simulator's residual).** The
     CI rehearsal of commit 4a4bead (`bash .ci/run` on a clean clone; `signoff sim` of the same bench
     reads the same deck): tt settles at 7 us, 0.51966 V; ss_cold at 11 us, 0.58404 V (the crest-fed
     core's shelf is gone); ff_hot never: from 5 us to the 30 us cap VSTORE's 0.5 us means swing
@@ -1338,7 +1338,14 @@ devices. tt only.
     sets VBN and so the n gates' drive and the bridge's reverse leakage at ff_hot, which sets
     VSTORE; with XRB's 8 Mohm into VBN's node and the 1 Mohm feeds into the gates the loop has two
     slow poles. Also possible: entry 101's residual at reltol 1e-3 on the gate nodes, largest at
-    ff_hot. A scratch copy of the CI run's deck at reltol 1e-4 was started to tell the two apart.
+    ff_hot. Told apart: the CI run's own ff_hot deck and cells (its run.sp) with `.option
+    reltol=1e-4` and the settle test replaced by a fixed end, run with ngspice directly beside the
+    CI run: VSTORE's 0.5 us means 0.44089 / 0.44077 / 0.44078 V at 5 / 6 / 7 us (drift 0.18 / 0.18 /
+    0.03 %), VBN 0.16928 / 0.16928 / 0.16929 V: flat, no swing. So the swing is the simulator's
+    residual at reltol 1e-3, not the circuit (the title's "design failure" withdrawn: a bench
+    failure), and the level at ff_hot is 0.4408 V, 20 to 30 mV under the 1e-3 run's swing. Fix:
+    the sensitivity bench at reltol 1e-4, as the sleep bench (commit 31c4e79); its three corners
+    rerun on that commit with `signoff sim signoff/melrect.toml sensitivity --corner C -j 1` (below).
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
