@@ -1345,7 +1345,10 @@ devices. tt only.
     residual at reltol 1e-3, not the circuit (the title's "design failure" withdrawn: a bench
     failure), and the level at ff_hot is 0.4408 V, 20 to 30 mV under the 1e-3 run's swing. Fix:
     the sensitivity bench at reltol 1e-4, as the sleep bench (commit 31c4e79); its three corners
-    rerun on that commit with `signoff sim signoff/melrect.toml sensitivity --corner C -j 1` (below).
+    rerun on that commit with `signoff sim signoff/melrect.toml sensitivity --corner C -j 1`, beside
+    the CI rehearsal's last runs: tt 0.50276 V (settled at 7 us), ss_cold 0.57027 V (19 us), ff_hot
+    0.44089 V (5 us): the row met at every corner and vstore_sensitivity off signoff/pending again.
+    At ss_cold reltol 1e-4 settles later and lower than 1e-3 (0.58404 V at 11 us).
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
