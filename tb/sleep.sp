@@ -17,14 +17,12 @@
 * gate_stress_v over the whole run, bridge and BBCC.
 * Cost: about 18 us at 55 ps of the whole chip: 77 core-minutes for the three corners, 26 min at
 * tt, in the CI run of commit 76bce61 (at reltol 1e-3).
-* reltol 1e-4 in this bench (the project's 1e-3 elsewhere): at 1e-3 the capacitively driven gate
-* nodes are solved only to about 1e-3 of their voltage against RF displacement currents of 0.3 to
-* 0.9 mA, and the residual settles as a false DC offset that only the 1 Mohm gate feeds drain: in a
-* scratch proxy of this bench (rect_core alone behind the match, 1 Mohm, released from 1.40 V) at
-* ff_hot VSTORE read 1.416 V at 1e-3 and 1.449 V at 1e-4 (1.434 V with 0 V sources in the gates'
-* branches, whose currents are then solved exactly): docs/failures.md, entries 101 and 105. This
-* bench judges the light-load level, where that offset shows; about 1.26 times its iterations.
-.option reltol=1e-4
+* reltol: the project's 1e-3. At 1e-3 the capacitively driven gate nodes carry a residual that
+* settles as a false bias offset at ff_hot and reads the light-load level low (a scratch proxy of
+* this bench at ff_hot: 1.416 V at 1e-3, 1.449 V at 1e-4; docs/failures.md, entries 101 and 105),
+* so this bench's ff_hot figures are pessimistic by some 0.03 V. 1e-4 was tried in the CI
+* rehearsal of commit 4a4bead and doubled the bench's cost (47 and 53 min at tt and ss_cold, and
+* ff_hot not done in its 60 min time-out), which the CI's 120 minutes cannot hold (entry 129).
 .include spice/melrect.spice
 .include spice/match.spice
 .include tb/lib/rfenv.spice

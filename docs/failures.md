@@ -1350,6 +1350,28 @@ devices. tt only.
     0.44089 V (5 us): the row met at every corner and vstore_sensitivity off signoff/pending again.
     At ss_cold reltol 1e-4 settles later and lower than 1e-3 (0.58404 V at 11 us).
 
+### The CI rehearsal of commit 4a4bead (session of 2026-12-26)
+129. **The rehearsal ended SIGNOFF FAIL melrect (rc 2, 113 min); four causes, each fixed after it.**
+    `bash .ci/run` on a clean clone of commit 4a4bead, empty HOME: SIGNOFF PASS rect_core
+    (13,171 um2); melrect's spec stage 31 of 40 items, faults 3 of 4. (a) pce at ss_cold gave no
+    value: VSTORE drifted 0.64 % across the window at 3 us (the resistor-set bias charges VBN
+    through XRB, as the core bench in entry 106). Fix: tb/pce.sp runs 4 us (commit after 31c4e79);
+    `signoff sim signoff/melrect.toml pce --corner C -j 1` on it: 47.231 / 45.954 / 41.953 %
+    (tt / ss_cold / ff_hot), bulk_fwd_v 0.089 / 0.072 / 0.104 V. (b) vstore_sensitivity at ff_hot
+    gave no value (entry 128; fixed by reltol 1e-4 in that bench, rerun at three corners). (c) The
+    sleep bench at reltol 1e-4 (commit fefa8e3) took 47 and 53 min at tt and ss_cold and did not end
+    at ff_hot in its 60 min time-out (the CI run of commit 76bce61 at 1e-3 on the crest-fed core: 26
+    min at tt): sleep_min, sleep_level, sleep_rdy_held and sleep_gate_stress had no value at ff_hot.
+    Fix: the bench back at the project's 1e-3, whose ff_hot figures read some 0.03 V low (entry
+    101); sleep_min back on signoff/pending, since its ff_hot figure at 1e-3 (about 1.40 V by the
+    proxy's offset) was not run before the stop. (d) The planted fault bbcc_gate_wrong_leg's patch
+    no longer applied to spice/rect_core.spice (its context named XMDT): remade on the current
+    netlist and layout table, same planted change (MB3's gate on GP1). Not rerun as a whole before
+    the stop: the next CI run is the check; the figures of (a) and (b) were rerun bench by bench.
+    Core-minutes of the rehearsal (python/melrect/runtimes.py): 674.1 in all; model 229.0, sleep
+    100.8 (with the time-out), chain 97.7, sensitivity 75.7 (ff_hot ran to the 30 us cap), clamp
+    60.4.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
