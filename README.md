@@ -47,13 +47,13 @@ bench simulates the extracted core.
 
 ## Table of results
 
-Made by `signoff run signoff/melrect.toml` (in `bash .ci/run`) at commit 76bce61; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
+Made by `signoff run signoff/melrect.toml (in `bash .ci/run`)` at commit 4a4bead; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
 
 | Row | Kind | Limit | tt figure | Worst figure (where) | Status |
 |---|---|---|---|---|---|
-| pce | specification | >= 25 % | 47.6993 | 44.714 (ff_hot) | met on the schematic |
-| vstore_sensitivity | specification | >= 0.4 V | 0.51678 | 0.41915 (ss_cold) | met on the schematic |
-| vstore_clamp | specification | <= 1.95 V | 1.85723 | 1.8572 (tt) | met on the schematic |
+| pce | specification | >= 25 % | - | - | not measured |
+| vstore_sensitivity | specification | >= 0.4 V | - | - | not measured |
+| vstore_clamp | specification | <= 1.95 V | 1.78277 | 1.8894 (ss_cold) | met on the schematic |
 | pg_rise | specification | 0.98 to 1.22 V | 1.1035 | 1.1083 (ss_cold temp=70) | met on the schematic |
 | pg_rise_mismatch | specification | 0.98 to 1.22 V | - | 1.1733 (ss_cold temp=70, 3sigma of 30 samples) | met on the schematic |
 | pg_hysteresis | specification | 0.06 to 0.16 V | 0.11956 | 0.12555 (ss_cold temp=0) | met on the schematic |
@@ -61,94 +61,100 @@ Made by `signoff run signoff/melrect.toml` (in `bash .ci/run`) at commit 76bce61
 | pg_burst | specification | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | quiescent_current | specification | <= 400 nA | 249.163 | 249.16 (tt) | met on the schematic |
 | pg_response | specification | <= 200 us | 88.2207 | 105.73 (ss_cold) | met on the schematic |
-| bulk_bias_pce | specification | <= 0.3 V | 0.08991 | 0.11584 (ff_hot) | met on the schematic |
-| bulk_bias_clamp | specification | <= 0.3 V | 0.18314 | 0.22543 (ff_hot) | met on the schematic |
+| bulk_bias_pce | specification | <= 0.3 V | 0.08762 | 0.10348 (ff_hot) | met on the schematic |
+| bulk_bias_clamp | specification | <= 0.3 V | 0.18186 | 0.21766 (ff_hot) | met on the schematic |
 | pg_chatter | specification | 2 to 2 | 2.0 | 2 (tt temp=0) | met on the schematic |
 | pg_chatter_mismatch | specification | 2 to 2 | - | 2 (tt temp=0 sample 1) | met on the schematic |
 | model_accuracy | specification | <= 1 | - | - | not measured |
 | pg_ripple_rejection | specification (stretch) | >= 30 dB | 50.1728 | 43.876 (ss_cold) | met on the schematic (stretch) |
-| chain_vstore | own | >= 1.4 V | 1.489933 | 1.412 (ff_hot) | met on the schematic |
+| chain_vstore | own | >= 1.4 V | 1.475647 | 1.4466 (ff_hot) | met on the schematic |
 | chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
-| chain_pg_level | own | >= 0.98 V | 1.46526 | 1.4034 (ff_hot) | met on the schematic |
-| chain_gate_stress | own | <= 1.95 V | 1.83181 | 1.8318 (tt) | met on the schematic |
+| chain_pg_level | own | >= 0.98 V | 1.46442 | 1.4378 (ff_hot) | met on the schematic |
+| chain_gate_stress | own | <= 1.95 V | 1.74411 | 1.7981 (ff_hot) | met on the schematic |
 | pg_low | own | <= 0.3 | 0.0002 | 0.0004 (ff_hot) | met on the schematic |
 | pg_low_ramp | own | <= 0.3 | 0.0121 | 0.0173 (ss_cold) | met on the schematic |
 | chain_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | pg_ramp_level | own | >= 0.98 V | 1.23509 | 1.1908 (ff_hot) | met on the schematic |
-| clamp_vdiff | own | <= 1.95 V | 2.23641 | 2.2364 (tt) | missed on the schematic |
-| bulk_bias_hot | own | <= 0.3 V | 0.17178 | 0.2215 (ff_hot) | met |
-| sleep_min | own | >= 1.4 V | 1.42728 | 1.3894 (ff_hot) | missed on the schematic |
-| sleep_level | own | >= 1.45 V | 1.43046 | 1.3923 (ff_hot) | missed on the schematic |
-| sleep_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
-| sleep_gate_stress | own | <= 1.95 V | 2.13897 | 2.139 (tt) | missed on the schematic |
+| clamp_vdiff | own | <= 1.95 V | 2.22478 | 2.2741 (ss_cold) | missed on the schematic |
+| bulk_bias_hot | own | <= 0.3 V | 0.16823 | 0.19466 (ff_hot) | met |
+| sleep_min | own | >= 1.4 V | - | - | not measured |
+| sleep_level | own | >= 1.45 V | - | - | not measured |
+| sleep_rdy_held | own | <= 0 | - | - | not measured |
+| sleep_gate_stress | own | <= 1.95 V | - | - | not measured |
 | clamp_ramp | own | <= 1.95 V | 1.81781 | 1.8542 (ss_cold) | met on the schematic |
 | clamp_ramp_mismatch | own | <= 1.95 V | - | 1.8325 (tt sample 7) | met on the schematic |
 | rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | rdy_held_clamp | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | clamp_knee | own | 1.4 to 1.65 V | 1.52466 | 1.5208 (ff_hot) | met on the schematic |
 | clamp_knee_mismatch | own | 1.4 to 1.65 V | - | 1.4379 (tt, 3sigma of 30 samples) | met on the schematic |
-| clamp_gate_stress | own | <= 1.95 V | 2.29133 | 2.2913 (tt) | missed on the schematic |
+| clamp_gate_stress | own | <= 1.95 V | 2.28584 | 2.3391 (ff_hot) | missed on the schematic |
 | clamp_power_step | own | <= 1.95 V | 1.91441 | 1.9214 (ss_cold) | met on the schematic |
 | clamp_settle_range | own | <= 0.05 V | 0.002012 | 0.00339 (ff_hot) | met on the schematic |
 | pg_early_quiet | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | pg_delay | own | <= 20 us | 6.18715 | 9.1351 (ss_cold) | met on the schematic |
 
-rect_core alone (`signoff run signoff/rect_core.toml`, same run, beside melrect's): DRC (KLayout
-and Magic), LVS and extraction clean, its row core_pce met; its last line was **SIGNOFF PASS
-rect_core**. The last line for melrect was **SIGNOFF OPEN melrect (not signed off)**: its spec
-stage passed 34 of 40 items and the six rows it misses (model_accuracy, clamp_vdiff,
-clamp_gate_stress, sleep_min, sleep_level, sleep_gate_stress) stand on `signoff/pending` with
-their figures, which is not a sign-off. Planted faults: four of four caught (no_startup_kick by pg_response, hysteresis_switch_off by pg_hysteresis, no_backstop by clamp_ramp, bbcc_gate_wrong_leg by bulk_bias_hot at every corner), 276 s. pytest: 46 passed. The run took
-86 minutes on 8 cores (the melrect spec stage 82 min; the previous CI run, of commit 8537977,
-57.8 min without the model, the sleep bench and pg_delay).
-
-Commits after 76bce61 change: the README, docs (the datasheet and its plots, generated from this run; review, failures, model notes), the pending list's reasons (sleep_rdy_held, met, left it), comments (tb/sleep.sp's cost), the Makefile's `make sim` (pce, sensitivity, core_hot, clamp_step and pg_delay; the chain is `make chain`), comments (tb/clamp.sp and tb/sensitivity.sp: what the held-start check and the settle rule do with the core as shipped), the unused `--feet-off` option of python/melrect/pce.py removed (the clamp post rerun on this run's tt raw files with the new code printed the same figures) and an unused parameter of charge_up.py, and two refactors whose figures were checked: mean_over moved into python/melrect/measures.py (the sleep and pce posts rerun on this run's raw files printed the same figures) and the datasheet's per-corner plots (its pytest).
+That run is the CI rehearsal of this session (`bash .ci/run` on a clean clone of commit 4a4bead,
+empty HOME, 8 cores, 113 min, rc 2). rect_core alone (`signoff run signoff/rect_core.toml`, same
+run, beside melrect's): DRC (KLayout and Magic), LVS and extraction clean, its row core_pce met;
+its last line was **SIGNOFF PASS rect_core** (13,171 um2). The last line for melrect was **SIGNOFF
+FAIL melrect (not signed off)**: its spec stage passed 31 of 40 items; four causes were found and
+fixed after it (docs/failures.md, entry 129), each rerun bench by bench, not as a whole CI run:
+- pce at ss_cold gave no value (VSTORE still drifting at 3 us with the resistor-set bias): the
+  bench now runs 4 us; `signoff sim signoff/melrect.toml pce --corner C -j 1` on it: 47.231 /
+  45.954 / 41.953 % (tt / ss_cold / ff_hot), bulk_fwd_v 0.089 / 0.072 / 0.104 V, met.
+- vstore_sensitivity at ff_hot gave no value (a swing that is the simulator's residual at reltol
+  1e-3, entry 128): the bench now runs at reltol 1e-4; `signoff sim ... sensitivity --corner C
+  -j 1` on commit 31c4e79: 0.50276 / 0.57027 / 0.44089 V (settled at 7 / 19 / 5 us), met.
+- the sleep bench at reltol 1e-4 timed out at ff_hot (its four rows without a value there): the
+  bench is back at the project's 1e-3; sleep_min is on `signoff/pending` until it is run so.
+- the planted fault bbcc_gate_wrong_leg's patch no longer applied to the new core: remade.
+The rows missed (model_accuracy, clamp_vdiff, clamp_gate_stress, sleep_min, sleep_level,
+sleep_gate_stress) stand on `signoff/pending` with their figures. Planted faults: three of four
+caught in the rehearsal (the fourth's patch failed to apply, above). pytest: 44 passed.
 
 Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
-build/signoff/melrect/spec, printed by `.ci/run`; one ngspice a run on one core; the faults' reruns
+build/signoff/melrect/spec; one ngspice a run on one core; the faults' reruns
 and rect_core's sign-off are not in it):
 
 | Bench | Runs | Core-minutes | Longest run (min) | Where |
 |---|---|---|---|---|
-| model | 30 | 249.1 | 10.2 | ss_cold_pin_dbm_-10 |
-| chain | 3 | 89.3 | 38.4 | ss_cold |
-| sleep | 3 | 77.0 | 26.0 | tt |
-| clamp | 3 | 59.4 | 20.0 | tt |
-| sensitivity | 3 | 30.3 | 13.4 | tt |
-| clamp_ramp | 33 | 25.8 | 1.0 | tt_sample_16 |
-| clamp_step | 3 | 20.9 | 7.1 | tt |
-| pce | 3 | 17.6 | 6.0 | ff_hot |
-| pg_threshold | 189 | 7.8 | 0.1 | tt_temp_0_sample_3 |
-| core_hot | 3 | 6.6 | 2.3 | ff_hot |
-| clamp_iv | 33 | 4.4 | 0.2 | tt_sample_18 |
-| pg_burst | 3 | 0.7 | 0.3 | ss_cold |
-| pg_ripple | 3 | 0.7 | 0.3 | ff_hot |
-| pg_early | 3 | 0.3 | 0.1 | ff_hot |
-| pg_ramp | 3 | 0.3 | 0.1 | tt |
-| pg_delay | 3 | 0.2 | 0.1 | ff_hot |
+| model | 30 | 229.0 | 10.1 | tt_pin_dbm_-10 |
+| sleep | 3 | 100.8 | 53.1 | ss_cold |
+| chain | 3 | 97.7 | 44.3 | ss_cold |
+| sensitivity | 3 | 75.7 | 44.6 | ff_hot |
+| clamp | 3 | 60.4 | 20.9 | ss_cold |
+| clamp_ramp | 33 | 35.4 | 1.3 | tt_sample_24 |
+| clamp_step | 3 | 31.8 | 10.7 | ff_hot |
+| pce | 3 | 20.7 | 7.0 | tt |
+| pg_threshold | 189 | 8.9 | 0.1 | ss_cold_temp_70_sample_23 |
+| core_hot | 3 | 5.9 | 2.0 | ss_cold |
+| clamp_iv | 33 | 5.1 | 0.2 | tt |
+| pg_ripple | 3 | 0.7 | 0.2 | tt |
+| pg_burst | 3 | 0.7 | 0.2 | tt |
+| pg_early | 3 | 0.6 | 0.2 | tt |
+| pg_delay | 3 | 0.3 | 0.1 | tt |
+| pg_ramp | 3 | 0.2 | 0.1 | tt |
 | iq | 1 | 0.0 | 0.0 | tt |
-| all | 322 | 590.6 | | |
+| all | 322 | 674.1 | | |
 
 Known defects, open (docs/failures.md; each a repair of the review of milestone 2):
-- **The MCU asleep at -5 dBm (R1).** With only 1 Mohm and 20 pF on VSTORE the rail settles under
-  the clamp's knee: sleep_level 1.4305 / 1.3946 / 1.3923 V against 1.45 V, sleep_min under 1.40 V at
-  ss_cold and ff_hot. The crest-fed bias can also run away after another history (entry 61). A
-  bounded bias was built, drawn and merged, then taken out again because the benches ran 1.6 to 2
-  times as long on it (entry 97).
-- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.236 V and clamp_gate_stress 2.291 V at
-  worst. An RF limiter built beside the project held the sustained state at tt and ss_cold but
-  saw-tooths at ff_hot (entries 87 to 96); the n gates' trough clip is not built.
-- **The model's judgement.** model_accuracy is met at 18 of 30 corner-powers; the transistor runs
-  drift away from a held level on this core (R10 needs R1 first).
-- **The sensitivity bench's settle rule passes ss_cold's shelf** (0.419 V at 5 us; 0.579 V settled
-  at 16 us in milestone 2), R4.
-- **Run time.** The CI run took 86 min against the plan's 90 (the model's 30 runs are 249
-  core-minutes; signoff starts the chain after them).
+- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.274 V and clamp_gate_stress 2.339 V at
+  worst in the rehearsal, set by the RF's turn-on and the first microsecond after a step. An RF
+  limiter (entries 111 to 114) and the gates' clips (entries 120 to 127: all four sleep rows met at
+  tt on their drawing) were built beside the project and are not merged (branch r3-clip).
+- **The MCU asleep at ff_hot (R1).** sleep_level 1.4382 V at ff_hot against 1.45 V (the lvt pfets'
+  leakage), and the RF's turn-on under the hold over 1.95 V at every corner (sleep_gate_stress).
+- **The model's judgement.** model_accuracy met at 26 of 30 corner-powers (R10).
+- **Cold start at -10 dBm at ff_hot** stalls at 0.736 V: the clamp's start-up stacks draw 18 uA
+  before RDY there (R4, entry 110).
+- **Run time (R5).** The rehearsal took 113 min (over the plan's 90, under CI's 120), with the sleep
+  bench at reltol 1e-4 (now back at 1e-3) and sensitivity's ff_hot run to its 30 us cap; the
+  model's 30 runs are 229 core-minutes and signoff starts the chain and sleep after them.
 
 ![chain at tt](docs/plots/chain_tt.png)
 
 The chain at tt (python/melrect/plots.py, the command `make plots` runs, on the chain's raw file of
-a `make sim` run on a fresh clone of commit 8537977): the floating source at -5 dBm charges the
+a `make sim` run on a fresh clone of commit 8537977, the crest-fed core of milestone 2; not redrawn for the resistor-set core, whose chain at tt in the rehearsal of commit 4a4bead peaked at 1.4756 V with PG at 29.54 us): the floating source at -5 dBm charges the
 500 pF store from 0 V; until RDY both start-up stacks of the clamp hold VSTORE near 1.15 V; RDY at
 26.9 us hands the feet to the loop, which keeps them off below the knee; PG rises once at 1.465 V
 (29.7 us) and the MCU's 2 mA bursts run while VSTORE climbs on toward the clamp (peak 1.4997 V;
@@ -180,7 +186,7 @@ mirror columns beside the DC blocks. 13,171 um2 (commit fd51c90).
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) side by side; 86 minutes in the CI run of commit 76bce61 |
+| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) side by side; 86 minutes in the CI run of commit 76bce61 (crest-fed core), 113 minutes in the rehearsal of commit 4a4bead (the sleep bench then at reltol 1e-4, since put back at 1e-3; README, table of results) |
 | `make venv` | build/venv from requirements.txt; every target below that runs Python makes it first, so a fresh clone needs no step before `make sim` or `make test` |
 | `make layout` | rect_core's GDS from layout/rect_core.py into build/gds (never committed) |
 | `make sim` | the main job: the benches pce, sensitivity, core_hot, clamp_step and pg_delay at tt side by side, then the results table (it exits non-zero, after its table, when a row on `signoff/pending` is missed); 11.6 minutes on a fresh clone of commit 44ba717 with an empty HOME (8 cores, nothing else running; budget 20): it made build/venv and the GDS itself, printed its table and exited 0 |
@@ -189,7 +195,7 @@ mirror columns beside the DC blocks. 13,171 um2 (commit fd51c90).
 | `make datasheet` | docs/datasheet.md and docs/plots/ds_*.png from one sign-off run's folder (RUN, default build/signoff/melrect; COMMIT and RUN_CMD name the run), with the model's 10 nF charge-up and lowest cold-start power run by the generator |
 | `make tables` | gm/ID, current-density, fT and Vth tables into build/gmid |
 | `make match-table` | the board match's tuning sweep, into docs/match_sweep.md |
-| `make model-fit` | the Verilog-A model's parameters, model/melrect_CORNER.inc: the fitting benches model_fit (harvest) and model_fit_dc (clamp, RDY, PG) at each corner, two at a time (FIT_JOBS), then python/melrect/fit_model.py; about 11 core-minutes a corner at tt |
+| `make model-fit` | the Verilog-A model's parameters, model/melrect_CORNER.inc: the fitting benches model_fit (harvest) and model_fit_dc (clamp, RDY, PG) at each corner, two at a time (FIT_JOBS), then python/melrect/fit_model.py; about 11 core-minutes a corner at tt; 20 min with FIT_JOBS=3 beside four other runs (commit 0ec74d2) |
 | `make charge-up` | the model alone charging 10 nF to PG at -10, -5 and 0 dBm at each corner (seconds; the datasheet's table is made the same way) |
 | `signoff sim signoff/melrect.toml BENCH --corner tt` | one bench at one corner, while designing (the model bench one power at a time: `--at pin_dbm=-6`) |
 
