@@ -9,7 +9,8 @@
 * (1.95 %, then 29 % over the next 2 us), so the CI run of commit 76bce61 read 0.41915 V there at
 * 5 us (docs/failures.md, entries 54 and 100). Each check echoes "check t vstore_last vstore_prev
 * vbn_last vbn_prev drift_vstore drift_vbn" into the run's log.
-* reltol 1e-4 in this bench (the project's 1e-3 elsewhere), as in the sleep bench: at 1e-3 the
+* reltol 1e-4 in this bench (the project's 1e-3 elsewhere; the sleep bench tried it and went back to
+* 1e-3 for its cost, entry 129): at 1e-3 the
 * capacitively driven gate nodes carry a residual that settles as a false bias offset, largest at
 * ff_hot (docs/failures.md, entry 101); at ff_hot this deck at 1e-3 never settled (VSTORE's 0.5 us
 * means 0.455 to 0.470 V, VBN 0.177 to 0.191 V, a ~3 us swing to the 30 us cap) and the same deck
