@@ -1366,8 +1366,12 @@ devices. tt only.
     101); sleep_min back on signoff/pending, since its ff_hot figure at 1e-3 (about 1.40 V by the
     proxy's offset) was not run before the stop. (d) The planted fault bbcc_gate_wrong_leg's patch
     no longer applied to spice/rect_core.spice (its context named XMDT): remade on the current
-    netlist and layout table, same planted change (MB3's gate on GP1). Not rerun as a whole before
-    the stop: the next CI run is the check; the figures of (a) and (b) were rerun bench by bench.
+    netlist and layout table, same planted change (MB3's gate on GP1). `signoff run
+    signoff/melrect.toml --only faults` on a clean clone of commit 4179fc6: the patch applied and
+    the planted core read bulk_fwd_v 0.356 / 0.332 / 0.392 V in core_hot (tt / ss_cold / ff_hot)
+    against 0.3 V, caught at every corner; that run's clean-spec reruns and verdict were not
+    awaited before the stop. The CI run as a whole was not rehearsed again: the next CI run is the
+    check; the figures of (a) and (b) were rerun bench by bench.
     Core-minutes of the rehearsal (python/melrect/runtimes.py): 674.1 in all; model 229.0, sleep
     100.8 (with the time-out), chain 97.7, sensitivity 75.7 (ff_hot ran to the 30 us cap), clamp
     60.4.
