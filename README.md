@@ -110,7 +110,7 @@ fixed after it (docs/failures.md, entry 129), each rerun bench by bench, not as 
 - the planted fault bbcc_gate_wrong_leg's patch no longer applied to the new core: remade.
 The rows missed (model_accuracy, clamp_vdiff, clamp_gate_stress, sleep_min, sleep_level,
 sleep_gate_stress) stand on `signoff/pending` with their figures. Planted faults: three of four
-caught in the rehearsal (the fourth's patch failed to apply, above). pytest: 44 passed.
+caught in the rehearsal (the fourth's patch failed to apply, above; the remade patch, run with `signoff run signoff/melrect.toml --only faults` on a clean clone of commit 4179fc6, read bulk_fwd_v 0.356 / 0.332 / 0.392 V against 0.3 V: caught). pytest: 44 passed. Commits after 4a4bead also change the docs, the datasheet (generated from this run), the pending list's reasons and the sensitivity bench's time-out (90 min).
 
 Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
 build/signoff/melrect/spec; one ngspice a run on one core; the faults' reruns
