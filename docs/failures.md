@@ -1369,8 +1369,12 @@ devices. tt only.
     netlist and layout table, same planted change (MB3's gate on GP1). `signoff run
     signoff/melrect.toml --only faults` on a clean clone of commit 4179fc6: the patch applied and
     the planted core read bulk_fwd_v 0.356 / 0.332 / 0.392 V in core_hot (tt / ss_cold / ff_hot)
-    against 0.3 V, caught at every corner; that run's clean-spec reruns and verdict were not
-    awaited before the stop. The CI run as a whole was not rehearsed again: the next CI run is the
+    against 0.3 V, caught at every corner; that run was stopped by the command's own 25 min
+    time-out while its clean-spec reruns went on, so it gave no verdict. The sleep bench back at
+    1e-3 on the final drawing, `signoff sim signoff/melrect.toml sleep --corner ff_hot -j 1`
+    (commit 0076755): sleep_min_v 1.4171 V (met), sleep_level_v 1.4186 V, rdy_falls 0,
+    gate_stress_v 2.087 V; with tt's 1.4864 V at 1e-3 (entry 106) and ss_cold's 1.4997 V at 1e-4,
+    sleep_min leaves signoff/pending (ss_cold at 1e-3 not run). The CI run as a whole was not rehearsed again: the next CI run is the
     check; the figures of (a) and (b) were rerun bench by bench.
     Core-minutes of the rehearsal (python/melrect/runtimes.py): 674.1 in all; model 229.0, sleep
     100.8 (with the time-out), chain 97.7, sensitivity 75.7 (ff_hot ran to the 30 us cap), clamp
