@@ -106,9 +106,9 @@ fixed after it (docs/failures.md, entry 129), each rerun bench by bench, not as 
   1e-3, entry 128): the bench now runs at reltol 1e-4; `signoff sim ... sensitivity --corner C
   -j 1` on commit 31c4e79: 0.50276 / 0.57027 / 0.44089 V (settled at 7 / 19 / 5 us), met.
 - the sleep bench at reltol 1e-4 timed out at ff_hot (its four rows without a value there): the
-  bench is back at the project's 1e-3; sleep_min is on `signoff/pending` until it is run so.
+  bench is back at the project's 1e-3; on the final commit at ff_hot it reads sleep_min 1.4171 V (met), sleep_level 1.4186 V and gate stress 2.087 V (`signoff sim signoff/melrect.toml sleep --corner ff_hot -j 1`, commit 0076755).
 - the planted fault bbcc_gate_wrong_leg's patch no longer applied to the new core: remade.
-The rows missed (model_accuracy, clamp_vdiff, clamp_gate_stress, sleep_min, sleep_level,
+The rows missed (model_accuracy, clamp_vdiff, clamp_gate_stress, sleep_level,
 sleep_gate_stress) stand on `signoff/pending` with their figures. Planted faults: three of four
 caught in the rehearsal (the fourth's patch failed to apply, above; the remade patch, run with `signoff run signoff/melrect.toml --only faults` on a clean clone of commit 4179fc6, read bulk_fwd_v 0.356 / 0.332 / 0.392 V against 0.3 V: caught). pytest: 44 passed. Commits after 4a4bead also change the docs, the datasheet (generated from this run), the pending list's reasons and the sensitivity bench's time-out (90 min).
 
