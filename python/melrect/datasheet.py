@@ -282,7 +282,9 @@ def chain_beside_model(spec, workdir):
 
 
 def pg_rise(t, vs, pg):
-    k = np.nonzero((pg > 0.7 * vs) & (vs > 0.3))[0]
+    """PG's first rise, read as charge_up.charge reads it (measures.HIGH of VSTORE)."""
+    from melrect.measures import HIGH
+    k = np.nonzero((pg > HIGH * vs) & (vs > 0.3))[0]
     return (float(t[k[0]]), float(vs[k[0]])) if len(k) else (None, None)
 
 
