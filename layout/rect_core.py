@@ -86,11 +86,15 @@ N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP"], ["VBN"])
 # XMBP: p replica, pfet_01v8_lvt w=10 l=0.35, diode VBP, source VSTORE, bulk PB
 P_MBP = ("p", True, 10.0, 0.35, ["VSTORE", "VBP"], ["VBP"])
 # (XMDT, the crest detector, is gone: review R1.)
+# XMCL0/XMCL1: the n gates' clips, nfet_01v8_lvt w=10 l=0.15, diodes from VBN (drain and gate, shared
+# in the middle) to GN0 and GN1 (review R3); XMCP0/XMCP1 the p gates' from VBP to GP0 and GP1
+N_MCL = ("n", True, 10.0, 0.15, ["GN0", "VBN", "GN1"], ["VBN", "VBN"])
+P_MCP = ("p", True, 10.0, 0.35, ["GP0", "VBP", "GP1"], ["VBP", "VBP"])
 
 ROWS = [
     # (well: "dnw" = p-well NB in deep n-well / "nwell" with its bulk net / "sub"), strips west to east
-    ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX]),
-    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP]),
+    ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX, N_MCL]),
+    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP, P_MCP]),
 ]
 # Capacitors of the north row (west to east): (top plate net, bottom plate net, w, l).
 # Mirror-symmetric.
@@ -101,6 +105,13 @@ CAPS = [
     ("GP0", "VSTORE", 7, 7),  # XSP0
     ("C", "GP0", 12, 12),     # XCP0
     ("C", "GN0", 10, 10),     # XCN0
+]
+# The bias nodes' reservoirs for the gate clips (review R3), beyond the gate feeds at the cap row's
+# two ends, VBN's west and VBP's east (in the row they would push XCP1's and XCP0's leads off
+# their plates: the row is wider than the device rows, and its leads avoid the riser zones).
+END_CAPS = [
+    ("VBN", "GND", 15, 15),     # XDN
+    ("VBP", "VSTORE", 15, 15),  # XDP
 ]
 # The DC blocks, south of the channel beside the device rows (review R8: they filled the north
 # row's ends), A's west and C's east, each with its top plate's lead on the rows' side.
@@ -437,7 +448,7 @@ def build(out):
     y_rows_top = max(r["outer"][3] for r in rows_out)
 
     # ---- the channel: one metal2 track a net ---------------------------------------------------
-    cap_nets = [n for c in SIDE_CAPS + CAPS for n in c[:2]]
+    cap_nets = [n for c in SIDE_CAPS + CAPS + END_CAPS for n in c[:2]]
     res_nets = [n for rr in RES + [RES_B] for n in rr[:2]]
     tracks = []
     for n in PORTS + row_nets + cap_nets + res_nets:
@@ -527,6 +538,10 @@ def build(out):
                 track_x[net].append(cx)
             res_top = max(res_top, top)
             x = xs[-1] + RES_GAP - 0.175
+    for (top_net, bot_net, w, l), c0 in zip(END_CAPS, (xr_w - 3.0 - END_CAPS[0][2], xr_e + group_w[1] + 3.0)):
+        cap(c0, y_c0, w, l)
+        bot_lead(free_x(c0 + 1.0, +0.5), y_c0, bot_net)
+        top_lead(free_x(c0 + w - 1.0, -0.5), y_c0 + 1.0, y_ch1 - 1.0, top_net)
     x = x_caps
     for (top_net, bot_net, w, l) in CAPS:
         c0, c1 = x, x + w

@@ -98,6 +98,35 @@ XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP0 GP0 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
+* Gate clips (review of milestone 2, R3, second half; docs/failures.md C1 to C4): a diode-connected lvt
+* device across each feed, so that a gate can go no further than about its replica's VGS past its
+* rail. The n gates: XMCL0/1, drain and gate on VBN, source on GN0/GN1. With the gate above GND the
+* clip's VGS = VBN - v(GN) is under the replica's and it carries less than XMBN's density; at v(GN)
+* = 0 V it carries the same density (0.7 to 4 nA/um: VBN is the VGS of XMBN), at every corner, and
+* 10x more every 0.1 V lower (gm/ID 23 to 27 /V: 0.17 uA/um at VGS 0.5 V tt, 9.4 uA/um at 0.7 V;
+* table nfet_01v8_lvt L 0.15). Above VBN it is off (its VGS is 0). So it turns on where the trough
+* crosses GND, whatever the corner, and rectifies only the part of the swing under GND: its charge
+* lifts the gate's mean, and the feed returns that charge to VBN (no DC into VBN).
+* W = 10 um (one bridge finger): at the RF's turn-on under the 1.40 V hold the n gate's mean falls
+* about 0.4 V (the leg it is coupled from drops from the rail to mid-swing), 0.3 pF x 0.4 V =
+* 120 fC to put back within the 20 ns ramp: 6 fC a period, about 50 uA for 0.15 ns at VGS 0.7 V
+* (GN 0.4 V under GND): 10 um. At -5 dBm asleep (trough about -0.18 V) it lifts the gate's mean
+* by 0.03 V. Gate-source at most VBN + the trough, under 0.8 V; bulk NB (the trough forward-biases
+* its source to NB by as much as the BBCC's devices see on the legs, and only while clipping).
+XMCL0 VBN VBN GN0 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCL1 VBN VBN GN1 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The p gates, the same from VBP: XMCP0/1, drain and gate on VBP, source on GP0/GP1; at v(GP) =
+* VSTORE it carries XMBP's density, 10x more every 0.1 to 0.2 V higher (pfet_01v8_lvt L 0.35 tt:
+* 0.46 uA/um at VSG 0.3 V, 3.5 at 0.5 V). At the same turn-on the p gate coupled from the rising
+* leg goes 0.6 V over VSTORE (2.03 V gate-drain on MP0, as high as MN's: scratch, C1), so the n
+* clip alone leaves the row missed. W = 10 um, one bridge finger; bulk PB.
+XMCP0 VBP VBP GP0 PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCP1 VBP VBP GP1 PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XDN, XDP: 15 x 15 um cap_mim (0.5 pF) on VBN (to GND) and on VBP (to VSTORE): the clips draw their
+* charge from the bias nodes (120 fC at the turn-on), which the replicas' 27 to 150 nA refill only
+* in microseconds; with them the turn-on's stress 1.79 V, without 1.86 V (scratch, C2).
+XDN VBN GND sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XDP VBP VSTORE sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ---- bias from a resistor-set current (review of milestone 2, R1) ---------------------------
 * The crest-fed bias (a pfet from PB gated by VSTORE) fed itself: its current grew with the crest's
