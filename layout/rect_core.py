@@ -87,9 +87,10 @@ N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP"], ["VBN"])
 P_MBP = ("p", True, 10.0, 0.35, ["VSTORE", "VBP"], ["VBP"])
 # (XMDT, the crest detector, is gone: review R1.)
 # XMCL0/XMCL1: the n gates' clips, nfet_01v8_lvt w=10 l=0.15, diodes from VBN (drain and gate, shared
-# in the middle) to GN0 and GN1 (review R3); XMCP0/XMCP1 the p gates' from VBP to GP0 and GP1
+# in the middle) to GN0 and GN1 (review R3); XMCP0/XMCP1 the p gates' from VBP to GP0 and GP1,
+# pfet_01v8 w=10 l=0.15
 N_MCL = ("n", True, 10.0, 0.15, ["GN0", "VBN", "GN1"], ["VBN", "VBN"])
-P_MCP = ("p", True, 10.0, 0.35, ["GP0", "VBP", "GP1"], ["VBP", "VBP"])
+P_MCP = ("p", False, 10.0, 0.15, ["GP0", "VBP", "GP1"], ["VBP", "VBP"])   # pfet_01v8 (not lvt)
 
 ROWS = [
     # (well: "dnw" = p-well NB in deep n-well / "nwell" with its bulk net / "sub"), strips west to east
@@ -110,8 +111,8 @@ CAPS = [
 # two ends, VBN's west and VBP's east (in the row they would push XCP1's and XCP0's leads off
 # their plates: the row is wider than the device rows, and its leads avoid the riser zones).
 END_CAPS = [
-    ("VBN", "GND", 15, 15),     # XDN
-    ("VBP", "VSTORE", 15, 15),  # XDP
+    ("VBN", "VSTORE", 15, 15),  # XDN
+    ("VBP", "GND", 15, 15),     # XDP
 ]
 # The DC blocks, south of the channel beside the device rows (review R8: they filled the north
 # row's ends), A's west and C's east, each with its top plate's lead on the rows' side.
@@ -502,6 +503,8 @@ def build(out):
         top_lead(inner, y1 - 1.0, y1 + 1.9, top_net)
         bot_lead(outer, y1, bot_net)
         cap_x.append((c0, c1, y0))
+        # the cap row's leads keep 1 um from these leads too (metal3 in the channel)
+        zone += [(inner - 1.0, inner + 1.0), (outer - 1.0, outer + 1.0)]
     # ---- XRB: one block of horizontal units south of the rows and the DC blocks ----------------
     na, nb, ltot, n = RES_B
     lu = ltot / n

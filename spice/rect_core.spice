@@ -98,7 +98,7 @@ XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP0 GP0 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
-* Gate clips (review of milestone 2, R3, second half; docs/failures.md C1 to C4): a diode-connected lvt
+* Gate clips (review of milestone 2, R3, second half; docs/failures.md C1 to C7): a diode-connected
 * device across each feed, so that a gate can go no further than about its replica's VGS past its
 * rail. The n gates: XMCL0/1, drain and gate on VBN, source on GN0/GN1. With the gate above GND the
 * clip's VGS = VBN - v(GN) is under the replica's and it carries less than XMBN's density; at v(GN)
@@ -115,18 +115,26 @@ XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 * its source to NB by as much as the BBCC's devices see on the legs, and only while clipping).
 XMCL0 VBN VBN GN0 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCL1 VBN VBN GN1 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* The p gates, the same from VBP: XMCP0/1, drain and gate on VBP, source on GP0/GP1; at v(GP) =
-* VSTORE it carries XMBP's density, 10x more every 0.1 to 0.2 V higher (pfet_01v8_lvt L 0.35 tt:
-* 0.46 uA/um at VSG 0.3 V, 3.5 at 0.5 V). At the same turn-on the p gate coupled from the rising
-* leg goes 0.6 V over VSTORE (2.03 V gate-drain on MP0, as high as MN's: scratch, C1), so the n
-* clip alone leaves the row missed. W = 10 um, one bridge finger; bulk PB.
-XMCP0 VBP VBP GP0 PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMCP1 VBP VBP GP1 PB sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XDN, XDP: 15 x 15 um cap_mim (0.5 pF) on VBN (to GND) and on VBP (to VSTORE): the clips draw their
-* charge from the bias nodes (120 fC at the turn-on), which the replicas' 27 to 150 nA refill only
-* in microseconds; with them the turn-on's stress 1.79 V, without 1.86 V (scratch, C2).
-XDN VBN GND sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XDP VBP VSTORE sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The p gates: XMCP0/1, drain and gate on VBP, source on GP0/GP1. At the same turn-on the p gate
+* coupled from the rising leg goes 0.6 V over VSTORE (2.03 V gate-drain on MP0, as high as MN's:
+* scratch, C1), so the n clip alone leaves the row missed (2.04 V, C5). Not an lvt device: the lvt
+* pfet's threshold is 0.28 V, so from VBP it turned on where the p gate's crest crosses VSTORE, and
+* at -5 dBm asleep that crest sits about 0.27 V over VSTORE every period: it pulled the p gates'
+* mean 0.18 V under VBP and the sleep bench's level from 1.503 to 1.424 V (C5). pfet_01v8 L 0.15
+* (threshold about 0.45 V): 15 nA/um at VSG 0.4 V, 0.27 uA/um at 0.6 V, 3.8 uA/um at 0.8 V (tt;
+* 10x less at ss, 20x more at ff), so with VBP 0.2 V under VSTORE it starts near VSTORE + 0.3 V
+* and carries about 40 uA at the turn-on's VSTORE + 0.6 V (W = 10 um). Bulk PB.
+XMCP0 VBP VBP GP0 PB sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCP1 VBP VBP GP1 PB sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XDN, XDP: 15 x 15 um cap_mim (0.5 pF) on VBN and VBP: the clips draw their charge from the bias
+* nodes (about 120 fC at the turn-on), which the replicas' 27 to 150 nA refill only in
+* microseconds (turn-on stress 1.79 V with them, 1.86 V without: scratch, C3). VBN's to VSTORE and
+* VBP's to GND, each toward the side its replica settles from fast: from a cold start VSTORE's rise
+* lifts VBN, which its diode XMBN pulls down at once, while VBP is held low and XMBP, its VSG large,
+* pulls it up. The other way round (VBN to GND, VBP to VSTORE) VBN charged through XRB's 27 nA and
+* the pce bench's VSTORE was still rising at 3 us (C6).
+XDN VBN VSTORE sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XDP VBP GND sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ---- bias from a resistor-set current (review of milestone 2, R1) ---------------------------
 * The crest-fed bias (a pfet from PB gated by VSTORE) fed itself: its current grew with the crest's
