@@ -111,7 +111,7 @@ XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 * about 0.4 V (the leg it is coupled from drops from the rail to mid-swing), 0.3 pF x 0.4 V =
 * 120 fC to put back within the 20 ns ramp: 6 fC a period, about 50 uA for 0.15 ns at VGS 0.7 V
 * (GN 0.4 V under GND): 10 um. At -5 dBm asleep (trough about -0.18 V) it lifts the gate's mean
-* by 0.03 V. Gate-source at most VBN + the trough, under 0.8 V; bulk NB (the trough forward-biases
+* by 0.04 V (sleep bench, C5). Gate-source at most VBN + the trough, under 0.8 V; bulk NB (the trough forward-biases
 * its source to NB by as much as the BBCC's devices see on the legs, and only while clipping).
 XMCL0 VBN VBN GN0 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCL1 VBN VBN GN1 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

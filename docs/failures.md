@@ -1081,6 +1081,98 @@ way, so both sides are the same netlist kind.
     adopted; XMBN 80 um is the next try (less stress), then the sleep bench at ff_hot at reltol 1e-4
     and 1e-3 (entry 101).
 
+### Review R3, second half: the gates' trough and crest clips (session of 2026-12-26, numbered C for the lead to renumber)
+Scratch runs: build/scratch/proxy.py (not committed; build/run_proxy.py's driver with this folder's
+paths), ngspice on the kit's corner files (the gm/ID script's header), reltol 1e-3, rect_core alone
+behind the board match with the top's 40 pF store and 0.5 pF on NB. Modes: "turnon" (RF off, VSTORE
+held at 1.40 V through 10 ohm for 5 us at a 2 ns max step, then -5 dBm over 20 ns under the hold and
+1 us more at <= 55 ps: the sleep bench's turn-on, entry 84); "hot" (tb/core_hot.sp as it is, +5 dBm,
+VSTORE held at 1.52 V, plus the 40 pF store; pce.py's --stress --vdiff on its raw file); "2k" (-5 dBm
+into 2 kohm after a 1.40 V hold released at 0.5 us, VSTORE at 3 us, PCE as V^2/R over the available
+power). "base" is the extraction of the drawing at commit 3f4188c (`signoff extract
+signoff/melrect.toml rect_core`); each variant is that netlist with the clips added as schematic
+devices. tt only.
+
+C1. **What the turn-on does: the legs' mean jumps, and it reaches the p gates as much as the n gates.**
+    base, turnon: gate stress 2.036 V at the end of the 20 ns ramp (MN1 gate-drain, C 1.622 V, GN1
+    -0.413 V) and 2.032 V in the same instant on MP0 (GP0 2.009 V, 0.61 V over VSTORE, A -0.023 V);
+    1.755 V over the last 0.2 us. Before the RF the held bridge sits in one of its relaxed states (A
+    1.40 V, C 0 V, the gates at their bias); once the RF runs both legs' means go to mid-swing, A's
+    falls about 0.7 V and C's rises as much, and through the coupling caps GN1 and GP1 fall and GN0
+    and GP0 rise by about k x 0.7 V, which the 1 Mohm feeds give back only in 0.4 us. So the n gates'
+    trough clip alone cannot meet the sleep bench's stress row: the p gate's crest over VSTORE is the
+    same size. hot (base): gate stress 2.055 V (MN0 gate-drain, GN0 -0.19 V in the last 400
+    periods), vdiff 1.963 V, bulk_fwd_v 0.170 V. 2k (base): 0.5297 V, 44.4 %.
+C2. **First clip: an nfet_01v8_lvt from GND to each n gate with its gate on VBN (design failure).**
+    Drain GND, gate VBN, source GN0/GN1, bulk NB; W 5 and 20 um. turnon: stress 2.032 / 2.019 V (now
+    MP0's: the n trough -0.40 / -0.37 V against -0.46 V); hot 2.002 V (W 5); 2k with W 20: 0.5148 V,
+    41.9 % (VBN 0.236 V against 0.270 V, the n gates' mean 0.225 against 0.272 V). Cause: with its
+    gate on VBN the clip is a replica: whenever the n gate sits above GND, GND is its source and it
+    carries XMBN's density (W / 40 um of the bias current each) out of the gate, through the feeds
+    out of VBN. Adding the p gates' version (a pfet from VSTORE, gate VBP, source GP0/GP1, W 20 um)
+    took the turn-on to 1.937 V (MP1) but kept the leak: 2k 0.5162 V, 42.1 %, hot 2.039 V.
+C3. **The clips as diodes across the feeds (kept).** A diode-connected lvt device from the bias node
+    to each gate: XMCL0/1 (nfet, drain and gate VBN, source GN0/GN1, bulk NB) and XMCP0/1 (pfet, drain
+    and gate VBP, source GP0/GP1, bulk PB), 10 um each (one bridge finger). It is off while the gate
+    is on the rail's side of its bias (VGS 0), carries the replica's density where the n gate crosses
+    GND (the p gate VSTORE), at every corner, and 10x more every 0.1 V past it; what it puts on the
+    gate the feed returns to the bias node, so no DC leaves VBN or VBP. turnon: 1.864 V (MN0) without
+    reservoirs, 1.792 V (MN0, n trough -0.25 V) with 0.5 pF on VBN (to GND) and on VBP (to VSTORE),
+    last 0.2 us 1.628 / 1.602 V; hot: 1.947 / 1.926 V (MN0, trough -0.12 / -0.08 V), vdiff 1.943 /
+    1.950 V, bulk_fwd_v 0.190 V (with the reservoirs); 2k: 0.5215 / 0.5218 V, 43.0 / 43.1 % (base
+    44.4 %: VBN 0.234 against 0.270 V in the proxy's 2.5 us after the hold, not followed further).
+    Kept with the reservoirs, then on VBN and VBP to GND and VSTORE (commit eeb66c8; see C6).
+C4. **Drawn: the reservoirs first placed in the cap row shorted the core (design failure).** XDN and
+    XDP (15 x 15 um, then 7 x 32 um) in the cap row between XSP1 and XSP0: LVS found VSTORE and GND
+    shorted, then A to GP0 (DRC: metal3 spacing). Cause: the cap row (70 um) is already wider than the
+    device rows (24 um) and its leads are moved out of the riser zones by free_x; widened, XCP1's
+    plate landed inside the west zone and its bottom lead was pushed off its own plate onto the next.
+    Fix: END_CAPS, the two reservoirs beyond the gate feeds at the row's two ends; the clips as one
+    strip per row (GN0 VBN GN1 and GP0 VBP GP1, the drain shared). `signoff run signoff/rect_core.toml
+    --only drc,lvs`: DRC and LVS clean, rect_core.area_um2 21,596 (was 20,060).
+
+C5. **The project's benches on the drawn clips of commit eeb66c8 (lvt clips both sides, reservoirs
+    to GND and VSTORE): the turn-on's stress met, the sleeping level lost (design failure).**
+    `signoff sim signoff/melrect.toml sleep --corner tt --out build/sim/sleep-tt-clip` (rect_core
+    extracted from the GDS; clamp, nano_ref and pg_det schematic): sleep_min_v 1.4203 V,
+    sleep_level_v 1.4236 V (missed, >= 1.45), rdy_falls 0, gate_stress_v 1.7473 V (entry 106 on
+    the unclipped core: 1.4864, 1.5033, 0, 2.0294 V). `... core_hot --corner tt --out
+    build/sim/core_hot-tt-clip`: vdiff_max_v 1.9517 V, gate_stress_v 1.9189 V, bulk_fwd_v 0.1936 V
+    (the unclipped extraction in the scratch hot mode: 1.963, 2.055, 0.170 V). Cause of the level,
+    from the sleep run's raw file (mean over 0.3 us windows from 54 to 68 us): VSTORE 1.423 V, VBN
+    0.323 V, VSTORE - VBP 0.217 V, the n gates 0.04 V over VBN and the p gates 0.178 V under VBP.
+    The lvt pfet's threshold is 0.28 V (table pfet_01v8_lvt L 0.35 tt), so its clip from VBP turns
+    on where the p gate's crest passes VSTORE, and asleep that crest is about VSTORE + 0.27 V every
+    period: it rectifies the p gate each period, the pfets run with 0.4 V of offset and conduct in
+    reverse at light load. The n clip alone (scratch "nop", the n gates' clip and VBN's reservoir
+    only) keeps the level (sleep proxy 1.538 V, base 1.547 V) but leaves the turn-on at 2.040 V
+    (MP1 gate-drain): the p gates need their own clip, one that starts higher.
+C6. **The pce bench on the same drawing did not settle (design failure).** `signoff sim
+    signoff/melrect.toml pce --corner tt --out build/sim/pce-tt-clip`: no pce_pct ("VSTORE not
+    settled: drifts 0.73 % across the window"), bulk_fwd_v 0.0893 V; VSTORE in 0.25 us windows
+    0.460 / 0.478 / 0.488 / 0.497 / 0.506 V at 1 / 1.5 / 2 / 2.5 / 3 us (cold start). Cause: XDN
+    from VBN to GND is charged from 0 V through XRB, 27 nA at VSTORE 0.55 V: about 6 us for 0.3 V on
+    0.6 pF (scratch "cold2k", -5 dBm cold start into 2 kohm and 100 pF, core alone: VBN 0.19 V at 3
+    us). Fix: XDN from VBN to VSTORE and XDP from VBP to GND, each toward the side its replica
+    diode settles from at once (VSTORE's rise lifts VBN, XMBN pulls it down; VBP held low, XMBP
+    pulls it up): cold2k 0.527 / 0.550 / 0.552 / 0.552 / 0.552 V, 48.2 %, against the unclipped
+    extraction's 0.483 / 0.515 / 0.536 / 0.549 / 0.551 V, 48.1 %, and the clips without reservoirs
+    0.475 ... 0.550 V, 47.8 %. Turn-on with the swapped reservoirs 1.870 V (MP0), hot 1.915 V
+    (MN0), vdiff 1.924 V, bulk_fwd_v 0.190 V (scratch).
+C7. **The p gates' clip as a pfet_01v8 (threshold about 0.45 V) 10 / 0.15 (commit bbf2ce4).** From
+    VBP, it starts near VSTORE + 0.3 V (15 nA/um at VSG 0.4 V, 0.27 uA/um at 0.6 V, 3.8 uA/um at
+    0.8 V, table pfet_01v8 L 0.15 tt). Scratch, with the n clip and the swapped reservoirs: sleep
+    proxy 1.521 V (base 1.547 V, lvt p clip not run in the proxy), turn-on 1.793 V (MP1; the RF-off
+    hold before it 1.862 V), cold2k 0.552 V, 48.2 %. Drawn: P_MCP as a plain (not lvt) strip of
+    L 0.15; the narrower n-well row moved the riser zones 0.4 um and put XCN0's top lead 0.27 um from
+    XCA1's (metal3 spacing); fix: the DC blocks' leads join the zones that the cap row's leads keep
+    1 um from. DRC and LVS clean, rect_core.area_um2 21,531. On its extraction, `signoff sim
+    signoff/melrect.toml BENCH --corner tt --out build/sim/BENCH-tt-clip2`: pce pce_pct 47.086 %,
+    bulk_fwd_v 0.0919 V (settled); core_hot vdiff_max_v 1.9539 V, gate_stress_v 1.9271 V, bulk_fwd_v
+    0.1929 V (gate stress under 1.95 V, not under the 1.85 V target; vdiff, the bridge's drops, is
+    the limiter's). Scratch "m12" (-12 dBm into 20 kohm, released from 0.45 V at 0.5 us, VSTORE at
+    5 us): 0.5462 V against the unclipped extraction's 0.5325 V (VBN 0.290 / 0.286 V).
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
