@@ -1172,6 +1172,11 @@ C7. **The p gates' clip as a pfet_01v8 (threshold about 0.45 V) 10 / 0.15 (commi
     0.1929 V (gate stress under 1.95 V, not under the 1.85 V target; vdiff, the bridge's drops, is
     the limiter's). Scratch "m12" (-12 dBm into 20 kohm, released from 0.45 V at 0.5 us, VSTORE at
     5 us): 0.5462 V against the unclipped extraction's 0.5325 V (VBN 0.290 / 0.286 V).
+    sleep (`--out build/sim/sleep-tt-clip2`): sleep_min_v 1.4940 V, sleep_level_v 1.5005 V,
+    rdy_falls 0, gate_stress_v 1.9289 V: all four rows met at tt (entry 106 unclipped: 1.4864,
+    1.5033, 0, 2.0294 V). By phase (its raw file): RF off 1.862 V (MP1), the turn-on 1.929 V (MP0
+    gate-drain; the p side now sets it), under the hold 1.704 V, after the release 1.770 V, last
+    2 us 1.734 V. Not met: the 1.85 V target at the turn-on; ss_cold and ff_hot not run.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

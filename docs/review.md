@@ -69,7 +69,7 @@ with tests/faults/bbcc_gate_wrong_leg.patch applied and `make layout` rerun.
 |---|---|---|---|
 | R1 | The MCU asleep at -5 dBm: the rail stops 0.09 to 0.13 V under the knee, and after another history the crest-fed bias runs away and VSTORE collapses to the start-up stacks' 1.15 V with RDY low | bench sleep (tb/sleep.sp, python/melrect/sleep.py; held at 1.40 V with the RF off to 50 us, -5 dBm under the hold for 3 us, released into 1 Mohm and 20 pF for 15 us), own rows sleep_min, sleep_level, sleep_rdy_held, sleep_gate_stress, every corner | open: milestone 3 on the crest-fed core: sleep_min 1.4273 / 1.3912 / 1.3894 V, sleep_level 1.4305 / 1.3946 / 1.3923 V (tt / ss_cold / ff_hot, limits 1.40 and 1.45 V), sleep_rdy_held 0 at every corner (met), sleep_gate_stress 2.139 / 1.977 / 1.911 V (limit 1.95 V). A bounded bias (a resistor-set replica current, XRB 8 Mohm, no loop through the legs, 250 kohm gate feeds; docs/failures.md, entries 79 to 85) was built, drawn and compacted (entry 86: SIGNOFF PASS rect_core, core_pce 46.84 / 46.13 / 41.66 %, 11,812 um2), merged, and taken out again: its extracted resistor units and the bridge's relaxation with the RF off made the benches' runs 1.6 to 2 times as long, over the CI's limit (entry 97). All four rows on signoff/pending. Attempt of 2026-12-26 (docs/failures.md, entries 101 to 107): the resistor-set bias with 1 Mohm feeds, XRB as 11 units of 109 um and the feeds as 2 units of 75 um (19 extracted res_xhigh_po units against the crest-fed core's 24; commit 5e7d8ed, DRC and LVS clean, 20,060 um2). `signoff sim signoff/melrect.toml sleep --corner tt --out build/sim/sleep-tt-E` (drawn rect_core extracted; clamp, nano_ref, pg_det schematic): sleep_min 1.4864 V, sleep_level 1.5033 V, sleep_rdy_held 0 (met), sleep_gate_stress 2.029 V (missed: the RF's 20 ns turn-on under the hold, MN0 gate-drain at 50.0005 us; 1.837 V once released; R3's n-gate clip). Scratch sleep proxy (core alone, extracted): 1.547 / 1.581 / 1.449 V (tt / ss_cold / ff_hot; ff_hot at reltol 1e-4, 1.416 V at the benches' 1e-3: entry 101). Not run: the sleep bench at ss_cold and ff_hot, the CI run. Open |
 | R2 | Sustained +5 dBm: the bang-bang clamp saw-tooths past 1.95 V (clamp_power_step 1.983 V at tt, 0.5 ns step, not converged) | the clamp as a linear shunt loop (an OTA on TAP against VREF drives the feet's common gate, a capacitor from VSTORE adds a proportional term, the tail boosted by a copy of the stack's current; RDY low, the fast path and the backstop pull the gate up and hand it back on; 47 devices, from 83); clamp_step over 30 us (row clamp_power_step) and VSTORE's range over its last 10 us (own row clamp_settle_range <= 0.05 V); clamp_ramp, the knee rows and the backstop fault kept | met (closing CI run, and the same figures in the milestone-3 run): clamp_power_step 1.914 / 1.921 / 1.915 V, converged (1.91441 V at tt at 0.5 and 0.25 ns max steps), clamp_settle_range 2.0 / 0.8 / 3.4 mV (tt / ss_cold / ff_hot). Not met, targets of the plan: 1.80 V (the first peak is the fast path's, as before); open: right after RDY the loop is slow and the backstop catches clamp_ramp's ramps (entry 67); the held start's figures rose 25 to 30 mV (entry 69) |
-| R3 | At +5 dBm the bridge's own drops and the n gates' trough overstress it whatever the clamp does | rows clamp_gate_stress and clamp_vdiff (clamp bench; its held start's case is now the clamp's overrides off before the step, `pce.py --idle`, since a sleeping core may sit at the knee); core_hot prints vdiff_max_v and gate_stress_v of the core alone | open: milestone 3 (the core unchanged): clamp_vdiff 2.236 / 2.140 / 2.225 V, clamp_gate_stress 2.291 / 2.150 / 2.284 V (tt / ss_cold / ff_hot). An RF limiter (an nfet across A and C driven by a copy of the shunt's current) was built and run beside the project, on the schematic core: it settles the sustained +5 dBm state at tt and ss_cold (last 0.25 us: gate stress 1.855 / 1.842 V, vdiff 1.763 / 1.788 V), leaves the first 30 ns after the step and the RF's turn-on over 1.95 V, and saw-tooths at ff_hot (VSTORE 1.01 to 1.75 V) in three drives; not merged (docs/failures.md, entries 87 to 96). The gates' clips (second half), built in the clip helper's folder (docs/failures.md, C1 to C7; commit bbf2ce4, drawn, DRC and LVS clean): a diode across each gate feed, nfet_01v8_lvt 10/0.15 from VBN to each n gate and pfet_01v8 10/0.15 from VBP to each p gate, with 0.5 pF reservoirs on VBN (to VSTORE) and VBP (to GND). At tt on the extracted core (`signoff sim signoff/melrect.toml BENCH --corner tt`): core_hot gate_stress_v 1.927 V, vdiff_max_v 1.954 V, bulk_fwd_v 0.193 V (unclipped, scratch: 2.055 / 1.963 / 0.170 V); pce 47.09 %, bulk_fwd_v 0.092 V; sleep SLEEP_FIGS. Open: ss_cold and ff_hot, the clamp and chain benches with the clips, and the +5 dBm rows (the clip leaves the bridge's drops, about 1.85 V of crest at +5 dBm: the limiter's half) |
+| R3 | At +5 dBm the bridge's own drops and the n gates' trough overstress it whatever the clamp does | rows clamp_gate_stress and clamp_vdiff (clamp bench; its held start's case is now the clamp's overrides off before the step, `pce.py --idle`, since a sleeping core may sit at the knee); core_hot prints vdiff_max_v and gate_stress_v of the core alone | open: milestone 3 (the core unchanged): clamp_vdiff 2.236 / 2.140 / 2.225 V, clamp_gate_stress 2.291 / 2.150 / 2.284 V (tt / ss_cold / ff_hot). An RF limiter (an nfet across A and C driven by a copy of the shunt's current) was built and run beside the project, on the schematic core: it settles the sustained +5 dBm state at tt and ss_cold (last 0.25 us: gate stress 1.855 / 1.842 V, vdiff 1.763 / 1.788 V), leaves the first 30 ns after the step and the RF's turn-on over 1.95 V, and saw-tooths at ff_hot (VSTORE 1.01 to 1.75 V) in three drives; not merged (docs/failures.md, entries 87 to 96). The gates' clips (second half), built in the clip helper's folder (docs/failures.md, C1 to C7; commit bbf2ce4, drawn, DRC and LVS clean): a diode across each gate feed, nfet_01v8_lvt 10/0.15 from VBN to each n gate and pfet_01v8 10/0.15 from VBP to each p gate, with 0.5 pF reservoirs on VBN (to VSTORE) and VBP (to GND). At tt on the extracted core (`signoff sim signoff/melrect.toml BENCH --corner tt`): core_hot gate_stress_v 1.927 V, vdiff_max_v 1.954 V, bulk_fwd_v 0.193 V (unclipped, scratch: 2.055 / 1.963 / 0.170 V); pce 47.09 %, bulk_fwd_v 0.092 V; sleep sleep_min_v 1.494 V, sleep_level_v 1.5005 V, rdy_falls 0, gate_stress_v 1.929 V (MP0 gate-drain at the RF's turn-on; RF off 1.862, after the release 1.770, last 2 us 1.734 V), all four rows met at tt (unclipped, entry 106: 1.4864, 1.5033, 0, 2.029 V); stress under 1.95 V, not under the 1.85 V target. Open: ss_cold and ff_hot, the clamp and chain benches with the clips, and the +5 dBm rows (the clip leaves the bridge's drops, about 1.85 V of crest at +5 dBm: the limiter's half) |
 | R4 | Low-power harvest weaker; sensitivity at ss_cold read on a shelf (0.419 V at 5 us, 0.579 V settled at 16 us); -10 dBm cold start stalls at 0.737 V at ff_hot | the sensitivity bench runs until VSTORE has settled (mean over 0.5 us against the 0.5 us ending 2 us earlier, < 0.5 %, checked every 1 us from 5 us to 30 us; a run that has not settled writes no raw file); the datasheet's lowest cold-start power per corner (the model's charge-up of 10 nF, bisection) | open: milestone 3: vstore_sensitivity 0.51678 / 0.41915 / 0.48766 V, settled by the rule at 8 / 5 / 5 us: the rule passes ss_cold's shelf (it is flat over 2 us while VBN creeps), so the row still reads the shelf; adding VBN's drift to the rule was started in a scratch copy and stopped before it ended (not measured). The bounded bias of R1, which reached 0.483 V at ss_cold at 5 us on the extracted base (entry 83), was taken out (entry 97). The model's lowest cold-start power is in docs/datasheet.md; the one-off transistor chain at -10 dBm at ff_hot was not run |
 | R5 | CI 91 of its 120 minutes before the model exists; make sim 46.5 min | CI time and core-minutes in the README (python/melrect/runtimes.py, printed by `.ci/run`) | in part: milestone 3: the CI run: rc 0 in 86 min on 8 cores: SIGNOFF PASS rect_core; SIGNOFF OPEN melrect, its six misses on signoff/pending; faults four of four caught; pytest 46 passed; levers taken: the chain ends 4 us after PG (was 10), KLU on the chain and the model bench, rect_core's and melrect's sign-offs side by side, `make sim` without the chain and the held-start benches (`make chain` for the chain): 11.6 min on a fresh clone of commit 44ba717 with an empty HOME (budget 20, met). Over the 90-minute budget: the model's 30 runs cost 7.3 to 10.2 min each (249.1 of the run's 590.6 core-minutes; the chain 89.3, sleep 77.0, clamp 59.4), and signoff started the chain only after them, so the spec stage took 82 min |
 | R6 | A fresh clone's `make layout` and `make sim` fail without build/venv | the Makefile makes build/venv from requirements.txt as a prerequisite of layout, tables, pytest and match-table (sim and plots through layout); `.ci/run` calls `make venv` | fixed: `make venv layout` on a fresh clone of commit 1eec92d with an empty HOME made the venv and the GDS (18 s); on fresh clones of commit 8537977 `make sim` and `.ci/run` (which calls `make venv`, then `make test`) each made build/venv themselves |
