@@ -88,11 +88,16 @@ N_MMX = ("n", True, 10.0, 0.15, ["GND", "VBP"], ["VBN"])
 # XMBP: p replica, pfet_01v8_lvt w=10 l=0.35, diode VBP, source VSTORE, bulk PB
 P_MBP = ("p", True, 10.0, 0.35, ["VSTORE", "VBP"], ["VBP"])
 # (XMDT, the crest detector, is gone: review R1.)
+# XMCL0/XMCL1: the n gates' clips, nfet_01v8_lvt w=10 l=0.15, diodes from VBN (drain and gate, shared
+# in the middle) to GN0 and GN1 (review R3); XMCP0/XMCP1 the p gates' from VBP to GP0 and GP1,
+# pfet_01v8 w=10 l=0.15
+N_MCL = ("n", True, 10.0, 0.15, ["GN0", "VBN", "GN1"], ["VBN", "VBN"])
+P_MCP = ("p", False, 10.0, 0.15, ["GP0", "VBP", "GP1"], ["VBP", "VBP"])   # pfet_01v8 (not lvt)
 
 ROWS = [
     # (well: "dnw" = p-well NB in deep n-well / "nwell" with its bulk net / "sub"), strips west to east
-    ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX]),
-    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP]),
+    ("dnw", "NB", [N_MB2, N_MAIN, N_MB1, N_MBN, N_MMX, N_MCL]),
+    ("nwell", "PB", [P_MB3, P_MAIN, P_MB4, P_MBP, P_MCP]),
 ]
 # Capacitors of the north row (west to east): (top plate net, bottom plate net, w, l).
 # Mirror-symmetric.
@@ -104,6 +109,14 @@ CAPS = [
     ("C", "GP0", 12, 12),     # XCP0
     ("C", "GN0", 10, 10),     # XCN0
 ]
+# The bias nodes' reservoirs for the gate clips (review R3), at the cap row's two ends, VBN's west
+# and VBP's east, 12 um tall as the row's tallest (placed between XSP1 and XSP0 they pushed XCP1's
+# and XCP0's leads off their plates: the leads avoid the riser zones).
+END_CAPS = [
+    ("VBN", "VSTORE", 19, 12),  # XDN
+    ("VBP", "GND", 19, 12),     # XDP
+]
+END_GAP = 3.0
 # The DC blocks, south of the channel beside the device rows (review R8: they filled the north
 # row's ends), A's west and C's east, each with its top plate's lead on the rows' side.
 SIDE_CAPS = [
@@ -442,7 +455,7 @@ def build(out):
     y_rows_top = max(r["outer"][3] for r in rows_out)
 
     # ---- the channel: one metal2 track a net ---------------------------------------------------
-    cap_nets = [n for c in SIDE_CAPS + CAPS for n in c[:2]]
+    cap_nets = [n for c in SIDE_CAPS + CAPS + END_CAPS for n in c[:2]]
     res_nets = [n for rr in RES + [RES_B] for n in rr[:2]]
     tracks = []
     for n in PORTS + row_nets + cap_nets + res_nets:
@@ -496,6 +509,8 @@ def build(out):
         top_lead(inner, y1 - 1.0, y1 + 1.9, top_net)
         bot_lead(outer, y1, bot_net)
         cap_x.append((c0, c1, y0))
+        # the cap row's leads keep 1 um from these leads too (metal3 in the channel)
+        zone += [(inner - 1.0, inner + 1.0), (outer - 1.0, outer + 1.0)]
     # ---- XRB: one block of horizontal units south of the rows and the DC blocks ----------------
     na, nb, ltot, n = RES_B
     lu = ltot / n
@@ -551,6 +566,12 @@ def build(out):
         bot_lead(free_x(c0 + 1.0, +0.5), y_c0, bot_net)
         top_lead(free_x(c1 - 1.0, -0.5), y_c0 + 1.0, y_ch1 - 1.0, top_net)
         x = c1 + CAP_GAP
+    # the reservoirs at the row's two ends, VBN's west and VBP's east, as low as the row's tallest
+    for (top_net, bot_net, w, l), c0 in zip(END_CAPS, (x_caps - END_GAP - END_CAPS[0][2],
+                                                     x_caps + caps_w + END_GAP)):
+        cap(c0, y_c0, w, l)
+        bot_lead(free_x(c0 + 1.0, +0.5), y_c0, bot_net)
+        top_lead(free_x(c0 + w - 1.0, -0.5), y_c0 + 1.0, y_ch1 - 1.0, top_net)
     # ---- risers and straps drawn ------------------------------------------------------------------
     for r in rows_out:
         for (net, ys, c0, c1, h) in r["straps"]:
