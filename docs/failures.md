@@ -1380,6 +1380,32 @@ devices. tt only.
     100.8 (with the time-out), chain 97.7, sensitivity 75.7 (ff_hot ran to the 30 us cap), clamp
     60.4.
 
+### Review R3, second half, merged: the gates' clips in the compacted core (session of 2026-12-26, fifth)
+130. **The clips drawn into the compacted floor plan and run at three corners (commit 3783385).**
+    Branch r3-clip merged: XMCL0/1 and XMCP0/1 as strips at the east ends of the device rows (as on
+    the branch), the reservoirs XDN and XDP redrawn 19 x 12 um (0.5 pF, as tall as the cap row's
+    tallest, so the box keeps its height) at the cap row's two ends, VBN's west and VBP's east.
+    `signoff run signoff/rect_core.toml --only drc,lvs`: DRC and LVS clean, rect_core.area_um2
+    14,259 (13,171 without the clips; the rows are wider by the clips' strips). Each bench with
+    `signoff sim signoff/melrect.toml BENCH --corner C -j 1` on commit 3783385 (the extracted core;
+    tt / ss_cold / ff_hot; the unclipped core's figures from the CI rehearsal of commit 4a4bead and
+    entry 129 in brackets):
+    - sleep: sleep_min_v 1.4932 / 1.5195 / 1.4236 V, sleep_level_v 1.5009 / 1.5209 / 1.4257 V,
+      rdy_falls 0 / 0 / 0, gate_stress_v 1.8873 / 1.9008 / 1.8134 V (1.986 / 2.006 / 2.087 V):
+      sleep_gate_stress met at every corner and off signoff/pending; sleep_level still missed at
+      ff_hot (1.4257 V against 1.45 V; 1.4186 V unclipped, both at reltol 1e-3).
+    - pce: pce_pct 47.016 / 46.192 / 42.188 % (47.231 / 45.954 / 41.953 %), bulk_fwd_v 0.092 /
+      0.075 / 0.107 V.
+    - core_hot: vdiff_max_v 1.9536 / 1.9307 / 1.9885 V, gate_stress_v 1.9246 / 1.8879 / 1.9871 V
+      (1.971 / 1.941 / 2.020 V and 2.058 / 1.981 / 2.169 V), bulk_fwd_v 0.193 / 0.168 / 0.224 V.
+    - clamp (the held start, +5 dBm): gate_stress_v 2.2249 / 2.1757 / 2.1966 V (2.286 / 2.275 /
+      2.339 V), vdiff_max_v 2.2836 / 2.2538 / 2.2441 V (2.225 / 2.274 / 2.254 V), vstore_max_v
+      1.8696 / 1.8632 / 1.7994 V (1.783 at tt, 1.889 at ss_cold: 87 mV higher at tt, under 1.95 V),
+      bulk_fwd_v 0.188 / 0.179 / 0.223 V, rdy_falls 0. The clips take 60 to 140 mV off the clamp
+      bench's gate stress but the rows clamp_gate_stress and clamp_vdiff stay missed: what is left
+      is the bridge's drop at +5 dBm above a VSTORE that overshoots to 1.80 to 1.87 V after the
+      step, the RF limiter's part (entries 87 to 96 and 111 to 114), not merged.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
