@@ -16,8 +16,10 @@ units so that its benches cost no more than the crest-fed core's; docs/failures.
 108 and 119), the clamp as a linear shunt loop (R2), the sensitivity bench run until VSTORE and the
 bias have settled (R4), the BBCC fault caught on the core alone (R7), the venv made by the Makefile
 (R6), shared measures and a compacted core (R8), and the run time (R5). Open: the +5 dBm overstress
-(R3): an RF limiter (entries 111 to 114) and the gates' clips (entries 120 to 127) were built beside
-the project and not merged yet; and the cold start at -10 dBm at ff_hot (R4, entry 110). Every miss
+(R3): the gates' clips (entries 120 to 127 and 130) are merged and meet the sleeping core's gate
+stress at every corner, but the clamp bench's held start at +5 dBm still overstresses the bridge
+(the RF limiter of entries 111 to 114 is not merged); the MCU asleep at ff_hot (R1: sleep_level);
+and the cold start at -10 dBm at ff_hot (R4, entry 110). Every miss
 is listed in `signoff/pending` with its worst figure. The rectifier core (bridge, BBCC, coupling
 capacitors, gate bias) is drawn by a short gdstk script, clean in DRC and LVS, and extracted: every
 bench simulates the extracted core.
@@ -38,7 +40,7 @@ bench simulates the extracted core.
 
 | Block | File | What it does |
 |---|---|---|
-| rect_core | spice/rect_core.spice, layout/rect_core.py | nfet/pfet lvt bridge (W 100 um each, 10 um fingers, interdigitated); every gate driven from the other leg through a MIM cap (0.2 pF n, 0.3 pF p, with 0.1 pF from each p gate to VSTORE) and biased from replicas of the bridge devices (VBN, VBP) that carry a current set by an 8 Mohm resistor from VSTORE (review R1: bounded, blind to the crest), through 1 Mohm feeds; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks. Drawn: 13,171 um2 (figure rect_core.area_um2 of `signoff run -j 2 signoff/rect_core.toml` on commit fd51c90, SIGNOFF PASS; not yet a CI run) |
+| rect_core | spice/rect_core.spice, layout/rect_core.py | nfet/pfet lvt bridge (W 100 um each, 10 um fingers, interdigitated); every gate driven from the other leg through a MIM cap (0.2 pF n, 0.3 pF p, with 0.1 pF from each p gate to VSTORE) and biased from replicas of the bridge devices (VBN, VBP) that carry a current set by an 8 Mohm resistor from VSTORE (review R1: bounded, blind to the crest), through 1 Mohm feeds; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks; the gates' clips (review R3: a diode-connected lvt nfet from VBN to each n gate, a pfet_01v8 from VBP to each p gate, 0.5 pF reservoirs on VBN and VBP) keep each gate within about a replica's VGS past its rail. Drawn: 14,259 um2 (figure rect_core.area_um2 of `signoff run signoff/rect_core.toml --only drc,lvs` on commit 3783385) |
 | clamp | spice/clamp.spice | two diode-connected stacks over wide feet whose common gate a linear loop drives (review R2): a symmetrical OTA (a res_xhigh_po tap of VSTORE, ratio 0.4016, against VREF) sources or sinks current into the gate, a capacitor from VSTORE adds a proportional term, the tail is boosted by a copy of the stack's current; the knee is 1.525 V at tt; a slope detector pulls the gate up while VSTORE rises faster than ~0.65 mV/ns, and a VREF-free backstop (a pfet on a second tap) above about 1.74 V; the feet conduct until RDY; 47 devices |
 | nano_ref | spice/nano_ref.spice | beta multiplier (I0 20 nA) with resistor-degenerated PMOS mirrors for matching; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY latched once the start-up has let go and a timer has let VREF settle, reset only by a brown-out; the start-up kick is blocked after RDY |
 | pg_det | spice/pg_det.spice | res_xhigh_po divider (16/30, 16/27 with PG high), filtered; two-stage comparator held low until RDY; output NAND with RDY |
@@ -47,13 +49,13 @@ bench simulates the extracted core.
 
 ## Table of results
 
-Made by `signoff run signoff/melrect.toml (in `bash .ci/run`)` at commit 4a4bead; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
+Made by `signoff run signoff/melrect.toml (in `bash .ci/run`)` at commit c53cf4f; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
 
 | Row | Kind | Limit | tt figure | Worst figure (where) | Status |
 |---|---|---|---|---|---|
-| pce | specification | >= 25 % | - | - | not measured |
-| vstore_sensitivity | specification | >= 0.4 V | - | - | not measured |
-| vstore_clamp | specification | <= 1.95 V | 1.78277 | 1.8894 (ss_cold) | met on the schematic |
+| pce | specification | >= 25 % | 47.0158 | 42.188 (ff_hot) | met on the schematic |
+| vstore_sensitivity | specification | >= 0.4 V | 0.51873 | 0.45785 (ff_hot) | met on the schematic |
+| vstore_clamp | specification | <= 1.95 V | 1.86957 | 1.8696 (tt) | met on the schematic |
 | pg_rise | specification | 0.98 to 1.22 V | 1.1035 | 1.1083 (ss_cold temp=70) | met on the schematic |
 | pg_rise_mismatch | specification | 0.98 to 1.22 V | - | 1.1733 (ss_cold temp=70, 3sigma of 30 samples) | met on the schematic |
 | pg_hysteresis | specification | 0.06 to 0.16 V | 0.11956 | 0.12555 (ss_cold temp=0) | met on the schematic |
@@ -61,105 +63,101 @@ Made by `signoff run signoff/melrect.toml (in `bash .ci/run`)` at commit 4a4bead
 | pg_burst | specification | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | quiescent_current | specification | <= 400 nA | 249.163 | 249.16 (tt) | met on the schematic |
 | pg_response | specification | <= 200 us | 88.2207 | 105.73 (ss_cold) | met on the schematic |
-| bulk_bias_pce | specification | <= 0.3 V | 0.08762 | 0.10348 (ff_hot) | met on the schematic |
-| bulk_bias_clamp | specification | <= 0.3 V | 0.18186 | 0.21766 (ff_hot) | met on the schematic |
+| bulk_bias_pce | specification | <= 0.3 V | 0.09185 | 0.10699 (ff_hot) | met on the schematic |
+| bulk_bias_clamp | specification | <= 0.3 V | 0.18821 | 0.22343 (ff_hot) | met on the schematic |
 | pg_chatter | specification | 2 to 2 | 2.0 | 2 (tt temp=0) | met on the schematic |
 | pg_chatter_mismatch | specification | 2 to 2 | - | 2 (tt temp=0 sample 1) | met on the schematic |
 | model_accuracy | specification | <= 1 | - | - | not measured |
 | pg_ripple_rejection | specification (stretch) | >= 30 dB | 50.1728 | 43.876 (ss_cold) | met on the schematic (stretch) |
-| chain_vstore | own | >= 1.4 V | 1.475647 | 1.4466 (ff_hot) | met on the schematic |
+| chain_vstore | own | >= 1.4 V | 1.459906 | 1.4127 (ff_hot) | met on the schematic |
 | chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
-| chain_pg_level | own | >= 0.98 V | 1.46442 | 1.4378 (ff_hot) | met on the schematic |
-| chain_gate_stress | own | <= 1.95 V | 1.74411 | 1.7981 (ff_hot) | met on the schematic |
+| chain_pg_level | own | >= 0.98 V | 1.45305 | 1.4042 (ff_hot) | met on the schematic |
+| chain_gate_stress | own | <= 1.95 V | 1.6469 | 1.6713 (ff_hot) | met on the schematic |
 | pg_low | own | <= 0.3 | 0.0002 | 0.0004 (ff_hot) | met on the schematic |
 | pg_low_ramp | own | <= 0.3 | 0.0121 | 0.0173 (ss_cold) | met on the schematic |
 | chain_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | pg_ramp_level | own | >= 0.98 V | 1.23509 | 1.1908 (ff_hot) | met on the schematic |
-| clamp_vdiff | own | <= 1.95 V | 2.22478 | 2.2741 (ss_cold) | missed on the schematic |
-| bulk_bias_hot | own | <= 0.3 V | 0.16823 | 0.19466 (ff_hot) | met |
-| sleep_min | own | >= 1.4 V | - | - | not measured |
-| sleep_level | own | >= 1.45 V | - | - | not measured |
-| sleep_rdy_held | own | <= 0 | - | - | not measured |
-| sleep_gate_stress | own | <= 1.95 V | - | - | not measured |
+| clamp_vdiff | own | <= 1.95 V | 2.28357 | 2.2836 (tt) | missed on the schematic |
+| bulk_bias_hot | own | <= 0.3 V | 0.19332 | 0.22433 (ff_hot) | met |
+| sleep_min | own | >= 1.4 V | 1.49318 | 1.4236 (ff_hot) | met on the schematic |
+| sleep_level | own | >= 1.45 V | 1.50093 | 1.4257 (ff_hot) | missed on the schematic |
+| sleep_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
+| sleep_gate_stress | own | <= 1.95 V | 1.88727 | 1.9008 (ss_cold) | met on the schematic |
 | clamp_ramp | own | <= 1.95 V | 1.81781 | 1.8542 (ss_cold) | met on the schematic |
 | clamp_ramp_mismatch | own | <= 1.95 V | - | 1.8325 (tt sample 7) | met on the schematic |
 | rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | rdy_held_clamp | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | clamp_knee | own | 1.4 to 1.65 V | 1.52466 | 1.5208 (ff_hot) | met on the schematic |
 | clamp_knee_mismatch | own | 1.4 to 1.65 V | - | 1.4379 (tt, 3sigma of 30 samples) | met on the schematic |
-| clamp_gate_stress | own | <= 1.95 V | 2.28584 | 2.3391 (ff_hot) | missed on the schematic |
+| clamp_gate_stress | own | <= 1.95 V | 2.22487 | 2.2249 (tt) | missed on the schematic |
 | clamp_power_step | own | <= 1.95 V | 1.91441 | 1.9214 (ss_cold) | met on the schematic |
 | clamp_settle_range | own | <= 0.05 V | 0.002012 | 0.00339 (ff_hot) | met on the schematic |
 | pg_early_quiet | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | pg_delay | own | <= 20 us | 6.18715 | 9.1351 (ss_cold) | met on the schematic |
 
-That run is the CI rehearsal of this session (`bash .ci/run` on a clean clone of commit 4a4bead,
-empty HOME, 8 cores, 113 min, rc 2). rect_core alone (`signoff run signoff/rect_core.toml`, same
-run, beside melrect's): DRC (KLayout and Magic), LVS and extraction clean, its row core_pce met;
-its last line was **SIGNOFF PASS rect_core** (13,171 um2). The last line for melrect was **SIGNOFF
-FAIL melrect (not signed off)**: its spec stage passed 31 of 40 items; four causes were found and
-fixed after it (docs/failures.md, entry 129), each rerun bench by bench, not as a whole CI run:
-- pce at ss_cold gave no value (VSTORE still drifting at 3 us with the resistor-set bias): the
-  bench now runs 4 us; `signoff sim signoff/melrect.toml pce --corner C -j 1` on it: 47.231 /
-  45.954 / 41.953 % (tt / ss_cold / ff_hot), bulk_fwd_v 0.089 / 0.072 / 0.104 V, met.
-- vstore_sensitivity at ff_hot gave no value (a swing that is the simulator's residual at reltol
-  1e-3, entry 128): the bench now runs at reltol 1e-4; `signoff sim ... sensitivity --corner C
-  -j 1` on commit 31c4e79: 0.50276 / 0.57027 / 0.44089 V (settled at 7 / 19 / 5 us), met.
-- the sleep bench at reltol 1e-4 timed out at ff_hot (its four rows without a value there): the
-  bench is back at the project's 1e-3; on the final commit at ff_hot it reads sleep_min 1.4171 V (met), sleep_level 1.4186 V and gate stress 2.087 V (`signoff sim signoff/melrect.toml sleep --corner ff_hot -j 1`, commit 0076755).
-- the planted fault bbcc_gate_wrong_leg's patch no longer applied to the new core: remade.
-The rows missed (model_accuracy, clamp_vdiff, clamp_gate_stress, sleep_level,
-sleep_gate_stress) stand on `signoff/pending` with their figures. Planted faults: three of four
-caught in the rehearsal (the fourth's patch failed to apply, above; the remade patch, run with `signoff run signoff/melrect.toml --only faults` on a clean clone of commit 4179fc6, read bulk_fwd_v 0.356 / 0.332 / 0.392 V against 0.3 V: caught). pytest: 44 passed. Commits after 4a4bead also change the docs, the datasheet (generated from this run), the pending list's reasons and the sensitivity bench's time-out (90 min).
+That run is the CI rehearsal of this session (`bash .ci/run` on a clean clone of commit c53cf4f,
+empty HOME, 8 cores, nothing else running: **86 min, rc 0**). rect_core alone (`signoff run
+signoff/rect_core.toml`, same run, beside melrect's): DRC (KLayout and Magic), LVS and extraction
+clean, its row core_pce met; its last line was **SIGNOFF PASS rect_core** (14,259 um2, the core
+with the gates' clips). The last line for melrect was **SIGNOFF OPEN melrect (not signed off)**:
+its spec stage passed 36 of 40 items, and each of the four it did not pass is on `signoff/pending`
+with its figures: model_accuracy (27 of 30 corner-powers judged and met, error_ratio at most
+0.584 (ss_cold -12 dBm); three windows refused for drift, so the row has no value: tt -10, ff_hot
+-10 and ff_hot -8 dBm), clamp_vdiff (2.2836 V), clamp_gate_stress (2.2249 V) and sleep_level
+(1.4257 V at ff_hot). Planted faults: four of four caught. pytest: 44 passed. The figures of the
+table and of docs/datasheet.md (generated from this run) are this run's; commits after c53cf4f
+change only the docs and the generated datasheet.
 
 Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
-build/signoff/melrect/spec; one ngspice a run on one core; the faults' reruns
-and rect_core's sign-off are not in it):
+build/signoff/melrect/spec, which `.ci/run` prints; one ngspice a run on one core; the faults'
+reruns (253 s) and rect_core's sign-off are not in it):
 
 | Bench | Runs | Core-minutes | Longest run (min) | Where |
 |---|---|---|---|---|
-| model | 30 | 229.0 | 10.1 | tt_pin_dbm_-10 |
-| sleep | 3 | 100.8 | 53.1 | ss_cold |
-| chain | 3 | 97.7 | 44.3 | ss_cold |
-| sensitivity | 3 | 75.7 | 44.6 | ff_hot |
-| clamp | 3 | 60.4 | 20.9 | ss_cold |
-| clamp_ramp | 33 | 35.4 | 1.3 | tt_sample_24 |
-| clamp_step | 3 | 31.8 | 10.7 | ff_hot |
-| pce | 3 | 20.7 | 7.0 | tt |
-| pg_threshold | 189 | 8.9 | 0.1 | ss_cold_temp_70_sample_23 |
-| core_hot | 3 | 5.9 | 2.0 | ss_cold |
-| clamp_iv | 33 | 5.1 | 0.2 | tt |
-| pg_ripple | 3 | 0.7 | 0.2 | tt |
+| model | 30 | 245.3 | 10.1 | ss_cold_pin_dbm_-10 |
+| chain | 3 | 87.2 | 38.4 | ss_cold |
+| sleep | 3 | 70.4 | 24.5 | ff_hot |
+| clamp | 3 | 56.5 | 19.3 | tt |
+| sensitivity | 3 | 36.5 | 14.1 | tt |
+| clamp_ramp | 33 | 34.7 | 1.3 | tt_sample_3 |
+| pce | 3 | 21.9 | 7.4 | tt |
+| clamp_step | 3 | 18.5 | 6.2 | tt |
+| pg_threshold | 189 | 7.7 | 0.1 | ff_hot_temp_0_sample_4 |
+| core_hot | 3 | 6.2 | 2.1 | ff_hot |
+| clamp_iv | 33 | 4.5 | 0.2 | tt_sample_24 |
 | pg_burst | 3 | 0.7 | 0.2 | tt |
-| pg_early | 3 | 0.6 | 0.2 | tt |
-| pg_delay | 3 | 0.3 | 0.1 | tt |
-| pg_ramp | 3 | 0.2 | 0.1 | tt |
+| pg_ripple | 3 | 0.7 | 0.2 | ss_cold |
+| pg_early | 3 | 0.3 | 0.1 | ss_cold |
+| pg_ramp | 3 | 0.2 | 0.1 | ss_cold |
+| pg_delay | 3 | 0.2 | 0.1 | ss_cold |
 | iq | 1 | 0.0 | 0.0 | tt |
-| all | 322 | 674.1 | | |
+| all | 322 | 591.5 | | |
 
 Known defects, open (docs/failures.md; each a repair of the review of milestone 2):
-- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.274 V and clamp_gate_stress 2.339 V at
-  worst in the rehearsal, set by the RF's turn-on and the first microsecond after a step. An RF
-  limiter (entries 111 to 114) and the gates' clips (entries 120 to 127: all four sleep rows met at
-  tt on their drawing) were built beside the project and are not merged (branch r3-clip).
-- **The MCU asleep at ff_hot (R1).** sleep_level 1.4382 V at ff_hot against 1.45 V (the lvt pfets'
-  leakage), and the RF's turn-on under the hold over 1.95 V at every corner (sleep_gate_stress).
-- **The model's judgement.** model_accuracy met at 26 of 30 corner-powers (R10).
+- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.2836 V and clamp_gate_stress 2.2249 V at
+  worst in that run, set by the RF's turn-on and the first microsecond after a step. The gates'
+  clips (entries 120 to 127 and 130) are merged and took 60 to 140 mV off the gate stress; the RF
+  limiter (entries 111 to 114) is too slow for those instants and is not merged.
+- **The MCU asleep at ff_hot (R1).** sleep_level 1.4257 V at ff_hot against 1.45 V (the lvt pfets'
+  leakage); the other three sleep rows met at every corner.
+- **The model's judgement (R10).** model_accuracy met at all 27 judged corner-powers; three windows
+  refused for drift (tt -10, ff_hot -10 and ff_hot -8 dBm): the release drags VSTORE and VBN far
+  under their end (entry 131); the held start and the cold start still differ by 25 to 71 mV at
+  -12 dBm (docs/model.md).
 - **Cold start at -10 dBm at ff_hot** stalls at 0.736 V: the clamp's start-up stacks draw 18 uA
   before RDY there (R4, entry 110).
-- **Run time (R5).** The rehearsal took 113 min (over the plan's 90, under CI's 120), with the sleep
-  bench at reltol 1e-4 (now back at 1e-3) and sensitivity's ff_hot run to its 30 us cap; the
-  model's 30 runs are 229 core-minutes and signoff starts the chain and sleep after them.
+- **Run time (R5).** 86 min in that run (budget 90, the plan's 75 not met): the model's 30 runs are
+  245 core-minutes and signoff starts the chain and sleep benches after them.
 
 ![chain at tt](docs/plots/chain_tt.png)
 
-The chain at tt (python/melrect/plots.py, the command `make plots` runs, on the chain's raw file of
-a `make sim` run on a fresh clone of commit 8537977, the crest-fed core of milestone 2; not redrawn for the resistor-set core, whose chain at tt in the rehearsal of commit 4a4bead peaked at 1.4756 V with PG at 29.54 us): the floating source at -5 dBm charges the
-500 pF store from 0 V; until RDY both start-up stacks of the clamp hold VSTORE near 1.15 V; RDY at
-26.9 us hands the feet to the loop, which keeps them off below the knee; PG rises once at 1.465 V
-(29.7 us) and the MCU's 2 mA bursts run while VSTORE climbs on toward the clamp (peak 1.4997 V;
-1.482 V over the last 2 us of the run, 10 us after PG). PG reads at most 0.0002 of VSTORE before
-VSTORE first passes 0.9 V (the CI run of the same commit).
+The chain at tt (python/melrect/plots.py, as `make plots` runs it, on the chain's raw file of the
+CI rehearsal of commit c53cf4f, the core with the gates' clips): the floating source at -5 dBm
+charges the 500 pF store from 0 V; until RDY both start-up stacks of the clamp hold VSTORE near
+1.16 V; from RDY (near 27 us) the loop keeps the feet off below the knee; PG rises once at
+1.453 V (29.45 us) and the MCU's 2 mA bursts run while VSTORE stays over 1.40 V (1.436 V over the
+last 2 us of the run, 4 us after PG; peak 1.460 V). PG reads at most 0.0002 of VSTORE before VSTORE
+first passes 0.9 V; the gates' stress peaks at 1.647 V (same run).
 
 ![rect_core layout](docs/plots/rect_core_layout.png)
 
@@ -168,7 +166,8 @@ nfets in its deep n-well (bottom) and the pfets' n-well above it, interdigitated
 metal3 risers on both sides (A's nets west, C's east); the metal2 channel; the MIM caps (DC
 blocks at the ends, gate coupling and p-gate caps in the middle, mirror-symmetric); the bias
 resistor XRB as 11 long res_xhigh_po units along the south edge and the four gate feeds in two
-mirror columns beside the DC blocks. 13,171 um2 (commit fd51c90).
+mirror columns beside the DC blocks; the gates' clips as a strip at the east end of each device
+row and their two reservoirs at the cap row's ends. 14,259 um2 (commit 3783385).
 
 ## Tools the project needs
 
@@ -186,7 +185,7 @@ mirror columns beside the DC blocks. 13,171 um2 (commit fd51c90).
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) side by side; 86 minutes in the CI run of commit 76bce61 (crest-fed core), 113 minutes in the rehearsal of commit 4a4bead (the sleep bench then at reltol 1e-4, since put back at 1e-3; README, table of results) |
+| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) and `signoff run signoff/melrect.toml` (every row, on the extracted core) side by side; 86 minutes in the CI rehearsal of commit c53cf4f (`bash .ci/run`, 8 cores; README, table of results) |
 | `make venv` | build/venv from requirements.txt; every target below that runs Python makes it first, so a fresh clone needs no step before `make sim` or `make test` |
 | `make layout` | rect_core's GDS from layout/rect_core.py into build/gds (never committed) |
 | `make sim` | the main job: the benches pce, sensitivity, core_hot, clamp_step and pg_delay at tt side by side, then the results table (it exits non-zero, after its table, when a row on `signoff/pending` is missed); 11.6 minutes on a fresh clone of commit 44ba717 with an empty HOME (8 cores, nothing else running; budget 20): it made build/venv and the GDS itself, printed its table and exited 0 |

@@ -1406,6 +1406,38 @@ devices. tt only.
       is the bridge's drop at +5 dBm above a VSTORE that overshoots to 1.80 to 1.87 V after the
       step, the RF limiter's part (entries 87 to 96 and 111 to 114), not merged.
 
+### The CI rehearsal of commit c53cf4f (session of 2026-12-26, fifth)
+131. **The rehearsal ended SIGNOFF OPEN melrect and SIGNOFF PASS rect_core (rc 0, 86 min); the
+    model's three refused windows read from its raw files (open).** `bash .ci/run` on a clean clone
+    of commit c53cf4f (the clipped core of entry 130 and its refitted cards), empty HOME, 8 cores,
+    nothing else running: pytest 44 passed; rect_core DRC, LVS, extraction and core_pce met
+    (14,259 um2); melrect's spec stage 36 of 40 items, the four others on signoff/pending
+    (model_accuracy, clamp_vdiff 2.2836 V, clamp_gate_stress 2.2249 V, sleep_level 1.4257 V at
+    ff_hot); faults 4 of 4 caught. 591.5 core-minutes (model 245.3, chain 87.2, sleep 70.4, clamp
+    56.5, sensitivity 36.5): the 90-minute budget met (113 min in entry 129's rehearsal, with the
+    sleep bench then at 1e-4). What the clips cost in that run: the chain's ff_hot level,
+    chain_vstore 1.4127 V (limit 1.40 V; 1.4466 V in entry 129's rehearsal without the clips) and
+    chain_pg_level 1.4042 V (1.4378 V), met with 13 mV to spare, and vstore_clamp 1.8696 V at tt
+    (1.7828 V). model_accuracy: error_ratio met at all 27 judged corner-powers (at
+    most 0.584 at ss_cold -12 dBm, which read 2.266 on the unclipped core with its cards; 0.52 to
+    0.55 at ff_hot from -2 to +5 dBm, where the model sits 70 mV over transistor level), and no
+    value at three, whose windows were refused for drift, so the row has no value and stays on
+    signoff/pending. Read from their raw files (build/signoff/melrect/spec/model/*/model_tran.raw
+    of that run; not rerun): in each the release of the hold takes VSTORE far under where it ends
+    and the bias with it: tt -10 dBm, held at the model's 0.7844 V, falls to 0.377 V at 7.0 us
+    (1.9 us into the release) with VBN at -0.053 V, then climbs back to 0.70 V and drifts down
+    (0.672 V at the end, 4.8 %; VBP 8.1 %); ff_hot -10 dBm, held at 0.6673 V: 0.378 V at 6.8 us,
+    VBN -0.075 V, 0.570 V at the end; ff_hot -8 dBm, held at 0.8976 V with RDY high: 0.562 V at
+    25.9 us (1.7 us into the release), RDY falls and the start-up stacks hold VSTORE at 0.60 V (as
+    on the unclipped core, entry 129). As read, not proven: VBN going under GND can only be
+    coupled, and the reservoir XDN (VBN to VSTORE, entry 125) carries VSTORE's fall into VBN; a
+    lower VBN weakens the n devices, so the harvest falls with VSTORE, which XRB's current (about
+    50 nA at 0.4 V) gives back only over microseconds. The unclipped core also lost RDY at
+    ff_hot -8 dBm, so XDN is not the only cause. Not tried in this session: XDN to GND with a
+    faster VBN start (entry 125's other side), or the model bench held at transistor level's own
+    settled level; a circuit change would need the model refitted and a CI run, which did not fit
+    in this session after this rehearsal.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.

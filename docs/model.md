@@ -74,6 +74,26 @@ units (abs(difference) / max(10 % of the transistor level, 20 mV)) the gap betwe
 alone is 1.18 at tt and 0.89 at ss_cold (against the held start). The comparison is to be made
 again once the core has one settled level.
 
+### Again on the core with the gates' clips (CI rehearsal of commit c53cf4f)
+
+The same comparison in the CI rehearsal of commit c53cf4f (`bash .ci/run` on a clean clone; the
+resistor-set core with the gates' clips, cards refitted at commit 3783385): the model bench's
+held start at -12 dBm (vstore_tran_v) against the sensitivity bench's cold start (vstore_v, run
+until VSTORE and VBN have settled, reltol 1e-4):
+
+| corner | held start (model bench) | cold start (sensitivity) | difference | model (error_ratio against the held start) |
+|---|---|---|---|---|
+| tt | 0.5893 V | 0.5187 V | 71 mV (1.37 in error_ratio's units) | 0.5867 V (0.048) |
+| ss_cold | 0.6360 V | 0.5853 V | 51 mV (0.87) | 0.5993 V (0.584) |
+| ff_hot | 0.4831 V | 0.4579 V | 25 mV (0.55) | 0.4952 V (0.260) |
+
+The two starts still end 25 to 71 mV apart at -12 dBm: the core's light-load level depends on its
+history there (the two benches also differ in reltol, 1e-3 and 1e-4, which at ff_hot moved a
+settled level by 20 to 30 mV: docs/failures.md, entry 128). So the held start is not yet the fair
+start that review R10 asks for at -12 dBm; the model, fitted on forced-VSTORE runs, sits near the
+held start at tt and between the two at ss_cold. The three corner-powers without a value in that
+run (tt -10, ff_hot -10, ff_hot -8 dBm) are in docs/failures.md, entry 131.
+
 ## Cost
 
 `make model-fit`: tb/model_fit.sp 11.3 min a corner at tt (29.1 us of RF), tb/model_fit_dc.sp
@@ -85,6 +105,11 @@ runs, 249.1 core-minutes, 7.3 to 10.2 min a run (over the plan's 8 min at -12 an
 (1.308), ss_cold -12 dBm (2.140) and ff_hot -8 dBm (4.819), and refused at 9 for drift (the
 crest-fed core's light-load runaway, review R1): row model_accuracy on signoff/pending. The cards
 in model/ were fitted on that core (the core the CI run simulated).
+
+The CI rehearsal of commit c53cf4f (the clipped core, its cards): 30 runs, 245.3 core-minutes,
+6.9 to 10.1 min a run; error_ratio met at all 27 judged corner-powers (worst 0.584, ss_cold -12
+dBm), no value at tt -10, ff_hot -10 and ff_hot -8 dBm (windows refused for drift): row
+model_accuracy on signoff/pending.
 
 ## Charge-up of 10 nF to PG (model alone, `make charge-up`)
 
