@@ -98,41 +98,44 @@ XRN0 GN0 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRN1 GN1 VBN GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP0 GP0 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
 XRP1 GP1 VBP GND sky130_fd_pr__res_xhigh_po w=0.35 l=150
-* Gate clips (review of milestone 2, R3, second half; docs/failures.md C1 to C7): a diode-connected
-* device across each feed, so that a gate can go no further than about its replica's VGS past its
-* rail. The n gates: XMCL0/1, drain and gate on VBN, source on GN0/GN1. With the gate above GND the
-* clip's VGS = VBN - v(GN) is under the replica's and it carries less than XMBN's density; at v(GN)
-* = 0 V it carries the same density (0.7 to 4 nA/um: VBN is the VGS of XMBN), at every corner, and
-* 10x more every 0.1 V lower (gm/ID 23 to 27 /V: 0.17 uA/um at VGS 0.5 V tt, 9.4 uA/um at 0.7 V;
-* table nfet_01v8_lvt L 0.15). Above VBN it is off (its VGS is 0). So it turns on where the trough
-* crosses GND, whatever the corner, and rectifies only the part of the swing under GND: its charge
-* lifts the gate's mean, and the feed returns that charge to VBN (no DC into VBN).
-* W = 10 um (one bridge finger): at the RF's turn-on under the 1.40 V hold the n gate's mean falls
-* about 0.4 V (the leg it is coupled from drops from the rail to mid-swing), 0.3 pF x 0.4 V =
-* 120 fC to put back within the 20 ns ramp: 6 fC a period, about 50 uA for 0.15 ns at VGS 0.7 V
-* (GN 0.4 V under GND): 10 um. At -5 dBm asleep (trough about -0.18 V) it lifts the gate's mean
-* by 0.04 V (sleep bench, C5). Gate-source at most VBN + the trough, under 0.8 V; bulk NB (the trough forward-biases
-* its source to NB by as much as the BBCC's devices see on the legs, and only while clipping).
+* Gate clips (review of milestone 2, R3, second half; docs/failures.md, entries 120 to 126 and 130):
+* a diode-connected device across each feed, so that a gate can go no further than about its
+* replica's VGS past its rail. The n gates: XMCL0/1, drain and gate on VBN, source on GN0/GN1. With
+* the gate above GND the clip's VGS = VBN - v(GN) is under the replica's and it carries less than
+* XMBN's density; at v(GN) = 0 V it carries the same density (0.7 to 4 nA/um: VBN is the VGS of
+* XMBN), at every corner, and 10x more every 0.1 V lower (gm/ID 23 to 27 /V: 0.17 uA/um at VGS 0.5 V
+* tt, 9.4 uA/um at 0.7 V; table nfet_01v8_lvt L 0.15). Above VBN it is off (its VGS is 0). So it
+* turns on where the trough crosses GND, whatever the corner, and rectifies only the part of the
+* swing under GND: its charge lifts the gate's mean, and the feed returns that charge to VBN (no DC
+* into VBN). W = 10 um (one bridge finger): at the RF's turn-on under the 1.40 V hold the n gate's
+* mean falls about 0.4 V (the leg it is coupled from drops from the rail to mid-swing), 0.3 pF x 0.4
+* V = 120 fC to put back within the 20 ns ramp: 6 fC a period, about 50 uA for 0.15 ns at VGS 0.7 V
+* (GN 0.4 V under GND): 10 um. At -5 dBm asleep (trough about -0.18 V) it lifts the gate's mean by
+* 0.04 V (sleep bench, entry 124). Gate-source at most VBN + the trough, under 0.8 V; bulk NB (the
+* trough forward-biases its source to NB by as much as the BBCC's devices see on the legs, and only
+* while clipping).
 XMCL0 VBN VBN GN0 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCL1 VBN VBN GN1 NB sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * The p gates: XMCP0/1, drain and gate on VBP, source on GP0/GP1. At the same turn-on the p gate
 * coupled from the rising leg goes 0.6 V over VSTORE (2.03 V gate-drain on MP0, as high as MN's:
-* scratch, C1), so the n clip alone leaves the row missed (2.04 V, C5). Not an lvt device: the lvt
-* pfet's threshold is 0.28 V, so from VBP it turned on where the p gate's crest crosses VSTORE, and
-* at -5 dBm asleep that crest sits about 0.27 V over VSTORE every period: it pulled the p gates'
-* mean 0.18 V under VBP and the sleep bench's level from 1.503 to 1.424 V (C5). pfet_01v8 L 0.15
-* (threshold about 0.45 V): 15 nA/um at VSG 0.4 V, 0.27 uA/um at 0.6 V, 3.8 uA/um at 0.8 V (tt;
-* 10x less at ss, 20x more at ff), so with VBP 0.2 V under VSTORE it starts near VSTORE + 0.3 V
-* and carries about 40 uA at the turn-on's VSTORE + 0.6 V (W = 10 um). Bulk PB.
+* scratch, entry 120), so the n clip alone leaves the row missed (2.04 V, entry 124). Not an lvt
+* device: the lvt pfet's threshold is 0.28 V, so from VBP it turned on where the p gate's crest
+* crosses VSTORE, and at -5 dBm asleep that crest sits about 0.27 V over VSTORE every period: it
+* pulled the p gates' mean 0.18 V under VBP and the sleep bench's level from 1.503 to 1.424 V (entry
+* 124). pfet_01v8 L 0.15 (threshold about 0.45 V): 15 nA/um at VSG 0.4 V, 0.27 uA/um at 0.6 V, 3.8
+* uA/um at 0.8 V (tt; 10x less at ss, 20x more at ff), so with VBP 0.2 V under VSTORE it starts near
+* VSTORE + 0.3 V and carries about 40 uA at the turn-on's VSTORE + 0.6 V (W = 10 um). Bulk PB.
 XMCP0 VBP VBP GP0 PB sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCP1 VBP VBP GP1 PB sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XDN, XDP: 19 x 12 um cap_mim (0.5 pF; 12 um tall, as the cap row's tallest) on VBN and VBP: the clips draw their charge from the bias
-* nodes (about 120 fC at the turn-on), which the replicas' 27 to 150 nA refill only in
-* microseconds (turn-on stress 1.79 V with them, 1.86 V without: scratch, C3). VBN's to VSTORE and
-* VBP's to GND, each toward the side its replica settles from fast: from a cold start VSTORE's rise
-* lifts VBN, which its diode XMBN pulls down at once, while VBP is held low and XMBP, its VSG large,
-* pulls it up. The other way round (VBN to GND, VBP to VSTORE) VBN charged through XRB's 27 nA and
-* the pce bench's VSTORE was still rising at 3 us (C6).
+* XDN, XDP: 19 x 12 um cap_mim (0.5 pF; 12 um tall, as the cap row's tallest) on VBN and VBP: the
+* clips draw their charge from the bias nodes (about 120 fC at the turn-on), which the replicas' 27
+* to 150 nA refill only in microseconds (turn-on stress 1.79 V with them, 1.86 V without: scratch,
+* entry 122). VBN's to VSTORE and VBP's to GND, each toward the side its replica settles from fast:
+* from a cold start VSTORE's rise lifts VBN, which its diode XMBN pulls down at once, while VBP is
+* held low and XMBP, its VSG large, pulls it up. The other way round (VBN to GND, VBP to VSTORE) VBN
+* charged through XRB's 27 nA and the pce bench's VSTORE was still rising at 3 us (entry 125). On
+* VSTORE, XDN also carries a falling VSTORE into VBN: read as one cause of the model bench's
+* refused windows, not proven (entry 131).
 XDN VBN VSTORE sky130_fd_pr__cap_mim_m3_1 w=19 l=12
 XDP VBP GND sky130_fd_pr__cap_mim_m3_1 w=19 l=12
 
