@@ -134,8 +134,9 @@ XMCP1 VBP VBP GP1 PB sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 * from a cold start VSTORE's rise lifts VBN, which its diode XMBN pulls down at once, while VBP is
 * held low and XMBP, its VSG large, pulls it up. The other way round (VBN to GND, VBP to VSTORE) VBN
 * charged through XRB's 27 nA and the pce bench's VSTORE was still rising at 3 us (entry 125). On
-* VSTORE, XDN also carries a falling VSTORE into VBN: read as one cause of the model bench's
-* refused windows, not proven (entry 131).
+* VSTORE, XDN also carries a falling VSTORE into VBN (the model bench's release at tt -10 dBm:
+* VBN 0.05 V under GND, 0.09 V over it with XDN on GND), which deepens a dip but does not move
+* the level it ends at (entry 132).
 XDN VBN VSTORE sky130_fd_pr__cap_mim_m3_1 w=19 l=12
 XDP VBP GND sky130_fd_pr__cap_mim_m3_1 w=19 l=12
 

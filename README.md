@@ -141,9 +141,9 @@ Known defects, open (docs/failures.md; each a repair of the review of milestone 
 - **The MCU asleep at ff_hot (R1).** sleep_level 1.4257 V at ff_hot against 1.45 V (the lvt pfets'
   leakage); the other three sleep rows met at every corner.
 - **The model's judgement (R10).** model_accuracy met at all 27 judged corner-powers; three windows
-  refused for drift (tt -10, ff_hot -10 and ff_hot -8 dBm): the release drags VSTORE and VBN far
-  under their end (entry 131); the held start and the cold start still differ by 25 to 71 mV at
-  -12 dBm (docs/model.md).
+  refused for drift (tt -10, ff_hot -10 and ff_hot -8 dBm), where the model reads 0.1 to 0.3 V
+  high between its fitted powers (entries 131 and 132); the held start and the cold start still
+  differ by 25 to 71 mV at -12 dBm (docs/model.md).
 - **Cold start at -10 dBm at ff_hot** stalls at 0.736 V: the clamp's start-up stacks draw 18 uA
   before RDY there (R4, entry 110).
 - **Run time (R5).** 86 min in that run (budget 90, the plan's 75 not met): the model's 30 runs are

@@ -1436,7 +1436,31 @@ devices. tt only.
     ff_hot -8 dBm, so XDN is not the only cause. Not tried in this session: XDN to GND with a
     faster VBN start (entry 125's other side), or the model bench held at transistor level's own
     settled level; a circuit change would need the model refitted and a CI run, which did not fit
-    in this session after this rehearsal.
+    in this session after this rehearsal. (Run further in entry 132: XDN is not the cause.)
+
+132. **The model's three refused windows, run further: the model is high there, not the bench or XDN
+    (scratch; open).** Each refused transistor deck of entry 131's run (its model_tran.sp, header
+    and extracted cells, with ngspice alone) run 6 us longer, as it is and with the reservoir XDN
+    on GND or removed (build/scratch/, not committed; tt -10 and ff_hot -8 dBm). End of run (VSTORE /
+    VBN / VBP, means over 0.5 us): tt -10 dBm 0.6748 / 0.3147 / 0.4546 V as drawn, 0.6746 V with
+    XDN on GND, 0.6740 V without XDN, flat from 13 us to 16 us (the CI run ended at 10 us, still
+    climbing back from the release's dip, hence the refusal); ff_hot -8 dBm 0.5966 / 0.5958 / 0.5984
+    V (RDY low in all three). XDN only deepens the dip (tt -10 dBm: 0.377 V with VBN 0.053 V under
+    GND, 0.422 V with XDN on GND, 0.392 V without it); it is not why the windows were refused, nor
+    where they end (the reading in entry 131 is withdrawn). What the hold carries in the CI run's
+    decks, read from its current ((VHOLD - VSTORE) x 10^lg) against the 20 kohm load and the store's
+    charge (45 pF): at ff_hot -8 dBm, with the bias settled (VBN 0.21 V, VBP 0.821 V) and RDY high,
+    the top delivers 22 uA at 0.897 V where the model's harvest gives 45 uA, so the model's level
+    is 0.3 V high there and no start would have met the row; at tt -10 dBm, RDY low, the top
+    delivers -9.7 uA at 0.784 V (its start-up stacks draw more than the bridge gives) and settles at
+    0.675 V: error_ratio 1.6 once the window is judged. Cause, as read from the cards: the fitted
+    powers are 3.6 dB apart and ff_hot's open-circuit voltage jumps from 0.882 V (-9.4 dBm) to
+    1.373 V (-5.8 dBm); the cubic in power puts 1.065 V at -8 dBm, where the transistor's 22 uA
+    at 0.897 V implies well under 1 V. And the draw before RDY is fitted at RDY's level only (4.69
+    uA at 0.871 V, tt). Next, not done in this session (a refit needs the model's 30 runs again):
+    fit powers 1.8 dB apart from -13 to -4 dBm in tb/model_fit.sp, the draw before RDY at several
+    levels from 0.5 V up in tb/model_fit_dc.sp, and the model bench run on at low power until its
+    window settles, as the sensitivity bench does.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
