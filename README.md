@@ -142,7 +142,8 @@ Known defects, open (docs/failures.md; each a repair of the review of milestone 
   leakage); the other three sleep rows met at every corner.
 - **The model's judgement (R10).** model_accuracy met at all 27 judged corner-powers; three windows
   refused for drift (tt -10, ff_hot -10 and ff_hot -8 dBm), where the model reads 0.1 to 0.3 V
-  high between its fitted powers (entries 131 and 132); the held start and the cold start still
+  over the whole top held at its level, though it follows the core's own forced I-V there
+  (entries 131 to 133); the held start and the cold start still
   differ by 25 to 71 mV at -12 dBm (docs/model.md).
 - **Cold start at -10 dBm at ff_hot** stalls at 0.736 V: the clamp's start-up stacks draw 18 uA
   before RDY there (R4, entry 110).

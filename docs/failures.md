@@ -1452,15 +1452,16 @@ devices. tt only.
     charge (45 pF): at ff_hot -8 dBm, with the bias settled (VBN 0.21 V, VBP 0.821 V) and RDY high,
     the top delivers 22 uA at 0.897 V where the model's harvest gives 45 uA, so the model's level
     is 0.3 V high there and no start would have met the row; at tt -10 dBm, RDY low, the top
-    delivers -9.7 uA at 0.784 V (its start-up stacks draw more than the bridge gives) and settles at
-    0.675 V: error_ratio 1.6 once the window is judged. Cause, as read from the cards: the fitted
-    powers are 3.6 dB apart and ff_hot's open-circuit voltage jumps from 0.882 V (-9.4 dBm) to
-    1.373 V (-5.8 dBm); the cubic in power puts 1.065 V at -8 dBm, where the transistor's 22 uA
-    at 0.897 V implies well under 1 V. And the draw before RDY is fitted at RDY's level only (4.69
-    uA at 0.871 V, tt). Next, not done in this session (a refit needs the model's 30 runs again):
-    fit powers 1.8 dB apart from -13 to -4 dBm in tb/model_fit.sp, the draw before RDY at several
-    levels from 0.5 V up in tb/model_fit_dc.sp, and the model bench run on at low power until its
-    window settles, as the sensitivity bench does.
+    delivers -9.7 uA at 0.784 V (RDY low: the top draws more there than its bridge gives) and settles at
+    0.675 V: error_ratio 1.6 once the window is judged. Not the fit's spacing: the fitting bench
+    run with three more powers between its own (-11.2, -7.6 and -4.0 dBm, `make model-fit
+    FIT_JOBS=3` in a clone, branch fit-dense, not merged) gives per-power laws that the cards'
+    cubics reproduce within a few uA (ff_hot -7.6 dBm at 0.9 V: 55.2 uA forced, 58.9 uA from the
+    cards; tt -7.6 dBm 87.0 / 85.8 uA; open-circuit voltages within 0.04 V). So the core alone,
+    VSTORE forced up a staircase under the RF, delivers about 50 uA at 0.9 V at ff_hot -8 dBm,
+    and the whole top, held there by the model bench with the RF turned on under the hold,
+    delivers 22 uA: the held start is not the state the fit was taken in. Runs of the deck with
+    the RF on from the start and with a 6 us longer hold: entry 133.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

@@ -92,8 +92,9 @@ history there (the two benches also differ in reltol, 1e-3 and 1e-4, which at ff
 settled level by 20 to 30 mV: docs/failures.md, entry 128). So the held start is not yet the fair
 start that review R10 asks for at -12 dBm; the model, fitted on forced-VSTORE runs, sits near the
 held start at tt and between the two at ss_cold. The three corner-powers without a value in that
-run (tt -10, ff_hot -10, ff_hot -8 dBm) are in docs/failures.md, entries 131 and 132: there the
-model reads 0.1 to 0.3 V high between its fitted powers (3.6 dB apart).
+run (tt -10, ff_hot -10, ff_hot -8 dBm) are in docs/failures.md, entries 131 to 133: there the
+model reads 0.1 to 0.3 V over the whole top held at its level, though its cards follow the
+core's own forced I-V at those powers within a few uA.
 
 ## Cost
 

@@ -76,4 +76,4 @@ with tests/faults/bbcc_gate_wrong_leg.patch applied and `make layout` rerun.
 | R7 | The BBCC fault is a listed miss at -5 dBm | bench core_hot (rect_core alone behind the match at +5 dBm into 1 Mohm and 20 pF, VSTORE held at the knee, 1.52 V, through 10 ohm; 2.5 us, about 2.5 to 4 min a corner), own row bulk_bias_hot (<= 0.3 V); the fault's entry aimed at it | fixed: clean 0.172 / 0.158 / 0.222 V, with the fault 0.359 / 0.337 / 0.401 V (tt / ss_cold / ff_hot, core_hot runs); caught in the closing CI run's fault stage (bulk_bias_hot, 3 of 3 corners outside); milestone 3: caught again (bulk_bias_hot, the fault stage's four of four) |
 | R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress, rdy_falls and mean_over; pce.py, pgstate.py and sleep.py import it and not each other; pytest | fixed (the imports): pytest 46 passed. Open (the compaction): the core compacted to 11,812 um2 with R1's redraw (entry 86) went out with that core (entry 97); the drawn core is 17,562 um2 again. 2026-12-26: the redraw for R1 (commit 5e7d8ed) is 20,060 um2 (the feeds' 75 um units rise above the north row; 13,755 um2 with 25 um units, commit 5c40bd6, whose 35 res units cost 1.4x an iteration: docs/failures.md, 104). Compacted (docs/failures.md, entries 117 and 118; commit fd51c90): the feeds in two mirror columns outside the DC blocks, 13,171 um2 (under 17,562), 19 res_xhigh_po units, legs A / C 171.5 / 171.4 fF as before; `signoff run -j 2 signoff/rect_core.toml` on the extracted core: SIGNOFF PASS, core_pce 48.12 / 46.47 / 42.42 % (tt / ss_cold / ff_hot). Fixed (compaction, to what this floor plan allows; not back to 11,812) CI rehearsal of commit 4a4bead: SIGNOFF PASS rect_core, rect_core.area_um2 13,171 |
 | R9 | The model bench as planned would judge the clamp's fast path | the model bench (python/melrect/model_bench.py, command bench `model`): the source comes on under the hold at the model's VSTORE, the hold's conductance then falls geometrically from 0.1 S to 1 uS over 2 us; the window is refused if k2b or bkb is low while RDY is high | met as a rule: milestone 3, no window of the 30 runs was refused for the fast path or the backstop |
-| R10 | A model run cannot fit 6 min as planned | the model bench: the model first (its settled VSTORE), transistor level held there with the RF off while the reference settles (20 ns steps), then 55 ps steps, KLU (entry 72), judged over the last 1 us >= 3 x 20 kohm x 45 pF after the release, counted only if VSTORE, VBN and VBP drift < 0.5 % | open: milestone 3: 7.3 to 10.2 min a run; error_ratio met at 18 of 30 corner-powers (0.05 to 0.85; <= 0.5 at 13), missed at tt -12 dBm (1.308), ss_cold -12 dBm (2.140), ff_hot -8 dBm (4.819), refused at 9. The start is fair only once R1 leaves the core one settled level: on the crest-fed core the runs at -8 dBm (every corner), -6 dBm (ss_cold) and -10 dBm (ff_hot) drift away from the held level, VBN and VBP with them (the light-load runaway of R1), and several near the knee drift by 0.7 to 2 % in VBN; model_accuracy is on signoff/pending Session of 2026-12-26, the resistor-set core (R1) and its refitted cards (commit 0ec74d2), CI rehearsal of commit 4a4bead: error_ratio met at 26 of 30 corner-powers (tt -12 dBm 0.655, was 1.308; the nine windows refused for drift on the crest-fed core now judged but two), missed at ss_cold -12 dBm (2.266: the held start settles at 0.631 V, the model 0.489 V; the cold start settles at 0.58 V) and ff_hot -8 dBm (4.537: RDY fell after the release and the start-up stacks held VSTORE at 0.611 V, where the model's RDY stays high), refused at tt -10 and ff_hot -10 dBm (VSTORE and VBP drift 2 to 4 %, RDY low); 5.8 to 10.1 min a run. The model bench runs at the project's reltol 1e-3: at ff_hot the gate nodes' residual (docs/failures.md, entries 101 and 128) may move its transistor figures; not rerun at 1e-4. model_accuracy stays on signoff/pending. Session of 2026-12-26, fifth: the core with the gates' clips, cards refitted at commit 3783385; CI rehearsal of commit c53cf4f: error_ratio met at all 27 judged corner-powers (worst 0.584, ss_cold -12 dBm; 2.266 before), no value at tt -10, ff_hot -10 and ff_hot -8 dBm (windows refused for drift; run on in scratch copies, tt -10 dBm settles at 0.675 V against the model's 0.784 V, and at ff_hot -8 dBm the top delivers 22 uA at 0.897 V where the model gives 45 uA: the model reads high between its fitted powers, docs/failures.md, entries 131 and 132); held start against cold start at -12 dBm: 71 / 51 / 25 mV apart (tt / ss_cold / ff_hot, docs/model.md); model_accuracy on signoff/pending. Open |
+| R10 | A model run cannot fit 6 min as planned | the model bench: the model first (its settled VSTORE), transistor level held there with the RF off while the reference settles (20 ns steps), then 55 ps steps, KLU (entry 72), judged over the last 1 us >= 3 x 20 kohm x 45 pF after the release, counted only if VSTORE, VBN and VBP drift < 0.5 % | open: milestone 3: 7.3 to 10.2 min a run; error_ratio met at 18 of 30 corner-powers (0.05 to 0.85; <= 0.5 at 13), missed at tt -12 dBm (1.308), ss_cold -12 dBm (2.140), ff_hot -8 dBm (4.819), refused at 9. The start is fair only once R1 leaves the core one settled level: on the crest-fed core the runs at -8 dBm (every corner), -6 dBm (ss_cold) and -10 dBm (ff_hot) drift away from the held level, VBN and VBP with them (the light-load runaway of R1), and several near the knee drift by 0.7 to 2 % in VBN; model_accuracy is on signoff/pending Session of 2026-12-26, the resistor-set core (R1) and its refitted cards (commit 0ec74d2), CI rehearsal of commit 4a4bead: error_ratio met at 26 of 30 corner-powers (tt -12 dBm 0.655, was 1.308; the nine windows refused for drift on the crest-fed core now judged but two), missed at ss_cold -12 dBm (2.266: the held start settles at 0.631 V, the model 0.489 V; the cold start settles at 0.58 V) and ff_hot -8 dBm (4.537: RDY fell after the release and the start-up stacks held VSTORE at 0.611 V, where the model's RDY stays high), refused at tt -10 and ff_hot -10 dBm (VSTORE and VBP drift 2 to 4 %, RDY low); 5.8 to 10.1 min a run. The model bench runs at the project's reltol 1e-3: at ff_hot the gate nodes' residual (docs/failures.md, entries 101 and 128) may move its transistor figures; not rerun at 1e-4. model_accuracy stays on signoff/pending. Session of 2026-12-26, fifth: the core with the gates' clips, cards refitted at commit 3783385; CI rehearsal of commit c53cf4f: error_ratio met at all 27 judged corner-powers (worst 0.584, ss_cold -12 dBm; 2.266 before), no value at tt -10, ff_hot -10 and ff_hot -8 dBm (windows refused for drift; run on in scratch copies, tt -10 dBm settles at 0.675 V against the model's 0.784 V, and at ff_hot -8 dBm the top delivers 22 uA at 0.897 V where the model gives 45 uA, though the cards follow the core's own forced I-V there within a few uA: docs/failures.md, entries 131 to 133); held start against cold start at -12 dBm: 71 / 51 / 25 mV apart (tt / ss_cold / ff_hot, docs/model.md); model_accuracy on signoff/pending. Open |
