@@ -106,7 +106,8 @@ with its figures: model_accuracy (27 of 30 corner-powers judged and met, error_r
 -10 and ff_hot -8 dBm), clamp_vdiff (2.2836 V), clamp_gate_stress (2.2249 V) and sleep_level
 (1.4257 V at ff_hot). Planted faults: four of four caught. pytest: 44 passed. The figures of the
 table and of docs/datasheet.md (generated from this run) are this run's; commits after c53cf4f
-change only the docs and the generated datasheet.
+change only comments in spice/rect_core.spice (DRC and LVS rerun clean on them), the docs and the
+generated datasheet.
 
 Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
 build/signoff/melrect/spec, which `.ci/run` prints; one ngspice a run on one core; the faults'
