@@ -1463,6 +1463,22 @@ devices. tt only.
     delivers 22 uA: the held start is not the state the fit was taken in. Runs of the deck with
     the RF on from the start and with a 6 us longer hold: entry 133.
 
+133. **ff_hot -8 dBm: neither the RF's turn-on under the hold nor a short hold (scratch; open).**
+    The CI run's ff_hot -8 dBm transistor deck (entry 132's copy), two ways, ngspice alone: "longhold"
+    (the hold kept 6 us longer with the RF on) and "rfearly" (the RF on from 0.2 us, so VSTORE
+    rises to the held 0.8976 V under the RF). What the top delivers (its bridge less its own
+    draw), read from the hold's current as in entry 132: longhold 22.4 / 21.9 / 22.1 / 21.9 uA at
+    24.5 / 26 / 28 / 29.5 us, flat (VBN 0.208 V, VBP 0.821 V); rfearly -24 uA before RDY (the
+    clamp's start-up stacks draw about 46 uA more at 0.897 V), then 22.0 / 21.9 uA with RDY high,
+    with the same VBN and VBP. Both end as the CI run did (RDY falls in the release, 0.596 V). So
+    at 0.897 V the whole top, settled, delivers 22 uA whatever its history, where the cards (and
+    the core alone in tb/model_fit.sp, 55 uA at 0.9 V at -7.6 dBm) give about 45 uA. What differs
+    between the two, not yet told apart: the fit's staircase reads each level after 1 us (the
+    bias reservoirs and gate caps on VSTORE may still be charging), the core alone sits on an
+    ideal source where the top has its store and the clamp, nano_ref and pg_det beside it. Next:
+    the top's own settled I-V at a few levels (a hold at each for several us) against the
+    fitting bench's at the same power, at ff_hot -8 dBm first.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
