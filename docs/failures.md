@@ -1475,9 +1475,15 @@ devices. tt only.
     the core alone in tb/model_fit.sp, 55 uA at 0.9 V at -7.6 dBm) give about 45 uA. What differs
     between the two, not yet told apart: the fit's staircase reads each level after 1 us (the
     bias reservoirs and gate caps on VSTORE may still be charging), the core alone sits on an
-    ideal source where the top has its store and the clamp, nano_ref and pg_det beside it. Next:
-    the top's own settled I-V at a few levels (a hold at each for several us) against the
-    fitting bench's at the same power, at ff_hot -8 dBm first.
+    ideal source where the top has its store and the clamp, nano_ref and pg_det beside it. One of
+    the two measured: tb/model_fit.sp's own deck at ff_hot (its run.sp from the fit-dense clone),
+    -8 dBm, the staircase 0.45 / 0.7 / 0.9 V with the last level held to 12 us: 42.6 uA after the
+    level's first 1 us (where the fitter reads), 37.9 uA from 4.5 us on, flat (VBN 0.2077 V, VBP
+    0.8325 V). So the fit's 1 us levels read about 12 % high at this point, and the core alone,
+    settled, still gives 16 uA more than the top (22 uA, VBN 0.208 V, VBP 0.821 V: the core's VBP
+    sits 12 mV lower in the top). Next: what in the top takes those 16 uA at 0.9 V with RDY high
+    (the clamp under the RF's ripple, or the core's p side with VBP lower), and the fitting
+    bench's levels held until settled.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
