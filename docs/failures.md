@@ -1481,9 +1481,12 @@ devices. tt only.
     level's first 1 us (where the fitter reads), 37.9 uA from 4.5 us on, flat (VBN 0.2077 V, VBP
     0.8325 V). So the fit's 1 us levels read about 12 % high at this point, and the core alone,
     settled, still gives 16 uA more than the top (22 uA, VBN 0.208 V, VBP 0.821 V: the core's VBP
-    sits 12 mV lower in the top). Next: what in the top takes those 16 uA at 0.9 V with RDY high
-    (the clamp under the RF's ripple, or the core's p side with VBP lower), and the fitting
-    bench's levels held until settled.
+    sits 12 mV lower in the top). Not the clamp nor pg_det: the CI run's deck with XCLAMP taken
+    out of a copy of the top, and with XPG taken out, each reads 22.2 uA at 0.897 V with RDY high
+    (RF off before it: -2.5 uA, the bridge's own reverse leakage at ff_hot), as with both in.
+    Left to tell apart: the hold's 0.1 S on VSTORE beside the 40 pF store against the fitting
+    bench's ideal source (what each does to VSTORE's ripple and so to the bridge), and the
+    fitting bench's levels held until settled (12 % of the gap).
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
