@@ -1488,6 +1488,27 @@ devices. tt only.
     bench's ideal source (what each does to VSTORE's ripple and so to the bridge), and the
     fitting bench's levels held until settled (12 % of the gap).
 
+## A fast outage of VSTORE (invariant 2 after the supply has gone)
+
+134. **After a fast outage the reference never restarts: RDY's latch outlives the supply (shown by
+    tb/pg_outage.sp).** Four copies of clamp, nano_ref and pg_det, each on VSTORE through 10 ohm,
+    PG into an inverter's two devices and 1 pF: 1.3 V, then a fall to 0 V in 1 us (copy 4: 5 us),
+    100 us (copy 2: 1 ms) at 0 V, then pg_response's ramp to 1.4 V, or (copy 3) back to 0.95 V in
+    1 us. `signoff sim signoff/melrect.toml pg_outage --corner C --at temp=0,27,70` on the design of
+    commit ebe38fd: PG is already high when VSTORE passes 0.9 V on the return (vstore_at_rise_v
+    0.90 V) at tt 0 and 27 C, ss_cold 0, 27 and 70 C and ff_hot 0 C; VREF at the ramp's end 0.010
+    to 0.014 V there, and at 1.4 V the copy draws 0.45 to 2.16 mA (the clamp's feet, its tap far
+    above a dead VREF); back at 0.95 V PG rises once or twice (tt 0 and 27 C, ss_cold 0 and 27 C,
+    ff_hot 0 C). tt 70 C and ff_hot 27 and 70 C recover (junction leakage empties the latch). At
+    tt (scratch deck with the inner nodes saved): DLY and RDY stop at 0.34 and 0.33 V once VSTORE
+    is at 0 V (they follow it down only through MPF's and MI3P's drain-to-well junctions), N1 and
+    NG at 0.13 V; on the return SNS rises with VSTORE (0.88 V at VSTORE 0.97 V: the loop carries
+    no current), but RDYB stays at 0 V, so KB = NAND(SNS, RDYB) blocks the kick, and with NG near
+    0 V MBN sinks nothing, so BO follows VSTORE and the brown-out never acts. Cause: the brown-out
+    needs the multiplier's current to see a low supply, and a supply that falls in 1 us is gone
+    before it acts (MBN's 8 nA, NG held 1 us). No earlier bench let VSTORE reach 0 V fast and stay
+    there: each starts discharged (uic) or dips slowly or briefly. Fix: entry 135.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
