@@ -11,8 +11,9 @@
 *         carries 10 nA at tt 27 C (MNB, a copy of MN1, sinks 10 nA into MPB, the same device).
 *   RDY   VREF ready (F5). Low until the start-up has let go and a timer (one VBP unit into CD)
 *         has run; then a latch holds it (review M9): DLY is pulled to VSTORE by MPF and RDYB
-*         to GND by MRY, so RDY follows VSTORE through any edge. Only the brown-out detector
-*         (VSTORE below ~0.7 to 0.9 V, the reference's own minimum) resets it after that.
+*         to GND by MRY, so RDY follows VSTORE through any edge. Only the brown-out resets it
+*         after that: VSTORE below ~0.7 to 0.9 V (the reference's own minimum), or the
+*         multiplier carrying no current (SNS high) at any VSTORE.
 *
 * Matching (review M4). The first cut's VREF sigma was ~30 mV: its PMOS mirrors (pfet_01v8_lvt
 * w=1 l=8, sigma(Vth) = 10.9 mV*um/sqrt(8 um2) = 3.9 mV) ran in weak inversion, where 3.9 mV is
@@ -39,6 +40,10 @@
 * SNS is high in the zero-current state (XCS couples it up on a power-up edge, MSL holds it)
 * and is pulled low by MSN once the loop conducts. After RDY the kick is blocked by the latch,
 * so a VSTORE slope can no longer start it; the kick's PB pull is resistor-limited (RK).
+* A multiplier with no current resets the latch (MBZ, below): after a fall of VSTORE to 0 V in
+* a microsecond, too fast for the brown-out's own sink, DLY and RDY keep ~0.3 V on their caps
+* (they follow VSTORE down only through drain-to-well junctions) and RDY came back with VSTORE,
+* so the kick stayed blocked and VREF at 0 V (docs/failures.md, entries 134 and 135).
 *
 * Resistors: each is set in matched res_xhigh_po units of w=0.35 (drawn as units); in this
 * netlist a series string of units is one instance of the summed length (same area, so the same
@@ -117,7 +122,7 @@ XMKV GND KB VBP VSTORE sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.
 XMK N1 KB S1 VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Off state: KB = VSTORE is above every source of MKP, MKV, MK (PB, VBP, S1): VSG < 0, no leak.
 
-* ---- brown-out: BO low when VSTORE falls below ~0.8 V (0.7 ff_hot .. 0.9 ss_cold) --------------
+* ---- brown-out: BO low when VSTORE falls below ~0.8 V (0.7 ff_hot .. 0.9 ss_cold) or SNS is high
 * MBO: pfet_01v8 w0.42 l4, gate GND, against MBN (~8 nA, a copy of MN1 at 0.42): BO follows
 * VSTORE while the standard-Vt device carries 8 nA, i.e. above ~VSG(8 nA) of this device.
 * w1 l0.5 (19x stronger) tripped as low as 0.73 V at ss_cold 0 C under mismatch, under the
@@ -125,6 +130,12 @@ XMK N1 KB S1 VSTORE sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 * and fourth PG edges in 7 of 30 samples of pg_threshold at ss_cold, 0 C).
 XMBO BO GND VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN BO NG GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MBZ: SNS high (the loop carries no current) is a brown-out too, at any VSTORE: w0.42 l1 at SNS
+* 1.3 V sinks 22 uA against MBO's 0.9 uA at VSTORE 1.4 V (tt). Standard Vt: it matches MBO's
+* 3.5 to 3.8 uA at VSTORE 1.9 V only from SNS ~0.8 V (ff_hot 70 C; device sweeps), where with the
+* loop running clamp_step's 1.5 mA step (VSTORE 1.40 to 1.91 V in 8 ns) lifts SNS to 0.41 V (tt)
+* and 0.39 V (ff_hot) through XCS.
+XMBZ BO SNS GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NG: N1 held through RH (10 Mohm) on CH (0.1 pF), tau 1 us: in a dip N1 itself sags (MP1 loses
 * headroom) and would starve MBN; the held gate keeps the sink while VSTORE is low.
 XRH N1 NG GND sky130_fd_pr__res_xhigh_po w=0.35 l=1360
@@ -158,12 +169,14 @@ XMI2S I2N N1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 * MRY: RDYB held to GND by RDY itself (regenerative, review M9): a VSTORE edge couples a few fF
 * into RDYB, which MRY sinks with uA, not the 8 nA of MI2S.
 XMRY RDYB RDY GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* INV3 (RDYB -> RDY): standard PMOS (off below VSTORE ~0.9 V: RDY low at power-up), lvt NMOS
-* (on early) at l=4 for its leak.
-XMI3P RDY RDYB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INV3 (RDYB -> RDY), a NOR with BOB: standard PMOS (off below VSTORE ~0.9 V: RDY low at
+* power-up), lvt NMOS (on early) at l=4 for its leak. MI3Q opens the pull-up during a brown-out,
+* so MRR resets RDY at any VSTORE (alone, MRR beats MI3P only below ~0.9 V); w1 l0.5 as MI3P.
+XMI3Q I3P BOB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3P RDY RDYB I3P VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI3N RDY RDYB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MRR: brown-out pulls RDY low directly (at VSTORE = 0.5 V the inverters are too weak to do it
-* within a 2 us dip); INV3's standard PMOS is off there, so MRR wins.
+* within a 2 us dip); MI3Q has opened INV3's pull-up, so MRR wins at any VSTORE.
 XMRR RDY BOB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RDY held to GND below VSTORE ~0.4 V, where no inverter conducts: 50 fF against ~2 fF.
 XCRDY RDY GND sky130_fd_pr__cap_mim_m3_1 w=5 l=5

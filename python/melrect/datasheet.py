@@ -413,7 +413,7 @@ def document(args, spec, plots, charge, chain=None):
     w("|---|---|---|")
     w("| RFP, RFN | in | RF input, differential, from the board's L-match; DC-blocked on chip |")
     w("| VSTORE | out | rectified storage rail; the board's store capacitor and the MCU's supply |")
-    w("| PG | out | power good, a logic level on VSTORE: high once VSTORE passes the rising threshold, low below the falling one; low until the reference is ready |")
+    w("| PG | out | power good, a logic level on VSTORE: high once VSTORE passes the rising threshold, low below the falling one; low until the reference is ready, and again from a brown-out (VSTORE under the reference's minimum, or the reference found carrying no current, as after a fast outage to 0 V) until it is ready again |")
     w("| GND | - | ground and substrate |")
     w("")
     w("## Operating conditions")

@@ -35,7 +35,7 @@ def at(t, y, when):
 
 
 def rises_after(t, vs, pg, t_ret):
-    """PG's judged rises from t_ret on, as (time, vstore); VSTORE must be low (disarmed) at t_ret."""
+    """PG's judged rises from t_ret on, as (time, vstore); VSTORE must be low (disarmed) then."""
     i0 = int(np.searchsorted(t, t_ret))
     if i0 >= len(t):
         raise rawmod.RawError(f"the run ends at {t[-1]:.4e} s, before the return at {t_ret:.4e} s")
@@ -57,8 +57,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR")
     ap.add_argument("--ramp", nargs="+", required=True, metavar="K,T_RETURN,T_RAMP_END",
-                    help="a ramp copy: its number K (traces v(vK), v(pgK), v(xK.vref)), the time its "
-                         "ramp starts from 0 V and the time it ends, s")
+                    help="a ramp copy: its number K (traces v(vK), v(pgK), v(xK.vref)), the "
+                         "time its ramp starts from 0 V and the time it ends, s")
     ap.add_argument("--hold", nargs="+", required=True, metavar="K,T_RETURN",
                     help="a hold copy: its number and the time VSTORE leaves 0 V, s")
     ap.add_argument("--before", type=float, required=True,

@@ -42,7 +42,7 @@ bench simulates the extracted core.
 |---|---|---|
 | rect_core | spice/rect_core.spice, layout/rect_core.py | nfet/pfet lvt bridge (W 100 um each, 10 um fingers, interdigitated); every gate driven from the other leg through a MIM cap (0.2 pF n, 0.3 pF p, with 0.1 pF from each p gate to VSTORE) and biased from replicas of the bridge devices (VBN, VBP) that carry a current set by an 8 Mohm resistor from VSTORE (review R1: bounded, blind to the crest), through 1 Mohm feeds; four BBCC switches on the same gates hold NB at the lowest and PB at the highest node; 1.8 pF DC blocks; the gates' clips (review R3: a diode-connected lvt nfet from VBN to each n gate, a pfet_01v8 from VBP to each p gate, 0.5 pF reservoirs on VBN and VBP) keep each gate within about a replica's VGS past its rail. Drawn: 14,259 um2 (figure rect_core.area_um2 of `signoff run signoff/rect_core.toml --only drc,lvs` on commit 3783385) |
 | clamp | spice/clamp.spice | two diode-connected stacks over wide feet whose common gate a linear loop drives (review R2): a symmetrical OTA (a res_xhigh_po tap of VSTORE, ratio 0.4016, against VREF) sources or sinks current into the gate, a capacitor from VSTORE adds a proportional term, the tail is boosted by a copy of the stack's current; the knee is 1.525 V at tt; a slope detector pulls the gate up while VSTORE rises faster than ~0.65 mV/ns, and a VREF-free backstop (a pfet on a second tap) above about 1.74 V; the feet conduct until RDY; 47 devices |
-| nano_ref | spice/nano_ref.spice | beta multiplier (I0 20 nA) with resistor-degenerated PMOS mirrors for matching; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY latched once the start-up has let go and a timer has let VREF settle, reset only by a brown-out; the start-up kick is blocked after RDY |
+| nano_ref | spice/nano_ref.spice | beta multiplier (I0 20 nA) with resistor-degenerated PMOS mirrors for matching; VREF 0.59 V from a pnp Vbe share plus a PTAT current; VBP for the comparators; RDY latched once the start-up has let go and a timer has let VREF settle, reset by a brown-out: VSTORE under the reference's minimum, or the multiplier found carrying no current at any VSTORE (as after a fast outage to 0 V); the start-up kick is blocked while RDY is high |
 | pg_det | spice/pg_det.spice | res_xhigh_po divider (16/30, 16/27 with PG high), filtered; two-stage comparator held low until RDY; output NAND with RDY |
 | top | spice/melrect.spice | the four leaves, CL, the deep n-well junctions |
 | board match | spice/match.spice | L-match to 4.5 kohm, inductors of Q = 30; its shunt capacitor retuned to the extracted core (0.150 pF) |

@@ -1509,6 +1509,30 @@ devices. tt only.
     before it acts (MBN's 8 nA, NG held 1 us). No earlier bench let VSTORE reach 0 V fast and stay
     there: each starts discharged (uic) or dips slowly or briefly. Fix: entry 135.
 
+135. **Fix: a multiplier with no current is a brown-out (nano_ref: MBZ, and INV3 as a NOR with
+    BOB).** MBZ (nfet_01v8 w0.42 l1, gate SNS) pulls BO low whenever SNS is high, so RDY and the
+    timer are reset and the kick unblocked each time the loop is found dead, whatever RDY held;
+    MI3Q (pfet_01v8 w1 l0.5, gate BOB) in series with INV3's pull-up lets MRR reset RDY at any
+    VSTORE (alone MRR beats MI3P only below about 0.9 V, so a fast return to 1.45 V would have
+    re-latched RDY first). The start-up and the latch are otherwise as they were. Runs on the
+    working tree of the fix (`signoff sim signoff/melrect.toml BENCH --corner C`, `--at
+    temp=0,27,70` for pg_outage and pg_threshold, `--samples 0`): pg_outage met at every corner
+    and temperature: vstore_at_rise_v 1.194 to 1.400 V, vref_err_v 4.2 to 10.6 mV, no PG rise at
+    0.95 V, each copy drawing under 0.5 uA at the end; PG's rise after the ramp's start 85.3 to
+    115.0 us (ss_cold 0 C the longest, pg_response's own ramp from 0 V 105.9 us there). Within
+    0.3 mV or 0.3 us of the CI rehearsal of commit c53cf4f: pg_threshold (rise 1.0974 to 1.1084 V,
+    hysteresis 0.1185 to 0.1258 V, 2 edges), pg_ramp, pg_burst, pg_early, pg_delay, iq (249.16 nA)
+    and clamp_step (1.914 / 1.921 / 1.915 V at tt / ss_cold / ff_hot); clamp_ramp 1.822 / 1.852 /
+    1.783 V (the rehearsal: 1.818 V at tt, 1.854 V at ss_cold), rdy_falls 0; vref_slope rdy_falls
+    0. A scratch copy of the bench with a 50 ns fall and a
+    50 ns return to 1.45 V (tt, ss_cold 0 and 27 C, ff_hot 0 C): RDY reset within 0.1 us of the
+    return and risen again 15.0 to 32.3 us after it, PG low until 0.8 to 1.6 us after that, VREF
+    0.596 to 0.597 V 200 us after the return. Margin against a false
+    reset with the loop running: MBZ sinks what MBO sources at VSTORE 1.9 V (3.5 to 3.8 uA) only
+    from SNS of about 0.8 V (device sweeps, ff_hot 70 C the lowest); clamp_step's 1.5 mA step
+    (1.40 to 1.91 V in 8 ns) lifts SNS to 0.41 V at tt and 0.39 V at ff_hot (scratch copies of
+    the bench with SNS measured).
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.

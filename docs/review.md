@@ -54,7 +54,7 @@ faults four of four caught), the run of the README's table, with the clamp's lin
 | M6 | The chain ran at tt only | chain rows (chain_vstore, chain_pg_once, chain_pg_level, chain_gate_stress, pg_low, chain_rdy_held) at every corner | met: the chain at every corner on the extracted core: peak 1.499 / 1.491 / 1.409 V (tt / ss_cold / ff_hot; ff_hot met with 9 mV since stack B's foot is on before RDY, docs/failures.md, entries 49 and 52), PG once at 1.439 / 1.477 / 1.401 V (31.3 / 45.8 / 23.6 us), gate stress 1.851 / 1.751 / 1.740 V, pg_low 0.0002 / 0.0002 / 0.0004, rdy_falls 0 (CI run of commit 611dcbd) Closing (CI run of commit 8537977, the linear loop, KLU): peak 1.4997 / 1.4836 / 1.4120 V, PG once at 1.465 / 1.477 / 1.403 V, gate stress 1.853 / 1.743 / 1.744 V, pg_low 0.0002 / 0.0002 / 0.0004, rdy_falls 0 |
 | M7 | Run time: chain 32 min, make sim 48 min | RDY sooner (docs/failures.md, entry 29); the chain ends 20 us after PG's rise instead of at a fixed 65 us; 10 um fingers in the drawn core (entry 31); make sim runs its benches side by side | open: the chain took 47 / 64 / 38 min at tt / ss_cold / ff_hot in the CI run of commit 611dcbd (budget 15 min a corner; 41.3 / 55.7 / 33.6 us simulated, RDY later with both stacks on before it), the whole CI 91 minutes (plan: 45); `make sim` on a fresh clone 46.5 min (commit 0a5c5cd, partly alongside a CI run; plan: 20), bound by the chain at tt (docs/failures.md, entry 35) Closing: the chain 33.1 / 42.6 / 26.9 min (tt / ss_cold / ff_hot, KLU; RDY at 26.9 us at tt), the whole CI 57.8 min on 8 cores (plan: 45; the architecture's revised budget 90), `make sim` 33.9 min on a fresh clone (budget 20): still open |
 | M8 | The 44 Mohm VBN feed is about 10,000 um2 of poly | the feed replaced by a crest detector and replicas (entry 32); signoff/rect_core.toml: DRC, LVS, pex and area | met: rect_core drawn in 17,562 um2, DRC (KLayout and Magic) and LVS clean (`signoff run signoff/rect_core.toml`, commit 7f272e1). Found in milestone 2, open: the crest-fed bias runs away at -5 dBm into a light load (1 Mohm and 20 pF): VSTORE overshoots to 1.59 V after the RF turns on, falls to 0.76 V with the feet off as VBP sinks 0.2 to 0.3 V under VSTORE, RDY falls, and VSTORE sits at 1.146 V with RDY low (tt only, scratch run to 92 us; docs/failures.md, entry 61); no row judges it yet |
-| M9 | RDY not held: five rises and falls in 1.9 us at ss_cold as VSTORE climbed after the foot let go | RDY latched, reset only by a brown-out (entry 29); rdy_falls printed by clamp_ramp, the clamp bench's held start and the chain; own rows rdy_held and chain_rdy_held (max 0) | fixed: rdy_falls 0 in vref_slope, in clamp_ramp at tt, ss_cold, ff_hot (branch runs) and in the chain at tt and ff_hot; rows rdy_held, rdy_held_clamp and chain_rdy_held in the CI run |
+| M9 | RDY not held: five rises and falls in 1.9 us at ss_cold as VSTORE climbed after the foot let go | RDY latched, reset only by a brown-out (entry 29): VSTORE under the reference's minimum, or (entry 135) the multiplier carrying no current; rdy_falls printed by clamp_ramp, the clamp bench's held start and the chain; own rows rdy_held and chain_rdy_held (max 0) | fixed: rdy_falls 0 in vref_slope, in clamp_ramp at tt, ss_cold, ff_hot (branch runs) and in the chain at tt and ff_hot; rows rdy_held, rdy_held_clamp and chain_rdy_held in the CI run |
 
 ## Review of milestone 2 (held on commit 1d10cbd)
 
@@ -77,3 +77,9 @@ with tests/faults/bbcc_gate_wrong_leg.patch applied and `make layout` rerun.
 | R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress, rdy_falls and mean_over; pce.py, pgstate.py and sleep.py import it and not each other; pytest | fixed (the imports): pytest 46 passed. Open (the compaction): the core compacted to 11,812 um2 with R1's redraw (entry 86) went out with that core (entry 97); the drawn core is 17,562 um2 again. 2026-12-26: the redraw for R1 (commit 5e7d8ed) is 20,060 um2 (the feeds' 75 um units rise above the north row; 13,755 um2 with 25 um units, commit 5c40bd6, whose 35 res units cost 1.4x an iteration: docs/failures.md, 104). Compacted (docs/failures.md, entries 117 and 118; commit fd51c90): the feeds in two mirror columns outside the DC blocks, 13,171 um2 (under 17,562), 19 res_xhigh_po units, legs A / C 171.5 / 171.4 fF as before; `signoff run -j 2 signoff/rect_core.toml` on the extracted core: SIGNOFF PASS, core_pce 48.12 / 46.47 / 42.42 % (tt / ss_cold / ff_hot). Fixed (compaction, to what this floor plan allows; not back to 11,812) CI rehearsal of commit 4a4bead: SIGNOFF PASS rect_core, rect_core.area_um2 13,171 |
 | R9 | The model bench as planned would judge the clamp's fast path | the model bench (python/melrect/model_bench.py, command bench `model`): the source comes on under the hold at the model's VSTORE, the hold's conductance then falls geometrically from 0.1 S to 1 uS over 2 us; the window is refused if k2b or bkb is low while RDY is high | met as a rule: milestone 3, no window of the 30 runs was refused for the fast path or the backstop |
 | R10 | A model run cannot fit 6 min as planned | the model bench: the model first (its settled VSTORE), transistor level held there with the RF off while the reference settles (20 ns steps), then 55 ps steps, KLU (entry 72), judged over the last 1 us >= 3 x 20 kohm x 45 pF after the release, counted only if VSTORE, VBN and VBP drift < 0.5 % | open: milestone 3: 7.3 to 10.2 min a run; error_ratio met at 18 of 30 corner-powers (0.05 to 0.85; <= 0.5 at 13), missed at tt -12 dBm (1.308), ss_cold -12 dBm (2.140), ff_hot -8 dBm (4.819), refused at 9. The start is fair only once R1 leaves the core one settled level: on the crest-fed core the runs at -8 dBm (every corner), -6 dBm (ss_cold) and -10 dBm (ff_hot) drift away from the held level, VBN and VBP with them (the light-load runaway of R1), and several near the knee drift by 0.7 to 2 % in VBN; model_accuracy is on signoff/pending Session of 2026-12-26, the resistor-set core (R1) and its refitted cards (commit 0ec74d2), CI rehearsal of commit 4a4bead: error_ratio met at 26 of 30 corner-powers (tt -12 dBm 0.655, was 1.308; the nine windows refused for drift on the crest-fed core now judged but two), missed at ss_cold -12 dBm (2.266: the held start settles at 0.631 V, the model 0.489 V; the cold start settles at 0.58 V) and ff_hot -8 dBm (4.537: RDY fell after the release and the start-up stacks held VSTORE at 0.611 V, where the model's RDY stays high), refused at tt -10 and ff_hot -10 dBm (VSTORE and VBP drift 2 to 4 %, RDY low); 5.8 to 10.1 min a run. The model bench runs at the project's reltol 1e-3: at ff_hot the gate nodes' residual (docs/failures.md, entries 101 and 128) may move its transistor figures; not rerun at 1e-4. model_accuracy stays on signoff/pending. Session of 2026-12-26, fifth: the core with the gates' clips, cards refitted at commit 3783385; CI rehearsal of commit c53cf4f: error_ratio met at all 27 judged corner-powers (worst 0.584, ss_cold -12 dBm; 2.266 before), no value at tt -10, ff_hot -10 and ff_hot -8 dBm (windows refused for drift; run on in scratch copies, tt -10 dBm settles at 0.675 V against the model's 0.784 V, and at ff_hot -8 dBm the top delivers 22 uA at 0.897 V where the model gives 45 uA, though the cards follow the core's own forced I-V there within a few uA: docs/failures.md, entries 131 to 133); held start against cold start at -12 dBm: 71 / 51 / 25 mV apart (tt / ss_cold / ff_hot, docs/model.md); model_accuracy on signoff/pending. Open |
+
+## Found after milestone 3
+
+| # | Failing case, in short | Covered by | Status |
+|---|---|---|---|
+| O1 | A fast outage (VSTORE to 0 V in 1 us, 100 us or 1 ms there) left RDY latched: VREF dead, PG high | bench pg_outage, rows outage_* | fixed (failures 134, 135): met, every corner, 0 to 70 C |
