@@ -1524,7 +1524,8 @@ devices. tt only.
     hysteresis 0.1185 to 0.1258 V, 2 edges), pg_ramp, pg_burst, pg_early, pg_delay, iq (249.16 nA)
     and clamp_step (1.914 / 1.921 / 1.915 V at tt / ss_cold / ff_hot); clamp_ramp 1.822 / 1.852 /
     1.783 V (the rehearsal: 1.818 V at tt, 1.854 V at ss_cold), rdy_falls 0; vref_slope rdy_falls
-    0. A scratch copy of the bench with a 50 ns fall and a
+    0; the clamp bench (cold start and held start at +5 dBm) rdy_falls 0, its figures within 0.5 mV
+    of the rehearsal's (vstore_max_v 1.8696 / 1.8637 / 1.7992 V). A scratch copy of the bench with a 50 ns fall and a
     50 ns return to 1.45 V (tt, ss_cold 0 and 27 C, ff_hot 0 C): RDY reset within 0.1 us of the
     return and risen again 15.0 to 32.3 us after it, PG low until 0.8 to 1.6 us after that, VREF
     0.596 to 0.597 V 200 us after the return. Margin against a false

@@ -115,16 +115,17 @@ model_accuracy on signoff/pending.
 
 ## Charge-up of 10 nF to PG (model alone, `make charge-up`)
 
-From 0 V, no load but the model's own iq; time from the source's turn-on to PG's rise:
+From 0 V, no load but the model's own iq; time from the source's turn-on to PG's rise (`make
+charge-up` with the cards of commit 44f8b50, fitted on the nano_ref of commit 69b4eaf):
 
 | corner | -10 dBm | -5 dBm | 0 dBm |
 |---|---|---|---|
-| tt | PG never rises (VSTORE 0.956 V after 20 ms) | 59.0 us (PG at 1.220 V) | 41.0 us (1.514 V) |
-| ss_cold | never (1.037 V) | 83.0 us (1.287 V) | 63.0 us (1.434 V) |
-| ff_hot | never (0.772 V) | 60.4 us (1.169 V) | 33.0 us (1.430 V) |
+| tt | PG never rises (VSTORE 0.981 V after 20 ms) | 61.0 us (PG at 1.207 V) | 41.0 us (1.480 V) |
+| ss_cold | never (1.020 V) | 83.0 us (1.281 V) | 63.0 us (1.434 V) |
+| ff_hot | never (0.785 V) | 60.4 us (1.177 V) | 33.0 us (1.435 V) |
 
 The model's -10 dBm open-circuit level sits under PG's rising threshold (1.10 V) at every corner,
 as review R4 found at transistor level at ff_hot (0.737 V); at tt the model reads low at -12 dBm
 (0.509 against 0.586 V), so its -10 dBm level is likely low too. PG's rise at -5 and 0 dBm is set
-by RDY's delay (20 / 45 / 13 us after 0.87 / 0.91 / 0.81 V at tt / ss_cold / ff_hot), not by the
-charge. Cards: model/melrect_CORNER.inc of the helper branch's last commit.
+by RDY's delay (21 / 45 / 13 us after 0.87 / 0.91 / 0.81 V at tt / ss_cold / ff_hot), not by the
+charge.
