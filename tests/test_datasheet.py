@@ -72,3 +72,30 @@ def test_harvest_against_the_clamp_reads_the_cards(tmp_path):
     (tmp_path / "melrect_tt.inc").write_text(".model melrect_m melrect\n+ vk0=1.3\n")
     with pytest.raises(SystemExit):
         datasheet.harvest_margins(str(tmp_path))
+
+
+def test_model_accuracy_without_a_value_is_written_from_the_model_runs(tmp_path):
+    """A run whose refused windows leave model_accuracy "not measured": the status names what the
+    judged windows gave and what the windows run on past (model_status.RUN_ON) gave, and a refused
+    window that was not run on as having no value."""
+    from melrect import model_status
+    run = fake_run(tmp_path)
+    spec = run / "spec"
+    about = {n: a for n, a, _ in datasheet.row_names()}["model_accuracy"]
+    with open(spec / "table.md", "a") as f:
+        f.write(f"| {about} | at most 1 |  |  | - | - | - | not measured |\n")
+    for name, text in (("tt_pin_dbm_-10", "vstore_tran_v = 0.70\nvstore_model_v = 0.784\n"),
+                       ("ss_cold_pin_dbm_4", "vstore_tran_v = 1.5\nvstore_model_v = 1.52\n")):
+        (spec / "model" / name).mkdir()
+        (spec / "model" / name / "run.log").write_text(text)
+    runs = model_status.run_figures(str(spec), "model")
+    st = model_status.status(runs)
+    assert st.startswith("missed at tt -10 dBm (1.61): windows refused in this run")
+    assert "met at the other 1 corner-powers (worst 0.400, tt -6 dBm)" in st
+    assert st.endswith("no value at ss_cold 4 dBm (window refused, not run on)")
+    assert model_status.status({}) is None
+    out = tmp_path / "ds.md"
+    datasheet.main(["--run", str(run), "--commit", "abc1234", "--command", "signoff run X", "--no-model",
+                    "--out", str(out), "--plots", str(tmp_path / "plots")])
+    row = [line for line in out.read_text().splitlines() if line.startswith("| model_accuracy |")]
+    assert len(row) == 1 and row[0].endswith(f"| {st} |")

@@ -16,7 +16,6 @@ plot; a missing values.csv or table.md is an error (no datasheet without its run
 """
 import argparse
 import csv
-import glob
 import os
 import re
 import sys
@@ -26,32 +25,14 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
+from melrect.model_status import run_figures, status as model_status  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEXT = {"tt": "tt, 27 C", "ss_cold": "ss, 0 C, high R and C", "ff_hot": "ff, 70 C, low R and C"}
-FIG = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PIN_DBM = (-12, -10, -8, -6, -4, -2, 0, 2, 4, 5)
 RLOAD = 20e3
 CHARGE_DBM = (-10, -5, 0)
-
-
-def run_figures(spec, bench):
-    """{run folder name: {figure: value}} for every run of a bench: the last "name = number" of
-    each name in the run's logs (run.log, post.log)."""
-    out = {}
-    for d in sorted(glob.glob(os.path.join(spec, bench, "*"))):
-        if not os.path.isdir(d):
-            continue
-        figs = {}
-        for log in sorted(glob.glob(os.path.join(d, "*.log"))):
-            with open(log, errors="replace") as f:
-                for line in f:
-                    m = FIG.match(line)
-                    if m:
-                        figs[m.group(1)] = float(m.group(2))
-        out[os.path.basename(d)] = figs
-    return out
 
 
 def read_values(spec):
@@ -448,8 +429,11 @@ def document(args, spec, plots, charge, chain=None):
             w(f"| {name} | {about} | - | not in this run | - | - | not run |")
             continue
         unit = f" {r['unit']}" if r["unit"] else ""
+        state = r["status"]
+        if name == "model_accuracy" and state == "not measured":
+            state = model_status(run_figures(spec, "model")) or state
         w(f"| {name}{'' if locked else ' (own)'} | {about} | {r['limit']}{unit} | {r['worst']}{unit} | "
-          f"{r['where'] or '-'} | {fmt(typical(values, name))} | {r['status']} |")
+          f"{r['where'] or '-'} | {fmt(typical(values, name))} | {state} |")
     w("")
     w("## Cold start (the Verilog-A model)")
     w("")
@@ -492,9 +476,10 @@ def document(args, spec, plots, charge, chain=None):
     margins = harvest_margins(args.model_dir)
     w("The rectifier's harvest at each fitted power (rect_core behind the board match, VSTORE forced "
       "up a staircase: the transistor runs of tb/model_fit.sp, fitted as isc (1 - (V/voc)^n) in "
-      "model/melrect_CORNER.inc) against what the chip draws at no load: before RDY the clamp's start-up "
-      "stacks, after it the clamp's loop, each plus the reference and detector's iq (tb/model_fit_dc.sp's "
-      "transistor runs, fitted). A cold start reaches RDY where the harvest exceeds the draw before RDY "
+      "model/melrect_CORNER.inc) against what the clamp, the reference and the detector draw (the core's "
+      "own draw is in the harvest): before RDY the clamp's start-up stacks, after it the clamp's loop, "
+      "each plus the reference and detector's iq (tb/model_fit_dc.sp's transistor runs, fitted). A cold "
+      "start reaches RDY where the harvest exceeds the draw before RDY "
       "at RDY's level, and PG where it exceeds the draw after RDY at PG's rising threshold. Currents in "
       "uA; the card's commit is named in its header. The plot below (ds_harvest_iv) shows the same "
       "laws over VSTORE.")
@@ -510,6 +495,9 @@ def document(args, spec, plots, charge, chain=None):
                                  f"none (open-circuit {voc_of[p]:.3f} V)")
             w(f"| {corner} | {p:+.1f} dBm | {cell(h0, q['vrdy'])} | {1e6 * d0:.2f} | "
               f"{cell(h1, q['vrise'])} | {1e6 * d1:.2f} | {reach} |")
+    w("")
+    w("With no RF the core draws more than the column \"Draw after RDY\": the bridge free-runs, and at "
+      "ff_hot its pfets leak. Size a store's hold time on the whole chip's draw, not on this column.")
     w("")
     w("## Curves")
     w("")

@@ -10,6 +10,10 @@ import os
 import sys
 import tomllib
 
+if __package__ in (None, ""):  # run as a script
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from melrect.model_status import run_figures, status as model_status  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
@@ -59,6 +63,9 @@ def main(folder, command, commit):
         st = status.get(r.get("about", ""), None)
         worst = f"{st[2]} ({st[4]})" if st and st[2] else "-"
         state = st[7] if st else "not run"
+        if name == "model_accuracy" and state == "not measured":
+            # no value in the run: the model bench's own runs, and those run on past their window
+            state = model_status(run_figures(spec, "model")) or state
         print(f"| {name} | {kind} | {limit(r)} | {tt[0] if tt else '-'} | {worst} | {state} |")
 
 
