@@ -420,11 +420,12 @@ def test_runtimes_reads_a_command_bench_run(tmp_path, capsys):
 
 # ---- the outage bench (tb/pg_outage.sp): PG and VREF after VSTORE's return from 0 V -------------
 
-def _outage_deck(path, pg1, vref1):
-    """Copies 1 (a ramp copy) and 3 (a hold copy) as ideal sources: each VSTORE 1.3 V to 20 us,
+def _outage(path, pg1, vref1):
+    """The outage post (outage.py) on a stand-in run, made in path: copies 1 (a ramp copy) and 3 (a hold copy) as ideal sources: each VSTORE 1.3 V to 20 us,
     0 V from 21 to 40 us; copy 1 ramps to 1.4 V by 60 us, copy 3 returns to 0.95 V at 41 us.
     pg1 and vref1 are the PWL points of copy 1's PG and VREF; copy 3's PG follows its VSTORE from
-    50 us on (a rise while VSTORE sits under the threshold). Each source gives 1 mA at the end."""
+    50 us on (a rise while VSTORE sits under the threshold). Each source gives 1 mA at the end.
+    Returns the post's completed process."""
     deck = f"""* outage stand-in
 VS1 s1 0 PWL(0 1.3 20u 1.3 21u 0 40u 0 60u 1.4 100u 1.4)
 VS3 s3 0 PWL(0 1.3 20u 1.3 21u 0 41u 0 42u 0.95 100u 0.95)
@@ -442,25 +443,21 @@ write {path.name} v(v1) v(v3) v(pg1) v(pg3) v(x1.vref) i(vs1) i(vs3)
 .endc
 .end
 """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the raw-file tests can't run")
     path.with_suffix(".sp").write_text(deck)
     subprocess.run(["ngspice", "-b", path.with_suffix(".sp").name], cwd=path.parent, check=True,
                    capture_output=True)
-
-
-def _outage(raw_path):
     tool = os.path.join(os.path.dirname(__file__), "..", "python", "melrect", "outage.py")
-    return subprocess.run([sys.executable, tool, str(raw_path), "--ramp", "1,40e-6,60e-6",
+    return subprocess.run([sys.executable, tool, str(path), "--ramp", "1,40e-6,60e-6",
                            "--hold", "3,40e-6", "--before", "19e-6"], capture_output=True, text=True)
 
 
 def test_outage_reads_the_rise_after_the_return_and_vref_against_before(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed: the raw-file tests can't run")
     # PG high before the outage, low through it, rises at 55 us (VSTORE 1.05 V); VREF 0.59 V
     # before, 0 V in the outage, 0.6 V from 50 us on.
-    _outage_deck(tmp_path / "o.raw", pg1="0 1.3 20u 1.3 21u 0 55u 0 55.01u 1.4 100u 1.4",
-                 vref1="0 0.59 20u 0.59 21u 0 50u 0 50.01u 0.6 100u 0.6")
-    r = _outage(tmp_path / "o.raw")
+    r = _outage(tmp_path / "o.raw", pg1="0 1.3 20u 1.3 21u 0 55u 0 55.01u 1.4 100u 1.4",
+                vref1="0 0.59 20u 0.59 21u 0 50u 0 50.01u 0.6 100u 0.6")
     assert r.returncode == 0, r.stderr
     got = dict(line.split(" = ") for line in r.stdout.splitlines())
     assert float(got["vstore_at_rise_v"]) == pytest.approx(1.05, abs=2e-3)
@@ -470,16 +467,12 @@ def test_outage_reads_the_rise_after_the_return_and_vref_against_before(tmp_path
 
 
 def test_outage_pg_high_at_0v9_is_a_rise_there_and_no_rise_is_an_error(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed: the raw-file tests can't run")
     # PG follows VSTORE up the ramp from 45 us (VSTORE 0.35 V): judged as a rise at 0.9 V.
-    _outage_deck(tmp_path / "a.raw", pg1="0 1.3 20u 1.3 21u 0 45u 0 60u 1.4 100u 1.4",
-                 vref1="0 0.59 100u 0.59")
-    r = _outage(tmp_path / "a.raw")
+    r = _outage(tmp_path / "a.raw", pg1="0 1.3 20u 1.3 21u 0 45u 0 60u 1.4 100u 1.4",
+                vref1="0 0.59 100u 0.59")
     assert r.returncode == 0, r.stderr
     assert "vstore_at_rise_v = 0.90000" in r.stdout
     # PG never rises after the return: no figure, an error.
-    _outage_deck(tmp_path / "b.raw", pg1="0 1.3 20u 1.3 21u 0 100u 0", vref1="0 0.59 100u 0.59")
-    r = _outage(tmp_path / "b.raw")
+    r = _outage(tmp_path / "b.raw", pg1="0 1.3 20u 1.3 21u 0 100u 0", vref1="0 0.59 100u 0.59")
     assert r.returncode != 0
     assert "vstore_at_rise_v" not in r.stdout and "never rose" in r.stderr
