@@ -94,6 +94,9 @@ def test_model_accuracy_without_a_value_is_written_from_the_model_runs(tmp_path)
     assert "met at the other 1 corner-powers (worst 0.400, tt -6 dBm)" in st
     assert st.endswith("no value at ss_cold 4 dBm (window refused, not run on)")
     assert model_status.status({}) is None
+    # where the sign-off gave the row a value, its status stands first
+    assert model_status.row_status("missed on the schematic", str(spec)) == f"missed on the schematic: {st}"
+    assert model_status.row_status("not measured", str(spec)) == st
     out = tmp_path / "ds.md"
     datasheet.main(["--run", str(run), "--commit", "abc1234", "--command", "signoff run X", "--no-model",
                     "--out", str(out), "--plots", str(tmp_path / "plots")])

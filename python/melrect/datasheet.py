@@ -25,7 +25,7 @@ import numpy as np
 if __package__ in (None, ""):  # run as a script
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
-from melrect.model_status import run_figures, status as model_status  # noqa: E402
+from melrect.model_status import row_status as model_row_status, run_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -430,8 +430,8 @@ def document(args, spec, plots, charge, chain=None):
             continue
         unit = f" {r['unit']}" if r["unit"] else ""
         state = r["status"]
-        if name == "model_accuracy" and state == "not measured":
-            state = model_status(run_figures(spec, "model")) or state
+        if name == "model_accuracy":
+            state = model_row_status(state, spec)
         w(f"| {name}{'' if locked else ' (own)'} | {about} | {r['limit']}{unit} | {r['worst']}{unit} | "
           f"{r['where'] or '-'} | {fmt(typical(values, name))} | {state} |")
     w("")

@@ -93,3 +93,12 @@ def status(model_runs):
         parts.append("no value at " + ", ".join(_where(r) for r in sorted(no_value, key=_order))
                      + " (window refused, not run on)")
     return "; ".join(parts)
+
+
+def row_status(state, spec):
+    """The row's status for a table: the sign-off's own (state) with the model bench's runs one by
+    one after it, or those alone where the sign-off wrote "not measured"."""
+    by_run = status(run_figures(spec, "model"))
+    if not by_run:
+        return state
+    return by_run if state == "not measured" else f"{state}: {by_run}"

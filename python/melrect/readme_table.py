@@ -12,7 +12,7 @@ import tomllib
 
 if __package__ in (None, ""):  # run as a script
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from melrect.model_status import run_figures, status as model_status  # noqa: E402
+from melrect.model_status import row_status as model_row_status  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -63,9 +63,8 @@ def main(folder, command, commit):
         st = status.get(r.get("about", ""), None)
         worst = f"{st[2]} ({st[4]})" if st and st[2] else "-"
         state = st[7] if st else "not run"
-        if name == "model_accuracy" and state == "not measured":
-            # no value in the run: the model bench's own runs, and those run on past their window
-            state = model_status(run_figures(spec, "model")) or state
+        if name == "model_accuracy":
+            state = model_row_status(state, spec)
         print(f"| {name} | {kind} | {limit(r)} | {tt[0] if tt else '-'} | {worst} | {state} |")
 
 
