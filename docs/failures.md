@@ -1534,6 +1534,21 @@ devices. tt only.
     (1.40 to 1.91 V in 8 ns) lifts SNS to 0.41 V at tt and 0.39 V at ff_hot (scratch copies of
     the bench with SNS measured).
 
+136. **The CI rehearsal of commit db9523f ran 129 min, over CI's 120-minute limit (rc 0).** `bash
+    .ci/run` on a clean clone, empty HOME, a copy of the shared folder beside it, 8 cores, nothing
+    else running: SIGNOFF PASS rect_core; SIGNOFF OPEN melrect, spec 39 of 43 (the four misses on
+    signoff/pending: model_accuracy, clamp_vdiff, clamp_gate_stress, sleep_level), faults four of
+    four, pytest 47 passed; the outage rows met at every corner and temperature. 922.6
+    core-minutes against the 591.5 of the rehearsal of commit c53cf4f: every bench took about 1.5
+    times as long (pce 31.0 against 21.9, clamp 82.8 against 56.5, model 379.3 against 245.3 for
+    the same decks), pg_outage 14.8 of it; the chain starts after the model's 30 runs and its 57.5
+    min at ss_cold ends the run. The model bench judged tt -10 dBm this time (error_ratio 1.644:
+    model 0.784 V, transistor level 0.675 V, as entry 132's run on past the window read), and
+    refused ff_hot -10 and -8 dBm. The mismatch rows drew other samples with the two new devices
+    of nano_ref: clamp_knee_mismatch 1.6242 V (mean + 3 sigma; was 1.4379 V on the low side),
+    pg_hysteresis_mismatch 0.13317 V (was 0.13052 V), pg_rise_mismatch 1.1777 V (was 1.1733 V),
+    all met.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
