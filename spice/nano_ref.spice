@@ -171,7 +171,8 @@ XMI2S I2N N1 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 XMRY RDYB RDY GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * INV3 (RDYB -> RDY), a NOR with BOB: standard PMOS (off below VSTORE ~0.9 V: RDY low at
 * power-up), lvt NMOS (on early) at l=4 for its leak. MI3Q opens the pull-up during a brown-out,
-* so MRR resets RDY at any VSTORE (alone, MRR beats MI3P only below ~0.9 V); w1 l0.5 as MI3P.
+* so MRR resets RDY at any VSTORE; without it MRR (W/L 0.21) would fight MI3P (W/L 2), which is on
+* from VSTORE ~0.9 V (a hand estimate, not simulated without MI3Q); w1 l0.5 as MI3P.
 XMI3Q I3P BOB VSTORE VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI3P RDY RDYB I3P VSTORE sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI3N RDY RDYB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1513,8 +1513,8 @@ devices. tt only.
     BOB).** MBZ (nfet_01v8 w0.42 l1, gate SNS) pulls BO low whenever SNS is high, so RDY and the
     timer are reset and the kick unblocked each time the loop is found dead, whatever RDY held;
     MI3Q (pfet_01v8 w1 l0.5, gate BOB) in series with INV3's pull-up lets MRR reset RDY at any
-    VSTORE (alone MRR beats MI3P only below about 0.9 V, so a fast return to 1.45 V would have
-    re-latched RDY first). The start-up and the latch are otherwise as they were. Runs on the
+    VSTORE (without it MRR, W/L 0.21, would fight MI3P, W/L 2, which is on from about 0.9 V: a
+    hand estimate; the fix was not simulated without MI3Q). The start-up and the latch are otherwise as they were. Runs on the
     working tree of the fix (`signoff sim signoff/melrect.toml BENCH --corner C`, `--at
     temp=0,27,70` for pg_outage and pg_threshold, `--samples 0`): pg_outage met at every corner
     and temperature: vstore_at_rise_v 1.194 to 1.400 V, vref_err_v 4.2 to 10.6 mV, no PG rise at
