@@ -12,6 +12,7 @@ endif
 export PYTHON
 SIGNOFF ?= signoff
 CFG := signoff/melrect.toml
+CHAIN_CFG := signoff/melrect_chain.toml
 CORE_CFG := signoff/rect_core.toml
 export PATH := $(abspath $(dir $(PYTHON))):$(PATH)
 
@@ -41,9 +42,9 @@ tables: $(NEED_VENV)
 SIM_BENCHES := pce sensitivity core_hot clamp_step pg_delay
 define side_by_side
 	@set -e; pids=""; for b in $(1); do \
-	  echo "== signoff sim $(CFG) $$b --corner tt --out build/sim/$$b-tt (log build/sim/$$b-tt.log)"; \
+	  echo "== signoff sim $(2) $$b --corner tt --out build/sim/$$b-tt (log build/sim/$$b-tt.log)"; \
 	  mkdir -p build/sim; \
-	  $(SIGNOFF) sim $(CFG) $$b --corner tt --out build/sim/$$b-tt > build/sim/$$b-tt.log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF) sim $(2) $$b --corner tt --out build/sim/$$b-tt > build/sim/$$b-tt.log 2>&1 & pids="$$pids $$!"; \
 	done; st=0; for p in $$pids; do wait $$p || st=1; done; \
 	for b in $(1); do echo "== $$b"; tail -n 5 build/sim/$$b-tt.log; done; \
 	$(PYTHON) python/melrect/results.py $(addprefix build/sim/,$(addsuffix -tt,$(1))) || st=1; \
@@ -51,27 +52,33 @@ define side_by_side
 	exit $$st
 endef
 sim: layout
-	$(call side_by_side,$(SIM_BENCHES))
+	$(call side_by_side,$(SIM_BENCHES),$(CFG))
 
 # The chain bench at tt alone (its raw file feeds `make plots`).
 chain: layout
-	$(call side_by_side,chain)
+	$(call side_by_side,chain,$(CHAIN_CFG))
 
 pytest: $(NEED_VENV)
 	$(PYTHON) -m pytest -q tests
 
-# Both sign-off configurations: melrect (every row of the specification and the own rows) and
-# rect_core (its DRC, LVS, extraction and its own row). Only SIGNOFF PASS is signed off.
-# The two run side by side (review R5: rect_core's three corners fill cores that melrect's long
-# benches leave idle); rect_core's output goes to its log, printed once both have ended.
+# The three sign-off configurations: melrect (every row of the specification and the own rows),
+# melrect_chain (the chain bench's own rows) and rect_core (its DRC, LVS, extraction and its own
+# row). Only SIGNOFF PASS is signed off. They run side by side (review R5): the chain, the
+# longest single run, starts at once instead of after the model bench's 30 runs, and rect_core's
+# three corners fill cores that melrect's long benches leave idle. The chain's and rect_core's
+# outputs go to their logs, printed once all three have ended.
 signoff: layout
 	@mkdir -p build; st=0; \
+	echo "== $(SIGNOFF) run $(CHAIN_CFG) (beside the next two; log build/signoff-melrect_chain.log)"; \
+	$(SIGNOFF) run $(CHAIN_CFG) > build/signoff-melrect_chain.log 2>&1 & chain=$$!; \
 	echo "== $(SIGNOFF) run $(CORE_CFG) (beside the next; log build/signoff-rect_core.log)"; \
 	$(SIGNOFF) run $(CORE_CFG) > build/signoff-rect_core.log 2>&1 & core=$$!; \
 	echo "== $(SIGNOFF) run $(CFG)"; \
 	$(SIGNOFF) run $(CFG) || st=1; \
 	wait $$core || st=1; \
+	wait $$chain || st=1; \
 	echo "== $(SIGNOFF) run $(CORE_CFG): its output"; cat build/signoff-rect_core.log; \
+	echo "== $(SIGNOFF) run $(CHAIN_CFG): its output"; cat build/signoff-melrect_chain.log; \
 	exit $$st
 
 test: pytest signoff

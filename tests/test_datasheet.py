@@ -47,6 +47,27 @@ def test_datasheet_names_its_run_and_tabulates_its_rows(tmp_path):
     assert not (tmp_path / "plots" / "ds_chargeup.png").exists()
 
 
+def test_datasheet_reads_the_chain_run_beside(tmp_path):
+    """The chain's rows come from the melrect_chain run beside the melrect run (make signoff runs
+    both); without that folder they are written as not in this run."""
+    run = fake_run(tmp_path)
+    about = {n: a for n, a, _ in datasheet.row_names()}["chain_pg_level"]
+    args = ["--run", str(run), "--commit", "abc1234", "--command", "signoff run X", "--no-model",
+            "--out", str(tmp_path / "ds.md"), "--plots", str(tmp_path / "plots")]
+    datasheet.main(args)
+    row = [x for x in (tmp_path / "ds.md").read_text().splitlines() if x.startswith("| chain_pg_level")]
+    assert len(row) == 1 and "not in this run" in row[0]
+    chain = tmp_path / "melrect_chain" / "spec"
+    chain.mkdir(parents=True)
+    (chain / "values.csv").write_text("row,where,value,unit,netlist\nchain_pg_level,tt,1.4537,V,schematic\n")
+    (chain / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        f"| {about} | at least 0.98 | 1.4537 | V | tt | 1.4537 | 1.4537 | met |\n")
+    datasheet.main(args + ["--chain-run", str(tmp_path / "melrect_chain")])
+    row = [x for x in (tmp_path / "ds.md").read_text().splitlines() if x.startswith("| chain_pg_level")]
+    assert len(row) == 1 and "1.4537" in row[0] and "not in this run" not in row[0]
+
+
 def test_run_without_its_table_is_an_error(tmp_path):
     run = fake_run(tmp_path, with_table=False)
     with pytest.raises(SystemExit):

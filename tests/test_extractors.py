@@ -341,6 +341,24 @@ def test_runtimes_sums_each_bench_from_its_run_folders(tmp_path, capsys):
     assert "| all | 3 | 80.0 | | |" in out
 
 
+def test_runtimes_adds_up_the_chain_run_beside(tmp_path, capsys):
+    """melrect's spec folder and the chain's (make signoff runs both) add up in one table."""
+    from melrect import runtimes
+    for folder, bench, corner, minutes in (("melrect", "pce", "tt", 5.0), ("melrect_chain", "chain", "tt", 30.0),
+                                           ("melrect_chain", "chain", "ss_cold", 45.0)):
+        d = tmp_path / folder / "spec" / bench / corner
+        d.mkdir(parents=True)
+        (d / "run.log.cmd").write_text("cmd")
+        (d / "run.log").write_text("log")
+        os.utime(d / "run.log.cmd", (1000.0, 1000.0))
+        os.utime(d / "run.log", (1000.0 + 60 * minutes, 1000.0 + 60 * minutes))
+    assert runtimes.main([str(tmp_path / "melrect" / "spec"), str(tmp_path / "melrect_chain" / "spec")]) == 0
+    out = capsys.readouterr().out
+    assert "| chain | 2 | 75.0 | 45.0 | ss_cold |" in out and "| all | 3 | 80.0 | | |" in out
+    with pytest.raises(SystemExit):
+        runtimes.main([str(tmp_path / "melrect" / "spec"), str(tmp_path / "nothing" / "spec")])
+
+
 def test_runtimes_names_a_run_without_its_times(tmp_path, capsys):
     from melrect import runtimes
     d = tmp_path / "spec" / "pce" / "tt"

@@ -1,7 +1,10 @@
 """melrect's datasheet (docs/datasheet.md and its plots under docs/plots/), generated from one
-`signoff run signoff/melrect.toml` (melrect architecture, section 9).
+sign-off run (melrect architecture, section 9): `signoff run signoff/melrect.toml` and the chain's
+`signoff run signoff/melrect_chain.toml` beside it, as `make signoff` runs them.
 
-Reads only what that run left in its folder (build/signoff/melrect by default):
+Reads only what that run left in its folders (build/signoff/melrect and, beside it,
+build/signoff/melrect_chain by default; a chain folder that is not there leaves the chain's rows
+"not in this run"):
 - spec/values.csv and spec/table.md: every row's figure at each corner (and sample), its limit,
   worst place and status;
 - the run folders under spec/: the figures that the benches print besides their rows
@@ -35,7 +38,10 @@ RLOAD = 20e3
 CHARGE_DBM = (-10, -5, 0)
 
 
-def read_values(spec):
+def read_values(spec, *more):
+    """values.csv of spec, and of each further spec folder (the chain's run), in that order."""
+    if more:
+        return read_values(spec) + [v for m in more for v in read_values(m)]
     path = os.path.join(spec, "values.csv")
     if not os.path.exists(path):
         sys.exit(f"datasheet: {path} is missing: a datasheet needs its run")
@@ -43,7 +49,10 @@ def read_values(spec):
         return list(csv.DictReader(f))
 
 
-def read_table(spec):
+def read_table(spec, *more):
+    """table.md's rows of spec, and of each further spec folder (the chain's run), in that order."""
+    if more:
+        return read_table(spec) + [r for m in more for r in read_table(m)]
     path = os.path.join(spec, "table.md")
     if not os.path.exists(path):
         sys.exit(f"datasheet: {path} is missing: a datasheet needs its run")
@@ -66,13 +75,17 @@ def typical(values, row):
 
 
 def row_names():
+    """(name, about, locked) of every row: the locked limits file's, melrect.toml's own, then the
+    chain configuration's (signoff/melrect_chain.toml)."""
     import tomllib
     with open(os.path.join(ROOT, "signoff", "melrect.toml"), "rb") as f:
         cfg = tomllib.load(f)
     with open(os.path.join(ROOT, cfg["include"]), "rb") as f:
         locked = tomllib.load(f)
+    with open(os.path.join(ROOT, "signoff", "melrect_chain.toml"), "rb") as f:
+        chain = tomllib.load(f)
     return [(r["name"], r.get("about", ""), True) for r in locked["spec"]] + \
-        [(r["name"], r.get("about", ""), False) for r in cfg.get("spec", [])]
+        [(r["name"], r.get("about", ""), False) for r in cfg.get("spec", []) + chain.get("spec", [])]
 
 
 def fmt(x, nd=4):
@@ -361,9 +374,10 @@ def match_values():
     return lm, rm, cm
 
 
-def document(args, spec, plots, charge, chain=None):
-    values = read_values(spec)
-    table = read_table(spec)
+def document(args, spec, plots, charge, chain=None, chain_spec=None):
+    more = (chain_spec,) if chain_spec else ()
+    values = read_values(spec, *more)
+    table = read_table(spec, *more)
     names = row_names()
     by_about = {r["about"]: r for r in table}
     lm, rm, cm = match_values()
@@ -535,6 +549,8 @@ def document(args, spec, plots, charge, chain=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "melrect"))
+    ap.add_argument("--chain-run", default=None,
+                    help="the chain's run folder (default: melrect_chain beside --run, if it is there)")
     ap.add_argument("--commit", required=True, help="the commit the run was made on")
     ap.add_argument("--command", required=True, help="the command that made the run")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "datasheet.md"))
@@ -547,11 +563,17 @@ def main(argv=None):
                     help="leave out the model's charge-up runs (tests without openvaf)")
     args = ap.parse_args(argv)
     spec = os.path.join(args.run, "spec")
-    read_values(spec), read_table(spec)  # both must be there before anything is drawn
+    chain_run = args.chain_run or os.path.join(os.path.dirname(os.path.abspath(args.run)), "melrect_chain")
+    chain_spec = os.path.join(chain_run, "spec")
+    if args.chain_run is None and not os.path.isdir(chain_spec):
+        chain_spec = None  # no chain run beside this one: its rows are "not in this run"
+    more = (chain_spec,) if chain_spec else ()
+    read_values(spec, *more), read_table(spec, *more)  # all must be there before anything is drawn
     os.makedirs(args.plots, exist_ok=True)
     p = lambda n: os.path.join(args.plots, f"ds_{n}.png")  # noqa: E731
     charge = model_chargeup(os.path.join(args.work, "charge_up")) if not args.no_model else {}
-    chain = chain_beside_model(spec, os.path.join(args.work, "chain")) if not args.no_model else {}
+    chain = chain_beside_model(chain_spec, os.path.join(args.work, "chain")) \
+        if chain_spec and not args.no_model else {}
     plots = []
     for key, fn, arg in (("harvest", plot_harvest, run_figures(spec, "model")),
                          ("clamp_iv", plot_clamp_iv, spec),
@@ -565,7 +587,7 @@ def main(argv=None):
             os.remove(p(key))  # a stale plot from another run is not this run's
         plots.append((key, p(key)))
     plots.append(("layout", os.path.join(args.plots, "rect_core_layout.png")))
-    text = document(args, spec, plots, charge, chain)
+    text = document(args, spec, plots, charge, chain, chain_spec)
     with open(args.out, "w") as f:
         f.write(text)
     print(f"datasheet: wrote {args.out} and {sum(os.path.exists(q) for _, q in plots)} plots")

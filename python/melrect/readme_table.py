@@ -1,7 +1,9 @@
 """The README's table of results, from what a `signoff run` (or `signoff sim`) left:
 spec/values.csv (each row's figure at each corner and sample) and spec/table.md (its limit,
-worst figure, place and status), read together with the rows of signoff/melrect.toml and the
-locked limits file it includes. Prints markdown; names the run it was made from.
+worst figure, place and status), read together with the rows of signoff/melrect.toml, the
+locked limits file it includes and signoff/melrect_chain.toml. The chain's run is the folder
+melrect_chain beside the one given, where it is there (`make signoff` runs both). Prints
+markdown; names the run it was made from.
 
     python3 python/melrect/readme_table.py build/signoff/melrect "signoff run signoff/melrect.toml" COMMIT
 """
@@ -22,7 +24,10 @@ def rows():
         cfg = tomllib.load(f)
     with open(os.path.join(ROOT, cfg["include"]), "rb") as f:
         locked = tomllib.load(f)
-    return [(r, True) for r in locked["spec"]] + [(r, False) for r in cfg.get("spec", [])]
+    with open(os.path.join(ROOT, "signoff", "melrect_chain.toml"), "rb") as f:
+        chain = tomllib.load(f)
+    return [(r, True) for r in locked["spec"]] + \
+        [(r, False) for r in cfg.get("spec", []) + chain.get("spec", [])]
 
 
 def limit(r):
@@ -36,19 +41,21 @@ def limit(r):
 
 def main(folder, command, commit):
     spec = os.path.join(folder, "spec")
+    chain_spec = os.path.join(os.path.dirname(os.path.abspath(folder)), "melrect_chain", "spec")
     values = {}
-    vpath = os.path.join(spec, "values.csv")
-    if not os.path.exists(vpath):
-        sys.exit(f"error: {vpath} is missing: no run to tabulate")
-    with open(vpath) as f:
-        for v in csv.DictReader(f):
-            values.setdefault(v["row"], []).append(v)
     status = {}
-    with open(os.path.join(spec, "table.md")) as f:
-        for line in f:
-            cells = [c.strip() for c in line.strip().strip("|").split("|")]
-            if len(cells) == 8 and cells[0] not in ("Row", "---"):
-                status[cells[0]] = cells
+    for sp in [spec] + ([chain_spec] if os.path.isdir(chain_spec) else []):
+        vpath = os.path.join(sp, "values.csv")
+        if not os.path.exists(vpath):
+            sys.exit(f"error: {vpath} is missing: no run to tabulate")
+        with open(vpath) as f:
+            for v in csv.DictReader(f):
+                values.setdefault(v["row"], []).append(v)
+        with open(os.path.join(sp, "table.md")) as f:
+            for line in f:
+                cells = [c.strip() for c in line.strip().strip("|").split("|")]
+                if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                    status[cells[0]] = cells
     print(f"Made by `{command}` at commit {commit}; corners tt (27 C), ss_cold (0 C), ff_hot "
           f"(70 C) as the specification's limits file gives them; mismatch rows over 30 samples.\n")
     print("| Row | Kind | Limit | tt figure | Worst figure (where) | Status |")

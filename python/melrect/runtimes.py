@@ -3,7 +3,10 @@
 Each run of a deck is one ngspice on one core (`set num_threads=1`), so its wall time is its
 core-minutes. A run's time is read from its folder under build/signoff/NAME/spec/BENCH/RUN/:
 from the time its command file (run.log.cmd, or command.log.cmd for a command bench) was written
-to the last write of its log, post log or command log. Prints a Markdown table: bench, runs, core-minutes in all, the longest run and where.
+to the last write of its log, post log or command log. Prints a Markdown table: bench, runs,
+core-minutes in all, the longest run and where; several spec folders (melrect's and the chain's,
+run side by side by `make signoff`) add up in one table. Where more runs share the machine than
+it has cores, a run's wall time also counts its waits for a core.
 A run folder without those files is named on stderr and makes the exit non-zero.
 """
 import argparse
@@ -23,14 +26,15 @@ def run_minutes(folder):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("spec", nargs="?", default="build/signoff/melrect/spec",
-                    help="the spec folder of a sign-off run")
+    ap.add_argument("spec", nargs="*", default=["build/signoff/melrect/spec"],
+                    help="the spec folders of a sign-off run")
     args = ap.parse_args(argv)
-    root = Path(args.spec)
-    if not root.is_dir():
-        sys.exit(f"runtimes: no folder {root}")
+    roots = [Path(s) for s in args.spec]
+    for root in roots:
+        if not root.is_dir():
+            sys.exit(f"runtimes: no folder {root}")
     rows, missing = [], []
-    for bench in sorted(p for p in root.iterdir() if p.is_dir()):
+    for bench in sorted((p for root in roots for p in root.iterdir() if p.is_dir()), key=lambda p: p.name):
         runs = {}
         for cmd in sorted(list(bench.rglob("run.log.cmd")) + list(bench.rglob("command.log.cmd"))):
             m = run_minutes(cmd.parent)
