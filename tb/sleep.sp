@@ -1,17 +1,16 @@
 * melrect sleep bench: the MCU asleep at -5 dBm (review of milestone 2, R1; own rows sleep_min,
 * sleep_level, sleep_rdy_held, sleep_gate_stress). The whole top behind the board match with only
 * 1 Mohm and 20 pF on VSTORE: the rail must reach its clamp and stay there, whatever the history.
-* Held start, as the clamp bench's (tb/clamp.sp, held phase):
-*   - 0 to TREL = 50 us: RF off; VSTORE held from VH (0 -> 1.40 V in 1 us) through 10 ohm
-*     (BHOLD, a conductance from VGH), max step 2 ns, while the reference starts and RDY rises
-*     (before 40 us at every corner in the clamp bench).
-*   - TREL: the envelope rises to -5 dBm over 20 ns, the hold still on: the RF runs under the
-*     hold for 3 us (the history of entry 61 that made the crest-fed bias run away), the core's
-*     gate bias settling at the hold's 1.40 V.
+* Held start, as the clamp bench's (tb/clamp.sp, held phase), from the operating point:
+*   - t = 0: the operating point with VSTORE held at 1.40 V through 10 ohm (BHOLD, a conductance
+*     from VGH) and the RF off: the reference running and RDY high, the state that the earlier
+*     50 us hold with the RF off settled towards (docs/failures.md, entry 137).
+*   - TREL = 40 ns: the envelope has risen to -5 dBm over 20 ns, the hold still on: the RF runs
+*     under the hold for 3 us (the history of entry 61 that made the crest-fed bias run away), the
+*     core's gate bias settling at the hold's 1.40 V.
 *   - TFREE = TREL + 3 us: the hold's conductance goes to 0 over 20 ns; then 15 us into only
 *     1 Mohm and 20 pF (and the chip's own 40 pF store): VSTORE climbs to the clamp's knee.
-*   From 25 ns before TREL to the end, the stepguard holds every step under about 55 ps (the
-*   chain's step, tb/lib/rfenv.spice).
+*   Every step at most 55 ps (the chain's step), from the start.
 * Post (python/melrect/sleep.py): sleep_min_v, the lowest VSTORE from 2 us after TFREE;
 * sleep_level_v, VSTORE's mean over the last 2 us; rdy_falls after RDY's first rise (whole run);
 * gate_stress_v over the whole run, bridge and BBCC.
@@ -28,25 +27,26 @@
 .include tb/lib/rfenv.spice
 .include tb/lib/loads.spice
 .param vlo={sqrt(0.4*10**(-5/10))}
-.param trel=50u tfree={trel+3u} vhold=1.40
+.param trel=40n tfree={trel+3u} vhold=1.40
 XSRC sp sn env rfenv
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=1meg c=20p
 * envelope (peak volts): off, then -5 dBm from TREL (20 ns ramp)
 VENV env 0 PWL(0 0 {trel-20n} 0 {trel} {vlo})
-* hold of VSTORE: 0.1 S from VH until TFREE, released over 20 ns
-VH vh 0 PWL(0 0 1u {vhold})
+* hold of VSTORE: 0.1 S from VHOLD until TFREE, released over 20 ns; the run starts from the
+* operating point under the hold
+VH vh 0 DC {vhold}
 VGH gh 0 PWL(0 0.1 {tfree} 0.1 {tfree+20n} 0)
 BHOLD 0 vstore I = (v(vh) - v(vstore)) * v(gh)
-* step guard: under ~55 ps from 25 ns before TREL to the end
-VG1 g1 0 PWL(0 0 {trel-25n} 0 {trel-20n} 1)
-XG1 g1 stepguard freq=2.5e9
+* KLU, as the chain and the model bench (docs/failures.md, entries 70 and 72)
+.option klu
 .control
 set num_threads=1
 save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
-* TFREE + 15 us = 68 us (numbers: .control does not read .param)
-tran 20p 68u 0 2n uic
+* TFREE + 15 us = 18.04 us (numbers: .control does not read .param); no uic: the run starts
+* from the operating point
+tran 20p 18.04u 0 55p
 write sleep.raw v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.rdy) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 .endc
 .end

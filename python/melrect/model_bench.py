@@ -8,14 +8,17 @@ it in the project's root; it works in SIGNOFF_DIR):
    from 0 V until it has settled; its VSTORE is vstore_model_v;
 3. transistor level: the whole top (spice/melrect.spice) behind the board match and the source of
    tb/lib/rfenv.spice, into the same 20 kohm and 20 pF. VSTORE is held at vstore_model_v through
-   0.1 S with the RF off (steps up to 20 ns: cheap) while the reference settles, then the source comes on
-   under the hold (steps guarded near 55 ps from there on), and the hold is released over 2 us
-   (its conductance falls geometrically from 0.1 S to 1 uS, then to 0), so that VSTORE is never
-   pushed and the clamp's fast path does not fire (R9). The run goes on for >= 3 time constants
-   (20 kohm x the store) after the release; it is judged over its last 1 us, counted only if
-   VSTORE, VBN and VBP each drift < 0.5 % across that window (R10) and neither the clamp's fast
-   path (k2b low) nor its backstop (bkb low) is on in it while RDY is high (before RDY both feet
-   are on by RDY itself, and k2b reads low with the reference off, so it says nothing then).
+   0.1 S and the run starts from the operating point under that hold with the RF off: the state
+   that a hold with the RF off settles to (review R5's held start, with the reference settled;
+   a 35 us hold still left the clamp's loop settling, docs/failures.md, entry 137). The source
+   comes on under the hold 20 ns in (every step at most 55 ps from the start), and the hold is
+   released over 2 us (its conductance falls geometrically from 0.1 S to 1 uS, then to 0), so
+   that VSTORE is never pushed and the clamp's fast path does not fire (R9). The run goes on for
+   >= 3 time constants (20 kohm x the store) after the release; it is judged over its last
+   1 us, counted only if VSTORE, VBN and VBP each drift < 0.5 % across that window (R10) and
+   neither the clamp's fast path (k2b low) nor its backstop (bkb low) is on in it while RDY is
+   high (before RDY both feet are on by RDY itself, and k2b reads low with the reference off, so
+   it says nothing then).
 
 Prints error_ratio (the worst over the window of abs(model - transistor) / max(10 % of
 transistor, 20 mV)), vstore_tran_v (the window's mean) and vstore_model_v. Exits non-zero when a
@@ -41,7 +44,7 @@ CLOAD = 0.0           # no board capacitor: the store is the chip's own (row mod
                       # 20 kohm"); with sensitivity's 20 pF the run needs 1.2 us more (R10's cost)
 C_CHIP = 45e-12       # the top's own store CL (cap_mim 2 x 100 x 100 um, ~41 pF), wells, bridge
 TAU = RLOAD * (CLOAD + C_CHIP)
-T_RAMP = 1e-6         # the hold's voltage ramp from 0 V
+T_ON = 40e-9          # the source's turn-on ends here (a 20 ns ramp from the operating point)
 T_RF = 1.5e-6         # RF on under the full hold before the release starts, while the core's bias
                       # (VBN, VBP) settles: with 0.1 us, at -6 dBm (tt) VBN rose 0.137 -> 0.27 V
                       # over ~2 us after the release had begun, VSTORE dipped 40 mV, and VBN still
@@ -49,6 +52,7 @@ T_RF = 1.5e-6         # RF on under the full hold before the release starts, whi
 T_RF_LOW = 4e-6       # the same where the model's RDY stays low (VSTORE under the reference's
                       # minimum, -12 and -10 dBm): the core's VBN took ~5 us to settle after the
                       # RF's turn-on at -12 dBm, tt (docs/failures.md, entry 71)
+T_MAX = 55e-12        # the largest step (R10: 55 ps, 20 points a period), as the chain's
 T_RELEASE = 2e-6      # the release (R9: >= 2 us)
 T_AFTER = 3.2 * TAU   # after the release: >= 3 time constants (R10)
 T_WINDOW = 1e-6       # judged over the last 1 us (915 whole periods)
@@ -83,16 +87,6 @@ def model_card(root, corner):
     return path
 
 
-def card_params(path):
-    """The parameters of a generated card, {name: value}."""
-    out = {}
-    for line in open(path):
-        m = re.match(r"^\+\s*(\w+)\s*=\s*(\S+)", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
-
-
 def model_deck(root, corner, pdbm):
     """The model alone into 20 kohm and 20 pF, from 0 V; long enough for RDY and PG."""
     return f"""* model bench: the Verilog-A model alone at {pdbm} dBm, corner {corner}
@@ -111,6 +105,8 @@ write model_only.raw
 
 
 def tran_deck(root, pdbm, vhold, t_on, t_rf, t_end):
+    """The whole top held at vhold from its operating point; the source on at t_on, the hold
+    released from t_on + t_rf over T_RELEASE; every step <= T_MAX."""
     vpk = math.sqrt(0.4 * 10 ** (pdbm / 10.0))
     t_rel = t_on + t_rf
     t_rel_end = t_rel + T_RELEASE
@@ -131,23 +127,23 @@ XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r={RLOAD} c={CLOAD + 1e-15}
 * the source: off until {t_on * 1e6:.3f} us, on over 20 ns (peak {vpk:.5f} V)
 VENV env 0 PWL(0 0 {t_on - 20e-9:.9g} 0 {t_on:.9g} {vpk:.6g})
-* the hold: 0 -> VHOLD in 1 us, 0.1 S; from {t_rel * 1e6:.3f} us the conductance falls as
-* 10^v(lg), lg from -1 to -6 over {T_RELEASE * 1e6:.1f} us (1 uS, against the load's 50 uS), then 0
-VH vh 0 PWL(0 0 {T_RAMP:.9g} {vhold:.6f})
+* the hold: VHOLD through 0.1 S from the operating point; from {t_rel * 1e6:.3f} us the conductance
+* falls as 10^v(lg), lg from -1 to -6 over {T_RELEASE * 1e6:.1f} us (1 uS, against the load's 50 uS),
+* then 0
+VH vh 0 DC {vhold:.6f}
 VLG lg 0 PWL(0 -1 {t_rel:.9g} -1 {t_rel_end:.9g} -6)
 VON on 0 PWL(0 1 {t_rel_end:.9g} 1 {t_rel_end + 1e-9:.9g} 0)
 BHOLD 0 vstore I = (v(vh) - v(vstore)) * v(on) * pow(10, v(lg))
-* max step 20 ns while the RF is off (the clamp bench's 2 ns cost ~1 min here for nothing); the
-* step guard holds it near 55 ps from 40 ns before the RF's turn-on to the end
-VG1 g1 0 PWL(0 0 {t_on - 45e-9:.9g} 0 {t_on - 40e-9:.9g} 1)
-XG1 g1 stepguard freq=2.5e9
 * KLU: at -6 dBm, tt, VSTORE over the window 1.24343 V against 1.24317 V with the default solver,
 * in 5.6 min against 6.5 (docs/failures.md, entry 72)
 .option klu
 .control
 set num_threads=1
 save {saves}
-tran 20p {t_end:.9g} 0 20n uic
+* no uic: the run starts from the operating point under the hold with the RF off (judge() prints
+* RDY at the turn-on beside the model's). Max step {T_MAX * 1e12:.0f} ps throughout: the truncation-error
+* guard that the earlier RF-off hold needed rejected about a quarter of its steps (entry 137)
+tran 20p {t_end:.9g} 0 {T_MAX:.3g}
 write model_tran.raw {saves}
 .endc
 .end
@@ -178,12 +174,10 @@ def main():
     rdy_model = float(w["v(ndut#r)"][-1]) > 0.5
     print(f"vstore_model_v = {v_model:.6f}")
 
-    # 3. transistor level, held at the model's VSTORE. The reference settles under the hold with
-    # the RF off (cheap): the hold reaches VSTORE in 1 us, RDY follows the model's fitted delay
-    # (tau_rdy ln 2, from the corner's transistor runs), given 1.5 times over and 2 us more. Where
-    # the model's RDY stays low (VSTORE under the reference's minimum), 5 us.
-    tau_rdy = card_params(model_card(root, corner))["tau_rdy"]
-    t_on = T_RAMP + 1.5 * tau_rdy * math.log(2.0) + 2e-6 if rdy_model else T_RAMP + 0.1e-6
+    # 3. transistor level, held at the model's VSTORE from its operating point (the reference
+    # settled, RF off); the source on at T_ON. Where the model's RDY stays low (VSTORE under the
+    # reference's minimum) the core's bias is given T_RF_LOW under the hold, else T_RF.
+    t_on = T_ON
     t_rf = T_RF if rdy_model else T_RF_LOW
     t_end = t_on + t_rf + T_RELEASE + T_AFTER
     with open(os.path.join(rundir, "model_tran.sp"), "w") as fh:

@@ -17,10 +17,12 @@ written by python/melrect/fit_model.py (`make model-fit`) from the project's own
 
 python/melrect/model_bench.py, the command bench `model`: one run a corner and power. It
 compiles the model in the run folder, runs it into 20 kohm from its operating point, then the
-whole top behind the match into 20 kohm, held at the model's VSTORE through 0.1 S with the RF off
-(20 ns steps) until RDY (the fitted delay, 1.5 times over), the RF on under the hold (1.5 us;
-4 us where the model's RDY stays low), the hold released over 2 us (conductance 0.1 S -> 1 uS
-geometrically), then 2.9 us (3.2 x 20 kohm x 45 pF) and judged over the last 1 us.
+whole top behind the match into 20 kohm, held at the model's VSTORE through 0.1 S, from its
+operating point with the RF off (the reference settled; the runs below, made up to commit 9fbe5e1,
+held from 0 V with the RF off until RDY instead: docs/failures.md, entry 137), the RF on under
+the hold (1.5 us; 4 us where the model's RDY stays low), the hold released over 2 us
+(conductance 0.1 S -> 1 uS geometrically), then 2.9 us (3.2 x 20 kohm x 45 pF) and judged over
+the last 1 us; every step at most 55 ps.
 
 No board capacitor on VSTORE: the row reads "into 20 kohm"; with the sensitivity bench's 20 pF
 the run needs 1.2 us more of RF (about 1.2 min at tt).
