@@ -101,6 +101,9 @@ X6 V6 R6 rampcopy inor=378u
 X7 V7 R7 rampcopy inor=540u
 X8 V8 R8 dipcopy inor=270u
 X9 V9 R9 vrefcopy inor=270u
+* KLU (review R5's lever): at tt the same vstore_max_v (1.82201 V) and rdy_falls (0) as the default
+* solver, in 101 s against 115 s on a shared machine (docs/failures.md, entry 137)
+.option klu
 .control
 set num_threads=1
 tran 2n 65u 0 20n uic

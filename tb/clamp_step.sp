@@ -28,6 +28,9 @@ XREF VSTORE 0 VREF VBP RDY nano_ref
 VTG TG 0 PULSE(0 1 250u 0.1n 0.1n 0.1n 0.4n 500)
 RTG TG 0 1meg
 XCLAMP VSTORE 0 VREF VBP RDY clamp
+* KLU (review R5's lever): at tt the same vstore_max_v (1.91413 V) and vstore_range_v (2.012 mV) as
+* the default solver in the CI rehearsal of commit db9523f (entry 137)
+.option klu
 .control
 set num_threads=1
 tran 0.1n 280u 0 0.5n uic

@@ -22,6 +22,9 @@ CDPW nb vstore 0.5p
 XLOAD vstore 0 rcload r=1meg c=20p
 VH vh 0 PWL(0 0 0.1u 1.52)
 RH vh vstore 10
+* KLU (review R5's lever): at tt the same vdiff_max_v (1.9536 V), gate_stress_v (1.9246 V) and
+* bulk_fwd_v (0.19332 V) as the default solver in the CI rehearsal of commit db9523f (entry 137)
+.option klu
 .control
 set num_threads=1
 save v(vstore) v(xdut.a) v(xdut.c) v(nb) v(pb) v(xdut.gn0) v(xdut.gn1) v(xdut.gp0) v(xdut.gp1)

@@ -13,6 +13,10 @@ XSRC sp sn rfsrc pdbm=-5
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=2k c=100p
+* KLU (review R5's lever): at tt, pce_pct 46.9855 % against 46.9899 % with the default solver and
+* bulk_fwd_v 0.09176 V against 0.09181 V; 511 s against 631 s, on a shared machine under different
+* loads (docs/failures.md, entry 137)
+.option klu
 .control
 set num_threads=1
 tran 20p 4u 0 27p uic

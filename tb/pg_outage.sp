@@ -41,6 +41,9 @@ X2 v2 pg2 outcopy
 X3 v3 pg3 outcopy
 X4 v4 pg4 outcopy
 
+* KLU (review R5's lever): at tt, 70 C, vstore_at_rise_v 1.2316 V and vref_err_v 5.88 mV against
+* 1.2314 V and 5.93 mV with the default solver in the CI rehearsal of commit db9523f (entry 137)
+.option klu
 .control
 set num_threads=1
 save v(v1) v(v2) v(v3) v(v4) v(pg1) v(pg2) v(pg3) v(pg4) v(x1.vref) v(x2.vref) v(x4.vref)

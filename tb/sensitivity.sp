@@ -26,7 +26,9 @@ XSRC sp sn rfsrc pdbm=-12
 XMATCH sp sn rfp rfn match
 XDUT rfp rfn vstore pg 0 melrect
 XLOAD vstore 0 rcload r=20k c=20p
-.option reltol=1e-4
+* KLU (review R5's lever): at ff_hot the same vstore_v (0.45788 V) and settle_us (6) as the default
+* solver in the CI rehearsal of commit db9523f, in 12.8 min against 14.6 (docs/failures.md, entry 137)
+.option reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vstore) v(xdut.xcore.a) v(xdut.xcore.c) v(xdut.nb) v(xdut.pb) v(xdut.xcore.vbn)
