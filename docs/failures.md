@@ -1549,6 +1549,55 @@ devices. tt only.
     pg_hysteresis_mismatch 0.13317 V (was 0.13052 V), pg_rise_mismatch 1.1777 V (was 1.1733 V),
     all met.
 
+## CI's run time (the refused landing of stop 20)
+
+137. **CI did not finish within its 120 minutes on the landing machine (commit 9fbe5e1), as the
+    rehearsal of commit db9523f had run 129 min.** The machine itself had slowed: on an idle
+    machine this session clamp_ramp at tt took 115 s on commit 9fbe5e1 and 111 s on commit
+    c53cf4f (same deck but for nano_ref's two devices; the two side by side with two pce runs),
+    against 1.05 min a run in that commit's own rehearsal. So the cost had to come down by a third, and the chain (the longest run) had to
+    stop ending the run. Scratch runs of the model bench's transistor deck (copied from the
+    rehearsal's tt -4 and -12 dBm folders, `rusage all`), each beside five to seven others:
+    - the RF-off hold needs a truncation-error guard (tb/lib/rfenv.spice, stepguard) to keep the
+      RF part under 55 ps, and that guard rejects about a quarter of all time points (tt -4 dBm:
+      46,122 rejected of 178,852, 3.5 Newton iterations a point; -12 dBm: 74,820 of 253,405) where
+      a plain max step of 55 ps rejects 2 to 6 %; 611 s and 720 s a run;
+    - a larger step: guard at 1.8 GHz (69 ps median) 459 s, 1.5 GHz (80 ps) 423 s, VSTORE in the
+      window +1.8 mV at -4 dBm but +17.6 mV at -12 dBm (0.5892 -> 0.6069 V): not taken;
+    - ngspice's device bypass (`.option bypass=1`): 551 s, VSTORE -24 mV: not taken;
+    - three guard capacitors at 120 degrees: 7,049 rejected of 67,218, 20 % faster than the pair;
+      six at 30 degrees, and an offset under the sine, rejected more: not taken;
+    - adopted: the held start from the operating point under the hold with the RF off (the state
+      the RF-off hold settles towards), then a plain 55 ps max step from t = 0 and no guard.
+      At -4 dBm 459 s against 611 s, 7,212 rejected of 127,339; at -12 dBm 492 s against 720 s,
+      none rejected. The window's VSTORE moved -4 dBm 1.4920 -> 1.5069 V and -12 dBm 0.5892 ->
+      0.5767 V: after the 35 us hold the clamp's foot gate FGA still sat at 0.39 V and falling at
+      the RF's turn-on (0.65 V at 20 us), so the old window judged a loop still letting go; from
+      the operating point FGA starts at 0.04 V. Both windows pass the drift rule, so the row's
+      judgement is of a quasi-steady state either way (R1, R10).
+    The same start in the sleep bench (tt: 22.6 min against 34.7 in the rehearsal; sleep_min
+    1.5105 V, was 1.4925; sleep_level 1.5140 V, was 1.5010; gate stress 1.9195 V, was 1.8852;
+    rdy_falls 0) and the clamp bench's held run (tt: 23.4 min against 28.4; vstore_max 1.8720 V,
+    was 1.8696; clamp_vdiff 2.2843 V, was 2.2835; clamp_gate_stress 2.2288 V, was 2.2244; bulk
+    0.1861 V, was 0.1887); sleep at ss_cold: sleep_min 1.5084 V, sleep_level 1.5242 V, gate
+    stress 1.8596 V (was 1.5197, 1.5208 and 1.9007 V); sleep at ff_hot: sleep_min 1.4268 V,
+    sleep_level 1.4281 V (was 1.4233 and 1.4257 V, still missed) and gate stress 1.9651 V, was
+    1.8125 V: a new miss of sleep_gate_stress (signoff/pending), at 43 ns, just after the RF's 20
+    ns turn-on, MN0's gate-drain, where the n gates' bias starts from its DC level (VBN 0.189 V,
+    pulled to -0.01 V within 0.5 us); the same turn-on stress as clamp_gate_stress's (R3), seen
+    here once the start is the settled one. KLU (review R5's lever) where it read the
+    same figure: pce at tt 46.9855 against 46.9899 %, clamp_ramp at tt the same vstore_max_v
+    1.82201 V, sensitivity at ff_hot the same 0.45788 V, core_hot at tt the same three figures,
+    clamp_step at tt the same 1.91413 V and 2.012 mV, pg_outage at tt 70 C 1.2316 against 1.2314 V
+    (all `signoff sim ... --corner`, scratch copies of commit 9fbe5e1 with the change, against
+    the same bench without it: on commit 9fbe5e1 for pce and clamp_ramp, in the rehearsal of
+    commit db9523f for the others); not taken on the clamp bench, where it moved vstore_max
+    1.8720 -> 1.8705 V and the gate stress 2.2288 -> 2.2267 V at tt for 8 % of its time. The
+    chain moved to its own configuration (signoff/melrect_chain.toml), run beside melrect.toml,
+    since signoff started it only after the model's 30 runs. The planted fault no_startup_kick's
+    patch applied only with fuzz after the brown-out's heading in nano_ref changed (commit
+    69b4eaf): remade on the current file.
+
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
   stop before a second `stop when time > T` and `resume`, or the first fires again at once.
