@@ -95,11 +95,13 @@ def test_harvest_against_the_clamp_reads_the_cards(tmp_path):
         datasheet.harvest_margins(str(tmp_path))
 
 
-def test_model_accuracy_without_a_value_is_written_from_the_model_runs(tmp_path):
+def test_model_accuracy_without_a_value_is_written_from_the_model_runs(tmp_path, monkeypatch):
     """A run whose refused windows leave model_accuracy "not measured": the status names what the
     judged windows gave and what the windows run on past (model_status.RUN_ON) gave, and a refused
     window that was not run on as having no value."""
     from melrect import model_status
+    # a refused window run on past it (a stand-in figure pair: RUN_ON is empty on this commit)
+    monkeypatch.setattr(model_status, "RUN_ON", {"tt_pin_dbm_-10": (0.784, 0.675)})
     run = fake_run(tmp_path)
     spec = run / "spec"
     about = {n: a for n, a, _ in datasheet.row_names()}["model_accuracy"]

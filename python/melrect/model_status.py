@@ -2,11 +2,13 @@
 run leaves it without a value (the README's table and the datasheet both write it).
 
 A model run whose window is refused (VSTORE, VBN or VBP still drifting across it) prints no
-error_ratio, and the sign-off then writes the row "not measured". Three such windows of the CI
-rehearsal of commit c53cf4f were run on past the window in scratch copies of their decks until
-transistor level settled (docs/failures.md, entries 132 and 133): RUN_ON holds the model's VSTORE
-and the settled transistor-level VSTORE each gave, from which their error ratio follows as the
+error_ratio, and the sign-off then writes the row "not measured". RUN_ON holds, for a refused
+window run on past the window in a scratch copy of its deck until transistor level settled, the
+model's VSTORE and the settled transistor-level VSTORE, from which its error ratio follows as the
 model bench computes it. A refused window that is not in RUN_ON is written as having no value.
+RUN_ON is empty: the three windows run on so far (docs/failures.md, entries 132 and 133) were
+run on the bench's earlier start, a hold from 0 V with the RF off, which the bench no longer
+uses since commit b8bf0f0 (entry 137).
 """
 import glob
 import os
@@ -15,13 +17,9 @@ import re
 FIG = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # corner_pin_dbm_P: (model VSTORE, transistor-level VSTORE run on past the window), V
-RUN_ON = {
-    "tt_pin_dbm_-10": (0.784, 0.675),
-    "ff_hot_pin_dbm_-10": (0.667, 0.577),
-    "ff_hot_pin_dbm_-8": (0.898, 0.597),
-}
+RUN_ON = {}
 RUN_ON_SOURCE = ("windows refused in this run, transistor level run on past them in scratch copies "
-                 "of the CI rehearsal of commit c53cf4f (docs/failures.md, entries 132 and 133)")
+                 "of their decks")
 
 
 def run_figures(spec, bench):
@@ -87,7 +85,7 @@ def status(model_runs):
         parts.append(f"missed at {_list(missed_on, ratios)}: {RUN_ON_SOURCE}")
     if met:
         worst = max(met, key=lambda r: ratios[r])
-        other = "the other " if len(met) < len(model_runs) else ""
+        other = "the other " if missed_here or missed_on else ""
         parts.append(f"met at {other}{len(met)} corner-powers (worst {ratios[worst]:.3f}, {_where(worst)})")
     if no_value:
         parts.append("no value at " + ", ".join(_where(r) for r in sorted(no_value, key=_order))
