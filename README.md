@@ -51,13 +51,13 @@ bench simulates the extracted core.
 
 ## Table of results
 
-Made by `signoff run signoff/melrect.toml (in `bash .ci/run`)` at commit db9523f; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
+Made by `signoff run signoff/melrect.toml and signoff/melrect_chain.toml, in bash .ci/run` at commit 89989ad; corners tt (27 C), ss_cold (0 C), ff_hot (70 C) as the specification's limits file gives them; mismatch rows over 30 samples.
 
 | Row | Kind | Limit | tt figure | Worst figure (where) | Status |
 |---|---|---|---|---|---|
-| pce | specification | >= 25 % | 46.9899 | 42.106 (ff_hot) | met on the schematic |
+| pce | specification | >= 25 % | 46.9855 | 42.106 (ff_hot) | met on the schematic |
 | vstore_sensitivity | specification | >= 0.4 V | 0.51917 | 0.45788 (ff_hot) | met on the schematic |
-| vstore_clamp | specification | <= 1.95 V | 1.86959 | 1.8696 (tt) | met on the schematic |
+| vstore_clamp | specification | <= 1.95 V | 1.87195 | 1.8803 (ss_cold) | met on the schematic |
 | pg_rise | specification | 0.98 to 1.22 V | 1.10352 | 1.1084 (ss_cold temp=70) | met on the schematic |
 | pg_rise_mismatch | specification | 0.98 to 1.22 V | - | 1.1777 (ss_cold temp=70, 3sigma of 30 samples) | met on the schematic |
 | pg_hysteresis | specification | 0.06 to 0.16 V | 0.11968 | 0.12582 (ss_cold temp=0) | met on the schematic |
@@ -65,110 +65,113 @@ Made by `signoff run signoff/melrect.toml (in `bash .ci/run`)` at commit db9523f
 | pg_burst | specification | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | quiescent_current | specification | <= 400 nA | 249.164 | 249.16 (tt) | met on the schematic |
 | pg_response | specification | <= 200 us | 88.2263 | 105.94 (ss_cold) | met on the schematic |
-| bulk_bias_pce | specification | <= 0.3 V | 0.09181 | 0.10688 (ff_hot) | met on the schematic |
-| bulk_bias_clamp | specification | <= 0.3 V | 0.18865 | 0.22328 (ff_hot) | met on the schematic |
+| bulk_bias_pce | specification | <= 0.3 V | 0.09176 | 0.10688 (ff_hot) | met on the schematic |
+| bulk_bias_clamp | specification | <= 0.3 V | 0.18614 | 0.22345 (ff_hot) | met on the schematic |
 | pg_chatter | specification | 2 to 2 | 2.0 | 2 (tt temp=0) | met on the schematic |
 | pg_chatter_mismatch | specification | 2 to 2 | - | 2 (tt temp=0 sample 1) | met on the schematic |
-| model_accuracy | specification | <= 1 | - | - | missed at tt -10 dBm (1.64) in this run; missed at ff_hot -10 dBm (1.56) and ff_hot -8 dBm (5.04): windows refused in this run, transistor level run on past them in scratch copies of the CI rehearsal of commit c53cf4f (docs/failures.md, entries 132 and 133); met at the other 27 corner-powers (worst 0.576, ss_cold -12 dBm) |
+| model_accuracy | specification | <= 1 | - | - | met at 26 corner-powers (worst 0.495, ss_cold -12 dBm); no value at tt -12 dBm, ss_cold -10 dBm, ss_cold -4 dBm, ff_hot -12 dBm (window refused, not run on) |
 | pg_ripple_rejection | specification (stretch) | >= 30 dB | 50.1728 | 43.876 (ss_cold) | met on the schematic (stretch) |
-| chain_vstore | own | >= 1.4 V | 1.460491 | 1.4127 (ff_hot) | met on the schematic |
-| chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
-| chain_pg_level | own | >= 0.98 V | 1.45378 | 1.4042 (ff_hot) | met on the schematic |
-| chain_gate_stress | own | <= 1.95 V | 1.6471 | 1.6713 (ff_hot) | met on the schematic |
-| pg_low | own | <= 0.3 | 0.0002 | 0.0004 (ff_hot) | met on the schematic |
 | pg_low_ramp | own | <= 0.3 | 0.0121 | 0.0173 (ss_cold) | met on the schematic |
-| chain_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | pg_ramp_level | own | >= 0.98 V | 1.23517 | 1.191 (ff_hot) | met on the schematic |
-| clamp_vdiff | own | <= 1.95 V | 2.28346 | 2.2835 (tt) | missed on the schematic |
+| clamp_vdiff | own | <= 1.95 V | 2.2843 | 2.2843 (tt) | missed on the schematic |
 | bulk_bias_hot | own | <= 0.3 V | 0.19332 | 0.22433 (ff_hot) | met |
-| sleep_min | own | >= 1.4 V | 1.49252 | 1.4233 (ff_hot) | met on the schematic |
-| sleep_level | own | >= 1.45 V | 1.50097 | 1.4257 (ff_hot) | missed on the schematic |
+| sleep_min | own | >= 1.4 V | 1.51052 | 1.4268 (ff_hot) | met on the schematic |
+| sleep_level | own | >= 1.45 V | 1.51398 | 1.4281 (ff_hot) | missed on the schematic |
 | sleep_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
-| sleep_gate_stress | own | <= 1.95 V | 1.88522 | 1.9007 (ss_cold) | met on the schematic |
+| sleep_gate_stress | own | <= 1.95 V | 1.91947 | 1.9651 (ff_hot) | missed on the schematic |
 | clamp_ramp | own | <= 1.95 V | 1.82201 | 1.8516 (ss_cold) | met on the schematic |
-| clamp_ramp_mismatch | own | <= 1.95 V | - | 1.8369 (tt sample 12) | met on the schematic |
+| clamp_ramp_mismatch | own | <= 1.95 V | - | 1.8366 (tt sample 12) | met on the schematic |
 | rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | rdy_held_clamp | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | clamp_knee | own | 1.4 to 1.65 V | 1.52466 | 1.5208 (ff_hot) | met on the schematic |
 | clamp_knee_mismatch | own | 1.4 to 1.65 V | - | 1.6242 (tt, 3sigma of 30 samples) | met on the schematic |
-| clamp_gate_stress | own | <= 1.95 V | 2.22443 | 2.2244 (tt) | missed on the schematic |
+| clamp_gate_stress | own | <= 1.95 V | 2.22881 | 2.2288 (tt) | missed on the schematic |
 | clamp_power_step | own | <= 1.95 V | 1.91413 | 1.9214 (ss_cold) | met on the schematic |
 | clamp_settle_range | own | <= 0.05 V | 0.002012 | 0.003391 (ff_hot) | met on the schematic |
 | pg_early_quiet | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 | pg_delay | own | <= 20 us | 6.18729 | 9.1351 (ss_cold) | met on the schematic |
 | outage_pg_level | own | >= 0.98 V | 1.24471 | 1.1943 (ff_hot temp=70) | met on the schematic |
-| outage_vref | own | <= 0.02 V | 0.00586 | 0.01056 (ss_cold temp=27) | met on the schematic |
+| outage_vref | own | <= 0.02 V | 0.00586 | 0.01054 (ss_cold temp=27) | met on the schematic |
 | outage_pg_low | own | <= 0 | 0.0 | 0 (tt temp=0) | met on the schematic |
+| chain_vstore | own | >= 1.4 V | 1.460491 | 1.4127 (ff_hot) | met on the schematic |
+| chain_pg_once | own | 1 to 1 | 1.0 | 1 (tt) | met on the schematic |
+| chain_pg_level | own | >= 0.98 V | 1.45378 | 1.4042 (ff_hot) | met on the schematic |
+| chain_gate_stress | own | <= 1.95 V | 1.6471 | 1.6713 (ff_hot) | met on the schematic |
+| pg_low | own | <= 0.3 | 0.0002 | 0.0004 (ff_hot) | met on the schematic |
+| chain_rdy_held | own | <= 0 | 0.0 | 0 (tt) | met on the schematic |
 
-That run is the CI rehearsal of this session (`bash .ci/run` on a clean clone of commit db9523f,
-empty HOME, a copy of the shared folder beside it, 8 cores, nothing else running: **rc 0 in 129
-min**, over CI's 120-minute limit: every bench ran about 1.5 times as long as in the rehearsal of
-commit c53cf4f on this machine, 922.6 core-minutes against 591.5, of which the new pg_outage bench
-is 14.8). rect_core alone (`signoff run signoff/rect_core.toml`, same run, beside melrect's): DRC
-(KLayout and Magic), LVS and extraction clean, its row core_pce met; its last line was **SIGNOFF
-PASS rect_core** (14,259 um2). The last line for melrect was **SIGNOFF OPEN melrect (not signed
-off)**: its spec stage passed 39 of 43 items, and each of the four it did not pass is on
-`signoff/pending` with its figures: model_accuracy (no value: two windows refused for drift; its
-status in the table above), clamp_vdiff (2.2835 V), clamp_gate_stress (2.2244 V) and sleep_level
-(1.4257 V at ff_hot). Planted faults: four of four caught. pytest: 47 passed. The figures of the
-table and of docs/datasheet.md (generated from this run) are this run's; commits after db9523f
-change the model_accuracy status's wording in the two generators (pytest rerun) and the docs.
+That run is the CI rehearsal of this session (`bash .ci/run` on a clean clone of commit 89989ad,
+empty HOME, a copy of the shared folder beside it, 8 cores, nothing else running): **rc 0 in 109
+min**, under CI's 120-minute limit by 11 min and over review R5's budget of 90. Its three sign-off
+lines: **SIGNOFF OPEN melrect (not signed off)**: spec 32 of 37 items passed, and each of the five
+it did not pass is on `signoff/pending` with its figures: model_accuracy (no value: four windows
+refused for VBP's drift; met at the other 26 corner-powers, its status in the table above),
+clamp_vdiff (2.2843 V), clamp_gate_stress (2.2288 V), sleep_level (1.4281 V at ff_hot) and
+sleep_gate_stress (1.9651 V at ff_hot); planted faults four of four caught. **SIGNOFF PASS
+melrect_chain** (its six rows). **SIGNOFF PASS rect_core**: DRC (KLayout and Magic), LVS and
+extraction clean, its row core_pce met (14,259 um2). pytest: 49 passed. The table's figures and
+docs/datasheet.md (generated from this run) are this run's; the commit after 89989ad changes the
+model_accuracy status's wording in the generators and empties model_status.RUN_ON (pytest rerun)
+and the docs.
 
-Core-minutes by bench in that run (`python3 python/melrect/runtimes.py` on its
-build/signoff/melrect/spec, which `.ci/run` prints; one ngspice a run on one core; the faults'
-reruns (329 s) and rect_core's sign-off are not in it):
+Minutes by bench in that run (`python3 python/melrect/runtimes.py` on its two spec folders, which
+`.ci/run` prints). Each run is one ngspice on one core, but the three configurations run side by
+side and kept 11 to 14 runs on the 8 cores until the chain ended (near 80 min), so a run's wall
+time here also counts its waits for a core: 1020.7 minutes of runs in 109 minutes of CI. The
+faults' reruns (339 s, after the spec stage) and rect_core's sign-off (416 s of its spec) are not
+in it:
 
 | Bench | Runs | Core-minutes | Longest run (min) | Where |
 |---|---|---|---|---|
-| model | 30 | 379.3 | 16.2 | ff_hot_pin_dbm_-10 |
-| chain | 3 | 135.4 | 57.5 | ss_cold |
-| sleep | 3 | 107.4 | 36.9 | ff_hot |
-| clamp | 3 | 82.8 | 28.4 | tt |
-| clamp_ramp | 33 | 62.3 | 2.1 | tt_sample_6 |
-| sensitivity | 3 | 53.3 | 19.4 | ss_cold |
-| pce | 3 | 31.0 | 10.7 | ss_cold |
-| clamp_step | 3 | 25.4 | 8.6 | ff_hot |
-| pg_outage | 9 | 14.8 | 1.9 | ss_cold_temp_70 |
-| pg_threshold | 189 | 11.2 | 0.1 | ss_cold_temp_70_sample_7 |
-| core_hot | 3 | 9.5 | 3.2 | ff_hot |
-| clamp_iv | 33 | 6.7 | 0.2 | tt_sample_25 |
-| pg_ripple | 3 | 1.4 | 0.5 | tt |
-| pg_burst | 3 | 1.0 | 0.4 | ss_cold |
-| pg_early | 3 | 0.5 | 0.2 | ff_hot |
-| pg_ramp | 3 | 0.3 | 0.1 | ss_cold |
+| model | 30 | 376.9 | 17.5 | tt_pin_dbm_-12 |
+| chain | 3 | 203.3 | 85.7 | ss_cold |
+| clamp | 3 | 117.5 | 40.6 | ss_cold |
+| sensitivity | 3 | 73.7 | 27.5 | tt |
+| sleep | 3 | 70.2 | 24.5 | tt |
+| clamp_ramp | 33 | 56.1 | 1.9 | tt_sample_7 |
+| pce | 3 | 45.7 | 15.3 | ff_hot |
+| clamp_step | 3 | 25.5 | 8.7 | ff_hot |
+| pg_threshold | 189 | 18.5 | 0.2 | tt_temp_0_sample_2 |
+| pg_outage | 9 | 13.3 | 1.7 | ss_cold_temp_0 |
+| core_hot | 3 | 9.6 | 3.3 | ss_cold |
+| clamp_iv | 33 | 6.1 | 0.2 | tt_sample_2 |
+| pg_burst | 3 | 1.8 | 0.7 | ff_hot |
+| pg_ripple | 3 | 1.2 | 0.5 | ff_hot |
+| pg_ramp | 3 | 0.6 | 0.2 | ss_cold |
+| pg_early | 3 | 0.4 | 0.1 | tt |
 | pg_delay | 3 | 0.3 | 0.1 | ss_cold |
 | iq | 1 | 0.0 | 0.0 | tt |
-| all | 331 | 922.6 | | |
+| all | 331 | 1020.7 | | |
 
 Known defects, open (docs/failures.md; each a repair of the review of milestone 2):
-- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.2836 V and clamp_gate_stress 2.2249 V at
+- **+5 dBm overstresses the bridge (R3).** clamp_vdiff 2.2843 V and clamp_gate_stress 2.2288 V at
   worst in that run, set by the RF's turn-on and the first microsecond after a step. The gates'
   clips (entries 120 to 127 and 130) are merged and took 60 to 140 mV off the gate stress; the RF
   limiter (entries 111 to 114) is too slow for those instants and is not merged.
-- **The MCU asleep at ff_hot (R1).** sleep_level 1.4257 V at ff_hot against 1.45 V (the lvt pfets'
-  leakage); the other three sleep rows met at every corner.
-- **The model's judgement (R10).** model_accuracy missed at tt -10 dBm (error_ratio 1.64 in that
-  run, judged: the model reads 0.784 V where transistor level settles at 0.675 V) and at ff_hot -10
-  and -8 dBm (windows refused for drift in that run; run on past them in scratch copies of the
-  rehearsal of commit c53cf4f: 1.56 and 5.04), met at the other 27 corner-powers; the model follows
-  the core's own forced I-V there (entries 131 to 133); the held start and the cold start still
-  differ by 25 to 71 mV at -12 dBm (docs/model.md).
+- **The MCU asleep at ff_hot (R1).** sleep_level 1.4281 V at ff_hot against 1.45 V (the lvt
+  pfets' leakage), and sleep_gate_stress 1.9651 V there against 1.95 V: MN0's gate-drain at the
+  RF's turn-on under the hold, once the bench starts from the settled state (entry 137; the same
+  turn-on stress as R3's); sleep_min and sleep_rdy_held met at every corner.
+- **The model's judgement (R10).** model_accuracy met at 26 of 30 corner-powers in that run (worst
+  0.495, ss_cold -12 dBm), with no value at tt -12, ss_cold -10, ss_cold -4 and ff_hot -12 dBm,
+  whose windows were refused for VBP's drift (0.57 to 0.98 % against 0.5 %). tt -10 and ff_hot
+  -10 / -8 dBm, missed or refused with the earlier start, are met (0.199 / 0.035 / 0.040).
 - **Cold start at -10 dBm at ff_hot** stalls at 0.736 V: the clamp's start-up stacks draw 18 uA
   before RDY there (R4, entry 110).
-- **Run time (R5).** 129 min in that run, over CI's 120-minute limit (the rehearsal of commit
-  c53cf4f: 86 min, and the last landing's CI 89 min): this machine ran every bench about 1.5 times
-  as long that day; the model's 30 runs are 379 core-minutes there and signoff starts the chain and
-  sleep benches after them, so the chain's 57.5 min at ss_cold ends the run.
+- **Run time (R5).** 109 min in that run, 11 min under CI's limit, on a machine that runs every
+  bench about 1.5 to 1.8 times as long as in the rehearsal of commit c53cf4f (86 min then); the
+  total work sets it (the machine is full until the faults' reruns), so a slower machine would
+  run past 120 min.
 
 ![chain at tt](docs/plots/chain_tt.png)
 
 The chain at tt (python/melrect/plots.py, as `make plots` runs it, on the chain's raw file of the
-CI rehearsal of commit c53cf4f, the core with the gates' clips): the floating source at -5 dBm
+CI rehearsal of commit 89989ad, signoff/melrect_chain.toml): the floating source at -5 dBm
 charges the 500 pF store from 0 V; until RDY both start-up stacks of the clamp hold VSTORE near
 1.16 V; from RDY (near 27 us) the loop keeps the feet off below the knee; PG rises once at
-1.453 V (29.45 us) and the MCU's 2 mA bursts run while VSTORE stays over 1.40 V (1.436 V over the
-last 2 us of the run, 4 us after PG; peak 1.460 V). PG reads at most 0.0002 of VSTORE before VSTORE
-first passes 0.9 V; the gates' stress peaks at 1.647 V (same run).
+1.454 V (29.42 us) and the MCU's 2 mA bursts run while VSTORE stays over 1.40 V (1.436 V over
+the last 2 us of the run, 4 us after PG; peak 1.460 V). PG reads at most 0.0002 of VSTORE before
+VSTORE first passes 0.9 V; the gates' stress peaks at 1.647 V (same run).
 
 ![rect_core layout](docs/plots/rect_core_layout.png)
 
@@ -198,7 +201,7 @@ row and their two reservoirs at the cap row's ends. 14,259 um2 (commit 3783385).
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/melrect.toml` (every row, on the extracted core), `signoff run signoff/melrect_chain.toml` (the chain's rows) and `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) side by side; 129 minutes in the CI rehearsal of commit db9523f (`bash .ci/run`, 8 cores, every bench about 1.5 times as long as in the 86 minutes of commit c53cf4f; README, table of results) |
+| `make test` | the test command: pytest, `make layout`, then `signoff run signoff/melrect.toml` (every row, on the extracted core), `signoff run signoff/melrect_chain.toml` (the chain's rows) and `signoff run signoff/rect_core.toml` (DRC, LVS, extraction and the core's own row) side by side; 109 minutes in the CI rehearsal of commit 89989ad (`bash .ci/run`, 8 cores; README, table of results) |
 | `make venv` | build/venv from requirements.txt; every target below that runs Python makes it first, so a fresh clone needs no step before `make sim` or `make test` |
 | `make layout` | rect_core's GDS from layout/rect_core.py into build/gds (never committed) |
 | `make sim` | the main job: the benches pce, sensitivity, core_hot, clamp_step and pg_delay at tt side by side, then the results table (it exits non-zero, after its table, when a row on `signoff/pending` is missed); 13 minutes on a fresh clone of commit 7e78997 with an empty HOME (8 cores, nothing else running; budget 20): it made build/venv and the GDS itself, printed its table and exited 0 |

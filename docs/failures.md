@@ -1596,7 +1596,14 @@ devices. tt only.
     chain moved to its own configuration (signoff/melrect_chain.toml), run beside melrect.toml,
     since signoff started it only after the model's 30 runs. The planted fault no_startup_kick's
     patch applied only with fuzz after the brown-out's heading in nano_ref changed (commit
-    69b4eaf): remade on the current file.
+    69b4eaf): remade on the current file. The CI rehearsal of commit 89989ad (`bash .ci/run` on a
+    clean clone, empty HOME, the shared folder beside it, 8 cores): rc 0 in 109 min, the spec
+    stage 103 min, the faults 5.7 min; SIGNOFF OPEN melrect (32 of 37; model_accuracy, clamp_vdiff,
+    clamp_gate_stress, sleep_level and sleep_gate_stress on signoff/pending), SIGNOFF PASS
+    melrect_chain, SIGNOFF PASS rect_core, faults four of four, pytest 49. The model bench met
+    model_accuracy at 26 of 30 corner-powers there (worst 0.495), tt -10 and ff_hot -10 / -8 dBm
+    among them, and refused four windows for VBP's drift. Under the limit by 11 min only: the
+    cores were nearly all busy from start to end, so a slower machine would still run past it.
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first
