@@ -14,8 +14,9 @@
 * Post (python/melrect/sleep.py): sleep_min_v, the lowest VSTORE from 2 us after TFREE;
 * sleep_level_v, VSTORE's mean over the last 2 us; rdy_falls after RDY's first rise (whole run);
 * gate_stress_v over the whole run, bridge and BBCC.
-* Cost: about 18 us at 55 ps of the whole chip: 77 core-minutes for the three corners, 26 min at
-* tt, in the CI run of commit 76bce61 (at reltol 1e-3).
+* Cost: about 18 us at 55 ps of the whole chip: 22.6 min at tt beside seven other runs (`signoff
+* sim ... sleep --corner tt` on a copy of commit 9fbe5e1 with this start; docs/failures.md, entry
+* 137).
 * reltol: the project's 1e-3. At 1e-3 the capacitively driven gate nodes carry a residual that
 * settles as a false bias offset at ff_hot and reads the light-load level low (a scratch proxy of
 * this bench at ff_hot: 1.416 V at 1e-3, 1.449 V at 1e-4; docs/failures.md, entries 101 and 105),
@@ -39,7 +40,8 @@ VENV env 0 PWL(0 0 {trel-20n} 0 {trel} {vlo})
 VH vh 0 DC {vhold}
 VGH gh 0 PWL(0 0.1 {tfree} 0.1 {tfree+20n} 0)
 BHOLD 0 vstore I = (v(vh) - v(vstore)) * v(gh)
-* KLU, as the chain and the model bench (docs/failures.md, entries 70 and 72)
+* KLU, as the chain and the model bench; taken here together with the start from the operating
+* point and not measured apart from it (docs/failures.md, entry 137)
 .option klu
 .control
 set num_threads=1

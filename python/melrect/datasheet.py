@@ -29,6 +29,7 @@ if __package__ in (None, ""):  # run as a script
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from melrect import raw as rawmod  # noqa: E402
 from melrect.model_status import row_status as model_row_status, run_figures  # noqa: E402
+from melrect.readme_table import chain_spec_beside, rows as readme_rows  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -75,17 +76,8 @@ def typical(values, row):
 
 
 def row_names():
-    """(name, about, locked) of every row: the locked limits file's, melrect.toml's own, then the
-    chain configuration's (signoff/melrect_chain.toml)."""
-    import tomllib
-    with open(os.path.join(ROOT, "signoff", "melrect.toml"), "rb") as f:
-        cfg = tomllib.load(f)
-    with open(os.path.join(ROOT, cfg["include"]), "rb") as f:
-        locked = tomllib.load(f)
-    with open(os.path.join(ROOT, "signoff", "melrect_chain.toml"), "rb") as f:
-        chain = tomllib.load(f)
-    return [(r["name"], r.get("about", ""), True) for r in locked["spec"]] + \
-        [(r["name"], r.get("about", ""), False) for r in cfg.get("spec", []) + chain.get("spec", [])]
+    """(name, about, locked) of every row, in readme_table.rows()'s order."""
+    return [(r["name"], r.get("about", ""), locked) for r, locked in readme_rows()]
 
 
 def fmt(x, nd=4):
@@ -564,8 +556,7 @@ def main(argv=None):
                     help="leave out the model's charge-up runs (tests without openvaf)")
     args = ap.parse_args(argv)
     spec = os.path.join(args.run, "spec")
-    chain_run = args.chain_run or os.path.join(os.path.dirname(os.path.abspath(args.run)), "melrect_chain")
-    chain_spec = os.path.join(chain_run, "spec")
+    chain_spec = os.path.join(args.chain_run, "spec") if args.chain_run else chain_spec_beside(args.run)
     if args.chain_run is None and not os.path.isdir(chain_spec):
         chain_spec = None  # no chain run beside this one: its rows are "not in this run"
     more = (chain_spec,) if chain_spec else ()

@@ -20,6 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 
 
 def rows():
+    """(row, locked) of every row, row as its TOML table: the locked limits file's, melrect.toml's
+    own, then the chain configuration's (signoff/melrect_chain.toml). The datasheet reads these too."""
     with open(os.path.join(ROOT, "signoff", "melrect.toml"), "rb") as f:
         cfg = tomllib.load(f)
     with open(os.path.join(ROOT, cfg["include"]), "rb") as f:
@@ -39,9 +41,14 @@ def limit(r):
     return f"<= {r['max']} {unit}".strip()
 
 
+def chain_spec_beside(folder):
+    """The spec folder of the chain's run beside a melrect run folder (make signoff runs both)."""
+    return os.path.join(os.path.dirname(os.path.abspath(folder)), "melrect_chain", "spec")
+
+
 def main(folder, command, commit):
     spec = os.path.join(folder, "spec")
-    chain_spec = os.path.join(os.path.dirname(os.path.abspath(folder)), "melrect_chain", "spec")
+    chain_spec = chain_spec_beside(folder)
     values = {}
     status = {}
     for sp in [spec] + ([chain_spec] if os.path.isdir(chain_spec) else []):

@@ -1,13 +1,14 @@
-"""Core-minutes by bench of one sign-off run, for the README's run-time table (review R5).
+"""Run minutes by bench of one sign-off run, for the README's run-time table (review R5).
 
 Each run of a deck is one ngspice on one core (`set num_threads=1`), so its wall time is its
-core-minutes. A run's time is read from its folder under build/signoff/NAME/spec/BENCH/RUN/:
-from the time its command file (run.log.cmd, or command.log.cmd for a command bench) was written
-to the last write of its log, post log or command log. Prints a Markdown table: bench, runs,
-core-minutes in all, the longest run and where; several spec folders (melrect's and the chain's,
-run side by side by `make signoff`) add up in one table. Where more runs share the machine than
-it has cores, a run's wall time also counts its waits for a core.
-A run folder without those files is named on stderr and makes the exit non-zero.
+core-minutes where no more runs share the machine than it has cores; beyond that a run's wall
+time also counts its waits for a core, so the table says "run minutes (wall)". A run's time is
+read from its folder under build/signoff/NAME/spec/BENCH/RUN/: from the time its command file
+(run.log.cmd, or command.log.cmd for a command bench) was written to the last write of its log,
+post log or command log. Prints a Markdown table: bench, runs, minutes in all, the longest run
+and where; several spec folders (melrect's and the chain's, run side by side by `make signoff`)
+add up in one table. A run folder without those files is named on stderr and makes the exit
+non-zero.
 """
 import argparse
 import os
@@ -45,7 +46,7 @@ def main(argv=None):
         if runs:
             where, longest = max(runs.items(), key=lambda kv: kv[1])
             rows.append((bench.name, len(runs), sum(runs.values()), longest, where))
-    print("| Bench | Runs | Core-minutes | Longest run (min) | Where |")
+    print("| Bench | Runs | Run minutes (wall) | Longest run (min) | Where |")
     print("|---|---|---|---|---|")
     for name, n, total, longest, where in sorted(rows, key=lambda r: -r[2]):
         print(f"| {name} | {n} | {total:.1f} | {longest:.1f} | {where} |")

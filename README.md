@@ -117,11 +117,13 @@ and the docs.
 Minutes by bench in that run (`python3 python/melrect/runtimes.py` on its two spec folders, which
 `.ci/run` prints). Each run is one ngspice on one core, but the three configurations run side by
 side and kept 11 to 14 runs on the 8 cores until the chain ended (near 80 min), so a run's wall
-time here also counts its waits for a core: 1020.7 minutes of runs in 109 minutes of CI. The
+time here also counts its waits for a core: 1020.7 minutes of runs in 109 minutes of CI, more
+than the 872 core-minutes the 8 cores had. Core-minutes proper (each run's CPU time) were not
+measured in this run; they are at most 8 x 109. The
 faults' reruns (339 s, after the spec stage) and rect_core's sign-off (416 s of its spec) are not
 in it:
 
-| Bench | Runs | Core-minutes | Longest run (min) | Where |
+| Bench | Runs | Run minutes (wall) | Longest run (min) | Where |
 |---|---|---|---|---|
 | model | 30 | 376.9 | 17.5 | tt_pin_dbm_-12 |
 | chain | 3 | 203.3 | 85.7 | ss_cold |
@@ -217,8 +219,8 @@ row and their two reservoirs at the cap row's ends. 14,259 um2 (commit 3783385).
 `.ci/run` installs what the project uses (make and python3-venv from Debian, then `make venv`),
 checks the machine's tools (ngspice, signoff, Magic, netgen, KLayout, OpenVAF), prints
 `signoff/pending`, runs `make test` (pytest, then the three sign-off runs side by side) and prints
-the core-minutes by bench of its melrect and melrect_chain runs. `python3 python/melrect/runtimes.py
-build/signoff/melrect/spec build/signoff/melrect_chain/spec` prints the core-minutes by bench of the
+the run minutes (wall) by bench of its melrect and melrect_chain runs. `python3 python/melrect/runtimes.py
+build/signoff/melrect/spec build/signoff/melrect_chain/spec` prints the run minutes by bench of the
 last `make signoff`, the table below.
 
 ## Repository

@@ -1604,6 +1604,17 @@ devices. tt only.
     model_accuracy at 26 of 30 corner-powers there (worst 0.495), tt -10 and ff_hot -10 / -8 dBm
     among them, and refused four windows for VBP's drift. Under the limit by 11 min only: the
     cores were nearly all busy from start to end, so a slower machine would still run past it.
+    Open, from reading the change as a reviewer: the model, sleep and clamp held runs now start
+    from an operating point, where the product starts from 0 V. The operating point is one
+    solution of a circuit with several (the multiplier's zero-current state, RDY's latch); in
+    that run it was the ready one at every corner (RDY at VSTORE, VREF 0.592 to 0.595 V at the
+    sleep and clamp benches' t = 0; RDY at the model bench's turn-on as the model's in all 30
+    runs), and the earlier benches had shown the hold from 0 V reaching RDY before 40 us at every
+    corner, but these benches no longer show that path or the clamp loop's slow release after it
+    (the FGA of 0.39 V still falling at 35 us). Not mended: going back costs the 20 minutes that
+    bring CI under its limit. The run-time table is now headed "run minutes (wall)": with the
+    three configurations side by side its figures count waits for a core and are not
+    core-minutes (1020.7 minutes of runs in 109 minutes on 8 cores).
 
 ## Tool facts met in milestone 2
 - ngspice: `stop when` in a .control block pauses a transient; `delete all` must clear the first

@@ -71,7 +71,7 @@ with tests/faults/bbcc_gate_wrong_leg.patch applied and `make layout` rerun.
 | R2 | Sustained +5 dBm: the bang-bang clamp saw-tooths past 1.95 V (clamp_power_step 1.983 V at tt, 0.5 ns step, not converged) | the clamp as a linear shunt loop (an OTA on TAP against VREF drives the feet's common gate, a capacitor from VSTORE adds a proportional term, the tail boosted by a copy of the stack's current; RDY low, the fast path and the backstop pull the gate up and hand it back on; 47 devices, from 83); clamp_step over 30 us (row clamp_power_step) and VSTORE's range over its last 10 us (own row clamp_settle_range <= 0.05 V); clamp_ramp, the knee rows and the backstop fault kept | met (closing CI run, and the same figures in the milestone-3 run): clamp_power_step 1.914 / 1.921 / 1.915 V, converged (1.91441 V at tt at 0.5 and 0.25 ns max steps), clamp_settle_range 2.0 / 0.8 / 3.4 mV (tt / ss_cold / ff_hot). Not met, targets of the plan: 1.80 V (the first peak is the fast path's, as before); open: right after RDY the loop is slow and the backstop catches clamp_ramp's ramps (entry 67); the held start's figures rose 25 to 30 mV (entry 69) |
 | R3 | At +5 dBm the bridge's own drops and the n gates' trough overstress it whatever the clamp does | rows clamp_gate_stress and clamp_vdiff (clamp bench; its held start's case is now the clamp's overrides off before the step, `pce.py --idle`, since a sleeping core may sit at the knee); core_hot prints vdiff_max_v and gate_stress_v of the core alone | open: milestone 3 (the core unchanged): clamp_vdiff 2.236 / 2.140 / 2.225 V, clamp_gate_stress 2.291 / 2.150 / 2.284 V (tt / ss_cold / ff_hot). An RF limiter (an nfet across A and C driven by a copy of the shunt's current) was built and run beside the project, on the schematic core: it settles the sustained +5 dBm state at tt and ss_cold (last 0.25 us: gate stress 1.855 / 1.842 V, vdiff 1.763 / 1.788 V), leaves the first 30 ns after the step and the RF's turn-on over 1.95 V, and saw-tooths at ff_hot (VSTORE 1.01 to 1.75 V) in three drives; not merged (docs/failures.md, entries 87 to 96). The n gates' trough clip is not built Session of 2026-12-26 (attempts 6 and 7, not merged): the limiter with its copy taken from the clamp amplifier's output settles at all three corners, no saw-tooth, but the rows' worst figures are the RF's turn-on and the first 0.25 to 0.75 us after a step (tt 2.275 V, ff_hot 2.250 V, schematic; docs/failures.md, entries 111 to 114); the gates' clips (diode-connected lvt nfets from VBN to the n gates, pfet_01v8 from VBP to the p gates, 0.5 pF reservoirs) met all four sleep rows at tt with pce 47.1 % on their own drawing, and core_hot's gate stress 1.927 V (vdiff 1.954 V) (entries 120 to 127), kept on branch r3-clip because they came after this session's CI run had started. CI rehearsal of commit 4a4bead (the resistor-set core, no clips): clamp_vdiff 2.225 / 2.274 / 2.254 V, clamp_gate_stress 2.286 / 2.275 / 2.339 V (tt / ss_cold / ff_hot); core_hot vdiff 1.971 / 1.941 / 2.020 V, gate stress 2.058 / 1.981 / 2.169 V. Session of 2026-12-26, fifth: the gates' clips merged into the compacted core (commit 3783385, entry 130); `signoff sim signoff/melrect.toml BENCH --corner C -j 1` on it (tt / ss_cold / ff_hot): clamp_gate_stress 2.2249 / 2.1757 / 2.1966 V, clamp_vdiff 2.2836 / 2.2538 / 2.2441 V (both missed, on signoff/pending), vstore_max 1.8696 / 1.8632 / 1.7994 V; core_hot gate stress 1.9246 / 1.8879 / 1.9871 V, vdiff 1.9536 / 1.9307 / 1.9885 V; sleep_gate_stress met at every corner; pce 47.016 / 46.192 / 42.188 %. The RF limiter stays unmerged (too slow for the turn-on and the first microsecond after a step, entry 114). Open Session of 2026-12-27, second (the clamp bench's held run from the operating point, entry 137), CI rehearsal of commit 89989ad: clamp_gate_stress 2.2288 / 2.1901 / 2.2113 V, clamp_vdiff 2.2843 / 2.2592 / 2.2552 V, vstore_max 1.8720 / 1.8803 / 1.8236 V (tt / ss_cold / ff_hot); sleep_gate_stress 1.9651 V at ff_hot at the RF's turn-on (on signoff/pending). Open |
 | R4 | Low-power harvest weaker; sensitivity at ss_cold read on a shelf (0.419 V at 5 us, 0.579 V settled at 16 us); -10 dBm cold start stalls at 0.737 V at ff_hot | the sensitivity bench runs until VSTORE has settled (mean over 0.5 us against the 0.5 us ending 2 us earlier, < 0.5 %, checked every 1 us from 5 us to 30 us; a run that has not settled writes no raw file); the datasheet's lowest cold-start power per corner (the model's charge-up of 10 nF, bisection) | open: milestone 3: vstore_sensitivity 0.51678 / 0.41915 / 0.48766 V, settled by the rule at 8 / 5 / 5 us: the rule passes ss_cold's shelf (it is flat over 2 us while VBN creeps), so the row still reads the shelf; adding VBN's drift to the rule was started in a scratch copy and stopped before it ended (not measured). The bounded bias of R1, which reached 0.483 V at ss_cold at 5 us on the extracted base (entry 83), was taken out (entry 97). The model's lowest cold-start power is in docs/datasheet.md; the one-off transistor chain at -10 dBm at ff_hot was not run Session of 2026-12-26: the rule also waits for VBN (< 0.5 %, entry 109: on the crest-fed core ss_cold then settles at 16 us, 0.5797 V); the bench at reltol 1e-4 (entry 128: at 1e-3 the resistor-set core's ff_hot run swung 0.455 to 0.470 V to the 30 us cap in the CI rehearsal of commit 4a4bead, a residual of the simulator; at 1e-4 flat at 0.4408 V); `signoff sim signoff/melrect.toml sensitivity --corner C -j 1` on commit 31c4e79: tt 0.50276 V (7 us), ff_hot 0.44089 V (5 us), ss_cold 0.57027 V (19 us): met at every corner; the rehearsal at 1e-3 read tt 0.51966 V (7 us) and ss_cold 0.58404 V (11 us). The one-off chain at -10 dBm at ff_hot (entry 110): the crest-fed core stalls at 0.750 V and the resistor-set core at 0.736 V, RDY never rises: the clamp's start-up stacks draw 18 uA at RDY's 0.81 V at ff_hot (the datasheet's transistor table: the harvest at each fitted power against the clamp's draw before and after RDY); the model's lowest cold-start power per corner in the datasheet. Open: the -10 dBm cold start at ff_hot (the start-up stacks' draw before RDY) |
-| R5 | CI 91 of its 120 minutes before the model exists; make sim 46.5 min | CI time and core-minutes in the README (python/melrect/runtimes.py, printed by `.ci/run`) | in part: milestone 3: the CI run: rc 0 in 86 min on 8 cores: SIGNOFF PASS rect_core; SIGNOFF OPEN melrect, its six misses on signoff/pending; faults four of four caught; pytest 46 passed; levers taken: the chain ends 4 us after PG (was 10), KLU on the chain and the model bench, rect_core's and melrect's sign-offs side by side, `make sim` without the chain and the held-start benches (`make chain` for the chain): 11.6 min on a fresh clone of commit 44ba717 with an empty HOME (budget 20, met). Over the 90-minute budget: the model's 30 runs cost 7.3 to 10.2 min each (249.1 of the run's 590.6 core-minutes; the chain 89.3, sleep 77.0, clamp 59.4), and signoff started the chain only after them, so the spec stage took 82 min Session of 2026-12-26: the CI rehearsal of commit 4a4bead took 113 min (rc 2: SIGNOFF FAIL melrect, entry 129), 674.1 core-minutes: model 229.0, sleep 100.8 (at reltol 1e-4, ff_hot timed out at 60 min), chain 97.7, sensitivity 75.7 (ff_hot to the 30 us cap at 1e-3), clamp 60.4; since then the sleep bench is back at 1e-3 (26 min at tt in the run of 76bce61), sensitivity at 1e-4 settles at 7 / 19 / 5 us, pce runs 4 us. Over the 90-minute budget in the rehearsal; the next CI run is the check. `make sim` (tt only) not timed again. Session of 2026-12-26, fifth: the CI rehearsal of commit c53cf4f (`bash .ci/run` on a clean clone, empty HOME, 8 cores, nothing else running) took 86 min, rc 0: 591.5 core-minutes (model 245.3, chain 87.2, sleep 70.4 at reltol 1e-3, clamp 56.5, sensitivity 36.5 at 1e-4); the 90-minute budget met, the plan's 75 not; `make sim` on a fresh clone of commit 7e78997 with an empty HOME: rc 0 in 13 min (budget 20). In part Session of 2026-12-27: the CI rehearsal of commit db9523f (the same way) took 129 min, rc 0, over the 120-minute limit: 922.6 core-minutes (model 379.3, chain 135.4, sleep 107.4, clamp 82.8, pg_outage 14.8), every bench about 1.5 times as long as in the rehearsal of commit c53cf4f; the chain (57.5 min at ss_cold) starts after the model's runs and ends the run. Open Session of 2026-12-27, second: the landing of commit 9fbe5e1 did not finish within CI's 120 minutes. Taken (entry 137): the held starts of the model, sleep and clamp benches from the operating point with a plain 55 ps max step (the guard rejected about a quarter of the time points), KLU on six more benches where it read the same figure, and the chain in its own configuration run beside melrect's from the start. CI rehearsal of commit 89989ad: rc 0 in 109 min (spec stage 103 min, faults 5.7 min); SIGNOFF OPEN melrect (32 of 37, the five misses on signoff/pending), SIGNOFF PASS melrect_chain, SIGNOFF PASS rect_core, faults four of four, pytest 49. Under the 120-minute limit by 11 min, over the 90-minute budget: the cores were nearly all busy throughout, so the total work sets the time. `make sim` on a fresh clone of commit fb462b6 with an empty HOME: rc 0 in 17 min (budget 20). Open |
+| R5 | CI 91 of its 120 minutes before the model exists; make sim 46.5 min | CI time and core-minutes in the README (python/melrect/runtimes.py, printed by `.ci/run`) | in part: milestone 3: the CI run: rc 0 in 86 min on 8 cores: SIGNOFF PASS rect_core; SIGNOFF OPEN melrect, its six misses on signoff/pending; faults four of four caught; pytest 46 passed; levers taken: the chain ends 4 us after PG (was 10), KLU on the chain and the model bench, rect_core's and melrect's sign-offs side by side, `make sim` without the chain and the held-start benches (`make chain` for the chain): 11.6 min on a fresh clone of commit 44ba717 with an empty HOME (budget 20, met). Over the 90-minute budget: the model's 30 runs cost 7.3 to 10.2 min each (249.1 of the run's 590.6 core-minutes; the chain 89.3, sleep 77.0, clamp 59.4), and signoff started the chain only after them, so the spec stage took 82 min Session of 2026-12-26: the CI rehearsal of commit 4a4bead took 113 min (rc 2: SIGNOFF FAIL melrect, entry 129), 674.1 core-minutes: model 229.0, sleep 100.8 (at reltol 1e-4, ff_hot timed out at 60 min), chain 97.7, sensitivity 75.7 (ff_hot to the 30 us cap at 1e-3), clamp 60.4; since then the sleep bench is back at 1e-3 (26 min at tt in the run of 76bce61), sensitivity at 1e-4 settles at 7 / 19 / 5 us, pce runs 4 us. Over the 90-minute budget in the rehearsal; the next CI run is the check. `make sim` (tt only) not timed again. Session of 2026-12-26, fifth: the CI rehearsal of commit c53cf4f (`bash .ci/run` on a clean clone, empty HOME, 8 cores, nothing else running) took 86 min, rc 0: 591.5 core-minutes (model 245.3, chain 87.2, sleep 70.4 at reltol 1e-3, clamp 56.5, sensitivity 36.5 at 1e-4); the 90-minute budget met, the plan's 75 not; `make sim` on a fresh clone of commit 7e78997 with an empty HOME: rc 0 in 13 min (budget 20). In part Session of 2026-12-27: the CI rehearsal of commit db9523f (the same way) took 129 min, rc 0, over the 120-minute limit: 922.6 core-minutes (model 379.3, chain 135.4, sleep 107.4, clamp 82.8, pg_outage 14.8), every bench about 1.5 times as long as in the rehearsal of commit c53cf4f; the chain (57.5 min at ss_cold) starts after the model's runs and ends the run. Open Session of 2026-12-27, second: the landing of commit 9fbe5e1 did not finish within CI's 120 minutes. Taken (entry 137): the held starts of the model, sleep and clamp benches from the operating point with a plain 55 ps max step (the guard rejected about a quarter of the time points), KLU on six more benches where it read the same figure, and the chain in its own configuration run beside melrect's from the start. CI rehearsal of commit 89989ad: rc 0 in 109 min (spec stage 103 min, faults 5.7 min); SIGNOFF OPEN melrect (32 of 37, the five misses on signoff/pending), SIGNOFF PASS melrect_chain, SIGNOFF PASS rect_core, faults four of four, pytest 49. Under the 120-minute limit by 11 min, over the 90-minute budget: the cores were nearly all busy throughout, so the total work sets the time. `make sim` on a fresh clone of commit fb462b6 with an empty HOME: rc 0 in 17 min (budget 20). The held starts from an operating point replace the product's own path from 0 V in those three benches (entry 137, not mended); the run-time table counts wall minutes with waits, not core-minutes. Open |
 | R6 | A fresh clone's `make layout` and `make sim` fail without build/venv | the Makefile makes build/venv from requirements.txt as a prerequisite of layout, tables, pytest and match-table (sim and plots through layout); `.ci/run` calls `make venv` | fixed: `make venv layout` on a fresh clone of commit 1eec92d with an empty HOME made the venv and the GDS (18 s); on fresh clones of commit 8537977 `make sim` and `.ci/run` (which calls `make venv`, then `make test`) each made build/venv themselves |
 | R7 | The BBCC fault is a listed miss at -5 dBm | bench core_hot (rect_core alone behind the match at +5 dBm into 1 Mohm and 20 pF, VSTORE held at the knee, 1.52 V, through 10 ohm; 2.5 us, about 2.5 to 4 min a corner), own row bulk_bias_hot (<= 0.3 V); the fault's entry aimed at it | fixed: clean 0.172 / 0.158 / 0.222 V, with the fault 0.359 / 0.337 / 0.401 V (tt / ss_cold / ff_hot, core_hot runs); caught in the closing CI run's fault stage (bulk_bias_hot, 3 of 3 corners outside); milestone 3: caught again (bulk_bias_hot, the fault stage's four of four) |
 | R8 | The extractors import each other (pce.py and pgstate.py) | python/melrect/measures.py holds the logic-state thresholds, gate_stress, rdy_falls and mean_over; pce.py, pgstate.py and sleep.py import it and not each other; pytest | fixed (the imports): pytest 46 passed. Open (the compaction): the core compacted to 11,812 um2 with R1's redraw (entry 86) went out with that core (entry 97); the drawn core is 17,562 um2 again. 2026-12-26: the redraw for R1 (commit 5e7d8ed) is 20,060 um2 (the feeds' 75 um units rise above the north row; 13,755 um2 with 25 um units, commit 5c40bd6, whose 35 res units cost 1.4x an iteration: docs/failures.md, 104). Compacted (docs/failures.md, entries 117 and 118; commit fd51c90): the feeds in two mirror columns outside the DC blocks, 13,171 um2 (under 17,562), 19 res_xhigh_po units, legs A / C 171.5 / 171.4 fF as before; `signoff run -j 2 signoff/rect_core.toml` on the extracted core: SIGNOFF PASS, core_pce 48.12 / 46.47 / 42.42 % (tt / ss_cold / ff_hot). Fixed (compaction, to what this floor plan allows; not back to 11,812) CI rehearsal of commit 4a4bead: SIGNOFF PASS rect_core, rect_core.area_um2 13,171 |
